@@ -1,0 +1,31 @@
+PYTHON ?= python3
+CORNER ?= tt
+
+.PHONY: all logic sizing test channel signoff ci clean
+
+all: logic sizing
+
+logic: build/rtl/quedal_cal.vvp
+
+build/rtl/quedal_cal.vvp: rtl/quedal_cal.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -s quedal_cal -o $@ $<
+	yosys -q -p "read_slang $<; synth -top quedal_cal; check -assert" > build/rtl/synth.log
+
+sizing:
+	$(PYTHON) -m sizing.gmid --corner tt --corner fs --corner slow_cold
+	$(PYTHON) -m sizing.design_point
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+channel:
+	signoff sim signoff/quedal.toml channel --corner $(CORNER)
+
+signoff:
+	signoff run signoff/quedal.toml
+
+ci: all test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,43 @@
+"""Channel bench: calibration with the logic in the loop, then the response at the chosen code and at all 32."""
+import sys
+
+from quedal import bench, measure
+
+
+def main():
+    run = bench.setting()
+    cal = bench.calibrate(run)
+    codes = range(2 ** bench.CODE_BITS)
+    bench.simulate(run, "response", bench.response_deck(run, codes))
+
+    ripple = {}
+    for code in codes:
+        freq, gain, phase = bench.read_response(run.folder / f"response_{code:02d}.txt")
+        ripple[code] = measure.ripple_db(freq, gain)
+        if code == cal.code:
+            delay = measure.group_delay(freq, phase)
+            figures = {
+                "gd_1g_ps": measure.at(freq, delay, 1e9) * 1e12,
+                "gd_2g_ps": measure.at(freq, delay, 2e9) * 1e12,
+                "gd_dev_pct": measure.delay_deviation_pct(freq, delay),
+                "gd_dev_4g_pct": measure.delay_deviation_pct(freq, delay, high=4e9),
+                "gain_1g_db": measure.at(freq, gain, 1e9),
+            }
+    best = measure.least_ripple_code(ripple)
+    figures |= {
+        "ripple_db": ripple[cal.code],
+        "ripple_untrimmed_db": ripple[bench.POWER_UP_CODE],
+        "code_cal": cal.code,
+        "code_best": best,
+        "code_err_lsb": abs(cal.code - best),
+        "cal_cycles": cal.cycles,
+        "cal_done": cal.done,
+        "power_mw": cal.power_mw,
+    }
+    figures |= {f"ripple_code_{code:02d}_db": value for code, value in ripple.items()}
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

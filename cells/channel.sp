@@ -1,0 +1,15 @@
+* analog channel: every block but the calibration logic
+.subckt channel in out src1 src2 code4 code3 code2 code1 code0 stepc zero strobe mute dec vdd vss kratio=0.955
+xfront in fg1 vb mute vss frontend
+xcore in fg1 out src1 src2 rstep d_r code4 code3 code2 code1 code0 vb vbpf ibias ivb ivbr vdd vss core
+xref ivb ivbr vb vbr vbpf ibias vdd vss reference
+xcal stepc zero vbr vbpf rstep d_r cmp_p cmp_n vdd vss calnet k={kratio}
+xcmp cmp_p cmp_n strobe dec vdd vss comparator
+
+* estimated wiring of the bias and control nets
+xwvb vb vss cparasitic c=30f
+xwvbpf vbpf vss cparasitic c=40f
+xwibias ibias vss cparasitic c=20f
+xwdr d_r vss cparasitic c=15f
+xwrstep rstep vss cparasitic c=15f
+.ends channel

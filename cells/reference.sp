@@ -1,0 +1,73 @@
+* constant-gm bias reference with vb stacks
+.subckt reference ivb ivbr vb vbr vbpf ibias vdd vss
+
+* beta-multiplier core
+* pmos unit w=2u l=1u and nmos unit w=1u l=2u each carry 2 uA at tt
+xcore_pdiode pbias pbias vdd vdd sg13_lv_pmos w=12u l=1u ng=6 $ 6 units, 12 uA
+xcore_pmirror nbias pbias vdd vdd sg13_lv_pmos w=12u l=1u ng=6 $ 6 units, 1:1
+xcore_ndiode nbias nbias vss vss sg13_lv_nmos w=6u l=2u ng=6 $ 6 units, gm tracks 1/r
+xcore_nwide pbias nbias core_source vss sg13_lv_nmos w=24u l=2u ng=24 $ k = 4
+xcore_res core_source vss vss rppd w=1u l=30.2u $ 7.9 kOhm, sets 12.0 uA per vbpf unit at tt
+
+* start-up
+* the kick pulls pbias to vss until nbias rises, so it also starts on a slow supply ramp
+xstart_bleed kick vss vdd vdd sg13_lv_pmos w=0.15u l=40u $ weakest pull-up, 0.08 to 0.27 uA
+xstart_sense kick nbias vss vss sg13_lv_nmos w=1u l=2u $ one unit, outruns the bleed once running
+xstart_kick pbias kick vss vss sg13_lv_nmos w=1u l=0.13u $ short channel for high vth, leaks under 0.1 nA
+
+* trim dac bias
+xibias_out ibias pbias vdd vdd sg13_lv_pmos w=10u l=1u ng=5 $ 5 units, 10 uA
+
+* follower bias
+xfollower_diode vbpf vbpf vdd vdd sg13_lv_pmos w=4u l=0.3u ng=2 $ two follower units at 12 uA
+xfollower_decap vbpf vdd cap_cmim w=32u l=32u $ 1.5 pF to vdd, beside 1.1 pF of follower gates
+
+* follower bias feed
+* the nmos output conductance barely falls with length in this kit, so the feed is cascoded to keep 12 uA per unit
+xfeed_copy feed_top pbias vdd vdd sg13_lv_pmos w=12u l=1u ng=6 $ 6 units, 12 uA
+xfeed_res feed_top feed_gate vss rppd w=0.5u l=36u $ 19 kOhm sets the mirror drains near 0.2 V
+xfeed_cascode_ref feed_gate feed_top feed_ref_drain vss sg13_lv_nmos w=4u l=0.5u ng=2 $ same density as the output cascode
+xfeed_mirror_ref feed_ref_drain feed_gate vss vss sg13_lv_nmos w=6u l=2u ng=6 $ 6 units
+xfeed_cascode vbpf feed_top feed_drain vss sg13_lv_nmos w=8u l=0.5u ng=4 $ saturated down to vbpf 0.47 V (slow)
+xfeed_mirror feed_drain feed_gate vss vss sg13_lv_nmos w=12u l=2u ng=12 $ 12 units, 24 uA
+
+* vb stack
+xvb_feed ivb pbias vdd vdd sg13_lv_pmos w=10u l=1u ng=5 $ 5 units, 10 uA
+xvb_ndiode ivb ivb vss vss sg13_lv_nmos w=1u l=0.13u $ m1 density at 1/200
+xvb_pdiode vb vb ivb ivb sg13_lv_pmos w=3u l=0.13u $ follower density at 1/200
+
+* vb sink
+* the sink runs into triode at low vb. its drain is held at the drain of a reference pair fed 10 uA,
+* so it copies that current at any vb. the fixed share keeps some sink current while the amplifier is cut off.
+xvb_ref_feed vb_ref pbias vdd vdd sg13_lv_pmos w=10u l=1u ng=5 $ 5 units, 10 uA
+xvb_ref vb_ref vb_sink_gate vss vss sg13_lv_nmos w=20u l=1u ng=5 $ wide, gate stays low at vb 0.03 V
+xvb_sink vb vb_sink_gate vss vss sg13_lv_nmos w=20u l=1u ng=5 $ 1:1 with the reference
+xvb_ref_fixed vb_ref nbias vss vss sg13_lv_nmos w=3.5u l=2u ng=5 $ 3.5 units, 60% of the feed
+xvb_sink_fixed vb nbias vss vss sg13_lv_nmos w=3.5u l=2u ng=5 $ 1:1 with the reference
+xvb_tail vb_tail pbias vdd vdd sg13_lv_pmos w=2u l=1u $ one unit, 2 uA
+xvb_input_ref vb_mirror vb_ref vb_tail vb_tail sg13_lv_pmos w=4u l=0.13u $ high vth keeps the pair saturated with inputs near 0 V
+xvb_input vb_sink_gate vb vb_tail vb_tail sg13_lv_pmos w=4u l=0.13u $ matched input
+xvb_load_diode vb_mirror vb_mirror vss vss sg13_lv_nmos w=4u l=2u ng=2 $ vgs near the sink gate, low offset
+xvb_load vb_sink_gate vb_mirror vss vss sg13_lv_nmos w=4u l=2u ng=2 $ matched load
+xvb_comp vb_sink_gate vss cap_cmim w=10u l=10u $ 150 fF dominant pole
+
+* vbr stack
+xvbr_feed ivbr pbias vdd vdd sg13_lv_pmos w=10u l=1u ng=5 $ 5 units, 10 uA
+xvbr_ndiode ivbr ivbr vss vss sg13_lv_nmos w=1u l=0.13u $ m1 density at 1/200
+xvbr_pdiode vbr vbr ivbr ivbr sg13_lv_pmos w=3u l=0.13u $ follower density at 1/200
+
+* vbr sink
+* takes 10 uA plus the 12 uA calibration unit. without the fixed share that unit held vbr near vdd after a slow ramp.
+xvbr_ref_feed vbr_ref pbias vdd vdd sg13_lv_pmos w=10u l=1u ng=5 $ 5 units, 10 uA
+xvbr_ref vbr_ref vbr_sink_gate vss vss sg13_lv_nmos w=20u l=1u ng=5 $ wide, gate stays low at vbr 0.03 V
+xvbr_sink vbr vbr_sink_gate vss vss sg13_lv_nmos w=44u l=1u ng=11 $ 2.2 times the reference, 22 uA
+xvbr_ref_fixed vbr_ref nbias vss vss sg13_lv_nmos w=3.5u l=2u ng=5 $ 3.5 units, 60% of the feed
+xvbr_sink_fixed vbr nbias vss vss sg13_lv_nmos w=7.7u l=2u ng=11 $ 2.2 times the reference
+xvbr_tail vbr_tail pbias vdd vdd sg13_lv_pmos w=2u l=1u $ one unit, 2 uA
+xvbr_input_ref vbr_mirror vbr_ref vbr_tail vbr_tail sg13_lv_pmos w=4u l=0.13u $ high vth keeps the pair saturated with inputs near 0 V
+xvbr_input vbr_sink_gate vbr vbr_tail vbr_tail sg13_lv_pmos w=4u l=0.13u $ matched input
+xvbr_load_diode vbr_mirror vbr_mirror vss vss sg13_lv_nmos w=4u l=2u ng=2 $ vgs near the sink gate, low offset
+xvbr_load vbr_sink_gate vbr_mirror vss vss sg13_lv_nmos w=4u l=2u ng=2 $ matched load
+xvbr_comp vbr_sink_gate vss cap_cmim w=10u l=10u $ 150 fF dominant pole
+
+.ends reference

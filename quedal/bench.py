@@ -1,0 +1,196 @@
+"""Decks of the command benches: calibration transient, forced-code sweeps, and their runs under signoff."""
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+LEVELS = ["core", "channel", "quedal"]
+CLOCK_NS = 10.0
+RAMP_US = 0.2
+# minimum reset time after vdd is valid: twice the slowest bias settling (vbr, 257 ns at slow_cold)
+RESET_US = 0.5
+POWER_UP_CODE = 16
+CODE_BITS = 5
+KRATIO = None  # the design value is the default in cells/quedal.sp and cells/channel.sp
+
+
+@dataclass
+class Setting:
+    corner: str
+    vdd: float
+    temp: float
+    folder: Path
+    header: Path
+    netlist: Path
+
+
+def setting():
+    """The corner and files that signoff hands a command bench. Missing ones stop the bench."""
+    try:
+        return Setting(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]),
+                       Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]))
+    except KeyError as missing:
+        raise SystemExit(f"not run by signoff: {missing} is not set")
+
+
+def preamble(run, title):
+    includes = [f'.include "{run.header}"', f'.include "{STDCELLS}"', f'.include "{run.netlist}"']
+    includes += [f'.include "{ROOT / "cells" / (level + ".sp")}"' for level in LEVELS]
+    return "\n".join([title, *includes, ".options method=gear reltol=1e-4", "vdd vdd 0 {vdd}"]) + "\n"
+
+
+def simulate(run, name, deck, minutes=20):
+    """Run one deck in the bench's folder. Any error voids the figures, so it raises."""
+    path = run.folder / f"{name}.sp"
+    path.write_text(deck)
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=run.folder, capture_output=True, text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise RuntimeError(f"{name}: ngspice ran past {minutes} minutes")
+    log = done.stdout + done.stderr
+    (run.folder / f"{name}.log").write_text(log)
+    bad = re.search(r"(?im)^.*\b(error|timestep too small|aborted|no such vector|cannot open)\b.*$", log)
+    if done.returncode != 0 or bad:
+        raise RuntimeError(f"{name}: ngspice failed ({bad[0].strip() if bad else 'exit ' + str(done.returncode)}), see {run.folder / name}.log")
+    return log
+
+
+def table(path, columns):
+    """Columns of an ngspice wrdata file, which repeats the scale before every vector."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * columns or data.shape[0] < 3:
+        raise RuntimeError(f"{path} holds {data.shape} where {columns} vectors were written")
+    return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
+
+
+# calibration out of a supply ramp, logic in the loop
+
+def calibration_deck(run, kratio=KRATIO):
+    release = (RAMP_US + RESET_US) * 1e-6
+    stop = release + 66 * CLOCK_NS * 1e-9 + 150e-9
+    k = f" kratio={kratio}" if kratio is not None else ""
+    return preamble(run, "calibration from a supply ramp") + f"""
+.param tramp={RAMP_US}u trel={release}
+vdd_ramp vdd_src 0 pwl(0 0 {{tramp}} {{vdd}})
+* supply pin: bond and package resistance
+rsupply vdd_src vdd 0.5
+vclk clk_src 0 pulse(0 {{vdd}} 5n 100p 100p {CLOCK_NS / 2 - 0.1}n {CLOCK_NS}n)
+rclk clk_src clk 50
+vrst rst_src 0 pwl(0 0 {{trel}} 0 {{trel+200p}} {{vdd}})
+rrst rst_src rst_n 50
+vsig sig 0 dc 0
+rsig sig in 50
+xdut in out src1 src2 clk rst_n done c4 c3 c2 c1 c0 vdd 0 quedal{k}
+xl1 src1 0 inductor
+xl2 src2 0 inductor
+* inductor wiring
+xw1 src1 0 cparasitic c=40f
+xw2 src2 0 cparasitic c=40f
+cload out 0 100f
+.control
+set wr_singlescale
+set wr_vecnames
+tran 100p {stop} 0 500p
+let isupply = (v(vdd_src) - v(vdd))/0.5
+linearize v(clk) v(rst_n) v(done) v(c4) v(c3) v(c2) v(c1) v(c0) isupply
+wrdata calibration.txt v(clk) v(rst_n) v(done) v(c4) v(c3) v(c2) v(c1) v(c0) isupply
+.endc
+.end
+"""
+
+
+@dataclass
+class Calibration:
+    code: int
+    done: int
+    cycles: int
+    power_mw: float
+
+
+def read_calibration(path, vdd):
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[1] != 10 or data.shape[0] < 100:
+        raise RuntimeError(f"{path}: calibration waveform has shape {data.shape}")
+    time, clk, rst_n, done, *bits, current = data.T
+    half = vdd / 2
+    release = _first_rise(time, rst_n, half)
+    if release is None:
+        raise RuntimeError("reset was never released")
+    finish = _first_rise(time, done, half, after=release)
+    code = sum(int(bit[-1] > half) << (CODE_BITS - 1 - n) for n, bit in enumerate(bits))
+    if finish is None:
+        # no end of calibration: the cycle count is the whole run, and power is taken over its last 100 ns
+        tail = time > time[-1] - 100e-9
+        return Calibration(code, 0, int(round((time[-1] - release) / (CLOCK_NS * 1e-9))), float(np.mean(current[tail]) * vdd * 1e3))
+    rising = np.nonzero((clk[:-1] < half) & (clk[1:] >= half))[0]
+    edges = time[rising + 1]
+    cycles = int(np.sum((edges > release) & (edges <= finish)))
+    stays = bool(np.all(done[time >= finish + 1e-9] > half))
+    window = (time > finish + 20e-9) & (time <= time[-1])
+    power = float(np.mean(current[window]) * vdd * 1e3)
+    return Calibration(code, int(stays), cycles, power)
+
+
+def _first_rise(time, wave, level, after=0.0):
+    above = (wave >= level) & (time > after)
+    start = np.nonzero(above & np.concatenate([[False], wave[:-1] < level]))[0]
+    return float(time[start[0]]) if len(start) else None
+
+
+def compile_logic(folder):
+    """The SAR logic for d_cosim, built from source into the run folder, where its model looks for it."""
+    done = subprocess.run(["iverilog", "-g2012", "-s", "quedal_cal", "-o", str(folder / "quedal_cal.vvp"), str(ROOT / "rtl/quedal_cal.sv")],
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise RuntimeError(f"iverilog failed: {done.stderr.strip()}")
+
+
+def calibrate(run, kratio=KRATIO):
+    compile_logic(run.folder)
+    simulate(run, "calibration", calibration_deck(run, kratio))
+    return read_calibration(run.folder / "calibration.txt", run.vdd)
+
+
+# forced-code channel, logic outputs held by kit buffers
+
+def channel_instance(kratio=KRATIO, mute=0):
+    k = f" kratio={kratio}" if kratio is not None else ""
+    lines = [f"vbit{b} bit{b} 0 dc 0" for b in range(CODE_BITS)]
+    lines += [f"xbuf{b} c{b} bit{b} vdd 0 sg13g2_buf_2" for b in range(CODE_BITS)]
+    lines += ["xtiezero zero vdd 0 sg13g2_tiehi", "xtiestep stepc vdd 0 sg13g2_tielo", "xtiestrobe strobe vdd 0 sg13g2_tielo",
+              f"xtiemute mute vdd 0 sg13g2_{'tiehi' if mute else 'tielo'}",
+              f"xdut in out src1 src2 c4 c3 c2 c1 c0 stepc zero strobe mute dec vdd 0 channel{k}",
+              "xl1 src1 0 inductor", "xl2 src2 0 inductor",
+              "xw1 src1 0 cparasitic c=40f", "xw2 src2 0 cparasitic c=40f",
+              "cload out 0 100f"]
+    return "\n".join(lines) + "\n"
+
+
+def set_code(code, vdd):
+    return [f"alter vbit{b} dc = {vdd if (code >> b) & 1 else 0}" for b in range(CODE_BITS)]
+
+
+def response_deck(run, codes, start=0.1e9, stop=5e9, points=491, kratio=KRATIO):
+    """Pin-to-output response at each code, one file a code."""
+    control = []
+    for code in codes:
+        control += set_code(code, run.vdd)
+        control += [f"ac lin {points} {start} {stop}", "let h = v(out)/v(in)", f"wrdata response_{code:02d}.txt mag(h) cph(h)", "destroy all"]
+    return preamble(run, "forced-code response") + channel_instance(kratio) + f"""
+vsig sig 0 dc 0 ac 2
+rsig sig in 50
+.control
+{chr(10).join(control)}
+.endc
+.end
+"""
+
+
+def read_response(path):
+    freq, (magnitude, phase) = table(path, 2)
+    return freq, 20 * np.log10(magnitude), phase

@@ -1,0 +1,128 @@
+"""Figures taken from simulated waveforms and sweeps."""
+import math
+
+import numpy as np
+
+
+def _arrays(*columns):
+    arrays = [np.asarray(column, dtype=float) for column in columns]
+    lengths = {len(array) for array in arrays}
+    if len(lengths) != 1 or min(lengths) < 3:
+        raise ValueError("sweep columns are missing, empty or of unequal length")
+    if not all(np.all(np.isfinite(array)) for array in arrays):
+        raise ValueError("sweep holds a value that is not a number")
+    if np.any(np.diff(arrays[0]) <= 0):
+        raise ValueError("frequency must rise through the sweep")
+    return arrays
+
+
+def group_delay(freq, phase):
+    """-d(phase)/d(omega), with phase in radians and unwrapped here."""
+    freq, phase = _arrays(freq, phase)
+    return -np.gradient(np.unwrap(phase), 2 * np.pi * freq)
+
+
+def _in_band(freq, low, high):
+    band = (freq >= low * (1 - 1e-9)) & (freq <= high * (1 + 1e-9))
+    if freq[0] > low * (1 + 1e-6) or freq[-1] < high * (1 - 1e-6) or band.sum() < 3:
+        raise ValueError(f"sweep {freq[0]:.3g} to {freq[-1]:.3g} Hz does not cover {low:.3g} to {high:.3g} Hz")
+    return band
+
+
+def at(freq, values, where):
+    freq, values = _arrays(freq, values)
+    if not freq[0] <= where <= freq[-1]:
+        raise ValueError(f"{where:.3g} Hz lies outside the sweep")
+    return float(np.interp(where, freq, values))
+
+
+def ripple_db(freq, gain_db, low=0.3e9, high=3e9):
+    freq, gain_db = _arrays(freq, gain_db)
+    band = _in_band(freq, low, high)
+    return float(gain_db[band].max() - gain_db[band].min())
+
+
+def delay_deviation_pct(freq, delay, low=0.3e9, high=3e9, reference=1e9):
+    """Largest deviation of the delay from its value at the reference frequency, in percent."""
+    freq, delay = _arrays(freq, delay)
+    band = _in_band(freq, low, high)
+    base = at(freq, delay, reference)
+    if base <= 0:
+        raise ValueError("group delay at the reference frequency is not positive")
+    return float(np.max(np.abs(delay[band] / base - 1)) * 100)
+
+
+def available_dbm(source_peak_v, resistance=50.0):
+    """Power that a source of this peak open-circuit voltage delivers into a matched load."""
+    return 10 * math.log10(source_peak_v ** 2 / (8 * resistance) / 1e-3)
+
+
+def compression_point_dbm(input_dbm, output_dbm):
+    """Input power at which the gain has fallen 1 dB below its small-signal value.
+
+    The small-signal gain is taken at the lowest input level. Levels must rise, and the
+    sweep must reach compression, otherwise there is no figure to give."""
+    input_dbm, output_dbm = _arrays(input_dbm, output_dbm)
+    drop = (output_dbm[0] - input_dbm[0]) - (output_dbm - input_dbm)
+    beyond = np.nonzero(drop >= 1.0)[0]
+    if len(beyond) == 0:
+        raise ValueError(f"gain fell only {drop.max():.2f} dB over the sweep, which ends at {input_dbm[-1]:.1f} dBm")
+    k = beyond[0]
+    if k == 0:
+        raise ValueError("the lowest level is already compressed")
+    return float(np.interp(1.0, [drop[k - 1], drop[k]], [input_dbm[k - 1], input_dbm[k]]))
+
+
+def return_ratio(voltage_ratio, current_ratio):
+    """Loop gain from Middlebrook's double injection.
+
+    voltage_ratio is -v(driver side)/v(load side) with a series voltage injected, and
+    current_ratio is i(into driver side)/i(into load side) with a shunt current injected."""
+    tv, ti = np.asarray(voltage_ratio, dtype=complex), np.asarray(current_ratio, dtype=complex)
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
+def phase_margin_deg(freq, loop_gain):
+    """Least phase margin over every downward unity crossing of |T|, for a loop whose feedback is negative at DC.
+
+    A loop whose gain never reaches unity has no crossing, and is given 180 degrees."""
+    freq = np.asarray(freq, dtype=float)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    _arrays(freq, np.abs(loop_gain))
+    magnitude = np.abs(loop_gain)
+    if magnitude[-1] >= 1:
+        raise ValueError(f"loop gain is still {magnitude[-1]:.3g} at {freq[-1]:.3g} Hz, so the sweep misses the crossing")
+    downward = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0] + 1
+    if len(downward) == 0:
+        return 180.0
+    phase = np.unwrap(np.angle(loop_gain))
+    # negative feedback at DC means T is positive there, so only whole turns are taken off
+    phase -= 2 * math.pi * round(phase[0] / (2 * math.pi))
+    margins = []
+    for k in downward:
+        weight = math.log(magnitude[k - 1]) / (math.log(magnitude[k - 1]) - math.log(magnitude[k]))
+        margins.append(180 + math.degrees(phase[k - 1] + weight * (phase[k] - phase[k - 1])))
+    return float(min(margins))
+
+
+def worst(values, lowest=True):
+    """The worst of several named figures: (name, value)."""
+    if not values:
+        raise ValueError("no figures to choose from")
+    pick = min if lowest else max
+    name = pick(values, key=values.get)
+    return name, values[name]
+
+
+def input_referred(output_noise, gain):
+    gain = abs(complex(gain))
+    if gain == 0 or not math.isfinite(output_noise):
+        raise ValueError("no gain to refer the noise through")
+    return output_noise / gain
+
+
+def least_ripple_code(ripples):
+    """The code of least ripple in an exhaustive sweep; on a tie the lower code."""
+    if len(ripples) < 2:
+        raise ValueError("a code sweep needs more than one code")
+    return min(sorted(ripples), key=lambda code: ripples[code])
