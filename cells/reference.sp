@@ -44,7 +44,7 @@ xvb_ref vb_ref vb_sink_gate vss vss sg13_lv_nmos w=20u l=1u ng=5 $ wide, gate st
 xvb_sink vb vb_sink_gate vss vss sg13_lv_nmos w=20u l=1u ng=5 $ 1:1 with the reference
 xvb_ref_fixed vb_ref nbias vss vss sg13_lv_nmos w=3.5u l=2u ng=5 $ 3.5 units, 60% of the feed
 xvb_sink_fixed vb nbias vss vss sg13_lv_nmos w=3.5u l=2u ng=5 $ 1:1 with the reference
-xvb_tail vb_tail pbias vdd vdd sg13_lv_pmos w=2u l=1u $ one unit, 2 uA
+xvb_tail vb_tail pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=4 $ four units, 8 uA: the sink loop must settle within a trim step
 xvb_input_ref vb_mirror vb_ref vb_tail vb_tail sg13_lv_pmos w=4u l=0.13u $ high vth keeps the pair saturated with inputs near 0 V
 xvb_input vb_sink_gate vb vb_tail vb_tail sg13_lv_pmos w=4u l=0.13u $ matched input
 xvb_load_diode vb_mirror vb_mirror vss vss sg13_lv_nmos w=4u l=2u ng=2 $ vgs near the sink gate, low offset
@@ -52,22 +52,24 @@ xvb_load vb_sink_gate vb_mirror vss vss sg13_lv_nmos w=4u l=2u ng=2 $ matched lo
 xvb_comp vb_sink_gate vss cap_cmim w=10u l=10u $ 150 fF dominant pole
 
 * vbr stack
-xvbr_feed ivbr pbias vdd vdd sg13_lv_pmos w=10u l=1u ng=5 $ 5 units, 10 uA
-xvbr_ndiode ivbr ivbr vss vss sg13_lv_nmos w=1u l=0.13u $ m1 density at 1/200
-xvbr_pdiode vbr vbr ivbr ivbr sg13_lv_pmos w=3u l=0.13u $ follower density at 1/200
+* four times the vb stack: vbr must settle within a trim step and shrug off the ladder's switching charge
+xvbr_feed ivbr pbias vdd vdd sg13_lv_pmos w=40u l=1u ng=20 $ 20 units, 40 uA
+xvbr_ndiode ivbr ivbr vss vss sg13_lv_nmos w=4u l=0.13u ng=4 $ four vb-stack diodes, m1 density at 1/50
+xvbr_pdiode vbr vbr ivbr ivbr sg13_lv_pmos w=12u l=0.13u ng=4 $ four vb-stack diodes, follower density at 1/50
 
 * vbr sink
-* takes 10 uA plus the 12 uA calibration unit. without the fixed share that unit held vbr near vdd after a slow ramp.
+* takes 40 uA plus the 12 uA calibration unit. without the fixed share that unit held vbr near vdd after a slow ramp.
 xvbr_ref_feed vbr_ref pbias vdd vdd sg13_lv_pmos w=10u l=1u ng=5 $ 5 units, 10 uA
 xvbr_ref vbr_ref vbr_sink_gate vss vss sg13_lv_nmos w=20u l=1u ng=5 $ wide, gate stays low at vbr 0.03 V
-xvbr_sink vbr vbr_sink_gate vss vss sg13_lv_nmos w=44u l=1u ng=11 $ 2.2 times the reference, 22 uA
+xvbr_sink vbr vbr_sink_gate vss vss sg13_lv_nmos w=104u l=1u ng=26 $ 5.2 times the reference, 52 uA
 xvbr_ref_fixed vbr_ref nbias vss vss sg13_lv_nmos w=3.5u l=2u ng=5 $ 3.5 units, 60% of the feed
-xvbr_sink_fixed vbr nbias vss vss sg13_lv_nmos w=7.7u l=2u ng=11 $ 2.2 times the reference
-xvbr_tail vbr_tail pbias vdd vdd sg13_lv_pmos w=2u l=1u $ one unit, 2 uA
+xvbr_sink_fixed vbr nbias vss vss sg13_lv_nmos w=18.2u l=2u ng=26 $ 5.2 times the reference
+xvbr_tail vbr_tail pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=4 $ four units, 8 uA: the sink loop must settle within a trim step
 xvbr_input_ref vbr_mirror vbr_ref vbr_tail vbr_tail sg13_lv_pmos w=4u l=0.13u $ high vth keeps the pair saturated with inputs near 0 V
 xvbr_input vbr_sink_gate vbr vbr_tail vbr_tail sg13_lv_pmos w=4u l=0.13u $ matched input
 xvbr_load_diode vbr_mirror vbr_mirror vss vss sg13_lv_nmos w=4u l=2u ng=2 $ vgs near the sink gate, low offset
 xvbr_load vbr_sink_gate vbr_mirror vss vss sg13_lv_nmos w=4u l=2u ng=2 $ matched load
 xvbr_comp vbr_sink_gate vss cap_cmim w=10u l=10u $ 150 fF dominant pole
+xvbr_decap vbr vss cap_cmim w=36u l=36u $ 2 pF holds vbr through the step and reset edges
 
 .ends reference

@@ -37,7 +37,8 @@ xmmaster vbp vbp vdd vdd sg13_lv_pmos w=2u l=0.13u
 * vbp carries 0.4 mm of load gate; the extra 1.35 pF keeps master noise out of the loads at 2 GHz
 xcdec vdd vbp cap_cmim w=30u l=30u
 
-* copies for the vb stacks, 1/200 of a cell load
+* copy for the vb stack, 1/200 of a cell load
 xmivb ivb vbp vdd vdd sg13_lv_pmos w=1u l=0.13u
-xmivbr ivbr vbp vdd vdd sg13_lv_pmos w=1u l=0.13u
+* copy for the replica stack, 1/50 of a cell load
+xmivbr ivbr vbp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4
 .ends trimdac

@@ -15,6 +15,7 @@ RAMP_US = 0.2
 # minimum reset time after vdd is valid: twice the slowest bias settling (vbr, 257 ns at slow_cold)
 RESET_US = 0.5
 POWER_UP_CODE = 16
+SUPPLY_PIN_OHM = 0.5
 CODE_BITS = 5
 KRATIO = None  # the design value is the default in cells/quedal.sp and cells/channel.sp
 
@@ -38,10 +39,11 @@ def setting():
         raise SystemExit(f"not run by signoff: {missing} is not set")
 
 
-def preamble(run, title):
+def preamble(run, title, supply=True):
     includes = [f'.include "{run.header}"', f'.include "{STDCELLS}"', f'.include "{run.netlist}"']
     includes += [f'.include "{ROOT / "cells" / (level + ".sp")}"' for level in LEVELS]
-    return "\n".join([title, *includes, ".options method=gear reltol=1e-4", "vdd vdd 0 {vdd}"]) + "\n"
+    lines = [title, *includes, ".options method=gear reltol=1e-4"] + (["vdd vdd 0 {vdd}"] if supply else [])
+    return "\n".join(lines) + "\n"
 
 
 def simulate(run, name, deck, minutes=20):
@@ -74,11 +76,11 @@ def calibration_deck(run, kratio=KRATIO):
     release = (RAMP_US + RESET_US) * 1e-6
     stop = release + 66 * CLOCK_NS * 1e-9 + 150e-9
     k = f" kratio={kratio}" if kratio is not None else ""
-    return preamble(run, "calibration from a supply ramp") + f"""
+    return preamble(run, "calibration from a supply ramp", supply=False) + f"""
 .param tramp={RAMP_US}u trel={release}
 vdd_ramp vdd_src 0 pwl(0 0 {{tramp}} {{vdd}})
 * supply pin: bond and package resistance
-rsupply vdd_src vdd 0.5
+rsupply vdd_src vdd {SUPPLY_PIN_OHM}
 vclk clk_src 0 pulse(0 {{vdd}} 5n 100p 100p {CLOCK_NS / 2 - 0.1}n {CLOCK_NS}n)
 rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 {{trel}} 0 {{trel+200p}} {{vdd}})
@@ -96,9 +98,8 @@ cload out 0 100f
 set wr_singlescale
 set wr_vecnames
 tran 100p {stop} 0 500p
-let isupply = (v(vdd_src) - v(vdd))/0.5
-linearize v(clk) v(rst_n) v(done) v(c4) v(c3) v(c2) v(c1) v(c0) isupply
-wrdata calibration.txt v(clk) v(rst_n) v(done) v(c4) v(c3) v(c2) v(c1) v(c0) isupply
+linearize v(clk) v(rst_n) v(done) v(c4) v(c3) v(c2) v(c1) v(c0) v(vdd_src) v(vdd)
+wrdata calibration.txt v(clk) v(rst_n) v(done) v(c4) v(c3) v(c2) v(c1) v(c0) v(vdd_src) v(vdd)
 .endc
 .end
 """
@@ -114,9 +115,10 @@ class Calibration:
 
 def read_calibration(path, vdd):
     data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[1] != 10 or data.shape[0] < 100:
+    if data.shape[1] != 11 or data.shape[0] < 100:
         raise RuntimeError(f"{path}: calibration waveform has shape {data.shape}")
-    time, clk, rst_n, done, *bits, current = data.T
+    time, clk, rst_n, done, *bits, source, supply = data.T
+    current = (source - supply) / SUPPLY_PIN_OHM
     half = vdd / 2
     release = _first_rise(time, rst_n, half)
     if release is None:
@@ -126,13 +128,13 @@ def read_calibration(path, vdd):
     if finish is None:
         # no end of calibration: the cycle count is the whole run, and power is taken over its last 100 ns
         tail = time > time[-1] - 100e-9
-        return Calibration(code, 0, int(round((time[-1] - release) / (CLOCK_NS * 1e-9))), float(np.mean(current[tail]) * vdd * 1e3))
+        return Calibration(code, 0, int(round((time[-1] - release) / (CLOCK_NS * 1e-9))), float(np.mean(current[tail] * source[tail]) * 1e3))
     rising = np.nonzero((clk[:-1] < half) & (clk[1:] >= half))[0]
     edges = time[rising + 1]
     cycles = int(np.sum((edges > release) & (edges <= finish)))
     stays = bool(np.all(done[time >= finish + 1e-9] > half))
     window = (time > finish + 20e-9) & (time <= time[-1])
-    power = float(np.mean(current[window]) * vdd * 1e3)
+    power = float(np.mean(current[window] * source[window]) * 1e3)
     return Calibration(code, int(stays), cycles, power)
 
 

@@ -12,8 +12,9 @@ module quedal_cal (
   output logic       done
 );
 
-  localparam logic [3:0] ZeroRelease = 4'd5;
-  localparam logic [3:0] StepRise = 4'd6;
+  // the replica bias needs seven cycles after a code change, the replica step only two
+  localparam logic [3:0] ZeroRelease = 4'd7;
+  localparam logic [3:0] StepRise = 4'd8;
   localparam logic [3:0] StrobeRise = 4'd10;
   localparam logic [3:0] Decide = 4'd11;
 

@@ -1,0 +1,104 @@
+"""Calibration sweeps at each corner: the code of least ripple, the replica gain there (the divider ratio k),
+the bias levels and the load margins over all 32 codes."""
+import argparse
+import re
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from quedal import bench, measure, spice
+
+LEAVES = ["inductor", "apcell", "follower", "frontend", "replica", "trimdac", "reference", "calnet", "comparator", "callogic"]
+
+
+def prepare(corner, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.spiceinit(folder)
+    (folder / "header.spice").write_text(spice.header(corner))
+    (folder / "cells.spice").write_text("".join((bench.ROOT / "cells" / f"{cell}.sp").read_text() for cell in LEAVES))
+    values = spice.CORNERS[corner]
+    return bench.Setting(corner, values["vdd"], values["temp"], folder, folder / "header.spice", folder / "cells.spice")
+
+
+LOADS = {"cell1": "xdut.xcore.xcell1.xmload", "cell2": "xdut.xcore.xcell2.xmload", "replica": "xdut.xcore.xrep.xmload"}
+PROBES = [f"$&@n.{path}.nsg13_lv_pmos[{item}]" for path in LOADS.values() for item in ("vds", "vdss")]
+PROBES += ["$&v(xdut.xcore.g1)", "$&v(xdut.xcore.d1)", "$&@n.xdut.xcore.xrep.xmf.nsg13_lv_pmos[ids]"]
+R1_OHM = 102.0
+
+
+def replica_deck(run, codes):
+    """The replica drain and the tap, step off and on, at each code."""
+    control = []
+    for code in codes:
+        control += bench.set_code(code, run.vdd)
+        for level, state in ((0, "off"), (run.vdd, "on")):
+            control += [f"alter vstep dc = {level}", "op",
+                        f"echo step {code} {state} $&v(xdut.rstep) $&v(xdut.d_r) $&v(xdut.xcal.tap)",
+                        f"echo bias {code} {state} $&v(xdut.vb) $&v(xdut.vbr) " + " ".join(PROBES), "destroy all"]
+    instance = bench.channel_instance().replace("xtiestep stepc vdd 0 sg13g2_tielo", "vstep stepraw 0 dc 0\nxbufstep stepc stepraw vdd 0 sg13g2_buf_2")
+    return bench.preamble(run, "replica steps") + instance + f"""
+vsig sig 0 dc 0
+rsig sig in 50
+.control
+{chr(10).join(control)}
+.endc
+.end
+"""
+
+
+def sweep(corner, root):
+    run = prepare(corner, (root / corner).resolve())
+    codes = range(2 ** bench.CODE_BITS)
+    bench.simulate(run, "response", bench.response_deck(run, codes))
+    ripple = {}
+    for code in codes:
+        freq, gain, _ = bench.read_response(run.folder / f"response_{code:02d}.txt")
+        ripple[code] = measure.ripple_db(freq, gain)
+    log = bench.simulate(run, "replica", replica_deck(run, codes))
+    levels, bias = {}, {}
+    for code, state, rstep, drain, tap in re.findall(r"(?m)^step (\d+) (on|off) (\S+) (\S+) (\S+)", log):
+        levels[(int(code), state)] = tuple(map(float, (rstep, drain, tap)))
+    for code, state, numbers in re.findall(r"(?m)^bias (\d+) (on|off) (.*)$", log):
+        bias[(int(code), state)] = list(map(float, numbers.split()))
+    if len(levels) != 2 * len(codes) or len(bias) != 2 * len(codes):
+        raise RuntimeError(f"{corner}: the replica deck printed {len(levels)} step and {len(bias)} bias lines")
+
+    gain, margin, r1_current, kept = {}, [], [], []
+    for code in codes:
+        (r0, d0, t0), (r1, d1, t1) = levels[(code, "off")], levels[(code, "on")]
+        gain[code] = (d0 - d1) / (r1 - r0)
+        for state in ("off", "on"):
+            values = bias[(code, state)][2:]
+            pairs = values[:2 * len(LOADS)]
+            margin.append(min(abs(pairs[k]) - abs(pairs[k + 1]) for k in range(0, len(pairs), 2)))
+            g1, d1_node, _ = values[2 * len(LOADS):]
+            r1_current.append((g1 - d1_node) / R1_OHM)
+        kept.append(abs(bias[(code, "on")][-1]) / abs(bias[(code, "off")][-1]))
+    best = measure.least_ripple_code(ripple)
+    span = [min(best + 1, codes[-1]), max(best - 1, 0)]
+    return dict(corner=corner, best=best, ripple=ripple[best], gain=gain, k=gain[best],
+                gain_per_lsb=(gain[span[0]] - gain[span[1]]) / (span[0] - span[1]),
+                vb=[bias[key][0] for key in bias], vbr=[bias[key][1] for key in bias],
+                step=[levels[key][0] for key in levels], margin=min(margin),
+                r1_current=(min(r1_current), max(r1_current)), kept=min(kept))
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", action="append")
+    parser.add_argument("--out", default="build/sizing/kratio")
+    args = parser.parse_args()
+    corners = args.corner or ["tt", "slow", "slow_cold", "fast", "fs", "sf"]
+    with ThreadPoolExecutor(3) as pool:
+        results = list(pool.map(lambda corner: sweep(corner, Path(args.out)), corners))
+    for result in results:
+        print(f"{result['corner']:10s} least-ripple code {result['best']:2d} ({result['ripple']:.3f} dB), "
+              f"replica gain there {result['k']:.4f}, per lsb {result['gain_per_lsb']:.4f}")
+        print("  replica gain by code: " + " ".join(f"{result['gain'][code]:.3f}" for code in sorted(result['gain'])))
+        print(f"  vb {min(result['vb']):.3f} to {max(result['vb']):.3f} V, vbr {min(result['vbr']):.3f} to {max(result['vbr']):.3f} V, "
+              f"step levels {min(result['step']):.3f} to {max(result['step']):.3f} V")
+        print(f"  least load vsd - vdsat {result['margin'] * 1e3:.0f} mV, r1 dc current {result['r1_current'][0] * 1e3:.3f} "
+              f"to {result['r1_current'][1] * 1e3:.3f} mA, replica follower keeps {result['kept'] * 100:.0f}% of its current in the step")
+
+
+if __name__ == "__main__":
+    main()
