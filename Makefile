@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all logic sizing test channel signoff ci clean
+.PHONY: all logic sizing calsweep test channel signoff ci clean
 
 all: logic sizing
 
@@ -15,6 +15,10 @@ build/rtl/quedal_cal.vvp: rtl/quedal_cal.sv
 sizing:
 	$(PYTHON) -m sizing.gmid --corner tt --corner fs --corner slow_cold
 	$(PYTHON) -m sizing.design_point
+
+# corner sweeps that set k, run outside CI
+calsweep:
+	$(PYTHON) -m sizing.calsweep
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -31,15 +31,9 @@ rsig sig in 50
 """
 
 
-def fundamental_dbm(path, load=50.0):
-    """Output fundamental over whole periods after settling, as the power it would put in a matched load."""
+def fundamental_dbm(path):
     time, (wave,) = bench.table(path, 1)
-    period = 1 / FREQ
-    window = time >= PERIODS_SETTLE * period - 1e-15
-    time, wave = time[window], wave[window]
-    phase = 2 * np.pi * FREQ * time
-    amplitude = 2 * abs(np.trapezoid(wave * np.exp(-1j * phase), time) / (time[-1] - time[0]))
-    return 10 * np.log10(amplitude ** 2 / (2 * load) / 1e-3)
+    return measure.tone_dbm(time, wave, FREQ, start=PERIODS_SETTLE / FREQ)
 
 
 def main():

@@ -52,6 +52,21 @@ def delay_deviation_pct(freq, delay, low=0.3e9, high=3e9, reference=1e9):
     return float(np.max(np.abs(delay[band] / base - 1)) * 100)
 
 
+def tone_dbm(time, wave, freq, start=0.0, load=50.0):
+    """Power of the component at freq, over whole periods from start, as it would reach a matched load."""
+    time, wave = _arrays(time, wave)
+    keep = time >= start - 1e-15
+    time, wave = time[keep], wave[keep]
+    periods = math.floor((time[-1] - time[0]) * freq + 1e-6)
+    if periods < 2:
+        raise ValueError("fewer than two whole periods to read the tone from")
+    keep = time <= time[0] + periods / freq + 1e-15
+    time, wave = time[keep], wave[keep]
+    phase = 2 * np.pi * freq * time
+    amplitude = 2 * abs(np.trapezoid(wave * np.exp(-1j * phase), time) / (time[-1] - time[0]))
+    return 10 * math.log10(amplitude ** 2 / (2 * load) / 1e-3)
+
+
 def available_dbm(source_peak_v, resistance=50.0):
     """Power that a source of this peak open-circuit voltage delivers into a matched load."""
     return 10 * math.log10(source_peak_v ** 2 / (8 * resistance) / 1e-3)

@@ -85,7 +85,7 @@ def sweep(corner, root):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", action="append")
-    parser.add_argument("--out", default="build/sizing/kratio")
+    parser.add_argument("--out", default="build/sizing/calsweep")
     args = parser.parse_args()
     corners = args.corner or ["tt", "slow", "slow_cold", "fast", "fs", "sf"]
     with ThreadPoolExecutor(3) as pool:

@@ -10,8 +10,8 @@ BOLTZMANN = 1.380649e-23
 
 # committed sizes, as in cells/apcell.sp and cells/follower.sp
 M1 = dict(w_um=200, l_um=0.13, current=5.0e-3)
-FOLLOWER = dict(w_um=600, l_um=0.13, current=2.0e-3)
-LOAD = dict(w_um=600, l_um=0.3, current=5.0e-3)
+FOLLOWER = dict(w_um=600, l_um=0.13, current=1.74e-3)
+LOAD = dict(w_um=200, l_um=0.13, current=5.0e-3)
 R1 = 102.0
 INDUCTOR = 0.25e-9
 CC_BOTTOM = 60e-15

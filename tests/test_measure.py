@@ -154,3 +154,17 @@ def test_least_ripple_code_in_both_orders():
     assert measure.least_ripple_code({5: 0.1, 2: 0.1}) == 2
     with pytest.raises(ValueError):
         measure.least_ripple_code({1: 0.1})
+
+
+def test_tone_power_of_known_sine():
+    time = np.arange(0, 6e-9, 5e-12)
+    wave = 0.1 * np.sin(2 * np.pi * 2e9 * time) + 0.05 * np.sin(2 * np.pi * 4e9 * time) + 0.3
+    # 0.1 V peak into 50 ohm is 0.1 mW
+    assert measure.tone_dbm(time, wave, 2e9, start=1e-9) == pytest.approx(-10.0, abs=0.05)
+    assert measure.tone_dbm(time, 2 * wave, 2e9) == pytest.approx(-10.0 + 6.02, abs=0.05)
+
+
+def test_tone_needs_whole_periods():
+    time = np.arange(0, 0.6e-9, 5e-12)
+    with pytest.raises(ValueError):
+        measure.tone_dbm(time, np.sin(2 * np.pi * 2e9 * time), 2e9)

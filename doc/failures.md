@@ -29,3 +29,11 @@ In the first reference, a 50 µs supply ramp left vbr near vdd at tt, slow_cold 
 ## Follower current sources moved with corner
 
 Without a cascode, the vbpf unit current moved ±7% over the corners, because the NMOS output conductance of the kit hardly falls with longer channels. The vbpf diode is now fed by a cascoded NMOS mirror with self-biased cascodes.
+
+## Trim decisions upset by vbr drift
+
+With k set from the static sweeps, the calibration at tt kept landing one to two codes below the sweep's prediction, whatever k was. The replica bias vbr was still moving by 0.3 to 4 mV between the release of the comparator reset and the strobe, and a vbr drift reaches the comparator as (1 + |A|) times itself, against 0.5 mV for one LSB. The vbr stack now runs at four times the vb stack current with 2 pF on vbr, and the logic gives the code seven cycles to settle and the step two. The drift in the last trials fell to 0.1 to 0.2 mV, and the tt code moved to within one code of the least-ripple code.
+
+## Supply ramp bypassed by the bench's own supply
+
+The first calibration deck kept the fixed supply source of the other decks beside the ramp source and its pin resistor, so the chip saw its full supply from time zero and the power figure was the ramp source's current into that fixed source. The calibration deck now has the ramp as its only supply.
