@@ -7,22 +7,18 @@ from quedal import bench, measure
 def main():
     run = bench.setting()
     cal = bench.calibrate(run)
-    codes = range(2 ** bench.CODE_BITS)
-    bench.simulate(run, "response", bench.response_deck(run, codes))
+    responses = bench.code_sweep(run)
+    ripple = {code: measure.ripple_db(freq, gain) for code, (freq, gain, _) in responses.items()}
 
-    ripple = {}
-    for code in codes:
-        freq, gain, phase = bench.read_response(run.folder / f"response_{code:02d}.txt")
-        ripple[code] = measure.ripple_db(freq, gain)
-        if code == cal.code:
-            delay = measure.group_delay(freq, phase)
-            figures = {
-                "gd_1g_ps": measure.at(freq, delay, 1e9) * 1e12,
-                "gd_2g_ps": measure.at(freq, delay, 2e9) * 1e12,
-                "gd_dev_pct": measure.delay_deviation_pct(freq, delay),
-                "gd_dev_4g_pct": measure.delay_deviation_pct(freq, delay, high=4e9),
-                "gain_1g_db": measure.at(freq, gain, 1e9),
-            }
+    freq, gain, phase = responses[cal.code]
+    delay = measure.group_delay(freq, phase)
+    figures = {
+        "gd_1g_ps": measure.at(freq, delay, 1e9) * 1e12,
+        "gd_2g_ps": measure.at(freq, delay, 2e9) * 1e12,
+        "gd_dev_pct": measure.delay_deviation_pct(freq, delay),
+        "gd_dev_4g_pct": measure.delay_deviation_pct(freq, delay, high=4e9),
+        "gain_1g_db": measure.at(freq, gain, 1e9),
+    }
     best = measure.least_ripple_code(ripple)
     figures |= {
         "ripple_db": ripple[cal.code],
@@ -35,8 +31,7 @@ def main():
         "power_mw": cal.power_mw,
     }
     figures |= {f"ripple_code_{code:02d}_db": value for code, value in ripple.items()}
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    bench.report(figures)
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ import numpy as np
 
 from quedal import bench, measure
 
-WIRING = {"40f": "40f", "600f": "600f"}
+WIRING = ("40f", "600f")
 
 
 def deck(run, code, wiring):
@@ -74,10 +74,9 @@ def main():
             freq, gain = loop_gain(run.folder, cell, wiring)
             margins[f"pm_cell{cell}_{wiring}_deg"] = measure.phase_margin_deg(freq, gain)
             margins[f"loop_dc_cell{cell}_{wiring}"] = float(np.real(gain[0]))
-    worst_name, worst_value = measure.worst({k: v for k, v in margins.items() if k.startswith("pm_")})
+    _, worst_value = measure.worst({k: v for k, v in margins.items() if k.startswith("pm_")})
     figures = {"code_cal": cal.code, **margins, "pm_deg": worst_value}
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    bench.report(figures)
 
 
 if __name__ == "__main__":

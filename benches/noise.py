@@ -67,8 +67,7 @@ def main():
         label = re.sub(r"^n\.(xdut\.)?(xcore\.)?", "", device)
         label = re.sub(r"\.(n|nsg13_lv_[np]mos|nr\d*)$", "", label).replace(".", "_")
         figures[f"share_{label}_pct"] = 100 * value ** 2 / total
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    bench.report(figures)
 
 
 if __name__ == "__main__":

@@ -43,8 +43,7 @@ def main():
     output = [fundamental_dbm(run.folder / f"tone_{n:02d}.txt") for n in range(len(LEVELS_DBM))]
     figures = {"code_cal": cal.code, "p1db_dbm": measure.compression_point_dbm(LEVELS_DBM, output),
                "gain_small_db": output[0] - LEVELS_DBM[0]}
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    bench.report(figures)
 
 
 if __name__ == "__main__":

@@ -62,6 +62,12 @@ def simulate(run, name, deck, minutes=20):
     return log
 
 
+def report(figures):
+    """Figures as signoff reads them, one 'name = number' a line."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def table(path, columns):
     """Columns of an ngspice wrdata file, which repeats the scale before every vector."""
     data = np.loadtxt(path, ndmin=2)
@@ -196,3 +202,10 @@ rsig sig in 50
 def read_response(path):
     freq, (magnitude, phase) = table(path, 2)
     return freq, 20 * np.log10(magnitude), phase
+
+
+def code_sweep(run):
+    """Frequency, gain in dB and phase at every code."""
+    codes = range(2 ** CODE_BITS)
+    simulate(run, "response", response_deck(run, codes))
+    return {code: read_response(run.folder / f"response_{code:02d}.txt") for code in codes}

@@ -48,11 +48,7 @@ rsig sig in 50
 def sweep(corner, root):
     run = prepare(corner, (root / corner).resolve())
     codes = range(2 ** bench.CODE_BITS)
-    bench.simulate(run, "response", bench.response_deck(run, codes))
-    ripple = {}
-    for code in codes:
-        freq, gain, _ = bench.read_response(run.folder / f"response_{code:02d}.txt")
-        ripple[code] = measure.ripple_db(freq, gain)
+    ripple = {code: measure.ripple_db(freq, gain) for code, (freq, gain, _) in bench.code_sweep(run).items()}
     log = bench.simulate(run, "replica", replica_deck(run, codes))
     levels, bias = {}, {}
     for code, state, rstep, drain, tap in re.findall(r"(?m)^step (\d+) (on|off) (\S+) (\S+) (\S+)", log):
