@@ -16,6 +16,8 @@ RAMP_US = 0.2
 RESET_US = 0.5
 POWER_UP_CODE = 16
 SUPPLY_PIN_OHM = 0.5
+# calibration waveforms, in the order read_calibration takes them
+WAVES = "v(clk) v(rst_n) v(done) v(c4) v(c3) v(c2) v(c1) v(c0) v(vdd_src) v(vdd)"
 CODE_BITS = 5
 KRATIO = None  # the design value is the default in cells/quedal.sp and cells/channel.sp
 
@@ -104,8 +106,8 @@ cload out 0 100f
 set wr_singlescale
 set wr_vecnames
 tran 100p {stop} 0 500p
-linearize v(clk) v(rst_n) v(done) v(c4) v(c3) v(c2) v(c1) v(c0) v(vdd_src) v(vdd)
-wrdata calibration.txt v(clk) v(rst_n) v(done) v(c4) v(c3) v(c2) v(c1) v(c0) v(vdd_src) v(vdd)
+linearize {WAVES}
+wrdata calibration.txt {WAVES}
 .endc
 .end
 """

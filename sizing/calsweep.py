@@ -2,12 +2,14 @@
 the bias levels and the load margins over all 32 codes."""
 import argparse
 import re
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from quedal import bench, measure, spice
 
-LEAVES = ["inductor", "apcell", "follower", "frontend", "replica", "trimdac", "reference", "calnet", "comparator", "callogic"]
+with open(bench.ROOT / "signoff/quedal.toml", "rb") as handle:
+    LEAVES = tomllib.load(handle)["library"]["cells"]
 
 
 def prepare(corner, folder):
