@@ -16,6 +16,8 @@ CORNERS = {
     "fast": dict(mos="ff", res="bcs", cap="bcs", temp=-40, vdd=1.32),
     "fs": dict(mos="fs", res="typ", cap="typ", temp=27, vdd=1.2),
     "sf": dict(mos="sf", res="typ", cap="typ", temp=27, vdd=1.2),
+    "slow_bcs": dict(mos="ss", res="bcs", cap="bcs", temp=85, vdd=1.08),
+    "fast_hot": dict(mos="ff", res="bcs", cap="bcs", temp=85, vdd=1.08),
 }
 
 
