@@ -9,16 +9,16 @@ vibias ibias ibias_dac 0
 xdacdiode ibias_dac ibias_dac 0 0 sg13_lv_nmos w=2u l=1u
 
 * dac copies into the vb stacks, mid code
-iivb ivb_gate 0 25u
-xivb_diode ivb_gate ivb_gate vdd vdd sg13_lv_pmos w=10u l=1u
-xivb_copy ivb ivb_gate vdd vdd sg13_lv_pmos w=10u l=1u
-iivbr ivbr_gate 0 25u
-xivbr_diode ivbr_gate ivbr_gate vdd vdd sg13_lv_pmos w=10u l=1u
-xivbr_copy ivbr ivbr_gate vdd vdd sg13_lv_pmos w=10u l=1u
+iivb ivb_gate 0 500u
+xivb_diode ivb_gate ivb_gate vdd vdd sg13_lv_pmos w=200u l=1u ng=20
+xivb_copy ivb ivb_gate vdd vdd sg13_lv_pmos w=200u l=1u ng=20
+iivbr ivbr_gate 0 500u
+xivbr_diode ivbr_gate ivbr_gate vdd vdd sg13_lv_pmos w=200u l=1u ng=20
+xivbr_copy ivbr ivbr_gate vdd vdd sg13_lv_pmos w=200u l=1u ng=20
 
-* follower current sources on vbpf
+* follower current sources on vbpf: two followers and the replica's
 vfollower follower_out 0 0.6
-xfollowers follower_out vbpf vdd vdd sg13_lv_pmos w=380u l=0.3u ng=190
+xfollowers follower_out vbpf vdd vdd sg13_lv_pmos w=752u l=0.3u ng=376
 
 * calibration unit steered through the step ladder into vbr
 xcal_unit ladder_top vbpf vdd vdd sg13_lv_pmos w=2u l=0.3u

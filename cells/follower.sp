@@ -2,8 +2,6 @@
 .subckt follower inp fg out vb vbpf vdd vss
 * 3 pF, top plate on the high-impedance gate side
 xcc fg inp cap_cmim w=44.7u l=44.7u
-* bottom-plate and wire load of cc
-xcpar inp vss cparasitic c=60f
 * 62 kohm with cc puts the input corner near 0.9 MHz
 xrb fg vb vss rhigh w=0.5u l=19u
 * gm/id near 13 at 3.3 uA/um, well on source: ro near 28 ohm at 2 mA

@@ -32,44 +32,50 @@ xfeed_cascode vbpf feed_top feed_drain vss sg13_lv_nmos w=8u l=0.5u ng=4 $ satur
 xfeed_mirror feed_drain feed_gate vss vss sg13_lv_nmos w=12u l=2u ng=12 $ 12 units, 24 uA
 
 * vb stack
-xvb_feed ivb pbias vdd vdd sg13_lv_pmos w=10u l=1u ng=5 $ 5 units, 10 uA
-xvb_ndiode ivb ivb vss vss sg13_lv_nmos w=1u l=0.13u $ m1 density at 1/200
-xvb_pdiode vb vb ivb ivb sg13_lv_pmos w=3u l=0.13u $ follower density at 1/200
+* 1/10 of a cell at its densities and lengths. the feed and the sink reference come from vbpf,
+* so the pmos diode carries the follower's density whatever biases the followers.
+xvb_feed ivb vbpf vdd vdd sg13_lv_pmos w=34u l=0.3u ng=17 $ 17 follower units against 167
+xvb_ndiode ivb ivb vss vss sg13_lv_nmos w=20u l=0.13u ng=4 $ m1 at 1/10
+xvb_pdiode vb vb ivb ivb sg13_lv_pmos w=60u l=0.13u ng=12 $ follower at 1/10
 
 * vb sink
-* the sink runs into triode at low vb. its drain is held at the drain of a reference pair fed 10 uA,
-* so it copies that current at any vb. the fixed share keeps some sink current while the amplifier is cut off.
-xvb_ref_feed vb_ref pbias vdd vdd sg13_lv_pmos w=10u l=1u ng=5 $ 5 units, 10 uA
-xvb_ref vb_ref vb_sink_gate vss vss sg13_lv_nmos w=20u l=1u ng=5 $ wide, gate stays low at vb 0.03 V
-xvb_sink vb vb_sink_gate vss vss sg13_lv_nmos w=20u l=1u ng=5 $ 1:1 with the reference
-xvb_ref_fixed vb_ref nbias vss vss sg13_lv_nmos w=3.5u l=2u ng=5 $ 3.5 units, 60% of the feed
-xvb_sink_fixed vb nbias vss vss sg13_lv_nmos w=3.5u l=2u ng=5 $ 1:1 with the reference
-xvb_tail vb_tail pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=4 $ four units, 8 uA: the sink loop must settle within a trim step
+* the sink runs into triode at low vb. its drain is held at the drain of a reference pair fed one
+* follower unit, so it copies that current at any vb. the fixed share keeps some sink current while
+* the amplifier is cut off. a follower-density diode lifts the reference feed's drain to a follower
+* output, because at the short length a 0.5 V longer vsd gave 7% more current and 6 mV off vb.
+xvb_ref_feed vb_ref_top vbpf vdd vdd sg13_lv_pmos w=2u l=0.3u $ one follower unit
+xvb_ref_level vb_ref vb_ref vb_ref_top vb_ref_top sg13_lv_pmos w=3.6u l=0.13u $ follower density at 12 uA
+xvb_ref vb_ref vb_sink_gate vss vss sg13_lv_nmos w=10u l=0.5u ng=5 $ wide, gate stays low at vb 0.03 V
+xvb_sink vb vb_sink_gate vss vss sg13_lv_nmos w=170u l=0.5u ng=85 $ 17 times the reference, as the feed
+xvb_ref_fixed vb_ref nbias vss vss sg13_lv_nmos w=3.5u l=2u ng=5
+xvb_sink_fixed vb nbias vss vss sg13_lv_nmos w=59.5u l=2u ng=85
+xvb_tail vb_tail pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=4 $ 8 uA: the sink loop must settle within a trim step
 xvb_input_ref vb_mirror vb_ref vb_tail vb_tail sg13_lv_pmos w=4u l=0.13u $ high vth keeps the pair saturated with inputs near 0 V
-xvb_input vb_sink_gate vb vb_tail vb_tail sg13_lv_pmos w=4u l=0.13u $ matched input
+xvb_input vb_sink_gate vb vb_tail vb_tail sg13_lv_pmos w=4u l=0.13u
 xvb_load_diode vb_mirror vb_mirror vss vss sg13_lv_nmos w=4u l=2u ng=2 $ vgs near the sink gate, low offset
-xvb_load vb_sink_gate vb_mirror vss vss sg13_lv_nmos w=4u l=2u ng=2 $ matched load
-xvb_comp vb_sink_gate vss cap_cmim w=10u l=10u $ 150 fF dominant pole
+xvb_load vb_sink_gate vb_mirror vss vss sg13_lv_nmos w=4u l=2u ng=2
+xvb_comp vb_sink_gate vss cap_cmim w=10u l=10u $ 150 fF beside 0.6 pF of sink gate
 
 * vbr stack
-* four times the vb stack: vbr must settle within a trim step and shrug off the ladder's switching charge
-xvbr_feed ivbr pbias vdd vdd sg13_lv_pmos w=40u l=1u ng=20 $ 20 units, 40 uA
-xvbr_ndiode ivbr ivbr vss vss sg13_lv_nmos w=4u l=0.13u ng=4 $ four vb-stack diodes, m1 density at 1/50
-xvbr_pdiode vbr vbr ivbr ivbr sg13_lv_pmos w=12u l=0.13u ng=4 $ four vb-stack diodes, follower density at 1/50
+* the same as the vb stack, for the replica follower's gate behind the step ladder
+xvbr_feed ivbr vbpf vdd vdd sg13_lv_pmos w=34u l=0.3u ng=17
+xvbr_ndiode ivbr ivbr vss vss sg13_lv_nmos w=20u l=0.13u ng=4
+xvbr_pdiode vbr vbr ivbr ivbr sg13_lv_pmos w=60u l=0.13u ng=12
 
 * vbr sink
-* takes 40 uA plus the 12 uA calibration unit. without the fixed share that unit held vbr near vdd after a slow ramp.
-xvbr_ref_feed vbr_ref pbias vdd vdd sg13_lv_pmos w=10u l=1u ng=5 $ 5 units, 10 uA
-xvbr_ref vbr_ref vbr_sink_gate vss vss sg13_lv_nmos w=20u l=1u ng=5 $ wide, gate stays low at vbr 0.03 V
-xvbr_sink vbr vbr_sink_gate vss vss sg13_lv_nmos w=104u l=1u ng=26 $ 5.2 times the reference, 52 uA
-xvbr_ref_fixed vbr_ref nbias vss vss sg13_lv_nmos w=3.5u l=2u ng=5 $ 3.5 units, 60% of the feed
-xvbr_sink_fixed vbr nbias vss vss sg13_lv_nmos w=18.2u l=2u ng=26 $ 5.2 times the reference
-xvbr_tail vbr_tail pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=4 $ four units, 8 uA: the sink loop must settle within a trim step
-xvbr_input_ref vbr_mirror vbr_ref vbr_tail vbr_tail sg13_lv_pmos w=4u l=0.13u $ high vth keeps the pair saturated with inputs near 0 V
-xvbr_input vbr_sink_gate vbr vbr_tail vbr_tail sg13_lv_pmos w=4u l=0.13u $ matched input
-xvbr_load_diode vbr_mirror vbr_mirror vss vss sg13_lv_nmos w=4u l=2u ng=2 $ vgs near the sink gate, low offset
-xvbr_load vbr_sink_gate vbr_mirror vss vss sg13_lv_nmos w=4u l=2u ng=2 $ matched load
-xvbr_comp vbr_sink_gate vss cap_cmim w=10u l=10u $ 150 fF dominant pole
+* takes the feed plus the calibration unit. without the fixed share that unit held vbr near vdd after a slow ramp.
+xvbr_ref_feed vbr_ref_top vbpf vdd vdd sg13_lv_pmos w=2u l=0.3u
+xvbr_ref_level vbr_ref vbr_ref vbr_ref_top vbr_ref_top sg13_lv_pmos w=3.6u l=0.13u
+xvbr_ref vbr_ref vbr_sink_gate vss vss sg13_lv_nmos w=10u l=0.5u ng=5
+xvbr_sink vbr vbr_sink_gate vss vss sg13_lv_nmos w=180u l=0.5u ng=90 $ 18 units, feed and calibration unit
+xvbr_ref_fixed vbr_ref nbias vss vss sg13_lv_nmos w=3.5u l=2u ng=5
+xvbr_sink_fixed vbr nbias vss vss sg13_lv_nmos w=63u l=2u ng=90
+xvbr_tail vbr_tail pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=4
+xvbr_input_ref vbr_mirror vbr_ref vbr_tail vbr_tail sg13_lv_pmos w=4u l=0.13u
+xvbr_input vbr_sink_gate vbr vbr_tail vbr_tail sg13_lv_pmos w=4u l=0.13u
+xvbr_load_diode vbr_mirror vbr_mirror vss vss sg13_lv_nmos w=4u l=2u ng=2
+xvbr_load vbr_sink_gate vbr_mirror vss vss sg13_lv_nmos w=4u l=2u ng=2
+xvbr_comp vbr_sink_gate vss cap_cmim w=10u l=10u
 xvbr_decap vbr vss cap_cmim w=36u l=36u $ 2 pF holds vbr through the step and reset edges
 
 .ends reference

@@ -23,7 +23,7 @@ def prepare(corner, folder):
 
 LOADS = {"cell1": "xdut.xcore.xcell1.xmload", "cell2": "xdut.xcore.xcell2.xmload", "replica": "xdut.xcore.xrep.xmload"}
 PROBES = [f"$&@n.{path}.nsg13_lv_pmos[{item}]" for path in LOADS.values() for item in ("vds", "vdss")]
-PROBES += ["$&v(xdut.xcore.g1)", "$&v(xdut.xcore.d1)", "$&@n.xdut.xcore.xrep.xmf.nsg13_lv_pmos[ids]"]
+PROBES += ["$&v(xdut.g1)", "$&v(xdut.d1)", "$&@n.xdut.xcore.xrep.xmf.nsg13_lv_pmos[ids]"]
 R1_OHM = 102.0
 
 
@@ -86,7 +86,7 @@ def main():
     parser.add_argument("--out", default="build/sizing/calsweep")
     args = parser.parse_args()
     corners = args.corner or ["tt", "slow", "slow_cold", "fast", "fs", "sf"]
-    with ThreadPoolExecutor(3) as pool:
+    with ThreadPoolExecutor(2) as pool:
         results = list(pool.map(lambda corner: sweep(corner, Path(args.out)), corners))
     for result in results:
         print(f"{result['corner']:10s} least-ripple code {result['best']:2d} ({result['ripple']:.3f} dB), "
