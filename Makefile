@@ -33,3 +33,14 @@ ci: all test signoff
 
 clean:
 	rm -rf build
+
+# drawn core; the interpreter needs the klayout module and gdstk
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+.PHONY: layout layout-png
+
+layout:
+	$(LAYOUT_PYTHON) layout/core.py build/gds/core.gds
+
+layout-png: layout
+	$(LAYOUT_PYTHON) layout/png.py build/gds/core.gds doc/core_layout.png

@@ -1,0 +1,228 @@
+import os
+import sys
+
+import gdstk
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import METAL, NWELL, Canvas, Mos  # noqa: E402
+
+OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/core.gds"
+
+c = Canvas("core")
+
+# rows of 2 um fingers in the vdd well, rows of 5 um fingers above them
+GAP, BUS = 0.8, 1.0
+SMALL_STEP = 2 * (2.0 + GAP) + BUS
+BIG_STEP = 2 * (5.0 + GAP) + BUS
+SHARE = 2 * GAP + BUS
+BASE = 7.5
+LOAD_ROWS = [BASE, BASE + SMALL_STEP, BASE + SMALL_STEP + SHARE, BASE + 2 * SMALL_STEP + SHARE]
+VDD_RAILS = [(BASE - GAP - BUS, BASE - GAP), (LOAD_ROWS[1] + GAP, LOAD_ROWS[1] + GAP + BUS),
+             (LOAD_ROWS[3] + GAP, LOAD_ROWS[3] + GAP + BUS)]
+WELL_TOP = VDD_RAILS[2][1]
+BIG_ROWS = [WELL_TOP + 4.0 + GAP + BUS]
+BIG_ROWS.append(BIG_ROWS[0] + BIG_STEP)
+BAND_TOP = BIG_ROWS[1] + GAP + BUS
+VB_LINE = (BAND_TOP + 1.0, BAND_TOP + 1.6)
+RES_Y = BAND_TOP + 3.0
+CC_Y = BAND_TOP + 6.0
+CC = 44.7
+TOP = CC_Y + CC + 1.2
+
+# bias channel below the vdd well
+TRACK = {"vss": (0.0, 1.5), "vbpf": (2.1, 2.7), "vbp": (3.3, 3.9)}
+FOLLOWER_WIDTH = CC + 2.4
+
+
+def rows(kind, finger, length, counts, x, ys, **options):
+    devices = []
+    for index, (count, y) in enumerate(zip(counts, ys)):
+        devices.append(Mos(c, kind, finger, length, count, x, y, flip=index % 2 == 1, **options))
+    return devices
+
+
+def tap(kind, x0, x1, y0, y1, top):
+    """tap strip wired up to metal top over its whole length"""
+    c.place(kind, {"w": f"{x1 - x0:.3f}u", "l": f"{y1 - y0:.3f}u"}, x0, y0)
+    c.stack(1, top, x0 + 0.16, y0 + 0.03, x1 - 0.16, y1 - 0.03)
+
+
+def riser(devices, x0, x1, low=None, high=None):
+    """metal3 riser at x0..x1 joining the gate lines of stacked rows"""
+    lines = [d.gate for d in devices]
+    low = min(g[1] for g in lines) if low is None else min(low, min(g[1] for g in lines))
+    high = max(g[3] for g in lines) if high is None else max(high, max(g[3] for g in lines))
+    for g in lines:
+        c.metal(2, min(g[0], x0), g[1], max(g[2], x1), g[3])
+        c.vias(2, x0, g[1], x1, g[3])
+    return c.metal(3, x0, low, x1, high)
+
+
+def strap(level, x0, x1, boxes, low=None, high=None):
+    """vertical strap on metal5 (or metal3) with vias down onto metal4 boxes"""
+    low = min([b[1] for b in boxes] + ([low] if low is not None else []))
+    high = max([b[3] for b in boxes] + ([high] if high is not None else []))
+    line = c.metal(level, x0, low, x1, high)
+    for b in boxes:
+        c.vias(4 if level == 5 else 3, x0, max(b[1], low), x1, min(b[3], high))
+    return line
+
+
+def extend(boxes, x):
+    """stretch metal4 buses sideways to x"""
+    out = []
+    for b in boxes:
+        out.append(c.metal(4, min(b[0], x), b[1], max(b[2], x), b[3]))
+    return out
+
+
+def track(name, x0, x1):
+    y0, y1 = TRACK[name]
+    return (x0, y0, x1, y1)
+
+
+def join_rails(x0, x1):
+    return strap(5, x0, x1, [(x0, y0, x1, y1) for y0, y1 in VDD_RAILS])
+
+
+def follower(x):
+    width = 30.6
+    x0 = x + FOLLOWER_WIDTH - 5.6 - width
+
+    # current source, 167 fingers in four rows of the vdd well
+    xmcs = rows("pmos", 2.0, 0.3, [42, 42, 42, 41], x0, LOAD_ROWS)
+    left = min(d.left for d in xmcs)
+    right = max(d.right for d in xmcs)
+    for y0, y1 in VDD_RAILS:
+        tap("ntap1", left + 0.5, right - 0.5, y0, y1, 3)
+    c.box(NWELL, left - 1.0, VDD_RAILS[0][0] - 1.0, right + 1.0, VDD_RAILS[2][1] + 1.0)
+    vbpf = riser(xmcs, left - 1.4, left - 0.9, low=TRACK["vbpf"][0])
+    c.vias(3, vbpf[0], TRACK["vbpf"][0], vbpf[2], TRACK["vbpf"][1])
+
+    # follower device, well on its source
+    xmf = rows("pmos", 5.0, 0.13, [60, 60], x0, BIG_ROWS)
+    fright = max(d.right for d in xmf)
+    fleft = min(d.left for d in xmf)
+    sources = [xmf[0].bus["s"], xmf[1].bus["s"]]
+    for b in sources:
+        tap("ntap1", fleft + 0.5, fright - 0.5, b[1], b[3], 3)
+    c.box(NWELL, fleft - 1.0, sources[0][1] - 1.0, fright + 1.0, sources[1][3] + 1.0)
+
+    # gate node: cc top plate, rb and both rows
+    fg = riser(xmf, fright + 0.9, fright + 1.4, high=CC_Y - 0.8)
+    cc = (x + 1.2, CC_Y + 0.6)
+    c.place("cmim", {"w": f"{CC}u", "l": f"{CC}u"}, *cc)
+    plate = (cc[0] - 0.6, cc[1] - 0.6, cc[0] + CC + 0.6, cc[1] + CC + 0.6)
+    middle = (fg[0] + fg[2]) / 2
+    c.metal(6, middle - 1.0, CC_Y - 2.2, middle + 1.0, cc[1] + 2.0)
+    c.stack(3, 5, middle - 1.0, CC_Y - 2.2, middle + 1.0, CC_Y - 0.8)
+    c.vias(5, middle - 1.0, CC_Y - 2.2, middle + 1.0, CC_Y - 0.8)
+    rb = c.place("rhigh", {"w": "0.5u", "l": "19u", "b": 0}, middle + 0.6, RES_Y, turn=True)
+    ends = rb[METAL[1]]
+    end = ends[-1]
+    c.stack(1, 3, end[0], end[1], fg[2], end[3])
+    end = ends[0]
+    pad = c.stack(1, 4, end[0] - 0.6, end[1], end[2], end[3])
+    c.metal(4, end[0] - 0.6, VB_LINE[0], end[0] - 0.1, end[3])
+
+    # output strap at the right edge, below the capacitor
+    edge = x + FOLLOWER_WIDTH - 2.0
+    outs = extend(sources + [xmcs[0].bus["d"], xmcs[2].bus["d"]], edge + 2.0)
+    out = strap(5, edge, edge + 2.0, outs)
+
+    # drain bus to the vss track on the left
+    drain = extend([xmf[0].bus["d"]], x + 1.0)
+    strap(5, x + 1.0, x + 3.0, drain + [track("vss", x + 1.0, x + 3.0)])
+    join_rails(x + 4.0, x + 6.0)
+    return {"fg": fg, "out": out, "plate": plate, "right": x + FOLLOWER_WIDTH}
+
+
+def apcell(x, g_from):
+    # load, 100 fingers in four rows of the vdd well
+    load = rows("pmos", 2.0, 0.13, [25, 25, 25, 25], x + 2.0, LOAD_ROWS)
+    left = min(d.left for d in load)
+    right = max(d.right for d in load)
+    for y0, y1 in VDD_RAILS:
+        tap("ntap1", left + 0.5, right - 0.5, y0, y1, 3)
+    c.box(NWELL, left - 1.0, VDD_RAILS[0][0] - 1.0, right + 1.0, VDD_RAILS[2][1] + 1.0)
+    vbp = riser(load, right + 0.9, right + 1.4, low=TRACK["vbp"][0])
+    c.vias(3, vbp[0], TRACK["vbp"][0], vbp[2], TRACK["vbp"][1])
+
+    join_rails(x - 1.2, x + 0.8)
+
+    # m1, 40 fingers in two rows, substrate tie on the left
+    m1 = rows("nmos", 5.0, 0.13, [20, 20], x + 3.6, BIG_ROWS)
+    mleft = min(d.left for d in m1)
+    mright = max(d.right for d in m1)
+    low, high = m1[0].bus["s"][1], m1[1].bus["s"][3]
+    tap_x = mleft - 1.6
+    tap("ptap1", tap_x, tap_x + 1.0, low, high, 1)
+    for y0 in (low, high - 1.5):
+        c.stack(1, 5, tap_x, y0, tap_x + 1.0, y0 + 1.5)
+    strap(5, tap_x, tap_x + 1.0, [track("vss", tap_x, tap_x + 1.0)], high=high)
+
+    # r1 between the source strap and the drain strap
+    r1 = c.place("rppd", {"w": "4u", "l": "1.3u", "b": 0}, mright + 0.6, RES_Y)
+    bottom, top = r1[METAL[1]][0], r1[METAL[1]][1]
+    if bottom[1] > top[1]:
+        bottom, top = top, bottom
+    c.stack(1, 4, *bottom)
+    c.stack(1, 4, *top)
+
+    # gate node: riser on the left, fed from the follower and r1
+    link_y = BIG_ROWS[0] + 2.0
+    g = riser(m1, left - 1.4, left - 0.9, low=link_y, high=top[3] + 0.3)
+    c.metal(4, g[0], top[1], top[2], top[3])
+    c.vias(3, g[0], top[1], g[2], top[3])
+    c.metal(4, g_from[0], link_y, g[2], link_y + 1.0)
+    c.vias(4, g_from[0], link_y, g_from[2], link_y + 1.0)
+    c.vias(3, g[0], link_y, g[2], link_y + 1.0)
+
+    # drain strap at the right edge
+    edge = right + 3.0
+    drains = extend([load[0].bus["d"], load[2].bus["d"], m1[0].bus["d"]], edge + 2.0)
+    drains.append(c.metal(4, bottom[0], bottom[1], edge + 2.0, bottom[3]))
+    d = strap(5, edge, edge + 2.0, drains, high=CC_Y + 10.0)
+
+    # source strap up to the top edge, sized for 5 mA
+    middle = (mleft + mright) / 2
+    src = strap(5, middle - 3.0, middle + 3.0, [m1[0].bus["s"], m1[1].bus["s"]], high=TOP)
+    return {"g": g, "d": d, "src": src, "right": edge + 2.0}
+
+
+fol1 = follower(0.0)
+cell1 = apcell(fol1["right"] + 2.0, fol1["out"])
+fol2 = follower(cell1["right"] + 2.0)
+cell2 = apcell(fol2["right"] + 2.0, fol2["out"])
+right = cell2["right"]
+
+# cell 1 drain into the second coupling capacitor
+d1 = cell1["d"]
+c.metal(5, d1[0], CC_Y + 2.0, fol2["plate"][0] + 1.0, CC_Y + 8.0)
+
+# rails, tracks and the vb line across the row
+for y0, y1 in VDD_RAILS:
+    c.metal(4, -1.0, y0, right, y1)
+for name in TRACK:
+    c.metal(4, -1.0, TRACK[name][0], right, TRACK[name][1])
+c.metal(4, -1.0, VB_LINE[0], right, VB_LINE[1])
+
+# ports
+c.label("in", 5, *fol1["plate"])
+c.label("fg1", 3, *fol1["fg"])
+c.label("g1", 3, *cell1["g"])
+c.label("g2", 3, *cell2["g"])
+c.label("d1", 5, *cell1["d"])
+c.label("out", 5, *cell2["d"])
+c.label("src1", 5, *cell1["src"])
+c.label("src2", 5, *cell2["src"])
+c.label("vb", 4, -1.0, VB_LINE[0], 1.0, VB_LINE[1])
+c.label("vbpf", 4, -1.0, TRACK["vbpf"][0], 1.0, TRACK["vbpf"][1])
+c.label("vbp", 4, -1.0, TRACK["vbp"][0], 1.0, TRACK["vbp"][1])
+c.label("vss", 4, -1.0, TRACK["vss"][0], 1.0, TRACK["vss"][1])
+c.label("vdd", 4, -1.0, VDD_RAILS[0][0], 1.0, VDD_RAILS[0][1])
+
+os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
+library = gdstk.Library(unit=1e-6, precision=1e-9)
+library.add(c.cell)
+library.write_gds(OUTPUT)
