@@ -190,11 +190,103 @@ def apcell(x, g_from):
     return {"g": g, "d": d, "src": src, "right": edge + 2.0}
 
 
+def replica(x):
+    # load and current source in the vdd well, load in the bottom row
+    load = Mos(c, "pmos", 2.0, 0.13, 25, x + 2.6, LOAD_ROWS[0])
+    xmcs = Mos(c, "pmos", 2.0, 0.3, 42, x + 2.6, LOAD_ROWS[2])
+    left, right = load.left, xmcs.right
+    for y0, y1 in VDD_RAILS:
+        tap("ntap1", left + 0.5, (right if y0 > VDD_RAILS[0][0] else load.right) - 0.5, y0, y1, 3)
+    c.box(NWELL, left - 1.0, VDD_RAILS[0][0] - 1.0, right + 1.0, VDD_RAILS[2][1] + 1.0)
+    vbp = riser([load], left - 1.4, left - 0.9, low=TRACK["vbp"][0])
+    c.vias(3, vbp[0], TRACK["vbp"][0], vbp[2], TRACK["vbp"][1])
+    vbpf = riser([xmcs], right + 0.9, right + 1.4, low=TRACK["vbpf"][0])
+    c.vias(3, vbpf[0], TRACK["vbpf"][0], vbpf[2], TRACK["vbpf"][1])
+
+    # m1 at a quarter of the cell, in the row of cell 2 and in its orientation
+    m1 = Mos(c, "nmos", 5.0, 0.13, 10, x + 2.6, BIG_ROWS[0])
+    gate = riser([m1], m1.right + 0.9, m1.right + 1.4, high=m1.gate[3] + 3.0)
+    tap_x = m1.right + 2.0
+    low, high = m1.bus["s"][1], m1.bus["d"][3]
+    tap("ptap1", tap_x, tap_x + 1.0, low, high, 1)
+    for y0 in (low, high - 1.5):
+        c.stack(1, 5, tap_x, y0, tap_x + 1.0, y0 + 1.5)
+    strap(5, tap_x, tap_x + 1.0, [track("vss", tap_x, tap_x + 1.0)], high=high)
+
+    # follower at a quarter, well on its source
+    xmf = Mos(c, "pmos", 5.0, 0.13, 30, x + 16.5, BIG_ROWS[0])
+    source = xmf.bus["s"]
+    tap("ntap1", xmf.left + 0.5, xmf.right - 0.5, source[1], source[3], 3)
+    c.box(NWELL, xmf.left - 1.0, source[1] - 1.0, xmf.right + 1.0, xmf.bus["d"][3] + 1.0)
+    step = riser([xmf], xmf.right + 0.9, xmf.right + 1.4)
+    vss = extend([xmf.bus["d"]], xmf.right + 4.0)
+    strap(5, xmf.right + 2.4, xmf.right + 4.0, vss + [track("vss", xmf.right + 2.4, xmf.right + 4.0)])
+    join_rails(xmf.right + 5.0, xmf.right + 7.0)
+
+    # r1, two strings of eight cell units
+    ends = {"bottom": [], "top": []}
+    pitch = 3.0
+    for column in range(2):
+        rx = x + 2.8 + 5.0 * column
+        previous = None
+        for k in range(8):
+            r = c.place("rppd", {"w": "4u", "l": "1.3u", "b": 0}, rx, RES_Y + 1.0 + pitch * k)
+            lower, upper = sorted(r[METAL[1]], key=lambda b: b[1])
+            if previous is None:
+                ends["bottom"].append(lower)
+            else:
+                c.metal(1, lower[0], previous[1], lower[2], lower[3])
+            previous = upper
+        ends["top"].append(previous)
+    for side in ends:
+        for b in ends[side]:
+            c.stack(1, 4, *b)
+    bottom = ends["bottom"]
+    top = ends["top"]
+
+    # d_r strap on the left
+    drains = extend([load.bus["d"], m1.bus["d"]], x)
+    drains.append(c.metal(4, x, bottom[0][1], bottom[1][2], bottom[0][3]))
+    d_r = strap(5, x, x + 1.6, drains)
+
+    # g_r strap between m1 and the follower
+    gx = tap_x + 2.0
+    links = [xmcs.bus["d"]] + extend([source], gx)
+    links.append(c.metal(4, gate[0], gate[3] - 1.2, gx + 1.6, gate[3] - 0.2))
+    c.vias(3, gate[0], gate[3] - 1.2, gate[2], gate[3] - 0.2)
+    links.append(c.metal(4, top[0][0], top[0][1], gx + 1.6, top[0][3]))
+    strap(5, gx, gx + 1.6, links)
+
+    # source loss bars, src_r comb on top and vss comb below
+    bx = xmf.left + 3.0
+    bars = []
+    for k in range(4):
+        r = c.place("rppd", {"w": "40u", "l": "0.5u", "b": 0}, bx + 3.0 * k, RES_Y + 1.0, turn=True)
+        bars.append(sorted(r[METAL[1]]))
+    combs = {"src": (RES_Y + 41.5, RES_Y + 42.5), "vss": (RES_Y - 0.5, RES_Y + 0.5)}
+    for pair in bars:
+        for b, name in zip(pair, ("src", "vss")):
+            y0, y1 = combs[name]
+            c.stack(1, 2, *b)
+            c.metal(2, b[0], min(b[1], y0), b[2], max(b[3], y1))
+    x0, x1 = bars[0][0][0] - 0.5, bars[-1][1][2] + 0.5
+    for name, (y0, y1) in combs.items():
+        c.metal(2, x0, y0, x1, y1)
+        c.stack(2, 5, x0, y0, x0 + 1.6, y1)
+    strap(5, x0, x0 + 1.6, [vss[0]], high=combs["vss"][1])
+    src = m1.bus["s"]
+    mx = (m1.left + m1.right) / 2
+    strap(5, mx - 1.0, mx + 1.0, [src], high=combs["src"][1])
+    c.metal(5, mx - 1.0, combs["src"][0], x0 + 1.6, combs["src"][1])
+    return {"d_r": d_r, "step": step, "right": max(x1, xmf.right + 7.0, right + 4.4)}
+
+
 fol1 = follower(0.0)
 cell1 = apcell(fol1["right"] + 2.0, fol1["out"])
 fol2 = follower(cell1["right"] + 2.0)
 cell2 = apcell(fol2["right"] + 2.0, fol2["out"])
-right = cell2["right"]
+rep = replica(cell2["right"] + 2.0)
+right = rep["right"]
 
 # cell 1 drain into the second coupling capacitor
 d1 = cell1["d"]
@@ -217,6 +309,8 @@ c.label("out", 5, *cell2["d"])
 c.label("src1", 5, *cell1["src"])
 c.label("src2", 5, *cell2["src"])
 c.label("vb", 4, -1.0, VB_LINE[0], 1.0, VB_LINE[1])
+c.label("d_r", 5, *rep["d_r"])
+c.label("rstep", 3, *rep["step"])
 c.label("vbpf", 4, -1.0, TRACK["vbpf"][0], 1.0, TRACK["vbpf"][1])
 c.label("vbp", 4, -1.0, TRACK["vbp"][0], 1.0, TRACK["vbp"][1])
 c.label("vss", 4, -1.0, TRACK["vss"][0], 1.0, TRACK["vss"][1])
