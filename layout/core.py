@@ -4,7 +4,7 @@ import sys
 import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import METAL, NWELL, Canvas, Mos  # noqa: E402
+from draw import CONT, METAL, NWELL, POLY, VIA, Canvas, Mos  # noqa: E402
 
 OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/core.gds"
 
@@ -281,12 +281,189 @@ def replica(x):
     return {"d_r": d_r, "step": step, "right": max(x1, xmf.right + 7.0, right + 4.4)}
 
 
+# unit array of the dac, six rows; b0 to b4 are the bit sources, ib the input diode
+UNIT_COLUMNS = ["b4", "b3", "b4", "b2", "b4", "b3", "b4", "x", "m", "y",
+                "b4", "b3", "b4", "b2", "b4", "b3", "b4"]
+MIXED = {"x": ["ib", "b1"] * 3, "m": ["ib", "b0", "b0", "fix", "b0", "ib"], "y": ["b1", "ib"] * 3}
+UNIT_NETS = {"ib": "ibias", "fix": "vbp", "b0": "s0", "b1": "s1", "b2": "s2", "b3": "s3", "b4": "s4"}
+TRACKS = ["s4", "s3", "s2", "s1", "s0", "vbp", "ibias", "vss", "vdd",
+          "code0", "code1", "code2", "code3", "code4", "n0", "n1", "n2", "n3", "n4"]
+SWITCHES = {"ms": ("s", "vbp", "code"), "md": ("s", "vdd", "n")}
+UNIT_X, UNIT_Y = 2.6, 2.6
+
+
+def unit(x, y, dummy):
+    """one w=1u l=1u source; a dummy has every terminal on its tied strip"""
+    c.place("nmos", {"w": "1u", "l": "1u", "ng": 1}, x, y)
+    source, drain, middle = (x + 0.07, x + 0.23), (x + 1.45, x + 1.61), x + 0.84
+    c.metal(1, source[0], y - 0.75, source[1], y + 0.1)
+    if dummy:
+        c.metal(1, drain[0], y - 0.75, drain[1], y + 0.1)
+        c.box(POLY, x + 0.34, y + 1.18, x + 1.34, y + 1.54)
+        c.box(CONT, middle - 0.08, y + 1.28, middle + 0.08, y + 1.44)
+        c.metal(1, source[0], y + 0.9, middle + 0.13, y + 1.505)
+    else:
+        c.box(CONT, middle - 0.08, y + 1.28, middle + 0.08, y + 1.44)
+    return (drain[0] + drain[1]) / 2
+
+
+def dac(x):
+    # master and stack copies in the vdd well
+    master = Mos(c, "pmos", 2.0, 0.13, 1, x + 2.6, LOAD_ROWS[0])
+    ivb = Mos(c, "pmos", 2.0, 0.13, 10, master.right + 1.5, LOAD_ROWS[0])
+    ivbr = Mos(c, "pmos", 2.0, 0.13, 10, ivb.right + 1.5, LOAD_ROWS[0])
+    copies = [master, ivb, ivbr]
+    tap("ntap1", master.left + 0.5, ivbr.right - 0.5, *VDD_RAILS[0], 3)
+    c.box(NWELL, master.left - 1.0, VDD_RAILS[0][0] - 1.0, ivbr.right + 1.0, master.bus["d"][3] + 1.0)
+    vbp = riser(copies, master.left - 1.4, master.left - 0.9, low=TRACK["vbp"][0], high=master.bus["d"][3])
+    c.vias(3, vbp[0], TRACK["vbp"][0], vbp[2], TRACK["vbp"][1])
+    diode = extend([master.bus["d"]], vbp[0])[0]
+    c.vias(3, vbp[0], diode[1], vbp[2], diode[3])
+
+    # unit array with a dummy column at each end and substrate ties above and below
+    xa = x + 9.0
+    count = len(UNIT_COLUMNS) + 2
+    bottom = WELL_TOP + 4.0
+    rows_y = [bottom + 2.2 + UNIT_Y * r for r in range(6)]
+    ties = [(bottom, bottom + 1.0), (rows_y[-1] + 2.2, rows_y[-1] + 3.2)]
+    east = xa + (count - 1) * UNIT_X + 1.68
+    for y0, y1 in ties:
+        tap("ptap1", xa - 1.0, east + 1.0, y0, y1, 1)
+    c.metal(1, xa - 1.0, ties[0][0], xa - 0.5, ties[1][1])
+    c.metal(1, east + 0.5, ties[0][0], east + 1.0, ties[1][1])
+    c.metal(1, xa - 1.0, ties[0][1] - 0.1, east + 1.0, rows_y[0] - 0.45)
+    channel = ties[1][1] + 2.0
+    track_y = {name: channel + 1.0 * k for k, name in enumerate(TRACKS)}
+    lines = {}
+    for r, y in enumerate(rows_y):
+        c.metal(1, xa - 1.0, y - 0.75, east + 1.0, y - 0.45)
+        first = xa + UNIT_X + 0.34
+        last = xa + (count - 2) * UNIT_X + 1.34
+        c.box(POLY, first, y + 1.18, last, y + 1.54)
+        c.metal(1, first + 0.37, y + 1.215, last - 0.37, y + 1.505)
+        for k in range(count):
+            ux = xa + k * UNIT_X
+            dummy = k in (0, count - 1)
+            drain = unit(ux, y, dummy)
+            if dummy:
+                continue
+            kind = UNIT_COLUMNS[k - 1]
+            nets = [kind] if kind not in MIXED else list(dict.fromkeys(MIXED[kind]))
+            here = kind if kind not in MIXED else MIXED[kind][r]
+            j = nets.index(here)
+            lx = ux + 2.05 + 0.6 * j
+            c.metal(1, drain - 0.105, y + 0.355, drain + 0.105, y + 0.645)
+            c.box(VIA[1], drain - 0.095, y + 0.405, drain + 0.095, y + 0.595)
+            c.metal(2, drain - 0.15, y + 0.355, lx + 0.15, y + 0.645)
+            c.box(VIA[2], lx - 0.095, y + 0.405, lx + 0.095, y + 0.595)
+            net = UNIT_NETS[here]
+            lines.setdefault((k, j), net)
+            if "ib" in nets:
+                ib = ux + 2.05 + 0.6 * nets.index("ib")
+                c.metal(2, ib - 0.3, y + 1.215, ib + 0.3, y + 1.505)
+                c.box(VIA[1], ib - 0.095, y + 1.265, ib + 0.095, y + 1.455)
+                c.box(VIA[2], ib - 0.095, y + 1.265, ib + 0.095, y + 1.455)
+    for (k, j), net in lines.items():
+        lx = xa + k * UNIT_X + 2.05 + 0.6 * j
+        ty = track_y[net]
+        c.metal(3, lx - 0.15, rows_y[0] + 0.3, lx + 0.15, ty + 0.5)
+        c.vias(3, lx - 0.15, ty, lx + 0.15, ty + 0.5)
+
+    # switch row: the five inverters, then the steering pair of every bit
+    row = track_y["n4"] + 3.5
+    cursor = xa
+    drops = []
+    for bit in range(5):
+        invn = Mos(c, "nmos", 0.74, 0.13, 1, cursor, row)
+        drops.append((invn, "vss", f"n{bit}", f"code{bit}"))
+        cursor = invn.right + 1.8
+    well = cursor + 1.0
+    cursor = well + 2.2
+    for bit in range(5):
+        invp = Mos(c, "pmos", 1.12, 0.13, 1, cursor, row)
+        drops.append((invp, "vdd", f"n{bit}", f"code{bit}"))
+        cursor = invp.right + 1.8
+    tap_box = (well, invp.bus["s"][1], well + 1.0, row + 1.12)
+    c.place("ntap1", {"w": "1u", "l": f"{tap_box[3] - tap_box[1]:.3f}u"}, tap_box[0], tap_box[1])
+    c.stack(1, 4, tap_box[0] + 0.16, tap_box[1] + 0.03, tap_box[2] - 0.16, tap_box[1] + 1.0)
+    c.metal(4, tap_box[0] + 0.16, invp.bus["s"][1], invp.right, invp.bus["s"][3])
+    c.box(NWELL, tap_box[0] - 0.5, tap_box[1] - 0.5, invp.right + 0.5, invp.bus["d"][3] + 0.5)
+    tie_segments = [(xa - 0.5, well - 1.5)]
+    cursor = invp.right + 3.0
+    tie_segments.append((cursor - 1.5, None))
+    for bit, fingers in enumerate([1, 2, 4, 8, 16]):
+        pair = []
+        for name in ("ms", "md"):
+            device = Mos(c, "nmos", 1.0, 0.13, fingers, cursor, row)
+            source, drain, gate = SWITCHES[name]
+            drops.append((device, f"s{bit}", drain, f"{gate}{bit}"))
+            pair.append(device)
+            cursor = device.right + 1.8
+        c.metal(4, pair[0].bus["s"][0], pair[0].bus["s"][1], pair[1].bus["s"][2], pair[0].bus["s"][3])
+    tie_segments[-1] = (tie_segments[-1][0], cursor)
+    for device, source, drain, gate in drops:
+        for net, x0, bus in ((source, device.left + 0.2, device.bus["s"]),
+                             (drain, device.right - 0.8, device.bus["d"])):
+            ty = track_y[net]
+            strap(5, x0, x0 + 0.6, [bus, (x0, ty, x0 + 0.6, ty + 0.5)])
+        g = device.gate
+        gx = device.right + 0.6
+        c.metal(2, g[0], g[1], gx + 0.5, g[3])
+        c.vias(2, gx, g[1], gx + 0.5, g[3])
+        ty = track_y[gate]
+        c.metal(3, gx, ty, gx + 0.5, g[3])
+        c.vias(3, gx, ty, gx + 0.5, ty + 0.5)
+
+    # substrate ties above the switch row, off the inverter wells
+    tie_y = drops[0][0].bus["d"][3] + 1.5
+    for x0, x1 in tie_segments:
+        tap("ptap1", x0, x1, tie_y, tie_y + 1.0, 4)
+
+    # tracks, and straps to the rails and the bias channel
+    west = x
+    straps = {name: x + 0.5 + 2.5 * k for k, name in enumerate(["vss", "vdd", "vbp"])}
+    span = cursor + 1.0
+    c.metal(4, xa - 1.0, tie_y + 0.03, span, tie_y + 0.97)
+    for name, ty in track_y.items():
+        c.metal(4, west, ty, span, ty + 0.5)
+    vx = straps["vss"]
+    for y0, y1 in ties:
+        c.stack(1, 4, vx, y0, xa - 0.5, y1)
+    strap(5, span - 1.6, span, [(span - 1.6, tie_y + 0.03, span, tie_y + 0.97),
+                                (span - 1.6, track_y["vss"], span, track_y["vss"] + 0.5)])
+    strap(5, vx, vx + 1.5, [track("vss", vx, vx + 1.5), (vx, track_y["vss"], vx + 1.5, track_y["vss"] + 0.5)] +
+          [(vx, y0, vx + 1.5, y1) for y0, y1 in ties])
+    vx = straps["vdd"]
+    strap(5, vx, vx + 1.5, [(vx, y0, vx + 1.5, y1) for y0, y1 in VDD_RAILS] +
+          [(vx, track_y["vdd"], vx + 1.5, track_y["vdd"] + 0.5)])
+    vx = straps["vbp"]
+    strap(5, vx, vx + 1.5, [track("vbp", vx, vx + 1.5), (vx, track_y["vbp"], vx + 1.5, track_y["vbp"] + 0.5)])
+
+    # vbp decoupling, bottom plate on vbp and top plate on vdd
+    side = 30.0
+    cx, cy = east + 3.0, VDD_RAILS[0][0] + 2.0
+    c.place("cmim", {"w": f"{side}u", "l": f"{side}u"}, cx + 0.6, cy + 0.6)
+    c.metal(5, vx, cy + 2.0, cx + 2.0, cy + 4.0)
+    tab = (cx + side + 2.0, VDD_RAILS[1][0], cx + side + 5.0, VDD_RAILS[2][1])
+    c.metal(6, cx + side - 2.0, tab[1], tab[2], tab[3])
+    c.metal(5, tab[0] + 0.4, tab[1], tab[2], tab[3])
+    c.vias(5, tab[0] + 0.4, tab[1], tab[2], tab[3])
+    for y0, y1 in VDD_RAILS[1:]:
+        c.vias(4, tab[0] + 0.4, y0, tab[2], y1)
+    ports = {"ibias": (west, track_y["ibias"], west + 1.0, track_y["ibias"] + 0.5),
+             "ivb": ivb.bus["d"], "ivbr": ivbr.bus["d"]}
+    for bit in range(5):
+        ports[f"code{bit}"] = (west, track_y[f"code{bit}"], west + 1.0, track_y[f"code{bit}"] + 0.5)
+    return {"ports": ports, "right": max(tab[2], span)}
+
+
 fol1 = follower(0.0)
 cell1 = apcell(fol1["right"] + 2.0, fol1["out"])
 fol2 = follower(cell1["right"] + 2.0)
 cell2 = apcell(fol2["right"] + 2.0, fol2["out"])
 rep = replica(cell2["right"] + 2.0)
-right = rep["right"]
+trim = dac(rep["right"] + 2.0)
+right = trim["right"]
 
 # cell 1 drain into the second coupling capacitor
 d1 = cell1["d"]
@@ -297,7 +474,7 @@ for y0, y1 in VDD_RAILS:
     c.metal(4, -1.0, y0, right, y1)
 for name in TRACK:
     c.metal(4, -1.0, TRACK[name][0], right, TRACK[name][1])
-c.metal(4, -1.0, VB_LINE[0], right, VB_LINE[1])
+c.metal(4, -1.0, VB_LINE[0], rep["right"], VB_LINE[1])
 
 # ports
 c.label("in", 5, *fol1["plate"])
@@ -311,8 +488,9 @@ c.label("src2", 5, *cell2["src"])
 c.label("vb", 4, -1.0, VB_LINE[0], 1.0, VB_LINE[1])
 c.label("d_r", 5, *rep["d_r"])
 c.label("rstep", 3, *rep["step"])
+for name, box in trim["ports"].items():
+    c.label(name, 4, *box)
 c.label("vbpf", 4, -1.0, TRACK["vbpf"][0], 1.0, TRACK["vbpf"][1])
-c.label("vbp", 4, -1.0, TRACK["vbp"][0], 1.0, TRACK["vbp"][1])
 c.label("vss", 4, -1.0, TRACK["vss"][0], 1.0, TRACK["vss"][1])
 c.label("vdd", 4, -1.0, VDD_RAILS[0][0], 1.0, VDD_RAILS[0][1])
 

@@ -144,7 +144,7 @@ class Mos:
         # gate bar over the active fingers
         first, last = centers[1], centers[fingers]
         self.box(POLY, first - 0.15, w + 0.18, last + 0.15, w + 0.54)
-        self.box(METAL[1], first - 0.13, w + 0.215, last + 0.13, w + 0.505)
+        self.box(METAL[1], first - 0.13, w + 0.215, last + 0.13, w + 0.6)
         for cx in centers[1:fingers + 1]:
             self.box(CONT, cx - 0.08, w + 0.28, cx + 0.08, w + 0.44)
             self.box(VIA[1], cx - 0.095, w + 0.265, cx + 0.095, w + 0.455)
@@ -159,16 +159,21 @@ class Mos:
             self.box(METAL[1], min(s[0], cx - 0.13), w + 0.215, max(s[2], cx + 0.13), w + 0.505)
             self.box(METAL[1], s[0], w - 0.1, s[2], w + 0.3)
 
-        # metal2 straps, source first
-        count = max(2, int(round(w / 0.85)))
-        pitch = w / count
-        width = min(0.4, max(0.29, pitch - 0.25))
+        # metal2 straps, source first; short fingers take their source strap below the active
         left, right = strips[0][0] - 0.2, strips[-1][2] + 0.2
+        if w < 1.5:
+            plan = [("s", -0.505, 0.29), ("d", w / 2, 0.29)]
+            for k, s in enumerate(strips):
+                if net[k] == "s":
+                    self.box(METAL[1], s[0], -0.65, s[2], s[1] + 0.1)
+        else:
+            count = max(2, int(round(w / 0.85)))
+            pitch = w / count
+            width = min(0.4, max(0.29, pitch - 0.25))
+            plan = [("s" if j % 2 == 0 else "d", (j + 0.5) * pitch, width) for j in range(count)]
         local = {"s": [], "d": []}
         self.straps = {"s": [], "d": []}
-        for j in range(count):
-            yc = (j + 0.5) * pitch
-            n = "s" if j % 2 == 0 else "d"
+        for n, yc, width in plan:
             local[n].append((left, yc - width / 2, right, yc + width / 2))
             self.straps[n].append(self.box(METAL[2], *local[n][-1]))
             for k, cx in enumerate(scx):
