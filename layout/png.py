@@ -22,7 +22,7 @@ for node in view.each_layer():
     if node.source_layer in (7, 14, 40, 28, 52, 128, 111, 32):
         node.visible = False
 
-view.zoom_fit()
-box = view.box()
+box = view.cellview(0).layout().top_cell().dbbox()
 height = int(width * box.height() / box.width())
+view.zoom_box(box.enlarged(2.0, 2.0))
 view.save_image(target, width, height)

@@ -1,0 +1,58 @@
+core alone: group delay of the two cells at 1 GHz, mid code, bench bias
+.options method=gear reltol=1e-4
+
+vsupply vdd 0 {vdd}
+xcore in fg1 out src1 src2 g1 g2 d1 rstep d_r code4 code3 code2 code1 code0 vb vbpf ibias ivb ivbr vdd 0 core
+
+* 50 ohm source into the 50 ohm termination
+vin source 0 dc 0 ac 1
+rsource source in 25
+
+* mid code 16
+vcode4 code4 0 {vdd}
+vcode3 code3 0 0
+vcode2 code2 0 0
+vcode1 code1 0 0
+vcode0 code0 0 0
+
+* dac reference current
+iibias vdd ibias 10u
+
+* follower current-source bias, two units at 12 uA
+ivbpf vbpf 0 24u
+xvbpf vbpf vbpf vdd vdd sg13_lv_pmos w=4u l=0.3u ng=2
+
+* vb stack: m1 and follower at 1/10, fed by the dac copy and 17 follower units
+xvbn ivb ivb 0 0 sg13_lv_nmos w=20u l=0.13u ng=4
+ivbfeed vdd ivb 204u
+xvbp vb vb ivb ivb sg13_lv_pmos w=60u l=0.13u ng=12
+ivbsink vb 0 204u
+
+* the same stack for the replica, whose follower gate sits on it
+xvbrn ivbr ivbr 0 0 sg13_lv_nmos w=20u l=0.13u ng=4
+ivbrfeed vdd ivbr 204u
+xvbrp rstep rstep ivbr ivbr sg13_lv_pmos w=60u l=0.13u ng=12
+ivbrsink rstep 0 204u
+
+* source inductors, 0.25 nH with q = 10 at 2 GHz and their winding capacitance
+lsrc1 src1 loss1 0.25n
+rsrc1 loss1 0 0.314
+csrc1 src1 0 12f
+lsrc2 src2 loss2 0.25n
+rsrc2 loss2 0 0.314
+csrc2 src2 0 12f
+
+* specified output load
+cload out 0 100f
+
+.control
+save v(in) v(out)
+ac lin 201 0.9g 1.1g
+let response = v(out) / v(in)
+let delay = -deriv(cph(response)) / (2 * pi)
+let gd_1g_ps = delay[100] * 1e12
+let gain_1g_db = db(response)[100]
+echo gd_1g_ps = $&gd_1g_ps
+echo gain_1g_db = $&gain_1g_db
+.endc
+.end
