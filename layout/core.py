@@ -14,6 +14,9 @@ c = Canvas("core")
 GAP, BUS = 0.8, 1.0
 SMALL_STEP = 2 * (2.0 + GAP) + BUS
 BIG_STEP = 2 * (5.0 + GAP) + BUS
+# one source and one drain strap per 5 um finger and sparse columns: every extra strap
+# added 10 to 15 fF of extracted wiring on g1, g2, d1 and out
+BIG = {"straps": 2, "spread": 2.5}
 SHARE = 2 * GAP + BUS
 BASE = 7.5
 LOAD_ROWS = [BASE, BASE + SMALL_STEP, BASE + SMALL_STEP + SHARE, BASE + 2 * SMALL_STEP + SHARE]
@@ -100,7 +103,7 @@ def follower(x):
     c.vias(3, vbpf[0], TRACK["vbpf"][0], vbpf[2], TRACK["vbpf"][1])
 
     # follower device, well on its source
-    xmf = rows("pmos", 5.0, 0.13, [60, 60], x0, BIG_ROWS)
+    xmf = rows("pmos", 5.0, 0.13, [60, 60], x0, BIG_ROWS, **BIG)
     fright = max(d.right for d in xmf)
     fleft = min(d.left for d in xmf)
     sources = [xmf[0].bus["s"], xmf[1].bus["s"]]
@@ -137,7 +140,7 @@ def follower(x):
     return {"fg": fg, "out": out, "plate": plate, "right": x + FOLLOWER_WIDTH}
 
 
-def apcell(x, g_from):
+def apcell(x, g_from, feeds_capacitor):
     # load, 100 fingers in four rows of the vdd well
     load = rows("pmos", 2.0, 0.13, [25, 25, 25, 25], x + 2.0, LOAD_ROWS)
     left = min(d.left for d in load)
@@ -151,7 +154,7 @@ def apcell(x, g_from):
     join_rails(x - 1.2, x + 0.8)
 
     # m1, 40 fingers in two rows, substrate tie on the left
-    m1 = rows("nmos", 5.0, 0.13, [20, 20], x + 3.6, BIG_ROWS)
+    m1 = rows("nmos", 5.0, 0.13, [20, 20], x + 3.6, BIG_ROWS, **BIG)
     mleft = min(d.left for d in m1)
     mright = max(d.right for d in m1)
     low, high = m1[0].bus["s"][1], m1[1].bus["s"][3]
@@ -182,7 +185,7 @@ def apcell(x, g_from):
     edge = right + 3.0
     drains = extend([load[0].bus["d"], load[2].bus["d"], m1[0].bus["d"]], edge + 2.0)
     drains.append(c.metal(4, bottom[0], bottom[1], edge + 2.0, bottom[3]))
-    d = strap(5, edge, edge + 2.0, drains, high=CC_Y + 10.0)
+    d = strap(5, edge, edge + 2.0, drains, high=CC_Y + 4.0 if feeds_capacitor else None)
 
     # source strap up to the top edge, sized for 5 mA
     middle = (mleft + mright) / 2
@@ -204,7 +207,7 @@ def replica(x):
     c.vias(3, vbpf[0], TRACK["vbpf"][0], vbpf[2], TRACK["vbpf"][1])
 
     # m1 at a quarter of the cell, in the row of cell 2 and in its orientation
-    m1 = Mos(c, "nmos", 5.0, 0.13, 10, x + 2.6, BIG_ROWS[0])
+    m1 = Mos(c, "nmos", 5.0, 0.13, 10, x + 2.6, BIG_ROWS[0], **BIG)
     gate = riser([m1], m1.right + 0.9, m1.right + 1.4, high=m1.gate[3] + 3.0)
     tap_x = m1.right + 2.0
     low, high = m1.bus["s"][1], m1.bus["d"][3]
@@ -214,7 +217,7 @@ def replica(x):
     strap(5, tap_x, tap_x + 1.0, [track("vss", tap_x, tap_x + 1.0)], high=high)
 
     # follower at a quarter, well on its source
-    xmf = Mos(c, "pmos", 5.0, 0.13, 30, x + 16.5, BIG_ROWS[0])
+    xmf = Mos(c, "pmos", 5.0, 0.13, 30, x + 16.5, BIG_ROWS[0], **BIG)
     source = xmf.bus["s"]
     tap("ntap1", xmf.left + 0.5, xmf.right - 0.5, source[1], source[3], 3)
     c.box(NWELL, xmf.left - 1.0, source[1] - 1.0, xmf.right + 1.0, xmf.bus["d"][3] + 1.0)
@@ -458,16 +461,16 @@ def dac(x):
 
 
 fol1 = follower(0.0)
-cell1 = apcell(fol1["right"] + 2.0, fol1["out"])
+cell1 = apcell(fol1["right"] + 2.0, fol1["out"], True)
 fol2 = follower(cell1["right"] + 2.0)
-cell2 = apcell(fol2["right"] + 2.0, fol2["out"])
+cell2 = apcell(fol2["right"] + 2.0, fol2["out"], False)
 rep = replica(cell2["right"] + 2.0)
 trim = dac(rep["right"] + 2.0)
 right = trim["right"]
 
 # cell 1 drain into the second coupling capacitor
 d1 = cell1["d"]
-c.metal(5, d1[0], CC_Y + 2.0, fol2["plate"][0] + 1.0, CC_Y + 8.0)
+c.metal(5, d1[0], CC_Y + 1.0, fol2["plate"][0] + 1.0, CC_Y + 4.0)
 
 # rails, tracks and the vb line across the row
 for y0, y1 in VDD_RAILS:

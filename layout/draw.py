@@ -125,7 +125,8 @@ class Mos:
     Metal3 columns into a source bus below and a drain bus above (both Metal4).
     The gate is a poly bar on top, brought out on a Metal2 line."""
 
-    def __init__(self, canvas, kind, finger, length, fingers, x, y, flip=False, bus=1.0, gap=0.8):
+    def __init__(self, canvas, kind, finger, length, fingers, x, y, flip=False, bus=1.0, gap=0.8,
+                 straps=None, spread=0.9):
         self.canvas = canvas
         c = canvas
         self.x, self.y, self.sign = x, y, (-1 if flip else 1)
@@ -167,7 +168,7 @@ class Mos:
                 if net[k] == "s":
                     self.box(METAL[1], s[0], -0.65, s[2], s[1] + 0.1)
         else:
-            count = max(2, int(round(w / 0.85)))
+            count = straps or max(2, int(round(w / 0.85)))
             pitch = w / count
             width = min(0.4, max(0.29, pitch - 0.25))
             plan = [("s" if j % 2 == 0 else "d", (j + 0.5) * pitch, width) for j in range(count)]
@@ -183,7 +184,7 @@ class Mos:
 
         # metal3 columns into the buses
         step = 1
-        while step * (scx[1] - scx[0]) < 0.9:
+        while step * (scx[1] - scx[0]) < spread:
             step += 2
         picks = list(range(1, total + 1, step))
         if len({net[k] for k in picks}) < 2:
