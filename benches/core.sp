@@ -1,4 +1,4 @@
-core alone: group delay of the two cells at 1 GHz, mid code, bench bias
+core alone: group delay of the two cells at 1 GHz and its spread to 3 GHz, mid code, bench bias
 .options method=gear reltol=1e-4
 
 vsupply vdd 0 {vdd}
@@ -47,12 +47,16 @@ cload out 0 100f
 
 .control
 save v(in) v(out)
-ac lin 201 0.9g 1.1g
+ac lin 271 0.3g 3g
 let response = v(out) / v(in)
 let delay = -deriv(cph(response)) / (2 * pi)
-let gd_1g_ps = delay[100] * 1e12
-let gain_1g_db = db(response)[100]
+
+* 10 MHz steps put 1 GHz at index 70
+let gd_1g_ps = delay[70] * 1e12
+let gain_1g_db = db(response)[70]
+let gd_dev_pct = vecmax(abs(delay / delay[70] - 1)) * 100
 echo gd_1g_ps = $&gd_1g_ps
 echo gain_1g_db = $&gain_1g_db
+echo gd_dev_pct = $&gd_dev_pct
 .endc
 .end

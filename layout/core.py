@@ -125,7 +125,7 @@ def follower(x):
     end = ends[-1]
     c.stack(1, 3, end[0], end[1], fg[2], end[3])
     end = ends[0]
-    pad = c.stack(1, 4, end[0] - 0.6, end[1], end[2], end[3])
+    c.stack(1, 4, end[0] - 0.6, end[1], end[2], end[3])
     c.metal(4, end[0] - 0.6, VB_LINE[0], end[0] - 0.1, end[3])
 
     # output strap at the right edge, below the capacitor

@@ -1,4 +1,3 @@
-import math
 import os
 import sys
 
@@ -220,6 +219,3 @@ class Mos:
     def box(self, layer, *b):
         return self.canvas.box(layer, *self.global_box(b))
 
-
-def ceil_grid(v):
-    return snap(math.ceil(v / GRID - 1e-9) * GRID)
