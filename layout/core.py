@@ -1,0 +1,503 @@
+import os
+import sys
+
+import gdstk
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import CONT, METAL, NWELL, POLY, VIA, Canvas, Mos  # noqa: E402
+
+OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/core.gds"
+
+c = Canvas("core")
+
+# rows of 2 um fingers in the vdd well, rows of 5 um fingers above them
+GAP, BUS = 0.8, 1.0
+SMALL_STEP = 2 * (2.0 + GAP) + BUS
+BIG_STEP = 2 * (5.0 + GAP) + BUS
+# one source and one drain strap per 5 um finger and sparse columns: every extra strap
+# added 10 to 15 fF of extracted wiring on g1, g2, d1 and out
+BIG = {"straps": 2, "spread": 2.5}
+SHARE = 2 * GAP + BUS
+BASE = 7.5
+LOAD_ROWS = [BASE, BASE + SMALL_STEP, BASE + SMALL_STEP + SHARE, BASE + 2 * SMALL_STEP + SHARE]
+VDD_RAILS = [(BASE - GAP - BUS, BASE - GAP), (LOAD_ROWS[1] + GAP, LOAD_ROWS[1] + GAP + BUS),
+             (LOAD_ROWS[3] + GAP, LOAD_ROWS[3] + GAP + BUS)]
+WELL_TOP = VDD_RAILS[2][1]
+BIG_ROWS = [WELL_TOP + 4.0 + GAP + BUS]
+BIG_ROWS.append(BIG_ROWS[0] + BIG_STEP)
+BAND_TOP = BIG_ROWS[1] + GAP + BUS
+VB_LINE = (BAND_TOP + 1.0, BAND_TOP + 1.6)
+RES_Y = BAND_TOP + 3.0
+CC_Y = BAND_TOP + 6.0
+CC = 44.7
+TOP = CC_Y + CC + 1.2
+
+# bias channel below the vdd well
+TRACK = {"vss": (0.0, 1.5), "vbpf": (2.1, 2.7), "vbp": (3.3, 3.9)}
+FOLLOWER_WIDTH = CC + 2.4
+
+
+def rows(kind, finger, length, counts, x, ys, **options):
+    devices = []
+    for index, (count, y) in enumerate(zip(counts, ys)):
+        devices.append(Mos(c, kind, finger, length, count, x, y, flip=index % 2 == 1, **options))
+    return devices
+
+
+def tap(kind, x0, x1, y0, y1, top):
+    """tap strip wired up to metal top over its whole length"""
+    c.place(kind, {"w": f"{x1 - x0:.3f}u", "l": f"{y1 - y0:.3f}u"}, x0, y0)
+    c.stack(1, top, x0 + 0.16, y0 + 0.03, x1 - 0.16, y1 - 0.03)
+
+
+def riser(devices, x0, x1, low=None, high=None):
+    """metal3 riser at x0..x1 joining the gate lines of stacked rows"""
+    lines = [d.gate for d in devices]
+    low = min(g[1] for g in lines) if low is None else min(low, min(g[1] for g in lines))
+    high = max(g[3] for g in lines) if high is None else max(high, max(g[3] for g in lines))
+    for g in lines:
+        c.metal(2, min(g[0], x0), g[1], max(g[2], x1), g[3])
+        c.vias(2, x0, g[1], x1, g[3])
+    return c.metal(3, x0, low, x1, high)
+
+
+def strap(level, x0, x1, boxes, low=None, high=None):
+    """vertical strap on metal5 (or metal3) with vias down onto metal4 boxes"""
+    low = min([b[1] for b in boxes] + ([low] if low is not None else []))
+    high = max([b[3] for b in boxes] + ([high] if high is not None else []))
+    line = c.metal(level, x0, low, x1, high)
+    for b in boxes:
+        c.vias(4 if level == 5 else 3, x0, max(b[1], low), x1, min(b[3], high))
+    return line
+
+
+def extend(boxes, x):
+    """stretch metal4 buses sideways to x"""
+    out = []
+    for b in boxes:
+        out.append(c.metal(4, min(b[0], x), b[1], max(b[2], x), b[3]))
+    return out
+
+
+def track(name, x0, x1):
+    y0, y1 = TRACK[name]
+    return (x0, y0, x1, y1)
+
+
+def join_rails(x0, x1):
+    return strap(5, x0, x1, [(x0, y0, x1, y1) for y0, y1 in VDD_RAILS])
+
+
+def follower(x):
+    width = 30.6
+    x0 = x + FOLLOWER_WIDTH - 5.6 - width
+
+    # current source, 167 fingers in four rows of the vdd well
+    xmcs = rows("pmos", 2.0, 0.3, [42, 42, 42, 41], x0, LOAD_ROWS)
+    left = min(d.left for d in xmcs)
+    right = max(d.right for d in xmcs)
+    for y0, y1 in VDD_RAILS:
+        tap("ntap1", left + 0.5, right - 0.5, y0, y1, 3)
+    c.box(NWELL, left - 1.0, VDD_RAILS[0][0] - 1.0, right + 1.0, VDD_RAILS[2][1] + 1.0)
+    vbpf = riser(xmcs, left - 1.4, left - 0.9, low=TRACK["vbpf"][0])
+    c.vias(3, vbpf[0], TRACK["vbpf"][0], vbpf[2], TRACK["vbpf"][1])
+
+    # follower device, well on its source
+    xmf = rows("pmos", 5.0, 0.13, [60, 60], x0, BIG_ROWS, **BIG)
+    fright = max(d.right for d in xmf)
+    fleft = min(d.left for d in xmf)
+    sources = [xmf[0].bus["s"], xmf[1].bus["s"]]
+    for b in sources:
+        tap("ntap1", fleft + 0.5, fright - 0.5, b[1], b[3], 3)
+    c.box(NWELL, fleft - 1.0, sources[0][1] - 1.0, fright + 1.0, sources[1][3] + 1.0)
+
+    # gate node: cc top plate, rb and both rows
+    fg = riser(xmf, fright + 0.9, fright + 1.4, high=CC_Y - 0.8)
+    cc = (x + 1.2, CC_Y + 0.6)
+    c.place("cmim", {"w": f"{CC}u", "l": f"{CC}u"}, *cc)
+    plate = (cc[0] - 0.6, cc[1] - 0.6, cc[0] + CC + 0.6, cc[1] + CC + 0.6)
+    middle = (fg[0] + fg[2]) / 2
+    c.metal(6, middle - 1.0, CC_Y - 2.2, middle + 1.0, cc[1] + 2.0)
+    c.stack(3, 5, middle - 1.0, CC_Y - 2.2, middle + 1.0, CC_Y - 0.8)
+    c.vias(5, middle - 1.0, CC_Y - 2.2, middle + 1.0, CC_Y - 0.8)
+    rb = c.place("rhigh", {"w": "0.5u", "l": "19u", "b": 0}, middle + 0.6, RES_Y, turn=True)
+    ends = rb[METAL[1]]
+    end = ends[-1]
+    c.stack(1, 3, end[0], end[1], fg[2], end[3])
+    end = ends[0]
+    c.stack(1, 4, end[0] - 0.6, end[1], end[2], end[3])
+    c.metal(4, end[0] - 0.6, VB_LINE[0], end[0] - 0.1, end[3])
+
+    # output strap at the right edge, below the capacitor
+    edge = x + FOLLOWER_WIDTH - 2.0
+    outs = extend(sources + [xmcs[0].bus["d"], xmcs[2].bus["d"]], edge + 2.0)
+    out = strap(5, edge, edge + 2.0, outs)
+
+    # drain bus to the vss track on the left
+    drain = extend([xmf[0].bus["d"]], x + 1.0)
+    strap(5, x + 1.0, x + 3.0, drain + [track("vss", x + 1.0, x + 3.0)])
+    join_rails(x + 4.0, x + 6.0)
+    return {"fg": fg, "out": out, "plate": plate, "right": x + FOLLOWER_WIDTH}
+
+
+def apcell(x, g_from, feeds_capacitor):
+    # load, 100 fingers in four rows of the vdd well
+    load = rows("pmos", 2.0, 0.13, [25, 25, 25, 25], x + 2.0, LOAD_ROWS)
+    left = min(d.left for d in load)
+    right = max(d.right for d in load)
+    for y0, y1 in VDD_RAILS:
+        tap("ntap1", left + 0.5, right - 0.5, y0, y1, 3)
+    c.box(NWELL, left - 1.0, VDD_RAILS[0][0] - 1.0, right + 1.0, VDD_RAILS[2][1] + 1.0)
+    vbp = riser(load, right + 0.9, right + 1.4, low=TRACK["vbp"][0])
+    c.vias(3, vbp[0], TRACK["vbp"][0], vbp[2], TRACK["vbp"][1])
+
+    join_rails(x - 1.2, x + 0.8)
+
+    # m1, 40 fingers in two rows, substrate tie on the left
+    m1 = rows("nmos", 5.0, 0.13, [20, 20], x + 3.6, BIG_ROWS, **BIG)
+    mleft = min(d.left for d in m1)
+    mright = max(d.right for d in m1)
+    low, high = m1[0].bus["s"][1], m1[1].bus["s"][3]
+    tap_x = mleft - 1.6
+    tap("ptap1", tap_x, tap_x + 1.0, low, high, 1)
+    for y0 in (low, high - 1.5):
+        c.stack(1, 5, tap_x, y0, tap_x + 1.0, y0 + 1.5)
+    strap(5, tap_x, tap_x + 1.0, [track("vss", tap_x, tap_x + 1.0)], high=high)
+
+    # r1 between the source strap and the drain strap
+    r1 = c.place("rppd", {"w": "4u", "l": "1.3u", "b": 0}, mright + 0.6, RES_Y)
+    bottom, top = r1[METAL[1]][0], r1[METAL[1]][1]
+    if bottom[1] > top[1]:
+        bottom, top = top, bottom
+    c.stack(1, 4, *bottom)
+    c.stack(1, 4, *top)
+
+    # gate node: riser on the left, fed from the follower and r1
+    link_y = BIG_ROWS[0] + 2.0
+    g = riser(m1, left - 1.4, left - 0.9, low=link_y, high=top[3] + 0.3)
+    c.metal(4, g[0], top[1], top[2], top[3])
+    c.vias(3, g[0], top[1], g[2], top[3])
+    c.metal(4, g_from[0], link_y, g[2], link_y + 1.0)
+    c.vias(4, g_from[0], link_y, g_from[2], link_y + 1.0)
+    c.vias(3, g[0], link_y, g[2], link_y + 1.0)
+
+    # drain strap at the right edge
+    edge = right + 3.0
+    drains = extend([load[0].bus["d"], load[2].bus["d"], m1[0].bus["d"]], edge + 2.0)
+    drains.append(c.metal(4, bottom[0], bottom[1], edge + 2.0, bottom[3]))
+    d = strap(5, edge, edge + 2.0, drains, high=CC_Y + 4.0 if feeds_capacitor else None)
+
+    # source strap up to the top edge, sized for 5 mA
+    middle = (mleft + mright) / 2
+    src = strap(5, middle - 3.0, middle + 3.0, [m1[0].bus["s"], m1[1].bus["s"]], high=TOP)
+    return {"g": g, "d": d, "src": src, "right": edge + 2.0}
+
+
+def replica(x):
+    # load and current source in the vdd well, load in the bottom row
+    load = Mos(c, "pmos", 2.0, 0.13, 25, x + 2.6, LOAD_ROWS[0])
+    xmcs = Mos(c, "pmos", 2.0, 0.3, 42, x + 2.6, LOAD_ROWS[2])
+    left, right = load.left, xmcs.right
+    for y0, y1 in VDD_RAILS:
+        tap("ntap1", left + 0.5, (right if y0 > VDD_RAILS[0][0] else load.right) - 0.5, y0, y1, 3)
+    c.box(NWELL, left - 1.0, VDD_RAILS[0][0] - 1.0, right + 1.0, VDD_RAILS[2][1] + 1.0)
+    vbp = riser([load], left - 1.4, left - 0.9, low=TRACK["vbp"][0])
+    c.vias(3, vbp[0], TRACK["vbp"][0], vbp[2], TRACK["vbp"][1])
+    vbpf = riser([xmcs], right + 0.9, right + 1.4, low=TRACK["vbpf"][0])
+    c.vias(3, vbpf[0], TRACK["vbpf"][0], vbpf[2], TRACK["vbpf"][1])
+
+    # m1 at a quarter of the cell, in the row of cell 2 and in its orientation
+    m1 = Mos(c, "nmos", 5.0, 0.13, 10, x + 2.6, BIG_ROWS[0], **BIG)
+    gate = riser([m1], m1.right + 0.9, m1.right + 1.4, high=m1.gate[3] + 3.0)
+    tap_x = m1.right + 2.0
+    low, high = m1.bus["s"][1], m1.bus["d"][3]
+    tap("ptap1", tap_x, tap_x + 1.0, low, high, 1)
+    for y0 in (low, high - 1.5):
+        c.stack(1, 5, tap_x, y0, tap_x + 1.0, y0 + 1.5)
+    strap(5, tap_x, tap_x + 1.0, [track("vss", tap_x, tap_x + 1.0)], high=high)
+
+    # follower at a quarter, well on its source
+    xmf = Mos(c, "pmos", 5.0, 0.13, 30, x + 16.5, BIG_ROWS[0], **BIG)
+    source = xmf.bus["s"]
+    tap("ntap1", xmf.left + 0.5, xmf.right - 0.5, source[1], source[3], 3)
+    c.box(NWELL, xmf.left - 1.0, source[1] - 1.0, xmf.right + 1.0, xmf.bus["d"][3] + 1.0)
+    step = riser([xmf], xmf.right + 0.9, xmf.right + 1.4)
+    vss = extend([xmf.bus["d"]], xmf.right + 4.0)
+    strap(5, xmf.right + 2.4, xmf.right + 4.0, vss + [track("vss", xmf.right + 2.4, xmf.right + 4.0)])
+    join_rails(xmf.right + 5.0, xmf.right + 7.0)
+
+    # r1, two strings of eight cell units
+    ends = {"bottom": [], "top": []}
+    pitch = 3.0
+    for column in range(2):
+        rx = x + 2.8 + 5.0 * column
+        previous = None
+        for k in range(8):
+            r = c.place("rppd", {"w": "4u", "l": "1.3u", "b": 0}, rx, RES_Y + 1.0 + pitch * k)
+            lower, upper = sorted(r[METAL[1]], key=lambda b: b[1])
+            if previous is None:
+                ends["bottom"].append(lower)
+            else:
+                c.metal(1, lower[0], previous[1], lower[2], lower[3])
+            previous = upper
+        ends["top"].append(previous)
+    for side in ends:
+        for b in ends[side]:
+            c.stack(1, 4, *b)
+    bottom = ends["bottom"]
+    top = ends["top"]
+
+    # d_r strap on the left
+    drains = extend([load.bus["d"], m1.bus["d"]], x)
+    drains.append(c.metal(4, x, bottom[0][1], bottom[1][2], bottom[0][3]))
+    d_r = strap(5, x, x + 1.6, drains)
+
+    # g_r strap between m1 and the follower
+    gx = tap_x + 2.0
+    links = [xmcs.bus["d"]] + extend([source], gx)
+    links.append(c.metal(4, gate[0], gate[3] - 1.2, gx + 1.6, gate[3] - 0.2))
+    c.vias(3, gate[0], gate[3] - 1.2, gate[2], gate[3] - 0.2)
+    links.append(c.metal(4, top[0][0], top[0][1], gx + 1.6, top[0][3]))
+    strap(5, gx, gx + 1.6, links)
+
+    # source loss bars, src_r comb on top and vss comb below
+    bx = xmf.left + 3.0
+    bars = []
+    for k in range(4):
+        r = c.place("rppd", {"w": "40u", "l": "0.5u", "b": 0}, bx + 3.0 * k, RES_Y + 1.0, turn=True)
+        bars.append(sorted(r[METAL[1]]))
+    combs = {"src": (RES_Y + 41.5, RES_Y + 42.5), "vss": (RES_Y - 0.5, RES_Y + 0.5)}
+    for pair in bars:
+        for b, name in zip(pair, ("src", "vss")):
+            y0, y1 = combs[name]
+            c.stack(1, 2, *b)
+            c.metal(2, b[0], min(b[1], y0), b[2], max(b[3], y1))
+    x0, x1 = bars[0][0][0] - 0.5, bars[-1][1][2] + 0.5
+    for name, (y0, y1) in combs.items():
+        c.metal(2, x0, y0, x1, y1)
+        c.stack(2, 5, x0, y0, x0 + 1.6, y1)
+    strap(5, x0, x0 + 1.6, [vss[0]], high=combs["vss"][1])
+    src = m1.bus["s"]
+    mx = (m1.left + m1.right) / 2
+    strap(5, mx - 1.0, mx + 1.0, [src], high=combs["src"][1])
+    c.metal(5, mx - 1.0, combs["src"][0], x0 + 1.6, combs["src"][1])
+    return {"d_r": d_r, "step": step, "right": max(x1, xmf.right + 7.0, right + 4.4)}
+
+
+# unit array of the dac, six rows; b0 to b4 are the bit sources, ib the input diode
+UNIT_COLUMNS = ["b4", "b3", "b4", "b2", "b4", "b3", "b4", "x", "m", "y",
+                "b4", "b3", "b4", "b2", "b4", "b3", "b4"]
+MIXED = {"x": ["ib", "b1"] * 3, "m": ["ib", "b0", "b0", "fix", "b0", "ib"], "y": ["b1", "ib"] * 3}
+UNIT_NETS = {"ib": "ibias", "fix": "vbp", "b0": "s0", "b1": "s1", "b2": "s2", "b3": "s3", "b4": "s4"}
+TRACKS = ["s4", "s3", "s2", "s1", "s0", "vbp", "ibias", "vss", "vdd",
+          "code0", "code1", "code2", "code3", "code4", "n0", "n1", "n2", "n3", "n4"]
+SWITCHES = {"ms": ("s", "vbp", "code"), "md": ("s", "vdd", "n")}
+UNIT_X, UNIT_Y = 2.6, 2.6
+
+
+def unit(x, y, dummy):
+    """one w=1u l=1u source; a dummy has every terminal on its tied strip"""
+    c.place("nmos", {"w": "1u", "l": "1u", "ng": 1}, x, y)
+    source, drain, middle = (x + 0.07, x + 0.23), (x + 1.45, x + 1.61), x + 0.84
+    c.metal(1, source[0], y - 0.75, source[1], y + 0.1)
+    if dummy:
+        c.metal(1, drain[0], y - 0.75, drain[1], y + 0.1)
+        c.box(POLY, x + 0.34, y + 1.18, x + 1.34, y + 1.54)
+        c.box(CONT, middle - 0.08, y + 1.28, middle + 0.08, y + 1.44)
+        c.metal(1, source[0], y + 0.9, middle + 0.13, y + 1.505)
+    else:
+        c.box(CONT, middle - 0.08, y + 1.28, middle + 0.08, y + 1.44)
+    return (drain[0] + drain[1]) / 2
+
+
+def dac(x):
+    # master and stack copies in the vdd well
+    master = Mos(c, "pmos", 2.0, 0.13, 1, x + 2.6, LOAD_ROWS[0])
+    ivb = Mos(c, "pmos", 2.0, 0.13, 10, master.right + 1.5, LOAD_ROWS[0])
+    ivbr = Mos(c, "pmos", 2.0, 0.13, 10, ivb.right + 1.5, LOAD_ROWS[0])
+    copies = [master, ivb, ivbr]
+    tap("ntap1", master.left + 0.5, ivbr.right - 0.5, *VDD_RAILS[0], 3)
+    c.box(NWELL, master.left - 1.0, VDD_RAILS[0][0] - 1.0, ivbr.right + 1.0, master.bus["d"][3] + 1.0)
+    vbp = riser(copies, master.left - 1.4, master.left - 0.9, low=TRACK["vbp"][0], high=master.bus["d"][3])
+    c.vias(3, vbp[0], TRACK["vbp"][0], vbp[2], TRACK["vbp"][1])
+    diode = extend([master.bus["d"]], vbp[0])[0]
+    c.vias(3, vbp[0], diode[1], vbp[2], diode[3])
+
+    # unit array with a dummy column at each end and substrate ties above and below
+    xa = x + 9.0
+    count = len(UNIT_COLUMNS) + 2
+    bottom = WELL_TOP + 4.0
+    rows_y = [bottom + 2.2 + UNIT_Y * r for r in range(6)]
+    ties = [(bottom, bottom + 1.0), (rows_y[-1] + 2.2, rows_y[-1] + 3.2)]
+    east = xa + (count - 1) * UNIT_X + 1.68
+    for y0, y1 in ties:
+        tap("ptap1", xa - 1.0, east + 1.0, y0, y1, 1)
+    c.metal(1, xa - 1.0, ties[0][0], xa - 0.5, ties[1][1])
+    c.metal(1, east + 0.5, ties[0][0], east + 1.0, ties[1][1])
+    c.metal(1, xa - 1.0, ties[0][1] - 0.1, east + 1.0, rows_y[0] - 0.45)
+    channel = ties[1][1] + 2.0
+    track_y = {name: channel + 1.0 * k for k, name in enumerate(TRACKS)}
+    lines = {}
+    for r, y in enumerate(rows_y):
+        c.metal(1, xa - 1.0, y - 0.75, east + 1.0, y - 0.45)
+        first = xa + UNIT_X + 0.34
+        last = xa + (count - 2) * UNIT_X + 1.34
+        c.box(POLY, first, y + 1.18, last, y + 1.54)
+        c.metal(1, first + 0.37, y + 1.215, last - 0.37, y + 1.505)
+        for k in range(count):
+            ux = xa + k * UNIT_X
+            dummy = k in (0, count - 1)
+            drain = unit(ux, y, dummy)
+            if dummy:
+                continue
+            kind = UNIT_COLUMNS[k - 1]
+            nets = [kind] if kind not in MIXED else list(dict.fromkeys(MIXED[kind]))
+            here = kind if kind not in MIXED else MIXED[kind][r]
+            j = nets.index(here)
+            lx = ux + 2.05 + 0.6 * j
+            c.metal(1, drain - 0.105, y + 0.355, drain + 0.105, y + 0.645)
+            c.box(VIA[1], drain - 0.095, y + 0.405, drain + 0.095, y + 0.595)
+            c.metal(2, drain - 0.15, y + 0.355, lx + 0.15, y + 0.645)
+            c.box(VIA[2], lx - 0.095, y + 0.405, lx + 0.095, y + 0.595)
+            net = UNIT_NETS[here]
+            lines.setdefault((k, j), net)
+            if "ib" in nets:
+                ib = ux + 2.05 + 0.6 * nets.index("ib")
+                c.metal(2, ib - 0.3, y + 1.215, ib + 0.3, y + 1.505)
+                c.box(VIA[1], ib - 0.095, y + 1.265, ib + 0.095, y + 1.455)
+                c.box(VIA[2], ib - 0.095, y + 1.265, ib + 0.095, y + 1.455)
+    for (k, j), net in lines.items():
+        lx = xa + k * UNIT_X + 2.05 + 0.6 * j
+        ty = track_y[net]
+        c.metal(3, lx - 0.15, rows_y[0] + 0.3, lx + 0.15, ty + 0.5)
+        c.vias(3, lx - 0.15, ty, lx + 0.15, ty + 0.5)
+
+    # switch row: the five inverters, then the steering pair of every bit
+    row = track_y["n4"] + 3.5
+    cursor = xa
+    drops = []
+    for bit in range(5):
+        invn = Mos(c, "nmos", 0.74, 0.13, 1, cursor, row)
+        drops.append((invn, "vss", f"n{bit}", f"code{bit}"))
+        cursor = invn.right + 1.8
+    well = cursor + 1.0
+    cursor = well + 2.2
+    for bit in range(5):
+        invp = Mos(c, "pmos", 1.12, 0.13, 1, cursor, row)
+        drops.append((invp, "vdd", f"n{bit}", f"code{bit}"))
+        cursor = invp.right + 1.8
+    tap_box = (well, invp.bus["s"][1], well + 1.0, row + 1.12)
+    c.place("ntap1", {"w": "1u", "l": f"{tap_box[3] - tap_box[1]:.3f}u"}, tap_box[0], tap_box[1])
+    c.stack(1, 4, tap_box[0] + 0.16, tap_box[1] + 0.03, tap_box[2] - 0.16, tap_box[1] + 1.0)
+    c.metal(4, tap_box[0] + 0.16, invp.bus["s"][1], invp.right, invp.bus["s"][3])
+    c.box(NWELL, tap_box[0] - 0.5, tap_box[1] - 0.5, invp.right + 0.5, invp.bus["d"][3] + 0.5)
+    tie_segments = [(xa - 0.5, well - 1.5)]
+    cursor = invp.right + 3.0
+    tie_segments.append((cursor - 1.5, None))
+    for bit, fingers in enumerate([1, 2, 4, 8, 16]):
+        pair = []
+        for name in ("ms", "md"):
+            device = Mos(c, "nmos", 1.0, 0.13, fingers, cursor, row)
+            source, drain, gate = SWITCHES[name]
+            drops.append((device, f"s{bit}", drain, f"{gate}{bit}"))
+            pair.append(device)
+            cursor = device.right + 1.8
+        c.metal(4, pair[0].bus["s"][0], pair[0].bus["s"][1], pair[1].bus["s"][2], pair[0].bus["s"][3])
+    tie_segments[-1] = (tie_segments[-1][0], cursor)
+    for device, source, drain, gate in drops:
+        for net, x0, bus in ((source, device.left + 0.2, device.bus["s"]),
+                             (drain, device.right - 0.8, device.bus["d"])):
+            ty = track_y[net]
+            strap(5, x0, x0 + 0.6, [bus, (x0, ty, x0 + 0.6, ty + 0.5)])
+        g = device.gate
+        gx = device.right + 0.6
+        c.metal(2, g[0], g[1], gx + 0.5, g[3])
+        c.vias(2, gx, g[1], gx + 0.5, g[3])
+        ty = track_y[gate]
+        c.metal(3, gx, ty, gx + 0.5, g[3])
+        c.vias(3, gx, ty, gx + 0.5, ty + 0.5)
+
+    # substrate ties above the switch row, off the inverter wells
+    tie_y = drops[0][0].bus["d"][3] + 1.5
+    for x0, x1 in tie_segments:
+        tap("ptap1", x0, x1, tie_y, tie_y + 1.0, 4)
+
+    # tracks, and straps to the rails and the bias channel
+    west = x
+    straps = {name: x + 0.5 + 2.5 * k for k, name in enumerate(["vss", "vdd", "vbp"])}
+    span = cursor + 1.0
+    c.metal(4, xa - 1.0, tie_y + 0.03, span, tie_y + 0.97)
+    for name, ty in track_y.items():
+        c.metal(4, west, ty, span, ty + 0.5)
+    vx = straps["vss"]
+    for y0, y1 in ties:
+        c.stack(1, 4, vx, y0, xa - 0.5, y1)
+    strap(5, span - 1.6, span, [(span - 1.6, tie_y + 0.03, span, tie_y + 0.97),
+                                (span - 1.6, track_y["vss"], span, track_y["vss"] + 0.5)])
+    strap(5, vx, vx + 1.5, [track("vss", vx, vx + 1.5), (vx, track_y["vss"], vx + 1.5, track_y["vss"] + 0.5)] +
+          [(vx, y0, vx + 1.5, y1) for y0, y1 in ties])
+    vx = straps["vdd"]
+    strap(5, vx, vx + 1.5, [(vx, y0, vx + 1.5, y1) for y0, y1 in VDD_RAILS] +
+          [(vx, track_y["vdd"], vx + 1.5, track_y["vdd"] + 0.5)])
+    vx = straps["vbp"]
+    strap(5, vx, vx + 1.5, [track("vbp", vx, vx + 1.5), (vx, track_y["vbp"], vx + 1.5, track_y["vbp"] + 0.5)])
+
+    # vbp decoupling, bottom plate on vbp and top plate on vdd
+    side = 30.0
+    cx, cy = east + 3.0, VDD_RAILS[0][0] + 2.0
+    c.place("cmim", {"w": f"{side}u", "l": f"{side}u"}, cx + 0.6, cy + 0.6)
+    c.metal(5, vx, cy + 2.0, cx + 2.0, cy + 4.0)
+    tab = (cx + side + 2.0, VDD_RAILS[1][0], cx + side + 5.0, VDD_RAILS[2][1])
+    c.metal(6, cx + side - 2.0, tab[1], tab[2], tab[3])
+    c.metal(5, tab[0] + 0.4, tab[1], tab[2], tab[3])
+    c.vias(5, tab[0] + 0.4, tab[1], tab[2], tab[3])
+    for y0, y1 in VDD_RAILS[1:]:
+        c.vias(4, tab[0] + 0.4, y0, tab[2], y1)
+    ports = {"ibias": (west, track_y["ibias"], west + 1.0, track_y["ibias"] + 0.5),
+             "ivb": ivb.bus["d"], "ivbr": ivbr.bus["d"]}
+    for bit in range(5):
+        ports[f"code{bit}"] = (west, track_y[f"code{bit}"], west + 1.0, track_y[f"code{bit}"] + 0.5)
+    return {"ports": ports, "right": max(tab[2], span)}
+
+
+fol1 = follower(0.0)
+cell1 = apcell(fol1["right"] + 2.0, fol1["out"], True)
+fol2 = follower(cell1["right"] + 2.0)
+cell2 = apcell(fol2["right"] + 2.0, fol2["out"], False)
+rep = replica(cell2["right"] + 2.0)
+trim = dac(rep["right"] + 2.0)
+right = trim["right"]
+
+# cell 1 drain into the second coupling capacitor
+d1 = cell1["d"]
+c.metal(5, d1[0], CC_Y + 1.0, fol2["plate"][0] + 1.0, CC_Y + 4.0)
+
+# rails, tracks and the vb line across the row
+for y0, y1 in VDD_RAILS:
+    c.metal(4, -1.0, y0, right, y1)
+for name in TRACK:
+    c.metal(4, -1.0, TRACK[name][0], right, TRACK[name][1])
+c.metal(4, -1.0, VB_LINE[0], rep["right"], VB_LINE[1])
+
+# ports
+c.label("in", 5, *fol1["plate"])
+c.label("fg1", 3, *fol1["fg"])
+c.label("g1", 3, *cell1["g"])
+c.label("g2", 3, *cell2["g"])
+c.label("d1", 5, *cell1["d"])
+c.label("out", 5, *cell2["d"])
+c.label("src1", 5, *cell1["src"])
+c.label("src2", 5, *cell2["src"])
+c.label("vb", 4, -1.0, VB_LINE[0], 1.0, VB_LINE[1])
+c.label("d_r", 5, *rep["d_r"])
+c.label("rstep", 3, *rep["step"])
+for name, box in trim["ports"].items():
+    c.label(name, 4, *box)
+c.label("vbpf", 4, -1.0, TRACK["vbpf"][0], 1.0, TRACK["vbpf"][1])
+c.label("vss", 4, -1.0, TRACK["vss"][0], 1.0, TRACK["vss"][1])
+c.label("vdd", 4, -1.0, VDD_RAILS[0][0], 1.0, VDD_RAILS[0][1])
+
+os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
+library = gdstk.Library(unit=1e-6, precision=1e-9)
+library.add(c.cell)
+library.write_gds(OUTPUT)
