@@ -1,9 +1,11 @@
 PYTHON ?= python3
 CORNER ?= tt
+# drawn core; the interpreter needs the klayout module and gdstk
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all logic sizing calsweep test channel signoff ci clean
+.PHONY: all logic sizing calsweep crossings test layout layout-png extract rules channel signoff ci clean
 
-all: logic sizing
+all: logic sizing layout
 
 logic: build/rtl/quedal_cal.vvp
 
@@ -16,31 +18,41 @@ sizing:
 	$(PYTHON) -m sizing.gmid --corner tt --corner fs --corner slow_cold
 	$(PYTHON) -m sizing.design_point
 
-# corner sweeps that set k, run outside CI
+# corner sweeps that set k, and the crossings, run outside CI
 calsweep:
 	$(PYTHON) -m sizing.calsweep
 
+crossings:
+	$(PYTHON) -m sizing.crossings
+
 test:
 	$(PYTHON) -m pytest -q tests
-
-channel:
-	signoff sim signoff/quedal.toml channel --corner $(CORNER)
-
-signoff:
-	signoff run signoff/quedal.toml
-
-ci: all test signoff
-
-clean:
-	rm -rf build
-
-# drawn core; the interpreter needs the klayout module and gdstk
-LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-
-.PHONY: layout layout-png
 
 layout:
 	$(LAYOUT_PYTHON) layout/core.py build/gds/core.gds
 
 layout-png: layout
 	$(LAYOUT_PYTHON) layout/png.py build/gds/core.gds doc/core_layout.png
+
+# magic's netlist of the core, with its fingers merged for the channel's transients
+extract: layout
+	signoff extract signoff/core.toml core
+	$(PYTHON) -m layout.fingers build/extracted/core.spice build/extracted/core_merged.spice
+
+rules: layout
+	$(PYTHON) -m layout.rules build/gds/core.gds
+
+channel: extract
+	signoff sim signoff/quedal.toml channel --corner $(CORNER)
+
+# both configurations run, and either one's failure fails the target
+signoff: extract
+	status=0; \
+	signoff run signoff/core.toml || status=1; \
+	signoff run signoff/quedal.toml || status=1; \
+	exit $$status
+
+ci: all test rules signoff
+
+clean:
+	rm -rf build
