@@ -5,9 +5,10 @@ xmin ibias ibias vss vss sg13_lv_nmos w=8u l=1u ng=8
 
 * unit sources
 * every source is made of one unit (w=1u l=1u, 1.25 uA) for a common-centroid array.
-* one lsb is three units, about 7% of the cell current at the typical code, because the code error
-* budget counts in lsb. codes 0 to 31 span 1 to 94 units.
-xmfix vbp ibias vss vss sg13_lv_nmos w=1u l=1u
+* one lsb is three units, about 8% of the cell current at the typical code, because the code error
+* budget counts in lsb. codes 0 to 31 span 8 to 101 units. below about 5 units the cells are nearly
+* off and their response is flat at -26 dB, which the least-ripple search would take for a minimum.
+xmfix vbp ibias vss vss sg13_lv_nmos w=8u l=1u ng=8
 xmb0 s0 ibias vss vss sg13_lv_nmos w=3u l=1u ng=3
 xmb1 s1 ibias vss vss sg13_lv_nmos w=6u l=1u ng=6
 xmb2 s2 ibias vss vss sg13_lv_nmos w=12u l=1u ng=12
