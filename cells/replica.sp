@@ -27,11 +27,9 @@ xr1b8 rb7 g_r vss rppd w=4u l=1.3u
 
 * cell device, 10 of 40 fingers
 xm1 d_r g_r src_r vss sg13_lv_nmos w=50u l=0.13u ng=10
-* inductor loss at 1/4, four 5 ohm bars
+* inductor loss at 1/4, two 5 ohm bars
 xrsrc1 src_r vss vss rppd w=40u l=0.5u
 xrsrc2 src_r vss vss rppd w=40u l=0.5u
-xrsrc3 src_r vss vss rppd w=40u l=0.5u
-xrsrc4 src_r vss vss rppd w=40u l=0.5u
 * load, 25 of 100 fingers
 xmload d_r vbp vdd vdd sg13_lv_pmos w=50u l=0.13u ng=25
 .ends replica
