@@ -20,6 +20,8 @@ def main():
         "gain_1g_db": measure.at(freq, gain, 1e9),
     }
     best = measure.least_ripple_code(ripple)
+    best_freq, _, best_phase = responses[best]
+    figures["gd_dev_best_pct"] = measure.delay_deviation_pct(best_freq, measure.group_delay(best_freq, best_phase))
     figures |= {
         "ripple_db": ripple[cal.code],
         "ripple_untrimmed_db": ripple[bench.POWER_UP_CODE],
