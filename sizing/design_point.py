@@ -9,13 +9,13 @@ import numpy as np
 BOLTZMANN = 1.380649e-23
 
 # committed sizes, as in cells/apcell.sp and cells/follower.sp
-M1 = dict(w_um=200, l_um=0.13, current=5.0e-3)
+M1 = dict(w_um=200, l_um=0.13, current=4.6e-3)
 FOLLOWER = dict(w_um=600, l_um=0.13, current=1.74e-3)
-LOAD = dict(w_um=200, l_um=0.13, current=5.0e-3)
+LOAD = dict(w_um=200, l_um=0.13, current=4.6e-3)
 R1 = 102.0
-INDUCTOR = 0.25e-9
+INDUCTOR = 0.4e-9
 CC_BOTTOM = 60e-15
-WIRING = 20e-15
+WIRING = 60e-15
 SUPPLY = {"tt": 1.2, "fs": 1.2, "slow_cold": 1.08}
 TEMP = {"tt": 27, "fs": 27, "slow_cold": -40}
 

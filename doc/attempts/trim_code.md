@@ -1,6 +1,6 @@
 # trim_code
 
-The calibrated code must lie within 2 LSB of the code of least ripple at every corner. The row is met at tt, slow and fast, and missed at slow_cold. Every figure here is from the schematic.
+The calibrated code must lie within 2 LSB of the code of least ripple at every corner. The row is met at tt, slow, slow_cold and fast, and missed at the sf crossing. Every figure here is from the schematic.
 
 ## Attempt 1: k from the typical corner
 
@@ -10,6 +10,44 @@ The divider ratio was set to the replica gain at the tt code of least ripple (k 
 
 The step was cut to 45 mV so that the replica follower keeps over half its current, the replica bias stack was run at four times the current with 2 pF on vbr so that it settles within a trim step, and k was set to 1.01 from the sweeps of all corners. The replica gains at the least-ripple codes were then 1.001 (tt), 1.007 (slow), 0.893 (slow_cold), 0.982 (fast), 1.028 (fs) and 1.005 (sf). The whole sign-off run gave code errors of 1 (tt), 1 (slow), 8 (slow_cold) and 2 (fast) LSB. At slow_cold the replica gain reaches only 0.952 at code 31, so the search ends at the top of the range.
 
+## Attempt 3: replica and bias stacks at the cells' own geometry and bias
+
+The replica was rebuilt at 1/4 of a cell with the cells' finger width and channel length in every device, and its R1 from two strings of eight copies of the cell's R1 unit (w = 4 µm, l = 1.3 µm). The vb and vbr stacks were raised to 1/10 of a cell at the same densities and are fed from the followers' own bias (vbpf), so the PMOS diode carries the follower's current density at every corner. The reference feed of each stack sink now sits one follower-density diode above the sink, because at the 0.5 V longer VSD the short-channel feed gave 7% more current and put vb 6 mV low. The estimated metal on g1, g2, d1 and out was added at the same time, and L was re-centred from 0.25 to 0.4 nH for it.
+
+Scratch sweeps on the intermediate schematic (L = 0.45 nH, before the DAC offset was raised) separate the causes:
+
+| Change at one corner | Least-ripple code | Replica gain there |
+|---|---|---|
+| none, slow_cold | 23 | 1.096 |
+| follower current ×1.17, slow_cold | 28 | 1.202 |
+| follower current ×1.67 (typical current), slow_cold | beyond 31 | above 1.375 |
+| none, tt | 11 | 1.110 |
+| follower current ×0.92, tt | 10 | 1.047 |
+
+The least-ripple replica gain moves by about 0.7 per unit change of ln(follower current), while the replica's own gain at a fixed code moves by about 0.37. Holding the followers' current at its typical value at slow_cold therefore overshoots by a wide margin, and the fall of the constant-gm reference at cold is close to what the cells need. A PMOS constant-gm follower bias (l = 0.3 µm units, rppd at R1's width) was tried and dropped, because the followers' gm·R1 still fell 13% from tt to slow_cold (12% with the NMOS reference) and the follower current at fast rose 16%. Swapping the new R1 strings for a single strip with the old head fraction raised the least-ripple gain by 0.028 at tt and 0.030 at slow_cold, so it did not move the gap. Putting the replica of attempt 2 back into the new design widened the gap between tt and slow_cold from 0.029 to 0.052.
+
+On the committed schematic (L = 0.4 nH, DAC of 8 + 3·code units) `python3 -m sizing.calsweep` gave:
+
+| Corner | Least-ripple code | Replica gain there | Gain per LSB |
+|---|---|---|---|
+| tt | 10 | 1.137 | 0.026 |
+| slow | 16 | 1.118 | 0.009 |
+| slow_cold | 22 | 1.103 | 0.010 |
+| fast | 7 | 1.139 | 0.038 |
+| fs | 9 | 1.098 | 0.030 |
+| sf | 11 | 1.179 | 0.023 |
+
+No single k rounds at every corner, because the gain per LSB spans a factor of four. k = 1.115 puts the search result within one code of the least-ripple code at the four sign-off corners, and the channel bench (`signoff sim signoff/quedal.toml channel --corner X`, schematic) gave:
+
+| Corner | Calibrated code | Least-ripple code | Code error (LSB) | Delay deviation (%) |
+|---|---|---|---|---|
+| tt | 9 | 10 | 1 | 7.5 |
+| slow | 17 | 16 | 1 | 12.2 |
+| slow_cold | 23 | 22 | 1 | 12.4 |
+| fast | 6 | 7 | 1 | 4.8 |
+
+The search on the sweep's DC gains picks 15 at slow, two codes below the transient result, so about 0.017 of replica gain is lost to settling or comparator offset at slow. At the sf crossing the same k gives code 8 against 11 (3 LSB), from the sweep, not run through the channel bench.
+
 ## Where it stands
 
-Only slow_cold needs a replica gain about 0.1 below the other corners. It combines the slow process with the lowest reference current (7.4 µA against 12 µA at tt), so the followers run 39% below their typical current while the drain capacitance is at its largest. A DC replica cannot see that. One more attempt is planned before the row is judged out of reach; the best figure so far is 8 LSB.
+The row is met on the schematic at every sign-off corner with 1 LSB of error. The margin is thin at slow and slow_cold, where one LSB moves the replica gain by only 0.009 to 0.010, because the loads approach triode at slow and the DAC current falls with the reference at slow_cold. The sf crossing misses by 3 LSB, which follows the followers' gm (the stronger PMOS raises the least-ripple gain). Mismatch is not covered here.
