@@ -8,7 +8,7 @@ xref ivb ivbr vb vbr vbpf ibias vdd 0 reference
 vibias ibias ibias_dac 0
 xdacdiode ibias_dac ibias_dac 0 0 sg13_lv_nmos w=2u l=1u
 
-* dac copies into the vb stacks, mid code
+* dac copies into the vb stacks, near the typical calibrated code
 iivb ivb_gate 0 500u
 xivb_diode ivb_gate ivb_gate vdd vdd sg13_lv_pmos w=200u l=1u ng=20
 xivb_copy ivb ivb_gate vdd vdd sg13_lv_pmos w=200u l=1u ng=20
