@@ -263,7 +263,7 @@ def replica(x):
     # source loss bars, src_r comb on top and vss comb below
     bx = xmf.left + 3.0
     bars = []
-    for k in range(4):
+    for k in range(2):
         r = c.place("rppd", {"w": "40u", "l": "0.5u", "b": 0}, bx + 3.0 * k, RES_Y + 1.0, turn=True)
         bars.append(sorted(r[METAL[1]]))
     combs = {"src": (RES_Y + 41.5, RES_Y + 42.5), "vss": (RES_Y - 0.5, RES_Y + 0.5)}
@@ -403,6 +403,11 @@ def dac(x):
             pair.append(device)
             cursor = device.right + 1.8
         c.metal(4, pair[0].bus["s"][0], pair[0].bus["s"][1], pair[1].bus["s"][2], pair[0].bus["s"][3])
+
+    # seven of the eight fixed units sit here, because only the bits need the common centroid
+    fixed = Mos(c, "nmos", 1.0, 1.0, 7, cursor, row)
+    drops.append((fixed, "vss", "vbp", "ibias"))
+    cursor = fixed.right + 1.8
     tie_segments[-1] = (tie_segments[-1][0], cursor)
     for device, source, drain, gate in drops:
         for net, x0, bus in ((source, device.left + 0.2, device.bus["s"]),
