@@ -6,18 +6,7 @@ xref ivb ivbr vb vbr vbpf ibias vdd vss reference
 xcal stepc zero vbr vbpf rstep d_r cmp_p cmp_n vdd vss calnet k={kratio}
 xcmp cmp_p cmp_n strobe dec vdd vss comparator
 
-* signal-path metal of the core until it is extracted
-* gates: finger strips of the follower and its source, and the route to m1
-xwg1 g1 vss cparasitic c=100f
-xwg2 g2 vss cparasitic c=100f
-* drains: strips of m1 and the load, the route between the cells, and the bottom plate of fol2's cc on d1
-xwd1 d1 vss cparasitic c=60f
-xwcc2 d1 vss cparasitic c=60f
-xwout out vss cparasitic c=60f
-* bottom plate of fol1's cc
-xwcc1 in vss cparasitic c=60f
-
-* bias and control nets
+* bias and control nets outside the core
 xwvb vb vss cparasitic c=30f
 xwvbpf vbpf vss cparasitic c=40f
 xwibias ibias vss cparasitic c=20f

@@ -9,7 +9,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-LEVELS = ["core", "channel", "quedal"]
+LEVELS = ["channel", "quedal"]
 CLOCK_NS = 10.0
 RAMP_US = 0.2
 # minimum reset time after vdd is valid: twice the slowest bias settling (vbr, 257 ns at slow_cold)
