@@ -2,12 +2,12 @@
 .subckt comparator cmp_p cmp_n strobe dec vdd vss
 
 * preamp
-* a bare strongarm kicks tens of mV back into the sampling caps, and d_r and the tap recover
-* from it at different rates, which reads as an offset. the static preamp takes the kick on
-* matched loads and carries most of the offset budget.
+* a bare strongarm kicks tens of mV back into its input caps, and the two sides recover at
+* different rates, which reads as an offset. the static preamp takes the kick on matched loads.
+* its own offset and the latch's sit behind 40 dB of offset-stored gain in the calibration network.
 xpre_tail vdd pre_src vss rppd w=0.5u l=59u ; 30 kOhm, 20 uA at typical
-xpre_p pre_p cmp_p pre_src pre_src sg13_lv_pmos w=32u l=0.5u ng=8 ; 16 um2 for 0.8 mV sigma, gm/id 20
-xpre_n pre_n cmp_n pre_src pre_src sg13_lv_pmos w=32u l=0.5u ng=8
+xpre_p pre_p cmp_p pre_src pre_src sg13_lv_pmos w=8u l=0.25u ng=2 ; small input, 250 fF storage caps drive it
+xpre_n pre_n cmp_n pre_src pre_src sg13_lv_pmos w=8u l=0.25u ng=2
 xload_p pre_p vss vss rppd w=0.5u l=64u ; 33 kOhm, gain 6 at 0.34 V output
 xload_n pre_n vss vss rppd w=0.5u l=64u
 xkick_p pre_p vss cap_cmim w=8u l=8u ; keeps the kick under 100 mV, so the pair stays saturated
@@ -23,7 +23,7 @@ xdly_buf strobe_late strobe_rc vdd vss sg13g2_buf_1
 
 * latch input pair and tail
 xtail tail strobe_b vdd vdd sg13_lv_pmos w=1u l=0.5u ; starved, so the pair integrates at high gm/id
-xin_p src_p pre_p tail vdd sg13_lv_pmos w=4u l=0.5u ng=2 ; 3 mV sigma, 0.5 mV after the preamp
+xin_p src_p pre_p tail vdd sg13_lv_pmos w=4u l=0.5u ng=2 ; 3 mV sigma
 xin_n src_n pre_n tail vdd sg13_lv_pmos w=4u l=0.5u ng=2
 
 * cross-coupled latch

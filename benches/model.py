@@ -1,0 +1,220 @@
+"""Model bench: replica step gains and least-ripple code of the channel, and the comparator offset
+through the zero, step and strobe sequence, turned into the code that the SAR search picks."""
+import re
+import sys
+
+import numpy as np
+
+from quedal import bench, measure, model
+
+# ac grid for the least-ripple code: 50 MHz steps still resolve the 0.3 to 3 GHz ripple
+SWEEP = dict(start=0.3e9, stop=3.0e9, points=55)
+# the power-up code sets the bias levels that the offset deck copies
+BIAS_CODE = bench.POWER_UP_CODE
+
+# one bit of the logic's schedule in clock cycles. the run starts from the operating point with
+# zero high, which stands for the settled end of the zero phase, so it begins half a cycle before zero falls.
+ZERO_FALL = 0.5
+STEP_RISE = ZERO_FALL + 1
+STROBE_RISE = ZERO_FALL + 3
+STROBE_FALL = ZERO_FALL + 4
+DECIDE = ZERO_FALL + 5
+EDGE_NS = 0.1
+SEARCH_SPAN_MV = 4.0
+SEARCH_TRIALS = 10
+
+
+def channel_deck(run):
+    """Replica and divider levels with the step off and on, and the response, at each code."""
+    control = []
+    for code in range(model.CODES):
+        control += bench.set_code(code, run.vdd)
+        control += ["alter vstep dc = 0", "op",
+                    f"echo level {code} off $&v(xdut.rstep) $&v(xdut.d_r) $&v(xdut.xcal.tap)"]
+        if code == BIAS_CODE:
+            control += ["echo bias $&v(xdut.vbpf) $&v(xdut.vbr) $&v(xdut.d_r) $&v(xdut.xcal.vcm)"]
+        control += [f"ac lin {SWEEP['points']} {SWEEP['start']} {SWEEP['stop']}", "let h = v(out)/v(in)",
+                    f"wrdata response_{code:02d}.txt mag(h) cph(h)", "destroy all",
+                    f"alter vstep dc = {run.vdd}", "op",
+                    f"echo level {code} on $&v(xdut.rstep) $&v(xdut.d_r) $&v(xdut.xcal.tap)", "destroy all"]
+    # the step is driven here, so the replica deck replaces the tie cell that holds it low
+    instance = bench.channel_instance().replace("xtiestep stepc vdd 0 sg13g2_tielo",
+                                                "vstep stepraw 0 dc 0\nxbufstep stepc stepraw vdd 0 sg13g2_buf_2")
+    return bench.preamble(run, "model bench: replica steps and code sweep") + instance + f"""
+vsig sig 0 dc 0 ac 2
+rsig sig in 50
+.control
+{chr(10).join(control)}
+.endc
+.end
+"""
+
+
+def read_channel(run, log):
+    levels = {}
+    for code, state, rstep, drain, tap in re.findall(r"(?m)^level (\d+) (on|off) (\S+) (\S+) (\S+)", log):
+        levels[(int(code), state)] = tuple(map(float, (rstep, drain, tap)))
+    bias = re.findall(r"(?m)^bias (\S+) (\S+) (\S+) (\S+)", log)
+    if len(levels) != 2 * model.CODES or len(bias) != 1:
+        raise RuntimeError(f"the channel deck printed {len(levels)} levels and {len(bias)} bias lines")
+
+    gains, ratios, steps = {}, [], []
+    for code in range(model.CODES):
+        (r0, d0, t0), (r1, d1, t1) = levels[(code, "off")], levels[(code, "on")]
+        if not r1 - r0 > 0:
+            raise RuntimeError(f"the replica step at code {code} is {(r1 - r0) * 1e3:.2f} mV")
+        gains[code] = (d0 - d1) / (r1 - r0)
+        ratios.append((t0 - t1) / (r1 - r0))
+        steps.append(r1 - r0)
+
+    ripple = {}
+    for code in range(model.CODES):
+        freq, gain, _ = bench.read_response(run.folder / f"response_{code:02d}.txt")
+        ripple[code] = measure.ripple_db(freq, gain)
+    vbpf, vbr, drain, vcm = map(float, bias[0])
+    return dict(gains=gains, k=float(np.mean(ratios)), step=float(np.mean(steps)), ripple=ripple,
+                vbpf=vbpf, vbr=vbr, drain=drain)
+
+
+def design_k():
+    """The divider ratio that the channel gives its calibration network."""
+    found = re.search(r"(?m)^\.subckt channel .*\bkratio=(\S+)", (bench.ROOT / "cells/channel.sp").read_text())
+    if not found:
+        raise RuntimeError("cells/channel.sp gives no default kratio")
+    return float(found[1])
+
+
+def offset_deck(run, levels):
+    """calnet and comparator alone, run through one bit of the schedule from a held reset.
+
+    d_r is driven through the replica drain's resistance, and steps with the ladder by the tap's
+    own step plus the trial difference. A bounded bisection over that difference finds the point
+    where dec turns to 1."""
+    cycle = bench.CLOCK_NS
+    at = {name: tick * cycle for name, tick in
+          dict(zero=ZERO_FALL, step=STEP_RISE, strobe=STROBE_RISE, strobe_end=STROBE_FALL, decide=DECIDE).items()}
+    stop = at["decide"] - 0.2
+    edge = EDGE_NS
+    before_step = (at["step"] - 2, at["step"] - 0.5)
+    before_strobe = (at["strobe"] - 1.5, at["strobe"] - 0.2)
+    span = SEARCH_SPAN_MV * 1e-3
+    return bench.preamble(run, "model bench: comparator offset") + f"""
+* schedule, through kit buffers
+vzero zero_src 0 pwl(0 {{vdd}} {at['zero']}n {{vdd}} {at['zero'] + edge}n 0)
+vstep step_src 0 pwl(0 0 {at['step']}n 0 {at['step'] + edge}n {{vdd}})
+vstrobe strobe_src 0 pwl(0 0 {at['strobe']}n 0 {at['strobe'] + edge}n {{vdd}} {at['strobe_end']}n {{vdd}} {at['strobe_end'] + edge}n 0)
+xbzero zero zero_src vdd 0 sg13g2_buf_2
+xbstep stepc step_src vdd 0 sg13g2_buf_2
+xbstrobe strobe strobe_src vdd 0 sg13g2_buf_2
+
+* bias pins at the levels of the channel at code {BIAS_CODE}, through the impedances of their stacks
+vvbpf vbpf_src 0 dc {levels['vbpf']}
+rvbpf vbpf_src vbpf 10k
+cvbpf vbpf vdd 1.5p
+vvbr vbr_src 0 dc {levels['vbr']}
+rvbr vbr_src vbr 1k
+cvbr vbr 0 2p
+
+* replica drain, stepped with the ladder
+vdrain drain_src 0 pulse({levels['drain']} {levels['drain']} {at['step'] + edge}n 0.5n 0.5n 1u 2u)
+rdrain drain_src d_r 1k
+xwdr d_r 0 cparasitic c=15f
+xwrstep rstep 0 cparasitic c=15f
+
+xcal stepc zero vbr vbpf rstep d_r cmp_p cmp_n vdd 0 calnet k={design_k()}
+xcmp cmp_p cmp_n strobe dec vdd 0 comparator
+
+.control
+* search state lives in shell variables, which survive the destroy after each run
+set drain = {levels['drain']}
+
+* the tap's own step, with d_r held
+tran 50p {stop}n 0 250p
+meas tran tap0 avg v(xcal.tap) from={before_step[0]}n to={before_step[1]}n
+meas tran tap1 avg v(xcal.tap) from={before_strobe[0]}n to={before_strobe[1]}n
+let value = tap1 - tap0
+set tapstep = $&value
+echo tapstep $tapstep
+destroy all
+
+* bracket, then bisect
+set low = {-span}
+set high = {span}
+let trial = 0
+while trial < {SEARCH_TRIALS + 2}
+  if trial = 0
+    set x = $low
+  else
+    if trial = 1
+      set x = $high
+    else
+      let value = ($low + $high) / 2
+      set x = $&value
+    end
+  end
+  let value = $drain + $tapstep + $x
+  set level = $&value
+  alter @vdrain[pulse] = [ $drain $level {at['step'] + edge}n 0.5n 0.5n 1u 2u ]
+  tran 50p {stop}n 0 250p
+  meas tran d0 avg v(d_r) from={before_step[0]}n to={before_step[1]}n
+  meas tran d1 avg v(d_r) from={before_strobe[0]}n to={before_strobe[1]}n
+  meas tran t0 avg v(xcal.tap) from={before_step[0]}n to={before_step[1]}n
+  meas tran t1 avg v(xcal.tap) from={before_strobe[0]}n to={before_strobe[1]}n
+  meas tran decided find v(dec) at={stop - 0.1}n
+  let difference = (d1 - d0) - (t1 - t0)
+  echo trial $&trial $x $&difference $&decided
+  if trial > 1
+    if decided > {run.vdd / 2}
+      set high = $x
+    else
+      set low = $x
+    end
+  end
+  let next = trial + 1
+  set count = $&next
+  destroy all
+  let trial = $count
+end
+.endc
+.end
+"""
+
+
+def read_offset(log, vdd):
+    """The input difference at which dec turns to 1, in volts, from the bisection's trials."""
+    trials = [(int(float(n)), float(x), float(difference), float(dec) > vdd / 2)
+              for n, x, difference, dec in re.findall(r"(?m)^trial (\S+) (\S+) (\S+) (\S+)", log)]
+    if len(trials) != SEARCH_TRIALS + 2:
+        raise RuntimeError(f"the offset deck printed {len(trials)} of {SEARCH_TRIALS + 2} trials")
+    (_, _, _, low_dec), (_, _, _, high_dec) = trials[0], trials[1]
+    if low_dec or not high_dec:
+        raise RuntimeError(f"the comparator offset lies outside +-{SEARCH_SPAN_MV} mV (dec {int(low_dec)} and {int(high_dec)} at the ends)")
+    ones = [difference for _, _, difference, dec in trials if dec]
+    zeros = [difference for _, _, difference, dec in trials if not dec]
+    return (min(ones) + max(zeros)) / 2
+
+
+def main():
+    run = bench.setting()
+    levels = read_channel(run, bench.simulate(run, "channel", channel_deck(run)))
+    offset = read_offset(bench.simulate(run, "offset", offset_deck(run, levels)), run.vdd)
+
+    gains, k, step = levels["gains"], levels["k"], levels["step"]
+    best = measure.least_ripple_code(levels["ripple"])
+    picked = model.search(gains, k, step, offset)
+    figures = {
+        "cmp_offset_mv": offset * 1e3,
+        "k_ratio": k,
+        "step_mv": step * 1e3,
+        "replica_gain_err": gains[best] - k,
+        "lsb_at_comparator_mv": model.input_per_lsb(gains, step, best) * 1e3,
+        "code_model": picked,
+        "code_best": best,
+        "code_err_lsb": model.code_error(gains, k, step, offset, best),
+    }
+    figures |= {f"replica_gain_{code:02d}": gain for code, gain in gains.items()}
+    bench.report(figures)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
