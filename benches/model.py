@@ -32,7 +32,7 @@ def channel_deck(run):
         control += ["alter vstep dc = 0", "op",
                     f"echo level {code} off $&v(xdut.rstep) $&v(xdut.d_r) $&v(xdut.xcal.tap)"]
         if code == BIAS_CODE:
-            control += ["echo bias $&v(xdut.vbpf) $&v(xdut.vbr) $&v(xdut.d_r) $&v(xdut.xcal.vcm)"]
+            control += ["echo bias $&v(xdut.vbpf) $&v(xdut.vbr) $&v(xdut.d_r)"]
         control += [f"ac lin {SWEEP['points']} {SWEEP['start']} {SWEEP['stop']}", "let h = v(out)/v(in)",
                     f"wrdata response_{code:02d}.txt mag(h) cph(h)", "destroy all",
                     f"alter vstep dc = {run.vdd}", "op",
@@ -54,7 +54,7 @@ def read_channel(run, log):
     levels = {}
     for code, state, rstep, drain, tap in re.findall(r"(?m)^level (\d+) (on|off) (\S+) (\S+) (\S+)", log):
         levels[(int(code), state)] = tuple(map(float, (rstep, drain, tap)))
-    bias = re.findall(r"(?m)^bias (\S+) (\S+) (\S+) (\S+)", log)
+    bias = re.findall(r"(?m)^bias (\S+) (\S+) (\S+)", log)
     if len(levels) != 2 * model.CODES or len(bias) != 1:
         raise RuntimeError(f"the channel deck printed {len(levels)} levels and {len(bias)} bias lines")
 
@@ -71,7 +71,7 @@ def read_channel(run, log):
     for code in range(model.CODES):
         freq, gain, _ = bench.read_response(run.folder / f"response_{code:02d}.txt")
         ripple[code] = measure.ripple_db(freq, gain)
-    vbpf, vbr, drain, vcm = map(float, bias[0])
+    vbpf, vbr, drain = map(float, bias[0])
     return dict(gains=gains, k=float(np.mean(ratios)), step=float(np.mean(steps)), ripple=ripple,
                 vbpf=vbpf, vbr=vbr, drain=drain)
 

@@ -22,15 +22,15 @@ xr_c1 tap vbr vss rppd w=2u l={k*len_s + (k-1)*len_head}
 xr_c2 comp tap vss rppd w=2u l={(1.5-k)*len_s + (0.5-k)*len_head}
 
 * sampling caps
-* 2 pF puts 64 uV rms of kT/C between the inputs, a sixth of the smallest lsb
+* 2 pF leaves 63 uV rms of kT/C between the inputs, 0.11 lsb at typical (an estimate)
 xcs_p d_r in_p cap_cmim w=36.6u l=36.6u
 xcs_n tap in_n cap_cmim w=36.6u l=36.6u
 xpar_p in_p vss cparasitic c=20f ; bottom plate and route to the first stage
 xpar_n in_n vss cparasitic c=20f
 
 * common-mode bias, 0.35 vdd for the gain stages and 0.2 vdd for the comparator
-* 20 uA and 2.5 pF: the inputs dump about 0.2 pC into vcm when the step falls, and vcm
-* must be back within a few mV before zero releases 70 ns later
+* the inputs dump about 0.2 pC into vcm when the step falls. what is left of it when zero
+* releases is common to both sides, and is stored with the offsets.
 xcm_top vdd vcm vss rhigh w=0.5u l=13u
 xcm_mid vcm vcm_cmp vss rhigh w=0.5u l=3u
 xcm_bot vcm_cmp vss vss rhigh w=0.5u l=4u
@@ -41,6 +41,7 @@ xcm_cmp_cap vcm_cmp vss cap_cmim w=18u l=18u ; 0.5 pF
 * three stages of about 7, each output ac coupled to the next input, which zero holds at vcm.
 * every stage's offset is then stored on its coupling caps, and the comparator's own offset
 * is divided by the whole gain. the stages need matching only to stay linear with their offset.
+
 * first stage
 * a 45 mV common-mode step reaches it with the difference, and turns into an error in proportion
 * to the stage's own imbalance, so it gets large inputs and a long tail
@@ -49,11 +50,14 @@ xa1_p a1_p in_p a1_src a1_src sg13_lv_pmos w=32u l=0.5u ng=8 ; 16 um2, 0.8 mV si
 xa1_n a1_n in_n a1_src a1_src sg13_lv_pmos w=32u l=0.5u ng=8
 xa1_load_p a1_p vss vss rppd w=0.5u l=38u ; 20 kOhm, 0.6 V drop at typical
 xa1_load_n a1_n vss vss rppd w=0.5u l=38u
-xc1_p a1_p b2_p cap_cmim w=12.9u l=12.9u ; 250 fF, six times the next input
+
+* second and third stages
+xc1_p a1_p b2_p cap_cmim w=12.9u l=12.9u ; 250 fF against about 75 fF at the next input
 xc1_n a1_n b2_n cap_cmim w=12.9u l=12.9u
 xa2 b2_p b2_n a2_p a2_n vbpf vdd vss calnet_stage
 xc2_p a2_p b3_p cap_cmim w=12.9u l=12.9u
 xc2_n a2_n b3_n cap_cmim w=12.9u l=12.9u
+
 * outputs crossed, since three inverting stages would invert the decision
 xa3 b3_p b3_n a3_n a3_p vbpf vdd vss calnet_stage
 xc3_p a3_p cmp_p cap_cmim w=12.9u l=12.9u
@@ -76,7 +80,7 @@ xrst4_n cmp_n zero vcm_cmp vss sg13_lv_nmos w=0.5u l=0.13u
 * one gain stage, inverting from inp to outp
 .subckt calnet_stage inp inn outp outn vbpf vdd vss
 xtail src vbpf vdd vdd sg13_lv_pmos w=8u l=0.3u ng=4 ; four vbpf units, 48 uA
-* short and narrow: gm/id near 17 with 43 fF of input, the offset is stored
+* short and narrow for a small input, since the offset is stored
 xin_p outp inp src src sg13_lv_pmos w=16u l=0.2u ng=4
 xin_n outn inn src src sg13_lv_pmos w=16u l=0.2u ng=4
 * 26 kOhm, 0.62 V drop at typical

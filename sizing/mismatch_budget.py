@@ -50,7 +50,7 @@ def quiet(text, keep):
         if device and inside is not None:
             name = line.split()[0]
             if not any(inside == subckt and re.match(pattern, name) for subckt, pattern in keep):
-                line = device[1].rstrip() + " mm_ok=0" + line[len(device[1]):]
+                line = f"{device[1].rstrip()} mm_ok=0 {line[len(device[1]):].lstrip()}".rstrip()
         lines.append(line)
     return "\n".join(lines) + "\n"
 
@@ -124,7 +124,8 @@ def main():
         results = list(pool.map(lambda job: sample(model_bench, *job, root, nominal_cells), jobs))
 
     lsb = np.median([result["lsb"] for result in results])
-    print(f"tt, seeds 1 to {args.seeds}, comparator input per lsb {lsb * 1e3:.3f} mV (median)")
+    print(f"tt, seeds 1 to {args.seeds} a group and 1 to {args.all_seeds} with every group on, "
+          f"comparator input per lsb {lsb * 1e3:.3f} mV (median)")
     print(f"{'group':28s} {'sigma trim (lsb)':>17s} {'mean trim (lsb)':>16s} {'sigma offset (uV)':>18s}  code error by seed")
     for group in groups:
         rows = [result for result in results if result["group"] == group]

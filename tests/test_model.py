@@ -113,3 +113,51 @@ def test_crossing_between_codes():
 def test_no_crossing_fails():
     with pytest.raises(ValueError):
         model.crossing(linear_gains(), k=2.0, step=STEP, offset=0.0)
+
+
+def offset_bench():
+    import importlib.util
+    from pathlib import Path
+    path = Path(__file__).resolve().parent.parent / "benches/model.py"
+    spec = importlib.util.spec_from_file_location("model_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def bisection_log(trip, trials, span=4e-3, vdd=1.2):
+    lines, low, high = [], -span, span
+    for n in range(trials + 2):
+        x = low if n == 0 else high if n == 1 else (low + high) / 2
+        # the measured difference sits 2 uV off the trial value, as the driven pin does
+        difference = x + 2e-6
+        decided = vdd if difference > trip else 5e-8
+        lines.append(f"trial {n} {x} {difference} {decided}")
+        if n > 1:
+            low, high = (low, x) if decided > vdd / 2 else (x, high)
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("trip", [37e-6, -0.8e-3, 2.5e-3])
+def test_offset_from_bisection(trip):
+    bench = offset_bench()
+    log = bisection_log(trip, bench.SEARCH_TRIALS)
+    # eight microvolts is the last bracket of a 8 mV span after ten halvings
+    assert bench.read_offset(log, 1.2) == pytest.approx(trip, abs=8e-6)
+
+
+def test_offset_outside_the_span_fails():
+    bench = offset_bench()
+    with pytest.raises(RuntimeError):
+        bench.read_offset(bisection_log(5e-3, bench.SEARCH_TRIALS), 1.2)
+    with pytest.raises(RuntimeError):
+        bench.read_offset(bisection_log(-5e-3, bench.SEARCH_TRIALS), 1.2)
+
+
+def test_missing_or_garbled_trials_fail():
+    bench = offset_bench()
+    log = bisection_log(0.0, bench.SEARCH_TRIALS)
+    with pytest.raises(RuntimeError):
+        bench.read_offset("\n".join(log.splitlines()[:-1]), 1.2)
+    with pytest.raises((RuntimeError, ValueError)):
+        bench.read_offset(log.replace("trial 3 ", "trial 3 nonsense "), 1.2)
