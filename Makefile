@@ -22,7 +22,7 @@ sizing:
 calsweep:
 	$(PYTHON) -m sizing.calsweep
 
-crossings:
+crossings: extract
 	$(PYTHON) -m sizing.crossings
 
 test:

@@ -1,6 +1,6 @@
 """Each block's shortest bench at the crossings of the specification's ranges, run once outside CI.
 
-The reference runs its start-up deck, and the channel (cells, followers, replica, DAC, calibration network,
+The core is Magic's netlist of the drawn core with its fingers merged. The reference runs its start-up deck, and the channel (cells, followers, replica, DAC, calibration network,
 comparator and logic) runs the channel and loop benches, which calibrate with the logic in the loop."""
 import argparse
 import datetime
@@ -25,6 +25,7 @@ CROSSINGS = {
     "slow_cold_l110": ("slow_cold", 1.1),
 }
 BENCHES = ["channel", "loop"]
+EXTRACTED = bench.ROOT / "build/extracted/core_merged.spice"
 SHOWN = {
     "startup": ["iref_ua", "vb_v", "vbr_v"],
     "channel": ["code_cal", "code_best", "code_err_lsb", "gd_1g_ps", "gd_dev_pct", "ripple_db", "cal_cycles", "cal_done", "power_mw"],
@@ -64,7 +65,7 @@ def crossing(name, root):
     corner, scale = CROSSINGS[name]
     results = {}
     for bench_name in ["startup"] + BENCHES:
-        run = prepare(corner, (root / name / bench_name).resolve())
+        run = prepare(corner, (root / name / bench_name).resolve(), EXTRACTED)
         if scale != 1.0:
             scaled_inductor(run.folder, scale)
         try:
@@ -80,12 +81,14 @@ def main():
     parser.add_argument("--out", default="build/crossings")
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args()
+    if not EXTRACTED.is_file():
+        parser.error(f"{EXTRACTED} does not exist; run make extract")
     names = args.crossing or list(CROSSINGS)
     with ThreadPoolExecutor(args.jobs) as pool:
         results = dict(pool.map(lambda name: crossing(name, Path(args.out)), names))
 
     columns = [(bench_name, figure) for bench_name, figures in SHOWN.items() for figure in figures]
-    print(f"crossings run on {datetime.date.today().isoformat()} (schematic)")
+    print(f"crossings run on {datetime.date.today().isoformat()} (extracted core, the rest schematic)")
     print("| crossing | corner | L | " + " | ".join(figure for _, figure in columns) + " |")
     print("|---" * (len(columns) + 3) + "|")
     for name in names:

@@ -11,13 +11,15 @@ import numpy as np
 
 from quedal import bench, measure, model, spice
 
-LEAVES = ["inductor", "apcell", "follower", "frontend", "replica", "trimdac", "reference", "calnet", "comparator", "callogic"]
+# the core's schematic, because a group is picked by instance name, which the extracted core does not keep
+LEAVES = ["inductor", "apcell", "follower", "frontend", "replica", "trimdac", "core", "reference", "calnet", "comparator", "callogic"]
 KIT = re.compile(r"^(x\S+\s[^;$]*?\b(?:sg13_lv_nmos|sg13_lv_pmos|rppd|rhigh|cap_cmim)\b[^;$]*)")
 
 # subcircuit and instance names of each group; every other kit device keeps its nominal values
 GROUPS = {
     "replica": [("replica", r"x"), ("reference", r"xvbr_"), ("trimdac", r"xmivbr$")],
     "vb stack": [("reference", r"xvb_"), ("trimdac", r"xmivb$")],
+    "cells": [("apcell", r"x"), ("follower", r"x")],
     "divider k": [("calnet", r"xr_(s|c1|c2)$")],
     "comparator": [("calnet", r"x(a1|c1|c2|c3|cs|rst|cm)"), ("calnet_stage", r"x"), ("comparator", r"x")],
     "dac": [("trimdac", r"xm(fix|b\d|s\d|d\d|master|in)$|xcdec")],

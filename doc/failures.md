@@ -37,3 +37,43 @@ With k set from the static sweeps, the calibration at tt kept landing one to two
 ## Supply ramp bypassed by the bench's own supply
 
 The first calibration deck kept the fixed supply source of the other decks beside the ramp source and its pin resistor, so the chip saw its full supply from time zero and the power figure was the ramp source's current into that fixed source. The calibration deck now has the ramp as its only supply.
+
+## Metal estimates moved the least-ripple code
+
+The per-node metal estimates on g1, g2, d1 and out (100 fF on each gate node, 60 fF more on each drain) moved the tt least-ripple code from 12 to 20 with L = 0.25 nH, and the gain rose 2.8 dB towards 3 GHz. L was re-centred at 0.4 nH, which is off the core and costs no power.
+
+## Flat response at the lowest codes
+
+With a DAC fixed part of one unit, code 1 at the sf crossing left the cells nearly off, and the gain was flat at −26 dB. The least-ripple search took that for the minimum. The fixed part is now 8 units, so the codes span 8 to 101 units.
+
+## vb low from the stack sink's reference feed
+
+The reference feed of each stack sink ran at a VSD 0.5 V longer than the stack's PMOS diode, so its short-channel device gave 7% more current, vb sat 6 mV low and R1 carried 0.29 mA. A diode at the followers' current density now sits above each sink.
+
+## Weaker followers raised the noise
+
+139 follower units with L = 0.5 nH gave 4.60 nV/rtHz at the slow corner. The followers trade noise against delay deviation, so they were kept at 167 units.
+
+## Too little offset-stored gain
+
+The first two gain stages ahead of the comparator (21 and 42 kΩ loads, inputs held at 0.2·vdd) reached a gain of only 17.6, because each coupling capacitor lost 25 to 35% of the signal to the next stage's input and the load drop was limited to 0.37 V. The offset sigma stayed at 0.19 mV. Three stages, inputs held at 0.35·vdd and smaller input pairs on the second and third stages gave a gain of 187 at tt.
+
+## Common-mode step read as an offset
+
+The 45 mV step reaches both inputs of the first gain stage, and the stage's stored imbalance turned it into a differential error of up to 0.24 mV in one mismatch sample. The first stage now has 16 µm² inputs and a 1 µm tail.
+
+## Search state lost in the offset search
+
+The comparator offset search in ngspice lost its bisection state, because `destroy all` removes the vectors made after a transient. The state is kept in shell variables.
+
+## Core wiring broke LVS
+
+Drawing the core met these faults, each found by LVS and mended in the layout script: the three vdd rails were joined only through the wells, a replica rail strap lay on a vss strap, the replica gate link crossed a tie stack on Metal4, the vb line and a Metal4 vertical ran through the DAC's track channel, and a bias strap sat in a switch's drop zone.
+
+## Gate wiring above its estimate
+
+With six straps on each 5 µm finger, g1 carried 237 fF of wiring and out 100 fF. Two straps per finger and sparse columns brought them to 189 fF and 80 fF, still above the 100 fF estimate of each gate node. The least-ripple codes moved down by 1 to 3 codes on the extracted core, and k was taken again from sweeps of the extracted core.
+
+## Finger-by-finger netlist ten times slower
+
+Magic extracts each finger of a multi-finger transistor as a device of its own, so the core's netlist holds 1,270 transistors, and one calibration transient took over 15 minutes at tt. The parallel fingers are merged into one device each with ng set (layout/fingers.py), as the schematic writes them, and the wiring capacitance is kept whole. The kit's models give a finger-by-finger device about 36% more gate-drain capacitance than the same fingers under ng, so the finger-by-finger netlist read 102 ps at 1 GHz at tt against 87 ps merged, on the first drawn core.
