@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work started, and a second set of cases was worked through the plan later. Each finding below is listed with the failing case, its severity, what was done, and the run that covers it. Figures are from schematic simulation; the run that made each one is named in the last column. Runs named ``signoff run`` are the whole sign-off run of ``signoff/quedal.toml`` (report in ``build/signoff/quedal/report.json``), and runs named ``calsweep`` are ``python3 -m sizing.calsweep`` (tt, slow, slow_cold, fast and the fs and sf crossings).
+The plan was reviewed before design work started, a second set of cases was worked through the plan later, and the first cut was reviewed as built (D1 to D12). Each finding below is listed with the failing case, its severity, what was done, and the run that covers it. Figures of the R and C rows are from schematic simulation of the first cut unless the row says otherwise. Figures of the D rows are from the drawn core: Magic's netlist of it with its parallel fingers merged (``make extract``), with every other block on its schematic. Runs named ``signoff sim BENCH`` are single-bench runs of ``signoff sim signoff/quedal.toml BENCH --corner X`` on 2026-12-24, runs named ``calsweep`` are ``python3 -m sizing.calsweep --extracted build/extracted/core_merged.spice`` (tt, slow, slow_cold, fast, fs and sf), runs named ``budget`` are ``python3 -m sizing.mismatch_budget --seeds 10`` (schematic core, one device group at a time), and ``crossings`` is ``make crossings`` (doc/crossings.md).
 
 .. list-table::
    :header-rows: 1
@@ -15,8 +15,8 @@ The plan was reviewed before design work started, and a second set of cases was 
    * - R1
      - The code of least ripple is not the flat code, and the DC replica cannot see the drain capacitance that moves it between corners.
      - blocks trim_code, trim_mismatch
-     - τC could not be held below τL: each drain carries about 0.8 pF, so τC/τL is near 9. The source inductor (0.25 nH) was chosen instead so that the peaking of the τC/τL pole pair cancels the input and drain roll-off near mid-range, and the DAC step and offset put the least-ripple codes between 8 and 23 at the corners. k is the replica gain at the least-ripple code. The case holds at slow_cold, where the least-ripple code needs a replica gain of 0.89 against 1.0 to 1.03 elsewhere. It is listed as unmet.
-     - channel prints all 32 ripples and both codes at every corner (signoff run); calsweep at the crossings
+     - τC could not be held below τL: each drain carries about 0.8 pF, so τC/τL is near 9. The source inductor (now 0.4 nH) was chosen instead so that the peaking of the τC/τL pole pair cancels the input and drain roll-off near mid-range. On the extracted core the least-ripple codes lie between 6 (fast) and 19 (slow_cold), and their replica gains between 1.068 and 1.098, so one k serves every sign-off corner (D2, D8).
+     - channel prints all 32 ripples and both codes at every corner (signoff sim channel); calsweep; crossings
    * - R2
      - vb near 0 V, so the sink under the stack has no headroom.
      - blocks function, trim_code
@@ -25,7 +25,7 @@ The plan was reviewed before design work started, and a second set of cases was 
    * - R3
      - vb did not follow the code, so R1 carried DC current.
      - blocks trim_code at slow_cold
-     - Both stacks are fed from copies of the DAC output. R1 still carries 0.1 to 0.3 mA at tt (0.7 mA at code 31 in fs), from the density mismatch between the 1/200 stack and M1.
+     - Both stacks are fed from copies of the DAC output, now at 1/10 of a cell. On the extracted core R1 carries −0.33 to 0.20 mA over the codes at tt and up to 0.76 mA at code 31 in fs (calsweep), from the density mismatch between the stack and M1.
      - calsweep prints R1's DC current and the least load margin over all codes and both step phases
    * - R4
      - Stage gains below 0.97 raised the noise.
@@ -45,8 +45,8 @@ The plan was reviewed before design work started, and a second set of cases was 
    * - R7
      - One LSB was below four comparator sigmas.
      - degrades trim_mismatch
-     - Held, and worse with the 45 mV step of C1: one LSB is 0.2 to 0.6 mV at the comparator against a 1.0 mV offset sigma (20 seeds at tt, from a scratch testbench of the comparator that is not kept in the project; the model bench that judges cmp_offset is not built yet). Offset storage is not built. The model that judges trim_mismatch is not built yet.
-     - calsweep prints the replica gain per LSB
+     - Fixed by offset storage (D3, D10): three stored gain stages put 45 dB ahead of the comparator, and the input offset is 33 µV sigma over 20 samples against 0.38 to 1.8 mV per LSB at the comparator input.
+     - model prints cmp_offset_mv and the input per LSB (signoff sim model, 20 samples)
    * - R8
      - 600 fF on the source node lowers the damping of the R1 loop.
      - degrades stability
@@ -60,7 +60,7 @@ The plan was reviewed before design work started, and a second set of cases was 
    * - C1
      - A 200 mV step cuts off the replica follower, so the loop does not measure the flat condition.
      - blocks trim_code
-     - The step is 45 mV (12 µA in 3.8 kΩ), and the replica follower keeps 56 to 61% of its current over every code and corner. The preamplifier with offset storage on Cs is not built.
+     - The step is 45 mV (12 µA in 3.8 kΩ), and the replica follower keeps 56 to 61% of its current over every code and corner. The offsets are stored on coupling capacitors behind Cs (D3).
      - calsweep prints the share of follower current kept in the step
    * - C2
      - The follower loads cell 1's drain far beyond the τC budget, so the ripple misses.
@@ -70,5 +70,65 @@ The plan was reviewed before design work started, and a second set of cases was 
    * - C3
      - Calibration can start before the bias has settled, and keep a wrong code.
      - blocks function, trim_code
-     - The minimum reset time after VDD is valid is 0.5 µs, twice the slowest settling of vb and vbr (257 ns at slow_cold). Every calibration in the benches starts from a 0.2 µs supply ramp with exactly that reset time.
+     - The minimum reset time after VDD is valid is 0.5 µs, twice the slowest settling of vb and vbr (257 ns at slow_cold in the first cut, 86 ns for vb with the 1/10 stacks). Every calibration in the benches starts from a 0.2 µs supply ramp with exactly that reset time.
      - channel, noise, p1db and loop all calibrate out of a supply ramp (signoff run)
+   * - D1
+     - The replica gain spread with σ = 0.033 over 20 samples, about 2.9 LSB of code error σ from the replica alone.
+     - blocks trim_mismatch
+     - The replica is rebuilt at 1/4 of a cell with the cells' finger width and length. Its group now gives 0.63 LSB of trim σ, the vb stack 0.99, the cells 0.42 and the DAC 0.29 (budget). The worst of 20 samples is 3 LSB, so the row stays open (doc/attempts/trim_mismatch.md, four attempts).
+     - model over 20 samples (signoff sim model); budget
+   * - D2
+     - At slow_cold the least-ripple code needed a replica gain of 0.893 against 0.98 to 1.03 elsewhere, and the search ran to code 31.
+     - blocks trim_code
+     - Third attempt: replica and stacks rebuilt, L re-centred. The least-ripple gains now span 1.068 (slow_cold) to 1.098 (fast) on the extracted core, and the calibrated code is within one code of the least-ripple code at every sign-off corner (doc/attempts/trim_code.md). A follower bias held over temperature was tried and dropped, because the least-ripple gain then overshot at slow_cold.
+     - signoff sim channel at every corner; calsweep
+   * - D3
+     - The comparator's 1.0 mV σ offset added about 2 LSB of σ.
+     - blocks trim_mismatch
+     - Three AC-coupled gain stages of about 7 in the calibration network store their offsets during the existing zero phase. The input offset is 33 µV σ over 20 samples (cmp_offset met).
+     - model prints cmp_offset_mv (signoff sim model, 20 samples)
+   * - D4
+     - The extracted core would add drain and gate wiring and push the slow_cold delay deviation past 15%.
+     - blocks gd_flat after extraction
+     - The drawn core carries 189 fF on each gate node and 80 to 104 fF on the drains. With L = 0.4 nH and k taken again from sweeps of the extracted core, the deviation is 13.2% at slow_cold and at most 11.8% elsewhere.
+     - signoff sim channel at every corner on the extracted core
+   * - D5
+     - The LSB was sized from range alone, so every error counted in many LSB.
+     - degrades trim_code, trim_mismatch
+     - One LSB is three units of the DAC (about 8% of the cell current at the tt code), with a fixed part of 8 units. One code away from the least-ripple code costs 0.02 to 0.06 dB of ripple, the quantisation ripple of the trim.
+     - channel prints the ripple of all 32 codes (signoff sim channel)
+   * - D6
+     - Offset storage would push calibration past 64 cycles.
+     - blocks trim_cycles
+     - The offsets are stored during the existing zero phase, and calibration still takes 63 cycles at every corner.
+     - channel prints cal_cycles (signoff sim channel)
+   * - D7
+     - A wrong code hides in the ripple row, because the ripple at code 16 is already small.
+     - degrades the value of the trim
+     - trim_code and trim_mismatch stay the gates of the calibration. The channel bench prints the delay deviation at both codes (gd_dev_pct and gd_dev_best_pct).
+     - signoff sim channel
+   * - D8
+     - With k at the least-ripple gain the search truncates, and the nominal case lands a code low half the time.
+     - blocks trim_code, trim_mismatch
+     - The gain per LSB spans 0.013 to 0.043 over the corners, so no single k sits half an LSB above the least-ripple gain at every corner. k = 1.085 is the middle of the range (1.080 to 1.090) over which the search lands within one code at every sign-off corner.
+     - calsweep; model at every corner (signoff sim model)
+   * - D9
+     - The schematic carried wire loads on d1 and out only, with 0.6 points of margin at slow_cold.
+     - blocks gd_flat after extraction
+     - Metal estimates on g1, g2, d1 and out were added before drawing (100 fF on each gate, 120 fF on d1, 60 fF on out), and L was re-centred, which gave 2.6 points of margin at slow_cold on the schematic. On the extracted core the margin is 1.8 points (13.2%), short of the 2-point aim.
+     - signoff sim channel at every corner
+   * - D10
+     - A preamplifier gain of 6 leaves the StrongARM's offset at 0.5 mV, and kT/C adds 83 to 91 µV.
+     - blocks trim_mismatch
+     - The stored gain is 187 at tt (45 dB). Cs is 2 pF, whose kT/C noise is 63 µV rms between the inputs. All noise in one decision is estimated at 104 µV rms, 0.05 LSB at tt and about 0.3 LSB at slow_cold (an estimate, because ngspice's transient carries no noise).
+     - budget prints the noise estimate
+   * - D11
+     - The replica's R1 had a different head fraction from the cell's, so the ratio moved 3% over the corners.
+     - blocks trim_code at fast and slow
+     - The replica's R1 is two strings of eight copies of the cell's R1 unit (w = 4 µm, l = 1.3 µm).
+     - calsweep at every corner and crossing
+   * - D12
+     - The 1/200 vb stack gave about 12 mV σ on vb, which the replica on vbr does not see.
+     - degrades trim_mismatch
+     - Both stacks are at 1/10 of a cell, 20 times the first cut. The vb stack is still the largest term (0.99 LSB of trim σ). Sharing one stack with the replica made it worse (1.27 LSB), and doubling both stacks did not show a gain (0.95 LSB), so both were reverted.
+     - budget; model over 20 samples (signoff sim model)

@@ -1,55 +1,100 @@
 # QUEDAL
 
-QUEDAL is a wideband true-time-delay IP for the element channels of a phased-array receiver on IHP SG13G2. Two first-order voltage-mode all-pass cells give about 70 ps of group delay that stays flat from 0.3 to 3 GHz. At power-up a calibration loop trims the load current of both cells, so the response stays flat over process, supply (1.08 to 1.32 V) and temperature (−40 to 85 °C), and then releases the mute.
+QUEDAL is a wideband true-time-delay IP for the element channels of a phased-array receiver on IHP SG13G2. Two first-order voltage-mode all-pass cells give about 95 ps of group delay that stays flat from 0.3 to 3 GHz. At power-up a calibration loop trims the load current of both cells, so the response stays flat over process, supply (1.08 to 1.32 V) and temperature (−40 to 85 °C), and then releases the mute.
 
-Each cell is a common-source sg13_lv_nmos device with an rppd feedback resistor R1 from drain to gate, a PMOS current-source load, and a lumped source inductor that stays outside the drawn core. An AC-coupled PMOS source follower drives each gate. A constant-gm reference biases the followers and a 5-bit current-steering DAC, which sets the load current. A DC replica of one cell at 1/16 current is stepped by 45 mV, and a StrongARM comparator with a preamplifier compares its gain against a kit-resistor divider. A SAR search in SystemVerilog picks the code.
+Each cell is a common-source sg13_lv_nmos device with an rppd feedback resistor R1 from drain to gate, a PMOS current-source load, and a lumped 0.4 nH source inductor that stays outside the drawn core. An AC-coupled PMOS source follower drives each gate. A constant-gm reference biases the followers, and a 5-bit current-steering DAC sets the load current. A DC replica of one follower and cell at 1/4 of the current is stepped by 45 mV. Three AC-coupled gain stages with stored offsets (45 dB) and a StrongARM comparator compare the replica's gain against a kit-resistor divider, and a SAR search in SystemVerilog picks the code. The followers, cells, replica and DAC form one drawn core, and the channel is simulated on Magic's netlist of it.
 
 ```
-             frontend                  core                                          100 fF
+             frontend                  core (drawn)                                  100 fF
  in ──┬──[mute]──┬─ Cc ─ FOL1 ─┬─ R1 ─┬─ d1 ─ Cc ─ FOL2 ─┬─ R1 ─┬── out ───||──
       R_term     vb            g1      M1                 g2      M2
       │                                 │ src1 ── L1 (off core)    │ src2 ── L2 (off core)
      vss                        load(vbp)                  load(vbp)
  reference ── ibias, vbpf ──> trimdac ── vbp ──> loads of cell 1, cell 2, replica
-     vb, vbr <── ivb, ivbr (copies of the DAC current)
+     vb, vbr <── ivb, ivbr (copies of the DAC current, 1/10 of a cell)
  calnet: 12 uA ladder ── rstep ──> replica ── d_r ─ Cs ─┐
-         divider tap (k) ──────────────────────── Cs ─┴─ comparator ── dec ──> quedal_cal ── code[4:0]
+         divider tap (k) ──────────────────────── Cs ─┴─ 3 stored gain stages ── comparator ── dec ──> quedal_cal ── code[4:0]
 ```
 
 ## Results
 
-Every figure below is from the schematic (transistor-level netlists with estimated wire loads, no layout yet), taken from one whole `signoff run signoff/quedal.toml` of 2026-12-24. The calibration ran on transistors with the logic in the loop at each corner, out of a supply ramp.
+The channel is simulated on Magic's netlist of the drawn core, with every other block on its schematic. The calibration runs on transistors with the logic in the loop at each corner, out of a supply ramp. Single-bench runs (`signoff sim signoff/quedal.toml BENCH --corner X`, 2026-12-24) gave:
 
 | Row | Limit | tt | slow | slow_cold | fast |
 |---|---|---|---|---|---|
-| Group delay at 1 GHz (ps) | ≥ 50 | 74.3 | 72.8 | 69.1 | 71.0 |
-| Delay deviation, 0.3 to 3 GHz (%) | ≤ 15 | 5.4 | 9.0 | 14.4 | 7.1 |
-| Delay deviation, 0.3 to 4 GHz (%), stretch | ≤ 15 | 5.7 | 10.2 | 16.7 | 8.2 |
-| Ripple, calibrated code (dB) | ≤ 1.5 | 0.12 | 0.13 | 0.42 | 0.15 |
-| Ripple at the power-up code 16 (dB) | printed | 0.26 | 0.19 | 0.47 | 0.49 |
-| Calibrated code / least-ripple code | | 11 / 12 | 20 / 19 | 31 / 23 | 10 / 8 |
-| Code error (LSB) | ≤ 2 | 1 | 1 | **8** | 2 |
+| Group delay at 1 GHz (ps) | ≥ 50 | 95.6 | 96.0 | 95.2 | 95.7 |
+| Delay deviation, 0.3 to 3 GHz (%) | ≤ 15 | 9.0 | 11.8 | 13.2 | 5.7 |
+| Delay deviation, 0.3 to 4 GHz (%), stretch | ≤ 15 | 11.6 | **15.5** | **16.8** | 6.9 |
+| Ripple, calibrated code (dB) | ≤ 1.5 | 0.12 | 0.12 | 0.18 | 0.15 |
+| Ripple at the power-up code 16 (dB) | printed | 0.53 | 0.22 | 0.23 | 0.62 |
+| Calibrated code / least-ripple code | | 8 / 8 | 13 / 13 | 20 / 19 | 5 / 6 |
+| Code error (LSB) | ≤ 2 | 0 | 0 | 1 | 1 |
 | Calibration cycles | ≤ 64 | 63 | 63 | 63 | 63 |
-| Calibration done | 1 | 1 | 1 | 1 | 1 |
-| Input P1dB at 2 GHz (dBm) | ≥ −15 | −8.2 | −8.2 | −11.6 | −8.6 |
-| Input-referred noise at 2 GHz (nV/rtHz) | ≤ 4 (slow only) | | 3.82 | | |
-| Supply power (mW) | ≤ 22 (tt only) | 16.1 | 16.5 | 12.4 | 18.7 |
-| Phase margin of the R1 loops (deg) | ≥ 45 | 160 | 152 | 128 | 149 |
-| Reference current after a supply ramp (µA) | ≥ 5 | 12.1 | 12.2 | 7.4 | 11.7 |
+| Supply power (mW) | ≤ 22 (tt only) | 19.3 | 18.9 | 14.1 | 19.4 |
 
-The code error at slow_cold misses its limit and is listed in signoff/pending, with the rows whose parts are not built yet (the model, the logic bench and flow, the drawn core, the faults and the crossings). The 3 nV/rtHz noise stretch row is missed at 3.82 nV/rtHz, and the 4 GHz delay stretch row at slow_cold.
+The input-referred noise at 2 GHz is 3.54 nV/rtHz at slow (limit 4, stretch 3), the input P1dB at slow_cold is −11.4 dBm (limit −15), and the reference current after a supply ramp at slow_cold is 7.4 µA (limit 5). Over 20 mismatch samples at tt the comparator's input offset has a sigma of 33 µV (limit 2 mV), and the code error is 0 to 3 LSB, which misses trim_mismatch (limit 2). The open rows and parts are listed in signoff/pending.
+
+## Calibration
+
+| Parameter | Value |
+|---|---|
+| Clock | 100 MHz |
+| Minimum reset (rst_n low) after VDD is valid | 0.5 µs |
+| Cycles per bit | 12 (code settling 7, release 1, step 2, strobe 1, latch 1) |
+| Offset storage | during the code-settling phase, while zero is high |
+| Reset release to done | 63 cycles |
+| Power-up code | 16 |
+| DAC | 8 + 3·code units of 1.25 µA at tt |
+| Divider ratio k | 1.085 |
+
+One code moves the replica gain by 0.013 (slow_cold) to 0.043 (fast), so the stored gain must resolve 0.38 to 1.8 mV at the comparator input. The divider ratio sits in the middle of the range (1.080 to 1.090) over which the search on the extracted core lands within one code of the least-ripple code at every sign-off corner (`python3 -m sizing.calsweep --extracted build/extracted/core_merged.spice`).
+
+### Mismatch budget
+
+The code error over 20 mismatch samples at tt is judged by the model bench on transistors. Each device group's share below comes from `python3 -m sizing.mismatch_budget --seeds 10`, which turns mismatch on for one group at a time (10 samples a group, the core on its schematic without wire loads). The noise terms are estimates from kT/C and the first stage's thermal noise, because ngspice's transient carries no noise.
+
+| Source | Trim sigma (LSB) |
+|---|---|
+| vb stack and its DAC copy | 0.99 |
+| Replica with its vbr stack | 0.63 |
+| Cells and followers | 0.42 |
+| DAC | 0.29 |
+| Divider k | 0.06 |
+| Offset-stored gain and comparator (33 µV sigma) | 0.03 |
+| kT/C on Cs (2 pF, 63 µV rms), estimate | 0.03 |
+| All noise in one decision (104 µV rms), estimate | 0.05 |
+
+The total is about 1.3 LSB of sigma against the 0.3 LSB that the accuracy budget allows, and the worst of 20 samples is 3 LSB, so trim_mismatch is not met (doc/attempts/trim_mismatch.md). At slow_cold one LSB is only 0.38 mV at the comparator, and the noise per decision rises to about 0.3 LSB.
+
+## Core layout
+
+layout/core.py draws the core as one top cell from the kit's PCells, with FOL1, cell 1, FOL2 and cell 2 in one row, the coupling capacitors above their followers, the replica beside cell 2 and the DAC's unit sources in a common-centroid array with dummy columns. `make layout` writes build/gds/core.gds, and `make layout-png` the picture below. The core measures 304 × 97 µm. `signoff run signoff/core.toml` checks it with KLayout's DRC and netgen's LVS, extracts its capacitance with Magic, and holds one row on the core alone (group delay at 1 GHz at code 16 with bench bias).
+
+![core layout](doc/core_layout.png)
+
+| Node | Extracted wiring (fF) | Schematic estimate before drawing (fF) |
+|---|---|---|
+| g1, g2 | 189 | 100 |
+| d1 | 104 | 120 |
+| out | 80 | 60 |
+
+Magic extracts every finger as a transistor of its own, which makes the calibration transient about ten times slower, so `make extract` merges the parallel fingers into one device with ng set (layout/fingers.py) and keeps every wiring capacitance. The channel benches simulate that netlist. Note that the kit's models give a finger-by-finger device about 36% more gate-drain capacitance than the same fingers under ng, and the schematic uses ng.
+
+`python3 -m layout.rules build/gds/core.gds` measures two of the kit's rules on the drawn core: every N+ area outside an n-well within 20 µm of a contacted substrate tie (LU.b), and the space beside wide metal (0.22 µm on Metal1 wider than 0.3 µm, 0.24 µm on Metal2 to Metal5 wider than 0.39 µm, over a run above 1 µm; 0.6 µm where width and run pass 10 µm; 5 µm on TopMetal2 wider than 5 µm over a run above 50 µm). It finds no violation on the core. Its tests run it on small layouts that tests/cases/make_rule_cases.py writes, each with a known number of violations.
 
 ## Set-up
 
-The machine image provides ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the project's sign-off command. `signoff` is a tool the project needs, and only a run that ends in SIGNOFF PASS is signed off. Every package that the project imports is served by the package registries.
+The machine image provides ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, Magic, netgen, KLayout, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the project's sign-off command. `signoff` is a tool the project needs, and only a run that ends in SIGNOFF PASS is signed off. The layout script runs in `$PYTHON_EXE`, which carries KLayout's Python module, and needs gdstk (layout/requirements.txt). Every package that the project imports is served by the package registries.
 
 Run the channel at the typical corner:
 
     make channel CORNER=tt
 
-Run the tests (build, pytest, then the whole sign-off run, as CI does):
+Run the tests (build and draw, pytest, the layout rules, then the whole sign-off run of both configurations, as CI does):
 
     make ci
+
+Runs too long for CI are make targets whose results are recorded in doc/: `make calsweep` (32-code sweeps that set k) and `make crossings` (each block's shortest bench at the crossings, doc/crossings.md).
 
 ## Layout of the repository
 
@@ -57,19 +102,10 @@ Run the tests (build, pytest, then the whole sign-off run, as CI does):
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block; core.sp, channel.sp and quedal.sp are the levels above the leaves |
 | rtl/quedal_cal.sv | SAR calibration logic |
-| benches/ | the command benches channel, noise, p1db and loop, and the start-up deck |
-| quedal/ | measurement code (`measure.py`) and the bench decks (`bench.py`) |
-| sizing/ | gm/ID tables, the design-point estimate, and the calibration sweeps that set k |
-| signoff/ | the configuration, the locked limits and the list of open items |
-| doc/ | review findings, design failures and attempts |
-| tests/ | tests of the measurement code |
-
-## Calibration timing
-
-| Parameter | Value |
-|---|---|
-| Clock | 100 MHz |
-| Minimum reset (rst_n low) after VDD is valid | 0.5 µs |
-| Cycles per bit | 12 (code settling 7, release 1, step 2, strobe 1, latch 1) |
-| Reset release to done | 63 cycles |
-| Power-up code | 16 |
+| benches/ | the command benches channel, noise, p1db, loop and model, and the start-up and core decks |
+| quedal/ | measurement code (`measure.py`), the bench decks (`bench.py`) and the trim-error model (`model.py`) |
+| layout/ | the core's layout script, the finger merge of its extracted netlist and the rule measures |
+| sizing/ | gm/ID tables, the design-point estimate, the calibration sweeps that set k, the mismatch budget and the crossings |
+| signoff/ | the configurations, the locked limits and the list of open items |
+| doc/ | review findings, design failures, attempts, crossings and the layout picture |
+| tests/ | tests of the measurement, model, finger merge and rule code; tests/cases holds the generator of the rule test layouts, tests/faults the planted faults |

@@ -1,0 +1,34 @@
+# trim_mismatch
+
+The code that the calibration picks must lie within 2 LSB of the least-ripple code in every one of 20 mismatch samples at tt. The model bench (benches/model.py) takes the replica's step gains, the divider ratio and the comparator's input offset of each sample on transistors, and the model (quedal/model.py) runs the SAR search on them. The least-ripple code of the sample comes from a forced-code sweep of the channel in the same bench. The row is not met. The best figure is 3 LSB, with 2 of 20 samples outside, on the extracted core.
+
+## Attempt 1: offset-stored gain ahead of the comparator
+
+Three AC-coupled gain stages of about 7 each (45 dB at tt) now sit between the sampling capacitors and the comparator, and store their offsets during the zero phase. The comparator's input offset fell to 31 µV sigma. The first-cut replica (1/16 of a cell) and vb stacks (1/200) were still in place. `python3 -m sizing.mismatch_budget --group "all groups" --all-seeds 20` (schematic, seeds 1 to 20) gave code errors from 0 to 12 LSB, with a trim sigma of 4.2 LSB. One group at a time (10 seeds each) gave 4.5 LSB for the replica with its vbr stack, 4.7 LSB for the vb stack, 0.3 LSB for the DAC, 0.17 LSB for the divider and 0.08 LSB for the comparator.
+
+## Attempt 2: replica and bias stacks rebuilt
+
+The replica was rebuilt at 1/4 of a cell, with the cells' finger width and length in every device and R1 from 16 copies of the cell's R1 unit. The vb and vbr stacks were raised to 1/10 of a cell and fed from the followers' bias, and k was set to 1.085 from sweeps of the extracted core. `signoff sim signoff/quedal.toml model --corner tt --samples 20` on the extracted core gave code errors from 0 to 3 LSB, with 2 of 20 samples at 3 LSB. The comparator offset sigma was 33 µV. `python3 -m sizing.mismatch_budget --seeds 10` (schematic core without wire loads, one group at a time) gave these trim sigmas:
+
+| Group | Trim sigma (LSB) |
+|---|---|
+| vb stack and its DAC copy | 0.99 |
+| replica with its vbr stack | 0.63 |
+| cells and followers | 0.42 |
+| DAC | 0.29 |
+| divider k | 0.06 |
+| offset-stored gain and comparator | 0.03 |
+
+In the 20 samples the searched code stays between 6 and 9, while the least-ripple code spreads from 7 to 12, so the search misses what moves the cells rather than what moves the replica.
+
+## Attempt 3: replica on the cells' vb stack
+
+The vbr stack was removed, and the step ladder was returned to vb, so that an offset of the stack would reach the cells and the replica alike. The same 20-sample run gave code errors from 0 to 5 LSB, with 7 of 20 outside, and the vb-stack group rose to 1.27 LSB. A vb offset moves the replica's DC gain and the cells' least-ripple code by different amounts, so sharing the stack did not cancel it. The change was reverted.
+
+## Attempt 4: bias stacks at 1/5 of a cell
+
+Both stacks and their DAC copies were doubled, at 1.5 mW more supply power (20.8 mW at tt). The 20-sample run gave code errors from 0 to 4 LSB, with 3 of 20 outside, and the vb-stack group gave 0.95 LSB over 10 seeds. No gain was shown for the power, so the change was reverted.
+
+## Where it stands
+
+The row stays open at 3 LSB (attempt 2, which is the committed design). The largest term is the offset of the vb stack, which drives a DC current through R1 in both cells. It moves their least-ripple code, and the DC replica cannot see it. The way forward is to remove that current at its cause, for example with a slow servo that nulls the DC voltage across each R1, rather than with more area in the stack.
