@@ -18,7 +18,7 @@ Each cell is a common-source sg13_lv_nmos device with an rppd feedback resistor 
 
 ## Results
 
-The channel is simulated on Magic's netlist of the drawn core, with every other block on its schematic. The calibration runs on transistors with the logic in the loop at each corner, out of a supply ramp. Single-bench runs (`signoff sim signoff/quedal.toml BENCH --corner X`, 2026-12-24) gave:
+The channel is simulated on Magic's netlist of the drawn core, with every other block on its schematic. The calibration runs on transistors with the logic in the loop at each corner, out of a supply ramp. Every figure below is from the whole sign-off run of CI (`.ci/run` on a clean clone of commit 48fbe69, 2026-12-24). signoff labels these figures "on the schematic", because the blocks outside the core have no layout.
 
 | Row | Limit | tt | slow | slow_cold | fast |
 |---|---|---|---|---|---|
@@ -27,12 +27,15 @@ The channel is simulated on Magic's netlist of the drawn core, with every other 
 | Delay deviation, 0.3 to 4 GHz (%), stretch | ≤ 15 | 11.6 | **15.5** | **16.8** | 6.9 |
 | Ripple, calibrated code (dB) | ≤ 1.5 | 0.12 | 0.12 | 0.18 | 0.15 |
 | Ripple at the power-up code 16 (dB) | printed | 0.53 | 0.22 | 0.23 | 0.62 |
-| Calibrated code / least-ripple code | | 8 / 8 | 13 / 13 | 20 / 19 | 5 / 6 |
 | Code error (LSB) | ≤ 2 | 0 | 0 | 1 | 1 |
 | Calibration cycles | ≤ 64 | 63 | 63 | 63 | 63 |
-| Supply power (mW) | ≤ 22 (tt only) | 19.3 | 18.9 | 14.1 | 19.4 |
+| Input P1dB at 2 GHz (dBm) | ≥ −15 | −8.6 | −8.6 | −11.4 | −8.9 |
+| Input-referred noise at 2 GHz (nV/rtHz) | ≤ 4 (slow only) | | 3.54 | | |
+| Supply power (mW) | ≤ 22 (tt only) | 19.3 | | | |
+| Phase margin of the R1 loops (deg) | ≥ 45 | 180 | 180 | 171 | 180 |
+| Reference current after a supply ramp (µA) | ≥ 5 | 12.1 | 12.2 | 7.4 | 11.7 |
 
-The input-referred noise at 2 GHz is 3.54 nV/rtHz at slow (limit 4, stretch 3), the input P1dB at slow_cold is −11.4 dBm (limit −15), and the reference current after a supply ramp at slow_cold is 7.4 µA (limit 5). Over 20 mismatch samples at tt the comparator's input offset has a sigma of 33 µV (limit 2 mV), and the code error is 0 to 3 LSB, which misses trim_mismatch (limit 2). The open rows and parts are listed in signoff/pending.
+A phase margin of 180° means that the loop gain never reaches unity. The loop bench opens R1 in the cells' schematic, because the drawn core joins R1 to the gate inside. Over 20 mismatch samples at tt the comparator's input offset has a sigma of 33 µV (limit 2 mV), and the code error is 0 to 3 LSB, which misses trim_mismatch (limit 2, doc/attempts/trim_mismatch.md). The 3 nV/rtHz noise row and the 4 GHz delay row are stretch rows and are missed. The core alone, in `signoff run signoff/core.toml` of the same CI run, passes DRC and LVS. The open rows and parts are listed in signoff/pending.
 
 ## Calibration
 
@@ -68,9 +71,11 @@ The total is about 1.3 LSB of sigma against the 0.3 LSB that the accuracy budget
 
 ## Core layout
 
-layout/core.py draws the core as one top cell from the kit's PCells, with FOL1, cell 1, FOL2 and cell 2 in one row, the coupling capacitors above their followers, the replica beside cell 2 and the DAC's unit sources in a common-centroid array with dummy columns. `make layout` writes build/gds/core.gds, and `make layout-png` the picture below. The core measures 304 × 97 µm. `signoff run signoff/core.toml` checks it with KLayout's DRC and netgen's LVS, extracts its capacitance with Magic, and holds one row on the core alone (group delay at 1 GHz at code 16 with bench bias).
+layout/core.py draws the core as one top cell from the kit's PCells, with FOL1, cell 1, FOL2 and cell 2 in one row, the coupling capacitors above their followers, the replica beside cell 2 and the DAC's unit sources in a common-centroid array with dummy columns. `make layout` writes build/gds/core.gds, and `make layout-png` the picture below. `signoff run signoff/core.toml` checks it with KLayout's DRC and netgen's LVS, extracts its capacitance with Magic, and holds one row on the core alone: the group delay at 1 GHz at code 16 with bench bias must be at least the specification's 50 ps. In the CI run it is 102.4 ps (tt), 108.0 ps (slow) and 100.0 ps (fast) on the extracted core, with zero DRC errors, an LVS match and the planted layout fault caught. The core's area is 30,970 µm².
 
 ![core layout](doc/core_layout.png)
+
+The wiring on the signal nodes, from `signoff extract signoff/core.toml core`:
 
 | Node | Extracted wiring (fF) | Schematic estimate before drawing (fF) |
 |---|---|---|
@@ -78,7 +83,7 @@ layout/core.py draws the core as one top cell from the kit's PCells, with FOL1, 
 | d1 | 104 | 120 |
 | out | 80 | 60 |
 
-Magic extracts every finger as a transistor of its own, which makes the calibration transient about ten times slower, so `make extract` merges the parallel fingers into one device with ng set (layout/fingers.py) and keeps every wiring capacitance. The channel benches simulate that netlist. Note that the kit's models give a finger-by-finger device about 36% more gate-drain capacitance than the same fingers under ng, and the schematic uses ng.
+Magic extracts every finger as a transistor of its own, which makes the calibration transient about ten times slower, so `make extract` merges the parallel fingers into one device with ng set (layout/fingers.py) and keeps every wiring capacitance. The channel benches simulate that netlist. Note that the kit's models give a finger-by-finger device about 36% more gate-drain capacitance than the same fingers under ng (a scratch deck of 40 fingers against one device with ng = 40 at tt, not kept in the project), and the schematic uses ng. On the first drawn core the finger-by-finger netlist gave 102 ps at 1 GHz at tt against 87 ps merged.
 
 `python3 -m layout.rules build/gds/core.gds` measures two of the kit's rules on the drawn core: every N+ area outside an n-well within 20 µm of a contacted substrate tie (LU.b), and the space beside wide metal (0.22 µm on Metal1 wider than 0.3 µm, 0.24 µm on Metal2 to Metal5 wider than 0.39 µm, over a run above 1 µm; 0.6 µm where width and run pass 10 µm; 5 µm on TopMetal2 wider than 5 µm over a run above 50 µm). It finds no violation on the core. Its tests run it on small layouts that tests/cases/make_rule_cases.py writes, each with a known number of violations.
 
