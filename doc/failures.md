@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while the first cut was designed, with its cause and its fix. Figures are from schematic simulations.
+Each entry is a failure met while the channel was designed and its core drawn, with its cause and its fix. Figures up to the core wiring entries are from schematic simulations, and the last two are from the drawn core.
 
 ## Gain peaking with a 0.4 nH source inductor
 
