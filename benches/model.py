@@ -37,17 +37,8 @@ def channel_deck(run):
                     f"wrdata response_{code:02d}.txt mag(h) cph(h)", "destroy all",
                     f"alter vstep dc = {run.vdd}", "op",
                     f"echo level {code} on $&v(xdut.rstep) $&v(xdut.d_r) $&v(xdut.xcal.tap)", "destroy all"]
-    # the step is driven here, so the replica deck replaces the tie cell that holds it low
-    instance = bench.channel_instance().replace("xtiestep stepc vdd 0 sg13g2_tielo",
-                                                "vstep stepraw 0 dc 0\nxbufstep stepc stepraw vdd 0 sg13g2_buf_2")
-    return bench.preamble(run, "model bench: replica steps and code sweep") + instance + f"""
-vsig sig 0 dc 0 ac 2
-rsig sig in 50
-.control
-{chr(10).join(control)}
-.endc
-.end
-"""
+    return (bench.preamble(run, "model bench: replica steps and code sweep") + bench.channel_instance(stepped=True)
+            + bench.driven(control))
 
 
 def read_channel(run, log):

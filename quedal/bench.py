@@ -168,17 +168,31 @@ def calibrate(run, kratio=KRATIO):
 
 # forced-code channel, logic outputs held by kit buffers
 
-def channel_instance(kratio=KRATIO, mute=0):
+def channel_instance(kratio=KRATIO, mute=0, stepped=False):
+    """The channel with its code forced through kit buffers; with stepped, vstep drives the replica step."""
     k = f" kratio={kratio}" if kratio is not None else ""
     lines = [f"vbit{b} bit{b} 0 dc 0" for b in range(CODE_BITS)]
     lines += [f"xbuf{b} c{b} bit{b} vdd 0 sg13g2_buf_2" for b in range(CODE_BITS)]
-    lines += ["xtiezero zero vdd 0 sg13g2_tiehi", "xtiestep stepc vdd 0 sg13g2_tielo", "xtiestrobe strobe vdd 0 sg13g2_tielo",
+    step = ["vstep stepraw 0 dc 0", "xbufstep stepc stepraw vdd 0 sg13g2_buf_2"] if stepped else ["xtiestep stepc vdd 0 sg13g2_tielo"]
+    lines += ["xtiezero zero vdd 0 sg13g2_tiehi", *step, "xtiestrobe strobe vdd 0 sg13g2_tielo",
               f"xtiemute mute vdd 0 sg13g2_{'tiehi' if mute else 'tielo'}",
               f"xdut in out src1 src2 c4 c3 c2 c1 c0 stepc zero strobe mute dec vdd 0 channel{k}",
               "xl1 src1 0 inductor", "xl2 src2 0 inductor",
               "xw1 src1 0 cparasitic c=40f", "xw2 src2 0 cparasitic c=40f",
               "cload out 0 100f"]
     return "\n".join(lines) + "\n"
+
+
+def driven(control):
+    """A 50 ohm source at the input, then the control lines."""
+    return f"""
+vsig sig 0 dc 0 ac 2
+rsig sig in 50
+.control
+{chr(10).join(control)}
+.endc
+.end
+"""
 
 
 def set_code(code, vdd):
@@ -191,14 +205,7 @@ def response_deck(run, codes, start=0.1e9, stop=5e9, points=491, kratio=KRATIO):
     for code in codes:
         control += set_code(code, run.vdd)
         control += [f"ac lin {points} {start} {stop}", "let h = v(out)/v(in)", f"wrdata response_{code:02d}.txt mag(h) cph(h)", "destroy all"]
-    return preamble(run, "forced-code response") + channel_instance(kratio) + f"""
-vsig sig 0 dc 0 ac 2
-rsig sig in 50
-.control
-{chr(10).join(control)}
-.endc
-.end
-"""
+    return preamble(run, "forced-code response") + channel_instance(kratio) + driven(control)
 
 
 def read_response(path):

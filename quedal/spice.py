@@ -21,12 +21,15 @@ CORNERS = {
 }
 
 
-def header(corner):
+def header(corner, seed=None):
+    """Models of the corner; with a seed, their mismatch libraries and that seed."""
     c = CORNERS[corner]
+    mismatch = "" if seed is None else "_mismatch"
     return "\n".join([
-        f".lib {MODELS}/cornerMOSlv.lib mos_{c['mos']}",
-        f".lib {MODELS}/cornerRES.lib res_{c['res']}",
-        f".lib {MODELS}/cornerCAP.lib cap_{c['cap']}",
+        f".lib {MODELS}/cornerMOSlv.lib mos_{c['mos']}{mismatch}",
+        f".lib {MODELS}/cornerRES.lib res_{c['res']}{mismatch}",
+        f".lib {MODELS}/cornerCAP.lib cap_{c['cap']}{mismatch}",
+        *([] if seed is None else [f".option seed={seed}"]),
         f".temp {c['temp']}",
         f".param vdd={c['vdd']}",
     ]) + "\n"

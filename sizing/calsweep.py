@@ -40,8 +40,7 @@ def replica_deck(run, codes, probes):
             control += [f"alter vstep dc = {level}", "op",
                         f"echo step {code} {state} $&v(xdut.rstep) $&v(xdut.d_r) $&v(xdut.xcal.tap)",
                         f"echo bias {code} {state} $&v(xdut.vb) $&v(xdut.vbr) " + " ".join(probes), "destroy all"]
-    instance = bench.channel_instance().replace("xtiestep stepc vdd 0 sg13g2_tielo", "vstep stepraw 0 dc 0\nxbufstep stepc stepraw vdd 0 sg13g2_buf_2")
-    return bench.preamble(run, "replica steps") + instance + f"""
+    return bench.preamble(run, "replica steps") + bench.channel_instance(stepped=True) + f"""
 vsig sig 0 dc 0
 rsig sig in 50
 .control

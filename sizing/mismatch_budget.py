@@ -10,9 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from quedal import bench, measure, model, spice
-
-# the core's schematic, because a group is picked by instance name, which the extracted core does not keep
-LEAVES = ["inductor", "apcell", "follower", "frontend", "replica", "trimdac", "core", "reference", "calnet", "comparator", "callogic"]
+from sizing.calsweep import LEAVES
 KIT = re.compile(r"^(x\S+\s[^;$]*?\b(?:sg13_lv_nmos|sg13_lv_pmos|rppd|rhigh|cap_cmim)\b[^;$]*)")
 
 # subcircuit and instance names of each group; every other kit device keeps its nominal values
@@ -57,24 +55,12 @@ def quiet(text, keep):
     return "\n".join(lines) + "\n"
 
 
-def header(seed):
-    corner = spice.CORNERS["tt"]
-    models = spice.MODELS
-    return "\n".join([
-        f".lib {models}/cornerMOSlv.lib mos_{corner['mos']}_mismatch",
-        f".lib {models}/cornerRES.lib res_{corner['res']}_mismatch",
-        f".lib {models}/cornerCAP.lib cap_{corner['cap']}_mismatch",
-        f".option seed={seed}",
-        f".temp {corner['temp']}",
-        f".param vdd={corner['vdd']}",
-    ]) + "\n"
-
-
 def sample(model_bench, group, seed, root, nominal_cells):
     folder = (root / group.replace(" ", "_") / f"seed_{seed}").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     spice.spiceinit(folder)
-    (folder / "header.spice").write_text(header(seed))
+    (folder / "header.spice").write_text(spice.header("tt", seed))
+    # the core's schematic, because a group is picked by instance name, which the extracted core does not keep
     cells = "".join((bench.ROOT / "cells" / f"{cell}.sp").read_text() for cell in LEAVES)
     (folder / "cells.spice").write_text(cells if group == EVERYTHING else quiet(cells, GROUPS[group]))
     corner = spice.CORNERS["tt"]
