@@ -3,7 +3,7 @@ CORNER ?= tt
 # drawn core; the interpreter needs the klayout module and gdstk
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all logic sizing calsweep crossings test layout layout-png extract rules channel signoff ci clean
+.PHONY: all logic logic-bench sizing calsweep crossings test layout layout-png extract rules channel signoff ci clean
 
 all: logic sizing layout
 
@@ -25,8 +25,11 @@ calsweep:
 crossings: extract
 	$(PYTHON) -m sizing.crossings
 
-test:
+test: logic-bench
 	$(PYTHON) -m pytest -q tests
+
+logic-bench:
+	sh tests/logic/run.sh
 
 layout:
 	$(LAYOUT_PYTHON) layout/core.py build/gds/core.gds

@@ -113,4 +113,4 @@ Runs too long for CI are make targets whose results are recorded in doc/: `make 
 | sizing/ | gm/ID tables, the design-point estimate, the calibration sweeps that set k, the mismatch budget and the crossings |
 | signoff/ | the configurations, the locked limits and the list of open items |
 | doc/ | review findings, design failures, attempts, crossings and the layout picture |
-| tests/ | tests of the measurement, model, finger merge and rule code; tests/cases holds the generator of the rule test layouts, tests/faults the planted faults |
+| tests/ | tests of the measurement, model, finger merge and rule code; tests/cases holds the generator of the rule test layouts, tests/faults the planted faults, tests/logic the self-checking bench and reset test of the calibration logic (`make logic-bench`) |
