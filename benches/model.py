@@ -1,11 +1,13 @@
 """Model bench: replica step gains and least-ripple code of the channel, and the comparator offset
-through the zero, step and strobe sequence, turned into the code that the SAR search picks."""
+through the zero, step and strobe sequence, turned into the code that the SAR search picks. At the
+least-ripple code, the cells' operating point gives the channel model, which is held against an .ac of
+the same netlist."""
 import re
 import sys
 
 import numpy as np
 
-from quedal import bench, measure, model
+from quedal import bench, measure, model, parameters
 
 # ac grid for the least-ripple code: 50 MHz steps still resolve the 0.3 to 3 GHz ripple
 SWEEP = dict(start=0.3e9, stop=3.0e9, points=55)
@@ -22,6 +24,11 @@ DECIDE = ZERO_FALL + 5
 EDGE_NS = 0.1
 SEARCH_SPAN_MV = 4.0
 SEARCH_TRIALS = 10
+
+# model against the netlist
+RESPONSE = dict(start=0.1e9, stop=5e9, points=491)
+AGREEMENT_HZ = 2e9
+NOISE_HZ = 2e9
 
 
 def channel_deck(run):
@@ -185,6 +192,71 @@ def read_offset(log, vdd):
     return (min(ones) + max(zeros)) / 2
 
 
+def operating_deck(run, code, keys, expressions):
+    """Operating point, pin response and pin-referred noise at one code."""
+    control = parameters.operating_point(run, code, keys, expressions) + [
+               f"ac lin {RESPONSE['points']} {RESPONSE['start']} {RESPONSE['stop']}", "let h = v(out)/v(in)",
+               "wrdata response_model.txt mag(h) cph(h)",
+               f"ac lin 1 {NOISE_HZ} {NOISE_HZ}", "let pin = mag(v(out)/v(in))", "echo pin_gain $&pin",
+               f"noise v(out) vsig lin 1 {NOISE_HZ} {NOISE_HZ}", "echo output_noise $&onoise_spectrum"]
+    return bench.preamble(run, "model bench: operating point of the cells") + bench.channel_instance() + f"""
+vsig sig 0 dc 0 ac 2
+rsig sig in 50 noisy=0
+.control
+{chr(10).join(control)}
+.endc
+.end
+"""
+
+
+def agreement(run, code):
+    """The model built from the operating point at code, and the same netlist's .ac and .noise."""
+    circuit = parameters.bench_circuit(run)
+    expressions = parameters.probes(circuit)
+    keys = list(expressions)
+    log = bench.simulate(run, "operating", operating_deck(run, code, keys, expressions))
+    channel, folded = parameters.channel(circuit, parameters.read_values(log, keys, code), run.temp)
+
+    freq, gain_db, phase = bench.read_response(run.folder / "response_model.txt")
+    pin_gain = float(re.search(r"(?m)^pin_gain (\S+)", log)[1])
+    output_noise = float(re.search(r"(?m)^output_noise (\S+)", log)[1])
+    predicted = model.response(freq, channel)
+    noise, shares = model.input_noise(NOISE_HZ, channel)
+
+    netlist_delay = measure.group_delay(freq, phase)
+    model_delay = model.delay(freq, predicted)
+    model_gain_db = 20 * np.log10(np.abs(predicted))
+    figures = {
+        "gd_2g_ac_ps": measure.at(freq, netlist_delay, AGREEMENT_HZ) * 1e12,
+        "gd_2g_model_ps": measure.at(freq, model_delay, AGREEMENT_HZ) * 1e12,
+    }
+    figures["gd_err_pct"] = 100 * abs(figures["gd_2g_model_ps"] / figures["gd_2g_ac_ps"] - 1)
+    for source, delay, gain in (("ac", netlist_delay, gain_db), ("model", model_delay, model_gain_db)):
+        figures[f"gd_1g_{source}_ps"] = measure.at(freq, delay, 1e9) * 1e12
+        figures[f"gd_dev_{source}_pct"] = measure.delay_deviation_pct(freq, delay)
+        figures[f"ripple_{source}_db"] = measure.ripple_db(freq, gain)
+    figures["folded_ff"] = folded * 1e15
+    figures["noise_2g_ac_nv"] = measure.input_referred(output_noise, pin_gain) * 1e9
+    figures["noise_2g_model_nv"] = noise * 1e9
+    for name, share in sorted(shares.items(), key=lambda item: -item[1]):
+        figures[f"noise_share_{name}_pct"] = 100 * share
+    for number, stage in enumerate(channel.stages, 1):
+        figures |= {f"stage{number}_gm1_ms": stage.gm1 * 1e3, f"stage{number}_r1_ohm": stage.r1,
+                    f"stage{number}_ro_ohm": stage.ro, f"stage{number}_follower_gain": stage.follower_gain,
+                    f"stage{number}_c_d_ff": stage.c_d * 1e15, f"stage{number}_cgs1_ff": stage.cgs1 * 1e15}
+
+
+    # the bare closed form with the same gm1, r1, ro, drain capacitance and inductance
+    closed = np.prod([model.allpass(freq, stage.gm1, stage.r1, stage.ro, stage.c_d, stage.inductance)
+                      for stage in channel.stages], axis=0)
+    figures["gd_2g_closed_ps"] = measure.at(freq, model.delay(freq, closed), AGREEMENT_HZ) * 1e12
+
+    # for the datasheet's curves
+    np.savetxt(run.folder / "model_response.txt", np.column_stack([freq, gain_db, netlist_delay, model_gain_db, model_delay]),
+               header="freq gain_ac_db delay_ac_s gain_model_db delay_model_s")
+    return figures
+
+
 def main():
     run = bench.setting()
     levels = read_channel(run, bench.simulate(run, "channel", channel_deck(run)))
@@ -204,6 +276,7 @@ def main():
         "code_err_lsb": model.code_error(gains, k, step, offset, best),
     }
     figures |= {f"replica_gain_{code:02d}": gain for code, gain in gains.items()}
+    figures |= agreement(run, best)
     bench.report(figures)
 
 

@@ -161,3 +161,160 @@ def test_missing_or_garbled_trials_fail():
         bench.read_offset("\n".join(log.splitlines()[:-1]), 1.2)
     with pytest.raises((RuntimeError, ValueError)):
         bench.read_offset(log.replace("trial 3 ", "trial 3 nonsense "), 1.2)
+
+
+# channel part
+
+import dataclasses
+
+import numpy as np
+
+from quedal import netlist, parameters
+
+FREQ = np.linspace(0.1e9, 5e9, 491)
+
+
+def bare_stage(**change):
+    """A stage that reduces to the closed form: unit follower of output resistance 1/gm_f, open bias,
+    a short coupling capacitor, no loss and no capacitance but the drain's."""
+    values = dict(cc=1.0, rb=1e12, c_fg=0.0, gm_f=1 / 30, g_out=0.0, cgs_f=0.0, c_g=0.0, gm1=0.04, gmb1=0.0, gds1=0.0,
+                  cgs1=0.0, cgd1=0.0, cds1=0.0, r1=100.0, inductance=0.4e-9, r_loss=0.0, c_src=0.0, g_load=0.0,
+                  c_d=200e-15, noise_f=0.0, noise_source=0.0, noise_m1=0.0, noise_load=0.0)
+    return model.Stage(**(values | change))
+
+
+def bare_channel(stages=1, **change):
+    return model.Channel(g_term=0.0, c_in=0.0, stages=[bare_stage(**change) for _ in range(stages)], temp=27.0)
+
+
+def test_ideal_first_order_allpass_delay():
+    # with no drain capacitance and a1 = a2 the cell is (1 - s tau) / (1 + s tau), tau = L gm1 / a
+    gm1, r1, inductance = 0.04, 100.0, 0.4e-9
+    ro = (gm1 * r1 - 2) / gm1
+    tau = inductance * gm1 / (gm1 * r1 - 1)
+    found = model.delay(FREQ, model.allpass(FREQ, gm1, r1, ro, 0.0, inductance))
+    assert np.allclose(found[1:-1], model.first_order_delay(FREQ, tau)[1:-1], rtol=1e-4)
+    assert model.first_order_delay(0.0, 10e-12) == pytest.approx(20e-12)
+    assert model.first_order_delay(1 / (2 * np.pi * 10e-12), 10e-12) == pytest.approx(10e-12)
+
+
+def test_flat_at_equal_a1_and_a2_only():
+    gm1, r1 = 0.04, 100.0
+    flat = model.allpass(FREQ, gm1, r1, (gm1 * r1 - 2) / gm1, 0.0, 0.4e-9)
+    assert np.ptp(20 * np.log10(np.abs(flat))) < 1e-9
+    # a2 = 2.6 against a1 = 3: the gain falls from a1 / a2 to 1 over the band
+    wide = np.logspace(6, 12, 61)
+    off = model.allpass(wide, gm1, r1, 0.8 * (gm1 * r1 - 2) / gm1, 0.0, 0.4e-9)
+    assert np.ptp(20 * np.log10(np.abs(off))) == pytest.approx(20 * np.log10(3 / 2.6), rel=1e-3)
+
+
+def test_double_inductance_doubles_low_frequency_delay():
+    # at low frequency the delay is 2 tau_l / a, and tau_l = L gm1
+    low = np.linspace(1e6, 10e6, 11)
+    gm1, r1 = 0.04, 100.0
+    ro = (gm1 * r1 - 2) / gm1
+    one = model.delay(low, model.allpass(low, gm1, r1, ro, 0.0, 0.4e-9))[5]
+    two = model.delay(low, model.allpass(low, gm1, r1, ro, 0.0, 0.8e-9))[5]
+    assert two / one == pytest.approx(2.0, rel=1e-3)
+    assert one == pytest.approx(2 * 0.4e-9 * gm1 / (gm1 * r1 - 1), rel=1e-3)
+
+
+def test_nodal_stage_equals_closed_form():
+    channel = bare_channel()
+    stage = channel.stages[0]
+    closed = model.allpass(FREQ, stage.gm1, stage.r1, stage.ro, stage.c_d, stage.inductance)
+    assert np.allclose(model.response(FREQ, channel), closed, rtol=1e-6)
+
+
+def test_nodal_cascade_delay_adds():
+    one = model.delay(FREQ, model.response(FREQ, bare_channel(1)))
+    two = model.delay(FREQ, model.response(FREQ, bare_channel(2)))
+    assert np.allclose(two[1:-1], 2 * one[1:-1], rtol=1e-6)
+
+
+def test_nodal_inductance_moves_delay():
+    base = model.delay(FREQ, model.response(FREQ, bare_channel()))
+    double = model.delay(FREQ, model.response(FREQ, bare_channel(inductance=0.8e-9)))
+    assert double[10] > 1.5 * base[10]
+
+
+def test_termination_noise_at_the_pin():
+    # the termination's current noise meets the source and the termination in parallel at the pin
+    channel = dataclasses.replace(bare_channel(), g_term=1 / 50)
+    noise, shares = model.input_noise(2e9, channel)
+    kt4 = 4 * 1.380649e-23 * 300.15
+    assert noise * np.sqrt(shares["termination"]) == pytest.approx(np.sqrt(kt4 / 50) * 25, rel=1e-6)
+    assert sum(shares.values()) == pytest.approx(1.0)
+    # r1's current noise, referred through the cell, is the rest
+    assert set(name for name, share in shares.items() if share > 1e-9) == {"termination", "r1_1"}
+
+
+def test_garbled_or_missing_parameter_fails():
+    with pytest.raises(ValueError):
+        bare_channel(gm1="forty")
+    with pytest.raises(ValueError):
+        bare_channel(c_d=float("nan"))
+    with pytest.raises(ValueError):
+        bare_channel(r1=0.0)
+    with pytest.raises(TypeError):
+        model.Stage(**{field.name: 1.0 for field in dataclasses.fields(model.Stage) if field.name != "inductance"})
+    with pytest.raises(ValueError):
+        model.Channel(g_term=0.0, c_in=0.0, stages=[], temp=27.0)
+
+
+# operating-point reading
+
+NETLIST = """
+.subckt inner a b
+xm b a 0 0 sg13_lv_nmos w=1u
++ l=0.13u
+c1 a b 2f ; wire
+.ends
+.subckt top p q
+x1 p mid inner
+x2 mid q inner
+r9 q 0 {rvalue}
+.ends
+"""
+
+
+def test_flatten_names_nets_by_instance():
+    devices = {device.path: device for device in netlist.flatten(NETLIST, "top")}
+    assert devices["x1.xm"].nets == ("mid", "p", "0", "0")
+    assert devices["x1.xm"].params["l"] == "0.13u"
+    assert devices["x2.c1"].params["value"] == pytest.approx(2e-15)
+    assert devices["r9"].params["value"] is None
+    with pytest.raises(ValueError):
+        netlist.flatten(NETLIST, "missing")
+    with pytest.raises(ValueError):
+        netlist.flatten(NETLIST.replace("x2 mid q inner", "x2 mid inner"), "top")
+
+
+def test_numbers_with_suffixes():
+    assert netlist.number("4.5f") == pytest.approx(4.5e-15)
+    assert netlist.number("2meg") == pytest.approx(2e6)
+    assert netlist.number("1.3u") == pytest.approx(1.3e-6)
+    with pytest.raises(ValueError):
+        netlist.number("1.3.3u")
+
+
+def test_drain_and_source_follow_the_bias():
+    nmos = netlist.Device("x1", "sg13_lv_nmos", ("a", "g", "b", "0"))
+    assert parameters.oriented(nmos, {("x1", "v_drain"): 0.8, ("x1", "v_source"): 0.1}) == ("a", "g", "b", "0")
+    assert parameters.oriented(nmos, {("x1", "v_drain"): 0.1, ("x1", "v_source"): 0.8}) == ("b", "g", "a", "0")
+    pmos = netlist.Device("x2", "sg13_lv_pmos", ("a", "g", "b", "vdd"))
+    assert parameters.oriented(pmos, {("x2", "v_drain"): 0.8, ("x2", "v_source"): 1.2}) == ("a", "g", "b", "vdd")
+    assert parameters.oriented(pmos, {("x2", "v_drain"): 1.2, ("x2", "v_source"): 0.8}) == ("b", "g", "a", "vdd")
+
+
+def test_echoed_values_in_order_and_missing_ones_fail():
+    keys = [("x1", "gm"), ("x1", "gds")]
+    log = "value07 1 2e-3\nvalue07 0 4.5E-02\nvalue08 0 1\nvalue08 1 2\n"
+    assert parameters.read_values(log, keys, 7) == {keys[0]: 4.5e-2, keys[1]: 2e-3}
+    assert parameters.read_values(log, keys, 8) == {keys[0]: 1.0, keys[1]: 2.0}
+    with pytest.raises(ValueError):
+        parameters.read_values("value07 0 4.5e-2\n", keys, 7)
+    with pytest.raises(ValueError):
+        parameters.read_values(log, keys, 9)
+    with pytest.raises(ValueError):
+        parameters.read_values("value07 0 4.5e-2\nvalue07 1 nan-ish\n", keys, 7)
