@@ -3,9 +3,9 @@ CORNER ?= tt
 # drawn core; the interpreter needs the klayout module and gdstk
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all logic sizing calsweep crossings test layout layout-png extract rules channel signoff ci clean
+.PHONY: all logic flow sizing calsweep crossings test layout layout-png extract rules channel signoff ci clean
 
-all: logic sizing layout
+all: logic flow sizing layout
 
 logic: build/rtl/quedal_cal.vvp
 
@@ -13,6 +13,9 @@ build/rtl/quedal_cal.vvp: rtl/quedal_cal.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s quedal_cal -o $@ $<
 	yosys -q -p "read_slang $<; synth -top quedal_cal; check -assert" > build/rtl/synth.log
+
+flow:
+	sh flow/run.sh
 
 sizing:
 	$(PYTHON) -m sizing.gmid --corner tt --corner fs --corner slow_cold
