@@ -15,7 +15,7 @@ The plan was reviewed before design work started, a second set of cases was work
    * - R1
      - The code of least ripple is not the flat code, and the DC replica cannot see the drain capacitance that moves it between corners.
      - blocks trim_code, trim_mismatch
-     - τC could not be held below τL: each drain carries about 0.8 pF, so τC/τL is near 9. The source inductor (now 0.4 nH) was chosen instead so that the peaking of the τC/τL pole pair cancels the input and drain roll-off near mid-range. On the extracted core the least-ripple codes lie between 6 (fast) and 19 (slow_cold), and their replica gains between 1.068 and 1.098, so one k serves every sign-off corner (D2, D8).
+     - τC could not be held below τL: each drain carries about 0.8 pF, so τC/τL is near 9. The source inductor (now 0.36 nH) was chosen instead so that the peaking of the τC/τL pole pair cancels the input and drain roll-off near mid-range. On the extracted core the least-ripple codes lie between 7 (fast) and 20 (slow_cold), so one k serves every sign-off corner (D2, D8).
      - channel prints all 32 ripples and both codes at every corner (signoff sim channel); calsweep; crossings
    * - R2
      - vb near 0 V, so the sink under the stack has no headroom.
@@ -90,7 +90,7 @@ The plan was reviewed before design work started, a second set of cases was work
    * - D4
      - The extracted core would add drain and gate wiring and push the slow_cold delay deviation past 15%.
      - blocks gd_flat after extraction
-     - The drawn core carries 189 fF on each gate node and 80 to 104 fF on the drains. With L = 0.4 nH and k taken again from sweeps of the extracted core, the deviation is 13.2% at slow_cold and at most 11.8% elsewhere.
+     - The drawn core carries 189 fF on each gate node and 80 to 104 fF on the drains. With L = 0.4 nH and k taken again from sweeps of the extracted core, the deviation was 13.2% at slow_cold. L was then cut to 0.36 nH and k raised to 1.10, which gives 12.4% at slow_cold and at most 10.3% elsewhere.
      - signoff sim channel at every corner on the extracted core
    * - D5
      - The LSB was sized from range alone, so every error counted in many LSB.
@@ -110,12 +110,12 @@ The plan was reviewed before design work started, a second set of cases was work
    * - D8
      - With k at the least-ripple gain the search truncates, and the nominal case lands a code low half the time.
      - blocks trim_code, trim_mismatch
-     - The gain per LSB spans 0.013 to 0.043 over the corners, so no single k sits half an LSB above the least-ripple gain at every corner. k = 1.085 is the middle of the range (1.080 to 1.090) over which the search lands within one code at every sign-off corner.
+     - The gain per LSB spans 0.013 to 0.043 over the corners, so no single k sits half an LSB above the least-ripple gain at every corner. With L = 0.36 nH, k = 1.10 lands the search within one code of the least-ripple code at every sign-off corner, where 1.085 left the fast corner two codes low.
      - calsweep; model at every corner (signoff sim model)
    * - D9
      - The schematic carried wire loads on d1 and out only, with 0.6 points of margin at slow_cold.
      - blocks gd_flat after extraction
-     - Metal estimates on g1, g2, d1 and out were added before drawing (100 fF on each gate, 120 fF on d1, 60 fF on out), and L was re-centred, which gave 2.6 points of margin at slow_cold on the schematic. On the extracted core the margin is 1.8 points (13.2%), short of the 2-point aim.
+     - Metal estimates on g1, g2, d1 and out were added before drawing (100 fF on each gate, 120 fF on d1, 60 fF on out), and L was re-centred, which gave 2.6 points of margin at slow_cold on the schematic. On the extracted core the margin was 1.8 points (13.2%) with L = 0.4 nH, and is 2.6 points (12.4%) with L = 0.36 nH and k = 1.10.
      - signoff sim channel at every corner
    * - D10
      - A preamplifier gain of 6 leaves the StrongARM's offset at 0.5 mV, and kT/C adds 83 to 91 µV.

@@ -134,6 +134,8 @@ class Stage:
     c_src: float
     g_load: float
     c_d: float
+    gm_load: float
+    cgd_load: float
     # white drain-current noise, A^2/Hz
     noise_f: float
     noise_source: float
@@ -152,15 +154,20 @@ class Stage:
 
 @dataclass
 class Channel:
-    """The pin's termination and the two stages. The source resistance is that of the generator."""
+    """The pin's termination, the stages, and the gate line of the loads (vbp), which every stage's
+    drain reaches through its load's gate-drain capacitance. The source resistance is that of the
+    generator."""
     g_term: float
     c_in: float
+    g_bias: float
+    c_bias: float
+    noise_bias: float
     stages: list
     temp: float
     r_source: float = 50.0
 
     def __post_init__(self):
-        for name in ("g_term", "c_in", "temp", "r_source"):
+        for name in ("g_term", "c_in", "g_bias", "c_bias", "noise_bias", "temp", "r_source"):
             _number(name, getattr(self, name))
         if not self.stages:
             raise ValueError("the channel has no stage")
@@ -172,7 +179,7 @@ class Channel:
 
 
 def _nodes(channel):
-    names = ["in"]
+    names = ["in", "vbp"]
     for number in range(1, len(channel.stages) + 1):
         names += [f"fg{number}", f"g{number}", f"src{number}", f"d{number}"]
     return {name: index for index, name in enumerate(names)}
@@ -200,6 +207,7 @@ def _admittance(channel, s):
                     y[node[row], node[column]] += sign * polarity * gm
 
     branch("in", None, 1 / channel.r_source + channel.g_term + s * channel.c_in)
+    branch("vbp", None, channel.g_bias + s * channel.c_bias)
     driver = "in"
     for number, stage in enumerate(channel.stages, 1):
         fg, g, src, d = (f"{name}{number}" for name in ("fg", "g", "src", "d"))
@@ -219,8 +227,16 @@ def _admittance(channel, s):
         branch(d, src, stage.gds1 + s * stage.cds1)
         branch(src, None, 1 / (stage.r_loss + s * stage.inductance) + s * stage.c_src)
         branch(d, None, stage.g_load + s * stage.c_d)
+
+        # load
+        branch(d, "vbp", s * stage.cgd_load)
+        transconductance(d, None, "vbp", None, stage.gm_load)
         driver = d
     return y, node
+
+
+def _output(channel):
+    return f"d{len(channel.stages)}"
 
 
 def response(freq, channel):
@@ -231,7 +247,7 @@ def response(freq, channel):
         current = np.zeros(len(node), dtype=complex)
         current[node["in"]] = 1 / channel.r_source
         volts = np.linalg.solve(y, current)
-        result.append(volts[-1] / volts[node["in"]])
+        result.append(volts[node[_output(channel)]] / volts[node["in"]])
     return np.array(result)
 
 
@@ -240,7 +256,7 @@ def noise_sources(channel, freq):
     as in the noise bench."""
     kt4 = 4 * 1.380649e-23 * (channel.temp + 273.15)
     omega = 2 * np.pi * freq
-    sources = [("termination", "in", None, kt4 * channel.g_term)]
+    sources = [("termination", "in", None, kt4 * channel.g_term), ("bias", "vbp", None, channel.noise_bias)]
     for number, stage in enumerate(channel.stages, 1):
         fg, g, src, d = (f"{name}{number}" for name in ("fg", "g", "src", "d"))
         loss = stage.r_loss / abs(stage.r_loss + 1j * omega * stage.inductance) ** 2
@@ -260,7 +276,8 @@ def input_noise(freq, channel):
     drive = np.zeros(len(node), dtype=complex)
     drive[node["in"]] = 1 / channel.r_source
     volts = np.linalg.solve(y, drive)
-    gain = abs(volts[-1] / volts[node["in"]])
+    out = node[_output(channel)]
+    gain = abs(volts[out] / volts[node["in"]])
 
     powers = {}
     for name, plus, minus, density in noise_sources(channel, freq):
@@ -268,6 +285,6 @@ def input_noise(freq, channel):
         current[node[plus]] += 1
         if minus is not None:
             current[node[minus]] -= 1
-        powers[name] = abs(np.linalg.solve(y, current)[-1]) ** 2 * density
+        powers[name] = abs(np.linalg.solve(y, current)[out]) ** 2 * density
     total = sum(powers.values())
     return math.sqrt(total) / gain, {name: power / total for name, power in powers.items()}

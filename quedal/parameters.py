@@ -6,7 +6,7 @@ from quedal import bench, model, netlist
 
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 RESISTORS = ("rppd", "rhigh", "rsil")
-MOS_ITEMS = ("gm", "gmb", "gds", "cgs", "cgsol", "cgd", "cgdol", "cgb", "cdb", "cjd", "csb", "cjs", "sid")
+MOS_ITEMS = ("gm", "gmb", "gds", "cgs", "cgsol", "cgd", "cgdol", "cgb", "cdb", "cjd", "csb", "cjs", "sid", "cdg", "cds", "csg", "csd")
 STAGES = 2
 
 
@@ -64,7 +64,8 @@ class Circuit:
 def circuit(text, top="bench", channel="xdut"):
     """Devices below top and the model's nodes. The cells' gates and the first drain are nets inside
     the channel instance. A follower is the PMOS whose well and one end sit on a cell's gate while its
-    gate does not; that gate is the stage's fg node."""
+    gate does not; that gate is the stage's fg node. The loads are the PMOS devices between a drain
+    and vdd, and their gate is the vbp node."""
     devices = netlist.flatten(text, top)
     inside = lambda net: f"{channel}.{net}"
     signal = {"in": "in", "g1": inside("g1"), "src1": "src1", "d1": inside("d1"), "g2": inside("g2"),
@@ -77,6 +78,13 @@ def circuit(text, top="bench", channel="xdut"):
         if len(found) != 1:
             raise ValueError(f"stage {number}: {len(found)} follower gates found on {gate}")
         signal[f"fg{number}"] = found.pop()
+
+    # the loads' gate line, on which both drains act through the loads' gate-drain capacitance
+    found = {device.nets[1] for device in devices if device.kind == "sg13_lv_pmos" and device.nets[3] == "vdd"
+             and {device.nets[0], device.nets[2]} in ({signal["d1"], "vdd"}, {signal["d2"], "vdd"})}
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} load gate lines found on the cells' drains")
+    signal["vbp"] = found.pop()
     return Circuit(devices, signal)
 
 
@@ -161,8 +169,7 @@ def channel(circuit, values, temp):
         source = only([device for device in mos("sg13_lv_pmos", g, None, None, None) if node(device.nets[1]) is None
                        and node(device.nets[2]) is None], f"the follower current source of stage {number}")
         m1 = only(mos("sg13_lv_nmos", d, g, src, None), f"m1 of stage {number}")
-        load = only([device for device in mos("sg13_lv_pmos", d, None, None, None) if node(device.nets[1]) is None
-                     and node(device.nets[2]) is None], f"the load of stage {number}")
+        load = only([device for device in mos("sg13_lv_pmos", d, net["vbp"], "vdd", None)], f"the load of stage {number}")
         r1 = only([device for device in circuit.devices if device.kind in RESISTORS and set(device.nets[:2]) == {d, g}],
                   f"r1 of stage {number}")
         rb = only([device for device in circuit.devices if device.kind in RESISTORS and fg in device.nets[:2]],
@@ -183,6 +190,7 @@ def channel(circuit, values, temp):
             cds1=pair(f"d{number}", f"src{number}"), r1=value(r1, "r"),
             inductance=value(coil, "l"), r_loss=value(loss, "r"), c_src=pair(f"src{number}", None),
             g_load=value(load, "gds"), c_d=pair(f"d{number}", None),
+            gm_load=value(load, "gm"), cgd_load=pair(f"d{number}", "vbp"),
             noise_f=value(follower, "sid"), noise_source=value(source, "sid"),
             noise_m1=value(m1, "sid"), noise_load=value(load, "sid")))
 
@@ -192,6 +200,18 @@ def channel(circuit, values, temp):
         raise ValueError("no termination resistor at the pin")
     c_in = caps.pop(frozenset(("in", None)), 0.0)
 
+    # the vbp line: the DAC's diode and output devices, and everything but the loads' drains
+    loads = {device.path for device in mos("sg13_lv_pmos", None, net["vbp"], "vdd", None) if node(ends[device.path][0]) != "vbp"}
+    g_bias = noise_bias = 0.0
+    for device in circuit.touching():
+        if device.kind not in MOS or device.path in loads:
+            continue
+        d, g, s, _ = ends[device.path]
+        if node(d) == "vbp" and node(s) != "vbp":
+            g_bias += value(device, "gds") + (value(device, "gm") if node(g) == "vbp" else 0.0)
+            noise_bias += value(device, "sid")
+    c_bias = caps.pop(frozenset(("vbp", None)), 0.0)
+
     # what is left couples signal nodes that the model keeps apart
     folded = 0.0
     for ends, c in caps.items():
@@ -200,6 +220,8 @@ def channel(circuit, values, temp):
                 continue
             if end == "in":
                 c_in += c
+            elif end == "vbp":
+                c_bias += c
             else:
                 number = int(end[-1]) - 1
                 key = {"fg": "c_fg", "g": "c_g", "src": "c_src", "d": "c_d"}[end[:-1]]
@@ -207,5 +229,6 @@ def channel(circuit, values, temp):
             folded += c
 
     built = model.Channel(g_term=sum(1 / value(device, "r") for device in termination), c_in=c_in,
+                          g_bias=g_bias, c_bias=c_bias, noise_bias=noise_bias,
                           stages=[model.Stage(**stage) for stage in stages], temp=temp)
     return built, folded

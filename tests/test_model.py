@@ -177,14 +177,15 @@ FREQ = np.linspace(0.1e9, 5e9, 491)
 def bare_stage(**change):
     """A stage that reduces to the closed form: unit follower of output resistance 1/gm_f, open bias,
     a short coupling capacitor, no loss and no capacitance but the drain's."""
-    values = dict(cc=1.0, rb=1e12, c_fg=0.0, gm_f=1 / 30, g_out=0.0, cgs_f=0.0, c_g=0.0, gm1=0.04, gmb1=0.0, gds1=0.0,
+    values = dict(cc=1e-9, rb=1e12, c_fg=0.0, gm_f=1 / 30, g_out=0.0, cgs_f=0.0, c_g=0.0, gm1=0.04, gmb1=0.0, gds1=0.0,
                   cgs1=0.0, cgd1=0.0, cds1=0.0, r1=100.0, inductance=0.4e-9, r_loss=0.0, c_src=0.0, g_load=0.0,
-                  c_d=200e-15, noise_f=0.0, noise_source=0.0, noise_m1=0.0, noise_load=0.0)
+                  c_d=200e-15, gm_load=0.0, cgd_load=0.0, noise_f=0.0, noise_source=0.0, noise_m1=0.0, noise_load=0.0)
     return model.Stage(**(values | change))
 
 
 def bare_channel(stages=1, **change):
-    return model.Channel(g_term=0.0, c_in=0.0, stages=[bare_stage(**change) for _ in range(stages)], temp=27.0)
+    return model.Channel(g_term=0.0, c_in=0.0, g_bias=1.0, c_bias=0.0, noise_bias=0.0,
+                         stages=[bare_stage(**change) for _ in range(stages)], temp=27.0)
 
 
 def test_ideal_first_order_allpass_delay():
@@ -238,6 +239,15 @@ def test_nodal_inductance_moves_delay():
     assert double[10] > 1.5 * base[10]
 
 
+def test_load_gate_line_moves_the_response_only_when_coupled():
+    # without the loads' gate-drain capacitance the vbp line carries no signal
+    base = model.response(FREQ, bare_channel(2))
+    quiet = dataclasses.replace(bare_channel(2, gm_load=0.03), g_bias=1e-4)
+    assert np.allclose(model.response(FREQ, quiet), base, rtol=1e-6)
+    coupled = dataclasses.replace(bare_channel(2, gm_load=0.03, cgd_load=60e-15), g_bias=1e-4)
+    assert np.max(np.abs(model.response(FREQ, coupled) / base - 1)) > 0.01
+
+
 def test_termination_noise_at_the_pin():
     # the termination's current noise meets the source and the termination in parallel at the pin
     channel = dataclasses.replace(bare_channel(), g_term=1 / 50)
@@ -259,7 +269,7 @@ def test_garbled_or_missing_parameter_fails():
     with pytest.raises(TypeError):
         model.Stage(**{field.name: 1.0 for field in dataclasses.fields(model.Stage) if field.name != "inductance"})
     with pytest.raises(ValueError):
-        model.Channel(g_term=0.0, c_in=0.0, stages=[], temp=27.0)
+        model.Channel(g_term=0.0, c_in=0.0, g_bias=1.0, c_bias=0.0, noise_bias=0.0, stages=[], temp=27.0)
 
 
 # operating-point reading

@@ -16,6 +16,8 @@ Each cell is a common-source sg13_lv_nmos device with an rppd feedback resistor 
          divider tap (k) ──────────────────────── Cs ─┴─ 3 stored gain stages ── comparator ── dec ──> quedal_cal ── code[4:0]
 ```
 
+The datasheet, doc/datasheet.md, gives the pins, operating conditions, electrical characteristics, calibration sequence and the model's agreement with the transistors, with the main curves.
+
 ## Results
 
 The channel is simulated on Magic's netlist of the drawn core, with every other block on its schematic. The calibration runs on transistors with the logic in the loop at each corner, out of a supply ramp. Every figure below is from the whole sign-off run of CI (`.ci/run` on a clean clone of commit 48fbe69, 2026-12-24). signoff labels these figures "on the schematic", because the blocks outside the core have no layout.
@@ -35,7 +37,7 @@ The channel is simulated on Magic's netlist of the drawn core, with every other 
 | Phase margin of the R1 loops (deg) | ≥ 45 | 180 | 180 | 171 | 180 |
 | Reference current after a supply ramp (µA) | ≥ 5 | 12.1 | 12.2 | 7.4 | 11.7 |
 
-A phase margin of 180° means that the loop gain never reaches unity. The loop bench opens R1 in the cells' schematic, because the drawn core joins R1 to the gate inside. Over 20 mismatch samples at tt the comparator's input offset has a sigma of 33 µV (limit 2 mV), and the code error is 0 to 3 LSB, which misses trim_mismatch (limit 2, doc/attempts/trim_mismatch.md). The 3 nV/rtHz noise row and the 4 GHz delay row are stretch rows and are missed. The core alone, in `signoff run signoff/core.toml` of the same CI run, passes DRC and LVS. The open rows and parts are listed in signoff/pending.
+A phase margin of 180° means that the loop gain never reaches unity. The loop bench opens R1 in the cells' schematic, because the drawn core joins R1 to the gate inside. Over 20 mismatch samples at tt the comparator's input offset has a sigma of 33 µV (limit 2 mV), and the code error is 0 to 3 LSB, which misses trim_mismatch (limit 2, doc/attempts/trim_mismatch.md). The 3 nV/rtHz noise row and the 4 GHz delay row are stretch rows and are missed. The channel model's group delay at 2 GHz lies within 1.3, 1.7, 1.2 and 0.9% of an .ac of the same netlist at tt, slow, slow_cold and fast (limit 5%, model bench). The calibration logic's testbench and reset test report no failure, and its OpenROAD flow closes with 6.89 ns of setup slack at the slow corner, 0.13 ns of hold slack at the fast corner and no routing violation. The core alone, in `signoff run signoff/core.toml` of the same CI run, passes DRC and LVS. The open rows and parts are listed in signoff/pending.
 
 ## Calibration
 
@@ -89,7 +91,7 @@ Magic extracts every finger as a transistor of its own, which makes the calibrat
 
 ## Set-up
 
-The machine image provides ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, Magic, netgen, KLayout, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the project's sign-off command. `signoff` is a tool the project needs, and only a run that ends in SIGNOFF PASS is signed off. The layout script runs in `$PYTHON_EXE`, which carries KLayout's Python module, and needs gdstk (layout/requirements.txt). Every package that the project imports is served by the package registries.
+The machine image provides ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, netgen, KLayout, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the project's sign-off command. `signoff` is a tool the project needs, and only a run that ends in SIGNOFF PASS is signed off. The layout script runs in `$PYTHON_EXE`, which carries KLayout's Python module, and needs gdstk (layout/requirements.txt). Every package that the project imports is served by the package registries.
 
 Run the channel at the typical corner:
 
@@ -99,7 +101,20 @@ Run the tests (build and draw, pytest, the layout rules, then the whole sign-off
 
     make ci
 
-Runs too long for CI are make targets whose results are recorded in doc/: `make calsweep` (32-code sweeps that set k) and `make crossings` (each block's shortest bench at the crossings, doc/crossings.md).
+Runs too long for CI are make targets whose results are recorded in doc/: `make calsweep` (32-code sweeps that set k), `make crossings` (each block's shortest bench at the crossings, doc/crossings.md) and `make model-records` (the model's ripple and delay at every code of each corner and crossing, and the trim error of 200 mismatch draws, doc/model_records.md). `python3 doc/curves.py build/signoff/quedal doc` draws the datasheet's curves from the folders of a sign-off run.
+
+## Planted faults
+
+Each fault is a patch in tests/faults that signoff applies to a copy of the project, where it must turn a passing item into a failing one.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| r1_gate_end_open | R1's gate-end via stack left out of the core's layout | LVS of signoff/core.toml |
+| divider_leg_width | the divider's tap leg drawn at half width, which nearly doubles k (the model bench reads k = 2.16 and a searched code of 31 at tt) | trim_code |
+| startup_kick_node | the start-up kick device drawn on nbias instead of pbias | startup |
+| cal_keep_sense | the SAR keeps the trial bit on the wrong sense of dec | logic_bench |
+
+The divider fault moves the model's figures (the divider ratio, the searched code and the code error). The row that judges those figures over mismatch, trim_mismatch, is still open, so the channel bench's code error is the item that the fault turns from passing to failing.
 
 ## Layout of the repository
 
@@ -108,9 +123,10 @@ Runs too long for CI are make targets whose results are recorded in doc/: `make 
 | cells/ | one hand-written SPICE subcircuit a block; core.sp, channel.sp and quedal.sp are the levels above the leaves |
 | rtl/quedal_cal.sv | SAR calibration logic |
 | benches/ | the command benches channel, noise, p1db, loop and model, and the start-up and core decks |
-| quedal/ | measurement code (`measure.py`), the bench decks (`bench.py`) and the trim-error model (`model.py`) |
+| quedal/ | measurement code (`measure.py`), the bench decks (`bench.py`), the channel model and its trim error (`model.py`), and the model's parameters from a netlist's operating point (`netlist.py`, `parameters.py`) |
 | layout/ | the core's layout script, the finger merge of its extracted netlist and the rule measures |
-| sizing/ | gm/ID tables, the design-point estimate, the calibration sweeps that set k, the mismatch budget and the crossings |
+| sizing/ | gm/ID tables, the design-point estimate, the calibration sweeps that set k, the mismatch budget, the crossings and the model records |
+| flow/ | the OpenROAD flow of the calibration logic, its constraints and the reader of its reports |
 | signoff/ | the configurations, the locked limits and the list of open items |
-| doc/ | review findings, design failures, attempts, crossings and the layout picture |
-| tests/ | tests of the measurement, model, finger merge and rule code; tests/cases holds the generator of the rule test layouts, tests/faults the planted faults, tests/logic the self-checking bench and reset test of the calibration logic (`make logic-bench`) |
+| doc/ | the datasheet and its curves (`curves.py`), review findings, design failures, attempts, crossings, model records, the flow and the layout picture |
+| tests/ | tests of the measurement, model, finger merge, rule and flow-report code; tests/cases holds the generator of the rule test layouts, tests/faults the planted faults, tests/logic the self-checking bench and reset test of the calibration logic (`make logic-bench`) |

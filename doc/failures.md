@@ -77,3 +77,11 @@ With six straps on each 5 µm finger, g1 carried 237 fF of wiring and out 100 fF
 ## Finger-by-finger netlist ten times slower
 
 Magic extracts each finger of a multi-finger transistor as a device of its own, so the core's netlist holds 1,270 transistors, and one calibration transient took over 15 minutes at tt. The parallel fingers are merged into one device each with ng set (layout/fingers.py), as the schematic writes them, and the wiring capacitance is kept whole. The kit's models give a finger-by-finger device about 36% more gate-drain capacitance than the same fingers under ng, so the finger-by-finger netlist read 102 ps at 1 GHz at tt against 87 ps merged, on the first drawn core.
+
+## Model read the drawn ends of a transistor
+
+The first cut of the channel model took each transistor's drain and source as Magic wrote them. Magic names the two ends of a drawn device in either order (the first follower came out with its drain on g1), while the kit's model reports gm, gds and the intrinsic capacitances for the ends as the bias orders them. The model's parameter reader now orders the ends by their operating-point voltages, and keeps the junction capacitances with the ends as drawn.
+
+## Delay deviation margin on the drawn core
+
+With L = 0.4 nH the extracted core's delay deviation reached 13.2% at slow_cold, 1.8 points below the 15% row, and 16.8% over 0.3 to 4 GHz. The crossings showed the deviation falling with L (11.7% at slow_cold with 0.36 nH), because a smaller L leaves less of the peaking that lifts the delay towards 3 GHz. L was cut to 0.36 nH. The least-ripple codes then rose by about one code while the DC replica's codes stayed, and the fast corner landed two codes low, so k was raised from 1.085 to 1.10.

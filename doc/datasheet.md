@@ -1,0 +1,150 @@
+# QUEDAL datasheet
+
+QUEDAL is a true-time-delay IP for one element channel of a phased-array receiver on IHP SG13G2. It delays a 0.3 to 3 GHz signal by about 95 ps with a flat group delay and a flat gain. Two first-order voltage-mode all-pass cells, each driven by an AC-coupled PMOS source follower, carry the signal. A calibration loop trims the load current of both cells at power-up, so that each cell stays at its all-pass condition over process, supply and temperature, and then releases the input mute.
+
+## Block diagram
+
+```
+             frontend                  core (drawn)                                  100 fF
+ in ──┬──[mute]──┬─ Cc ─ FOL1 ─┬─ R1 ─┬─ d1 ─ Cc ─ FOL2 ─┬─ R1 ─┬── out ───||──
+      R_term     vb            g1      M1                 g2      M2
+      │                                 │ src1 ── L1 (off core)    │ src2 ── L2 (off core)
+     vss                        load(vbp)                  load(vbp)
+ reference ── ibias, vbpf ──> trimdac ── vbp ──> loads of cell 1, cell 2, replica
+     vb, vbr <── ivb, ivbr (copies of the DAC current, 1/10 of a cell)
+ calnet: 12 uA ladder ── rstep ──> replica ── d_r ─ Cs ─┐
+         divider tap (k) ──────────────────────── Cs ─┴─ 3 stored gain stages ── comparator ── dec ──> quedal_cal ── code[4:0]
+```
+
+Each cell's transfer function, driven from the follower's output resistance Ro, is
+
+    H(s) = -(a1 - s τL) / (a2 + s (τL + τC) + s² τL τC)
+
+with a1 = gm1·R1 − 1, a2 = 1 + gm1·Ro, τL = L·gm1 and τC = Cd·(R1 + Ro). The gain is flat where a1 = a2, and the DAC sets gm1 through the load current until the replica's gain equals the divider ratio k.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| in | input | RF input, terminated in 50 Ω on chip |
+| out | output | delayed output, for a load of up to 100 fF |
+| src1, src2 | analog | source of cell 1 and cell 2, each to an off-core 0.4 nH inductor to vss |
+| clk | input | calibration clock, 100 MHz |
+| rst_n | input | active-low reset; calibration starts when it is released |
+| done | output | high when calibration has ended and the mute is released |
+| code4 to code0 | output | trim code, for observation |
+| vdd, vss | supply | 1.2 V supply and ground |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max |
+|---|---|---|---|
+| Supply vdd (V) | 1.08 | 1.20 | 1.32 |
+| Temperature (°C) | −40 | 27 | 85 |
+| Clock frequency (MHz) | | 100 | |
+| Source impedance (Ω) | | 50 | |
+| Load capacitance at out (fF) | | | 100 |
+| Source inductors L1, L2 (nH), Q of 10 at 2 GHz | | 0.4 | |
+
+The sign-off corners are tt (typical, 1.2 V, 27 °C), slow (ss, 1.08 V, 85 °C, worst-case passives), slow_cold (ss, 1.08 V, −40 °C, worst-case passives) and fast (ff, 1.32 V, −40 °C, best-case passives).
+
+## Electrical characteristics
+
+The channel is simulated on Magic's netlist of the drawn core, with every other block on its schematic with estimated wire loads, and the calibration runs on transistors with the logic in the loop out of a supply ramp. Every figure in this table is from the whole sign-off run in the CI run of commit RUNID (`.ci/run` on a clean clone). signoff labels these figures "on the schematic", because the blocks outside the core have no layout.
+
+| Characteristic | Limit | tt | slow | slow_cold | fast |
+|---|---|---|---|---|---|
+| Group delay at 1 GHz (ps) | ≥ 50 | 95.6 | 96.0 | 95.2 | 95.7 |
+| Group-delay deviation from 1 GHz, 0.3 to 3 GHz (%) | ≤ 15 | 9.0 | 11.8 | 13.2 | 5.7 |
+| Group-delay deviation, 0.3 to 4 GHz (%), stretch | ≤ 15 | 11.6 | **15.5** | **16.8** | 6.9 |
+| Gain ripple, 0.3 to 3 GHz, calibrated code (dB) | ≤ 1.5 | 0.12 | 0.12 | 0.18 | 0.15 |
+| Gain ripple at the power-up code 16 (dB) | printed | 0.53 | 0.22 | 0.23 | 0.62 |
+| Calibrated code against the least-ripple code (LSB) | ≤ 2 | 0 | 0 | 1 | 1 |
+| Clock cycles from reset release to done | ≤ 64 | 63 | 63 | 63 | 63 |
+| Input 1-dB compression at 2 GHz (dBm) | ≥ −15 | −8.6 | −8.6 | −11.4 | −8.9 |
+| Input-referred noise at 2 GHz (nV/rtHz) | ≤ 4 (stretch 3) | | 3.54 | | |
+| Supply power, calibrated, clock running (mW) | ≤ 22 | 19.3 | | | |
+| Phase margin of each R1 loop (deg) | ≥ 45 | 180 | 180 | 171 | 180 |
+| Reference current after a supply ramp (µA) | ≥ 5 | 12.1 | 12.2 | 7.4 | 11.7 |
+
+Over 20 fixed-seed mismatch samples at tt, the comparator's input offset has a sigma of 33 µV against a limit of 2 mV. The code error over the same samples is 0 to 3 LSB, with 2 of 20 samples outside the 2 LSB limit, so the trim_mismatch row is not met (see Open items). A phase margin of 180° means that the loop gain never reaches unity. The loop bench opens R1 in the cells' schematic, because the drawn core joins R1 to the gate inside it. The noise figure is taken from .noise at the calibrated code, because ngspice has no periodic noise analysis, so it leaves out any noise that the clock folds in.
+
+![gain and group delay](response.png)
+
+Gain from the pin to the output and group delay at the calibrated code of each corner. The shaded band is 0.3 to 3 GHz.
+
+![ripple against code](ripple.png)
+
+Gain ripple over 0.3 to 3 GHz at each of the 32 codes, from the same runs. The circles mark the code that the calibration picked, and the dashed line is the 1.5 dB limit.
+
+## Channel model
+
+quedal/model.py holds the cells' closed form above and a nodal model of the whole cascade. The nodal model adds, to each cell, M1's gate-source, gate-drain and drain-source capacitance, its output and body conductance, the inductor's loss and capacitance, the load's output conductance, and the follower with its own gain, output conductance, gate capacitance and coupling capacitor. The model bench takes every one of these parameters from the operating point of the same netlist that the channel benches simulate, extracted core included, at the least-ripple code of the corner. It then compares the model with an .ac of that netlist at the same code. Capacitance between two signal nodes that the model does not join (under 1 fF in all) is put to ground at both ends.
+
+| Figure | Source | tt | slow | slow_cold | fast |
+|---|---|---|---|---|---|
+| Least-ripple code | netlist | 8 | 13 | 19 | 6 |
+| Group delay at 2 GHz (ps) | netlist | 99.6 | 101.2 | 101.6 | 97.6 |
+| Group delay at 2 GHz (ps) | model | 100.9 | 102.8 | 102.8 | 98.4 |
+| Model error at 2 GHz (%), limit 5 | model | 1.3 | 1.7 | 1.2 | 0.9 |
+| Group delay at 1 GHz (ps) | netlist | 95.6 | 96.0 | 95.9 | 94.3 |
+| Group delay at 1 GHz (ps) | model | 96.0 | 96.7 | 96.2 | 94.3 |
+| Delay deviation, 0.3 to 3 GHz (%) | netlist | 9.0 | 11.8 | 12.4 | 7.5 |
+| Delay deviation, 0.3 to 3 GHz (%) | model | 11.9 | 14.7 | 15.5 | 10.3 |
+| Gain ripple, 0.3 to 3 GHz (dB) | netlist | 0.12 | 0.12 | 0.15 | 0.09 |
+| Gain ripple, 0.3 to 3 GHz (dB) | model | 0.33 | 0.34 | 0.39 | 0.41 |
+| Input-referred noise at 2 GHz (nV/rtHz) | netlist (.noise) | 3.33 | 3.54 | 2.95 | 2.89 |
+| Input-referred noise at 2 GHz (nV/rtHz) | model | 3.29 | 3.51 | 2.92 | 2.86 |
+| gm1 (mS) | operating point | 43.8 | 45.2 | 44.3 | 45.7 |
+| Follower output resistance Ro (Ω) | operating point | 29.4 | 32.7 | 35.3 | 26.1 |
+| Cell 1 drain capacitance (fF) | operating point and extraction | 235 | 251 | 247 | 223 |
+
+![model against netlist](model_agreement.png)
+
+Group delay of the netlist (solid) and of the model (dashed) at the least-ripple code. The model holds within 2% up to 2 GHz and reads high above 3 GHz, where the transistors' non-reciprocal capacitances and the distributed capacitance of the resistors, which the model leaves out, begin to matter.
+
+At 2 GHz the model shares the input-referred noise power at tt as follows: the two loads 31%, the two M1 devices 21%, the two R1 resistors 19%, the two followers 16%, the followers' current sources 10%, the termination 2% and the inductors' loss 1%.
+
+The records that are too long for CI use the model (`make model-records`, doc/model_records.md): ripple and delay at all 32 codes at each corner and crossing, and the trim error of 200 draws from the mismatch spread of the model bench.
+
+## Calibration
+
+| Parameter | Value |
+|---|---|
+| Clock | 100 MHz |
+| Minimum reset (rst_n low) after vdd is valid | 0.5 µs |
+| Cycles per bit | 12 (code settling 7, release 1, step 2, strobe 1, latch 1) |
+| Reset release to done | 63 cycles (630 ns) |
+| Power-up code | 16 |
+| DAC | 8 + 3·code units of 1.25 µA at tt |
+| Replica step | 45 mV, from 12 µA in a 3.8 kΩ rppd ladder |
+| Divider ratio k | 1.085 |
+| Offset-stored gain ahead of the comparator | three stages, 45 dB |
+
+The power-up sequence is:
+
+1. vdd rises. The constant-gm reference starts on its own, and the input stays muted while done is low.
+2. rst_n is held low for at least 0.5 µs after vdd is valid, which is twice the slowest bias settling (vbr, 257 ns at slow_cold). The code is 16 while rst_n is low.
+3. rst_n is released, and after two clock cycles of reset synchronisation the SAR search tries one bit every 12 cycles from the top bit. In each trial zero holds the comparator inputs while the code settles and the offsets are stored, step raises the replica's gate by 45 mV, strobe fires the comparator, and the bit is kept when the replica's gain is still below k.
+4. After 63 cycles done rises and the mute is released. The code then holds until the next reset.
+
+The calibration logic is checked by a self-checking testbench in Icarus Verilog over every threshold code, a comparator stuck in either sense, a reset in each cycle of a search and a clock that runs on after done, and by a reset test that fails on any unknown output (`make logic-bench`). Both report no failure in the CI run. The logic is placed and routed on sg13g2_stdcell by the stock OpenROAD flow (`make flow`, doc/flow.md): 100 cells (1816 µm²), worst setup slack 6.89 ns at the slow corner and worst hold slack 0.13 ns at the fast corner, with a 5% derate, and no routing violation.
+
+## Layout
+
+The followers, cells, replica and DAC form one drawn core of 30,970 µm² (`make layout`). It has no DRC error and matches its schematic in LVS in the CI run. The inductors, the termination, the reference, the calibration network, the comparator and the logic are not drawn.
+
+![core layout](core_layout.png)
+
+## Open items
+
+| Item | Status |
+|---|---|
+| trim_mismatch | 3 LSB worst of 20 mismatch samples at tt (limit 2); four attempts are recorded in doc/attempts/trim_mismatch.md |
+| 0.3 to 4 GHz delay deviation (stretch) | 16.8% at slow_cold and 15.5% at slow (limit 15%) |
+| 3 nV/rtHz noise (stretch) | 3.54 nV/rtHz at slow |
+| Crossing slow_bcs | calibration runs away to code 31 (doc/crossings.md) |
+| Crossing slow_cold with 1.1·L | 3 LSB of code error |
+| Delay deviation margin | 1.8 points at slow_cold, short of the 2-point aim |
+
+signoff/pending lists the same items, and only a sign-off run that ends in SIGNOFF PASS signs the IP off.
