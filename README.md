@@ -2,7 +2,7 @@
 
 QUEDAL is a wideband true-time-delay IP for the element channels of a phased-array receiver on IHP SG13G2. Two first-order voltage-mode all-pass cells give about 95 ps of group delay that stays flat from 0.3 to 3 GHz. At power-up a calibration loop trims the load current of both cells, so the response stays flat over process, supply (1.08 to 1.32 V) and temperature (−40 to 85 °C), and then releases the mute.
 
-Each cell is a common-source sg13_lv_nmos device with an rppd feedback resistor R1 from drain to gate, a PMOS current-source load, and a lumped 0.4 nH source inductor that stays outside the drawn core. An AC-coupled PMOS source follower drives each gate. A constant-gm reference biases the followers, and a 5-bit current-steering DAC sets the load current. A DC replica of one follower and cell at 1/4 of the current is stepped by 45 mV. Three AC-coupled gain stages with stored offsets (45 dB) and a StrongARM comparator compare the replica's gain against a kit-resistor divider, and a SAR search in SystemVerilog picks the code. The followers, cells, replica and DAC form one drawn core, and the channel is simulated on Magic's netlist of it.
+Each cell is a common-source sg13_lv_nmos device with an rppd feedback resistor R1 from drain to gate, a PMOS current-source load, and a lumped 0.36 nH source inductor that stays outside the drawn core. An AC-coupled PMOS source follower drives each gate. A constant-gm reference biases the followers, and a 5-bit current-steering DAC sets the load current. A DC replica of one follower and cell at 1/4 of the current is stepped by 45 mV. Three AC-coupled gain stages with stored offsets (45 dB) and a StrongARM comparator compare the replica's gain against a kit-resistor divider, and a SAR search in SystemVerilog picks the code. The followers, cells, replica and DAC form one drawn core, and the channel is simulated on Magic's netlist of it.
 
 ```
              frontend                  core (drawn)                                  100 fF
@@ -50,9 +50,9 @@ A phase margin of 180° means that the loop gain never reaches unity. The loop b
 | Reset release to done | 63 cycles |
 | Power-up code | 16 |
 | DAC | 8 + 3·code units of 1.25 µA at tt |
-| Divider ratio k | 1.085 |
+| Divider ratio k | 1.10 |
 
-One code moves the replica gain by 0.013 (slow_cold) to 0.043 (fast), so the stored gain must resolve 0.38 to 1.8 mV at the comparator input. The divider ratio sits in the middle of the range (1.080 to 1.090) over which the search on the extracted core lands within one code of the least-ripple code at every sign-off corner (`python3 -m sizing.calsweep --extracted build/extracted/core_merged.spice`).
+One code moves the replica gain by 0.013 (slow_cold) to 0.043 (fast), so the stored gain must resolve 0.38 to 1.8 mV at the comparator input. With L = 0.36 nH, k = 1.10 lands the search on the extracted core within one code of the least-ripple code at every sign-off corner, where 1.085 left the fast corner two codes low (`signoff sim signoff/quedal.toml channel` at each corner).
 
 ### Mismatch budget
 

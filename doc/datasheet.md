@@ -28,7 +28,7 @@ with a1 = gm1·R1 − 1, a2 = 1 + gm1·Ro, τL = L·gm1 and τC = Cd·(R1 + Ro).
 |---|---|---|
 | in | input | RF input, terminated in 50 Ω on chip |
 | out | output | delayed output, for a load of up to 100 fF |
-| src1, src2 | analog | source of cell 1 and cell 2, each to an off-core 0.4 nH inductor to vss |
+| src1, src2 | analog | source of cell 1 and cell 2, each to an off-core 0.36 nH inductor to vss |
 | clk | input | calibration clock, 100 MHz |
 | rst_n | input | active-low reset; calibration starts when it is released |
 | done | output | high when calibration has ended and the mute is released |
@@ -44,7 +44,7 @@ with a1 = gm1·R1 − 1, a2 = 1 + gm1·Ro, τL = L·gm1 and τC = Cd·(R1 + Ro).
 | Clock frequency (MHz) | | 100 | |
 | Source impedance (Ω) | | 50 | |
 | Load capacitance at out (fF) | | | 100 |
-| Source inductors L1, L2 (nH), Q of 10 at 2 GHz | | 0.4 | |
+| Source inductors L1, L2 (nH), Q of 10 at 2 GHz | | 0.36 | |
 
 The sign-off corners are tt (typical, 1.2 V, 27 °C), slow (ss, 1.08 V, 85 °C, worst-case passives), slow_cold (ss, 1.08 V, −40 °C, worst-case passives) and fast (ff, 1.32 V, −40 °C, best-case passives).
 
@@ -79,7 +79,7 @@ Gain ripple over 0.3 to 3 GHz at each of the 32 codes, from the same runs. The c
 
 ## Channel model
 
-quedal/model.py holds the cells' closed form above and a nodal model of the whole cascade. The nodal model adds, to each cell, M1's gate-source, gate-drain and drain-source capacitance, its output and body conductance, the inductor's loss and capacitance, the load's output conductance, and the follower with its own gain, output conductance, gate capacitance and coupling capacitor. The model bench takes every one of these parameters from the operating point of the same netlist that the channel benches simulate, extracted core included, at the least-ripple code of the corner. It then compares the model with an .ac of that netlist at the same code. Capacitance between two signal nodes that the model does not join (under 1 fF in all) is put to ground at both ends.
+quedal/model.py holds the cells' closed form above and a nodal model of the whole cascade. The nodal model adds, to each cell, M1's gate-source, gate-drain and drain-source capacitance, its output and body conductance, the inductor's loss and capacitance, the load's output conductance, and the follower with its own gain, output conductance, gate capacitance and coupling capacitor. It also carries the loads' gate line (vbp), which both drains reach through the loads' gate-drain capacitance, and which the DAC's diode and decoupling capacitor hold. The model bench takes every one of these parameters from the operating point of the same netlist that the channel benches simulate, extracted core included, at the least-ripple code of the corner. It then compares the model with an .ac of that netlist at the same code. Capacitance between two signal nodes that the model does not join (under 1 fF in all) is put to ground at both ends.
 
 | Figure | Source | tt | slow | slow_cold | fast |
 |---|---|---|---|---|---|
@@ -118,7 +118,7 @@ The records that are too long for CI use the model (`make model-records`, doc/mo
 | Power-up code | 16 |
 | DAC | 8 + 3·code units of 1.25 µA at tt |
 | Replica step | 45 mV, from 12 µA in a 3.8 kΩ rppd ladder |
-| Divider ratio k | 1.085 |
+| Divider ratio k | 1.10 |
 | Offset-stored gain ahead of the comparator | three stages, 45 dB |
 
 The power-up sequence is:

@@ -85,3 +85,7 @@ The first cut of the channel model took each transistor's drain and source as Ma
 ## Delay deviation margin on the drawn core
 
 With L = 0.4 nH the extracted core's delay deviation reached 13.2% at slow_cold, 1.8 points below the 15% row, and 16.8% over 0.3 to 4 GHz. The crossings showed the deviation falling with L (11.7% at slow_cold with 0.36 nH), because a smaller L leaves less of the peaking that lifts the delay towards 3 GHz. L was cut to 0.36 nH. The least-ripple codes then rose by about one code while the DC replica's codes stayed, and the fast corner landed two codes low, so k was raised from 1.085 to 1.10.
+
+## Model gain high near 3 GHz
+
+The first channel model took the loads' gate line (vbp) as AC ground. Its delay at 2 GHz agreed within 1.7% at every corner, but its gain read about 0.3 dB high near 3 GHz at tt, and in the model records of commit 960728f its least-ripple codes lay 2 to 5 codes below the netlist's (6, 10, 14 and 3 against 8, 13, 19 and 6). Both drains reach vbp through the loads' gate-drain capacitance, and the 1.4 pF decoupling capacitor leaves about 30 Ω there at 3 GHz, so the loads feed part of the drain signal back. The model now carries vbp as a node with the DAC's diode, its decoupling and the loads' transconductance, and its ripple at tt reads 0.13 dB against 0.12 dB from the netlist.

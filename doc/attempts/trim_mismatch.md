@@ -29,6 +29,10 @@ The vbr stack was removed, and the step ladder was returned to vb, so that an of
 
 Both stacks and their DAC copies were doubled, at 1.5 mW more supply power (20.8 mW at tt). The 20-sample run gave code errors from 0 to 4 LSB, with 3 of 20 outside, and the vb-stack group gave 0.95 LSB over 10 seeds. No gain was shown for the power, so the change was reverted.
 
+## Attempt 5: L at 0.36 nH and k at 1.10
+
+For margin on the delay deviation, L was cut to 0.36 nH and k raised to 1.10, which centres the nominal search on the least-ripple code at tt (9 against 9). The 20-sample run of `make model-records` (`signoff sim signoff/quedal.toml model --corner tt --samples 20`) gave code errors from 0 to 3 LSB, with 6 of 20 samples at 3 LSB. The samples' least-ripple code spreads from 8 to 13 while the searched code stays between 6 and 10, so the least-ripple code moves with mismatch by more than the search follows, as in attempt 2. The model's 200 draws from the samples' spread put 92% within 2 LSB (doc/model_records.md). The change was kept for the delay deviation.
+
 ## Where it stands
 
-The row stays open at 3 LSB (attempt 2, which is the committed design). The largest term is the offset of the vb stack, which drives a DC current through R1 in both cells. It moves their least-ripple code, and the DC replica cannot see it. The way forward is to remove that current at its cause, for example with a slow servo that nulls the DC voltage across each R1, rather than with more area in the stack.
+The row stays open at 3 LSB (attempt 5, which is the committed design). The largest term is the offset of the vb stack, which drives a DC current through R1 in both cells. It moves their least-ripple code, and the DC replica cannot see it. The way forward is to remove that current at its cause, for example with a slow servo that nulls the DC voltage across each R1, rather than with more area in the stack.
