@@ -20,24 +20,25 @@ The datasheet, doc/datasheet.md, gives the pins, operating conditions, electrica
 
 ## Results
 
-The channel is simulated on Magic's netlist of the drawn core, with every other block on its schematic. The calibration runs on transistors with the logic in the loop at each corner, out of a supply ramp. Every figure below is from the whole sign-off run of CI (`.ci/run` on a clean clone of commit 48fbe69, 2026-12-24). signoff labels these figures "on the schematic", because the blocks outside the core have no layout.
+The channel is simulated on Magic's netlist of the drawn core, with every other block on its schematic. The calibration runs on transistors with the logic in the loop at each corner, out of a supply ramp. Every figure below is from the whole sign-off run of CI (`.ci/run` on a clean clone of commit afbc30f, 2026-12-24). signoff labels these figures "on the schematic", because the blocks outside the core have no layout.
 
 | Row | Limit | tt | slow | slow_cold | fast |
 |---|---|---|---|---|---|
-| Group delay at 1 GHz (ps) | ≥ 50 | 95.6 | 96.0 | 95.2 | 95.7 |
-| Delay deviation, 0.3 to 3 GHz (%) | ≤ 15 | 9.0 | 11.8 | 13.2 | 5.7 |
-| Delay deviation, 0.3 to 4 GHz (%), stretch | ≤ 15 | 11.6 | **15.5** | **16.8** | 6.9 |
-| Ripple, calibrated code (dB) | ≤ 1.5 | 0.12 | 0.12 | 0.18 | 0.15 |
-| Ripple at the power-up code 16 (dB) | printed | 0.53 | 0.22 | 0.23 | 0.62 |
-| Code error (LSB) | ≤ 2 | 0 | 0 | 1 | 1 |
+| Group delay at 1 GHz (ps) | ≥ 50 | 91.0 | 92.7 | 91.4 | 90.8 |
+| Delay deviation, 0.3 to 3 GHz (%) | ≤ 15 | 9.1 | 10.3 | 12.4 | 6.4 |
+| Delay deviation, 0.3 to 4 GHz (%), stretch | ≤ 15 | 12.0 | 13.5 | **16.0** | 8.2 |
+| Ripple, calibrated code (dB) | ≤ 1.5 | 0.11 | 0.16 | 0.14 | 0.13 |
+| Ripple at the power-up code 16 (dB) | printed | 0.45 | 0.15 | 0.30 | 0.58 |
+| Code error (LSB) | ≤ 2 | 0 | 1 | 1 | 1 |
 | Calibration cycles | ≤ 64 | 63 | 63 | 63 | 63 |
-| Input P1dB at 2 GHz (dBm) | ≥ −15 | −8.6 | −8.6 | −11.4 | −8.9 |
+| Input P1dB at 2 GHz (dBm) | ≥ −15 | −8.7 | −8.6 | −11.5 | −8.9 |
 | Input-referred noise at 2 GHz (nV/rtHz) | ≤ 4 (slow only) | | 3.54 | | |
-| Supply power (mW) | ≤ 22 (tt only) | 19.3 | | | |
-| Phase margin of the R1 loops (deg) | ≥ 45 | 180 | 180 | 171 | 180 |
+| Supply power (mW) | ≤ 22 (tt only) | 20.3 | | | |
+| Phase margin of the R1 loops (deg) | ≥ 45 | 180 | 180 | 165 | 180 |
 | Reference current after a supply ramp (µA) | ≥ 5 | 12.1 | 12.2 | 7.4 | 11.7 |
+| Model group-delay error at 2 GHz (%) | ≤ 5 | 1.2 | 1.8 | 1.4 | 0.7 |
 
-A phase margin of 180° means that the loop gain never reaches unity. The loop bench opens R1 in the cells' schematic, because the drawn core joins R1 to the gate inside. Over 20 mismatch samples at tt the comparator's input offset has a sigma of 33 µV (limit 2 mV), and the code error is 0 to 3 LSB, which misses trim_mismatch (limit 2, doc/attempts/trim_mismatch.md). The 3 nV/rtHz noise row and the 4 GHz delay row are stretch rows and are missed. The channel model's group delay at 2 GHz lies within 1.3, 1.7, 1.2 and 0.9% of an .ac of the same netlist at tt, slow, slow_cold and fast (limit 5%, model bench). The calibration logic's testbench and reset test report no failure, and its OpenROAD flow closes with 6.89 ns of setup slack at the slow corner, 0.13 ns of hold slack at the fast corner and no routing violation. The core alone, in `signoff run signoff/core.toml` of the same CI run, passes DRC and LVS. The open rows and parts are listed in signoff/pending.
+A phase margin of 180° means that the loop gain never reaches unity. The loop bench opens R1 in the cells' schematic, because the drawn core joins R1 to the gate inside. Over 20 mismatch samples at tt the comparator's input offset has a sigma of 33 µV (limit 2 mV), and the code error is 0 to 3 LSB with 6 samples at 3 LSB, which misses trim_mismatch (limit 2, doc/attempts/trim_mismatch.md). The 3 nV/rtHz noise row and the 4 GHz delay row are stretch rows and are missed. The model row compares the channel model's group delay at 2 GHz with an .ac of the same netlist at the least-ripple code. The calibration logic's testbench and reset test report no failure, and its OpenROAD flow closes with 6.89 ns of setup slack at the slow corner, 0.13 ns of hold slack at the fast corner and no routing violation. The three planted faults of this configuration are caught. The core alone, in `signoff run signoff/core.toml` of the same CI run, passes DRC and LVS. The open rows are listed in signoff/pending. The whole CI run took 621 s.
 
 ## Calibration
 
@@ -73,7 +74,7 @@ The total is about 1.3 LSB of sigma against the 0.3 LSB that the accuracy budget
 
 ## Core layout
 
-layout/core.py draws the core as one top cell from the kit's PCells, with FOL1, cell 1, FOL2 and cell 2 in one row, the coupling capacitors above their followers, the replica beside cell 2 and the DAC's unit sources in a common-centroid array with dummy columns. `make layout` writes build/gds/core.gds, and `make layout-png` the picture below. `signoff run signoff/core.toml` checks it with KLayout's DRC and netgen's LVS, extracts its capacitance with Magic, and holds one row on the core alone: the group delay at 1 GHz at code 16 with bench bias must be at least the specification's 50 ps. In the CI run it is 102.4 ps (tt), 108.0 ps (slow) and 100.0 ps (fast) on the extracted core, with zero DRC errors, an LVS match and the planted layout fault caught. The core's area is 30,970 µm².
+layout/core.py draws the core as one top cell from the kit's PCells, with FOL1, cell 1, FOL2 and cell 2 in one row, the coupling capacitors above their followers, the replica beside cell 2 and the DAC's unit sources in a common-centroid array with dummy columns. `make layout` writes build/gds/core.gds, and `make layout-png` the picture below. `signoff run signoff/core.toml` checks it with KLayout's DRC and netgen's LVS, extracts its capacitance with Magic, and holds one row on the core alone: the group delay at 1 GHz at code 16 with bench bias must be at least the specification's 50 ps. In the CI run it is 98.6 ps (tt), 104.6 ps (slow) and 95.7 ps (fast) on the extracted core with 0.36 nH inductors, with zero DRC errors, an LVS match and the planted layout fault caught. The core's area is 30,970 µm².
 
 ![core layout](doc/core_layout.png)
 
@@ -110,7 +111,7 @@ Each fault is a patch in tests/faults that signoff applies to a copy of the proj
 | Fault | Slip | Caught by |
 |---|---|---|
 | r1_gate_end_open | R1's gate-end via stack left out of the core's layout | LVS of signoff/core.toml |
-| divider_leg_width | the divider's tap leg drawn at half width, which nearly doubles k (the model bench reads k = 2.16 and a searched code of 31 at tt) | trim_code |
+| divider_leg_width | the divider's tap leg drawn at half width, which nearly doubles k (on a patched copy with k = 1.085 the model bench read 2.16 and a searched code of 31 at tt) | trim_code |
 | startup_kick_node | the start-up kick device drawn on nbias instead of pbias | startup |
 | cal_keep_sense | the SAR keeps the trial bit on the wrong sense of dec | logic_bench |
 
