@@ -214,10 +214,8 @@ def channel(circuit, values, temp):
 
     # what is left couples signal nodes that the model keeps apart
     folded = 0.0
-    for ends, c in caps.items():
-        for end in ends:
-            if end is None:
-                continue
+    for pair_ends, c in caps.items():
+        for end in pair_ends - {None}:
             if end == "in":
                 c_in += c
             elif end == "vbp":
@@ -226,7 +224,7 @@ def channel(circuit, values, temp):
                 number = int(end[-1]) - 1
                 key = {"fg": "c_fg", "g": "c_g", "src": "c_src", "d": "c_d"}[end[:-1]]
                 stages[number][key] += c
-            folded += c
+        folded += c
 
     built = model.Channel(g_term=sum(1 / value(device, "r") for device in termination), c_in=c_in,
                           g_bias=g_bias, c_bias=c_bias, noise_bias=noise_bias,

@@ -328,3 +328,108 @@ def test_echoed_values_in_order_and_missing_ones_fail():
         parameters.read_values(log, keys, 9)
     with pytest.raises(ValueError):
         parameters.read_values("value07 0 4.5e-2\nvalue07 1 nan-ish\n", keys, 7)
+
+
+# lumping a channel's devices
+
+CHANNEL = """
+.subckt chan in out src1 src2 vdd
+xrt in 0 0 rppd w=4u l=1.27u
+xcc1 fg1 in cap_cmim w=44.7u l=44.7u
+xrb1 vb fg1 0 rhigh w=0.5u l=19u
+xf1 g1 fg1 0 g1 sg13_lv_pmos w=600u l=0.13u
+xs1 g1 vbpf vdd vdd sg13_lv_pmos w=334u l=0.3u
+xm1 src1 g1 d1 0 sg13_lv_nmos w=200u l=0.13u
+xr1 g1 d1 0 rppd w=4u l=1.3u
+xl1 d1 vbp vdd vdd sg13_lv_pmos w=200u l=0.13u
+xcc2 fg2 d1 cap_cmim w=44.7u l=44.7u
+xrb2 vb fg2 0 rhigh w=0.5u l=19u
+xf2 0 fg2 g2 g2 sg13_lv_pmos w=600u l=0.13u
+xs2 g2 vbpf vdd vdd sg13_lv_pmos w=334u l=0.3u
+xm2 out g2 src2 0 sg13_lv_nmos w=200u l=0.13u
+xr2 g2 out 0 rppd w=4u l=1.3u
+xl2 out vbp vdd vdd sg13_lv_pmos w=200u l=0.13u
+xdiode vbp vbp vdd vdd sg13_lv_pmos w=2u l=0.13u
+cw1 g1 in 3f
+cw2 d1 g1 5f
+.ends
+.subckt bench
+xdut in out src1 src2 vdd chan
+la src1 ma {lval}
+ra ma 0 0.45
+lb src2 mb {lval}
+rb mb 0 0.45
+cload out 0 100f
+.ends
+"""
+
+# drain and source voltages that order the ends: m1 of stage 1 and follower 1 are written
+# with their ends exchanged
+VOLTS = {"xdut.xm1": (0.1, 0.8), "xdut.xf1": (0.8, 0.0), "xdut.xm2": (0.8, 0.1), "xdut.xf2": (0.0, 0.8),
+         "xdut.xs1": (0.8, 1.2), "xdut.xs2": (0.8, 1.2), "xdut.xl1": (0.8, 1.2), "xdut.xl2": (0.8, 1.2),
+         "xdut.xdiode": (0.6, 1.2)}
+
+
+def lumped():
+    circuit = parameters.circuit(CHANNEL)
+    values = {}
+    for path, item in parameters.probes(circuit):
+        name = path.rsplit(".", 1)[-1]
+        if item in ("v_drain", "v_source"):
+            values[(path, item)] = VOLTS[path][item == "v_source"]
+        elif item in ("gm", "gds", "gmb", "sid"):
+            # a different value for every device, so a wrong pick shows
+            values[(path, item)] = {"xm1": 0.045, "xm2": 0.046, "xf1": 0.031, "xf2": 0.032, "xs1": 0.002, "xs2": 0.0021,
+                                    "xl1": 0.003, "xl2": 0.0031, "xdiode": 0.0005}[name] * {"gm": 1, "gds": 0.1, "gmb": 0.2, "sid": 1e-21}[item]
+        elif item == "r":
+            values[(path, item)] = {"xrt": 50.0, "xrb1": 62e3, "xrb2": 62e3, "xr1": 101.0, "xr2": 102.0, "ra": 0.45, "rb": 0.45}[name]
+        elif item == "c":
+            values[(path, item)] = 3e-12
+        elif item == "l":
+            values[(path, item)] = 0.36e-9
+        else:
+            values[(path, item)] = {"cgs": 50e-15, "cgsol": 40e-15, "cgd": 1e-15, "cgdol": 30e-15}.get(item, 0.0)
+    return circuit, values
+
+
+def test_lumping_picks_each_device_by_its_place():
+    circuit, values = lumped()
+    assert circuit.signal["fg1"] == "xdut.fg1" and circuit.signal["fg2"] == "xdut.fg2"
+    assert circuit.signal["vbp"] == "xdut.vbp"
+    channel, folded = parameters.channel(circuit, values, 27.0)
+    one, two = channel.stages
+    assert (one.gm1, two.gm1) == (0.045, 0.046)
+    assert (one.gm_f, two.gm_f) == (0.031, 0.032)
+    assert one.g_out == pytest.approx(0.0031 + 0.0002)
+    assert (one.gm_load, two.g_load) == (0.003, pytest.approx(0.00031))
+    assert (one.r1, two.r1, one.rb) == (101.0, 102.0, 62e3)
+    assert channel.g_term == pytest.approx(1 / 50)
+    assert channel.g_bias == pytest.approx(0.0005 * 1.1)
+    assert one.inductance == 0.36e-9 and one.r_loss == 0.45
+    assert one.cc == 3e-12 and two.cc == 3e-12
+    assert two.c_d == pytest.approx(100e-15)
+
+
+def test_lumping_orders_the_ends_before_it_takes_capacitance():
+    circuit, values = lumped()
+    one = parameters.channel(circuit, values, 27.0)[0].stages[0]
+    # m1 of stage 1 is written with source and drain exchanged, yet its gate-source
+    # capacitance must land between g1 and src1 and its gate-drain capacitance on d1
+    assert one.cgs1 == pytest.approx(90e-15)
+    assert one.cgd1 == pytest.approx(31e-15 + 5e-15)
+    assert one.cgd_load == pytest.approx(31e-15)
+
+
+def test_unjoined_capacitance_is_folded_once():
+    circuit, values = lumped()
+    channel, folded = parameters.channel(circuit, values, 27.0)
+    # cw1 joins g1 to the pin, which the model keeps apart: 3 fF to ground at each end
+    assert folded == pytest.approx(3e-15)
+    assert channel.c_in == pytest.approx(3e-15)
+
+
+def test_lumping_fails_on_a_missing_device():
+    circuit = parameters.circuit(CHANNEL.replace("xr2 g2 out 0 rppd w=4u l=1.3u\n", ""))
+    values = lumped()[1]
+    with pytest.raises(ValueError):
+        parameters.channel(circuit, values, 27.0)
