@@ -199,14 +199,8 @@ def operating_deck(run, code, keys, expressions):
                "wrdata response_model.txt mag(h) cph(h)",
                f"ac lin 1 {NOISE_HZ} {NOISE_HZ}", "let pin = mag(v(out)/v(in))", "echo pin_gain $&pin",
                f"noise v(out) vsig lin 1 {NOISE_HZ} {NOISE_HZ}", "echo output_noise $&onoise_spectrum"]
-    return bench.preamble(run, "model bench: operating point of the cells") + bench.channel_instance() + f"""
-vsig sig 0 dc 0 ac 2
-rsig sig in 50 noisy=0
-.control
-{chr(10).join(control)}
-.endc
-.end
-"""
+    return (bench.preamble(run, "model bench: operating point of the cells") + bench.channel_instance()
+            + bench.driven(control, source_noise=False))
 
 
 def agreement(run, code):
@@ -244,7 +238,6 @@ def agreement(run, code):
         figures |= {f"stage{number}_gm1_ms": stage.gm1 * 1e3, f"stage{number}_r1_ohm": stage.r1,
                     f"stage{number}_ro_ohm": stage.ro, f"stage{number}_follower_gain": stage.follower_gain,
                     f"stage{number}_c_d_ff": stage.c_d * 1e15, f"stage{number}_cgs1_ff": stage.cgs1 * 1e15}
-
 
     # the bare closed form with the same gm1, r1, ro, drain capacitance and inductance
     closed = np.prod([model.allpass(freq, stage.gm1, stage.r1, stage.ro, stage.c_d, stage.inductance)

@@ -9,7 +9,6 @@ FREQ = 2e9
 
 
 def deck(run, code, source_noise):
-    noisy = "" if source_noise else " noisy=0"
     control = bench.set_code(code, run.vdd) + [
         f"ac lin 1 {FREQ} {FREQ}",
         "print mag(v(out)/v(in)) mag(v(out)/v(sig))",
@@ -17,14 +16,7 @@ def deck(run, code, source_noise):
         "setplot noise1",
         "print all",
     ]
-    return bench.preamble(run, "noise at the calibrated code") + bench.channel_instance() + f"""
-vsig sig 0 dc 0 ac 2
-rsig sig in 50{noisy}
-.control
-{chr(10).join(control)}
-.endc
-.end
-"""
+    return bench.preamble(run, "noise at the calibrated code") + bench.channel_instance() + bench.driven(control, source_noise)
 
 
 def values(log):

@@ -3,7 +3,6 @@
     python3 doc/curves.py build/signoff/quedal doc
 
 Each PNG is generated; its run is named in the datasheet."""
-import re
 import sys
 from pathlib import Path
 
@@ -17,7 +16,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from quedal import bench, measure  # noqa: E402
 
 CORNERS = ["tt", "slow", "slow_cold", "fast"]
-FIGURE = re.compile(r"(?m)^(\w+) = ([-+0-9.eE]+)\s*$")
 STYLE = dict(figsize=(6.4, 3.6), dpi=110)
 
 
@@ -25,7 +23,7 @@ def figures(folder):
     log = folder / "command.log"
     if not log.is_file():
         raise SystemExit(f"{log} is missing: run signoff run signoff/quedal.toml first")
-    return {name: float(value) for name, value in FIGURE.findall(log.read_text())}
+    return {name: float(value) for name, value in bench.FIGURE.findall(log.read_text())}
 
 
 def response(run, target):

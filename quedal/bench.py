@@ -64,6 +64,10 @@ def simulate(run, name, deck, minutes=20):
     return log
 
 
+# a figure line as report writes it
+FIGURE = re.compile(r"(?m)^(\w+) = ([-+0-9.eE]+)\s*$")
+
+
 def report(figures):
     """Figures as signoff reads them, one 'name = number' a line."""
     for name, value in figures.items():
@@ -183,11 +187,13 @@ def channel_instance(kratio=KRATIO, mute=0, stepped=False):
     return "\n".join(lines) + "\n"
 
 
-def driven(control):
-    """A 50 ohm source at the input, then the control lines."""
+def driven(control, source_noise=True):
+    """A 50 ohm source at the input, then the control lines. Without source_noise the source
+    resistor is noiseless, so .noise refers the channel's own noise to the pin."""
+    noisy = "" if source_noise else " noisy=0"
     return f"""
 vsig sig 0 dc 0 ac 2
-rsig sig in 50
+rsig sig in 50{noisy}
 .control
 {chr(10).join(control)}
 .endc

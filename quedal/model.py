@@ -6,6 +6,8 @@ from dataclasses import dataclass, fields
 
 import numpy as np
 
+from quedal import measure
+
 CODE_BITS = 5
 CODES = 2 ** CODE_BITS
 
@@ -105,9 +107,8 @@ def first_order_delay(freq, tau):
 
 
 def delay(freq, response):
-    """Group delay, -d(phase)/d(omega), of a response sampled on a rising grid."""
-    freq = np.asarray(freq, dtype=float)
-    return -np.gradient(np.unwrap(np.angle(response)), 2 * np.pi * freq)
+    """Group delay of a complex response sampled on a rising grid."""
+    return measure.group_delay(freq, np.angle(response))
 
 
 @dataclass

@@ -6,7 +6,7 @@ from quedal import bench, model, netlist
 
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 RESISTORS = ("rppd", "rhigh", "rsil")
-MOS_ITEMS = ("gm", "gmb", "gds", "cgs", "cgsol", "cgd", "cgdol", "cgb", "cdb", "cjd", "csb", "cjs", "sid", "cdg", "cds", "csg", "csd")
+MOS_ITEMS = ("gm", "gmb", "gds", "cgs", "cgsol", "cgd", "cgdol", "cgb", "cdb", "cjd", "csb", "cjs", "sid")
 STAGES = 2
 
 
@@ -124,8 +124,6 @@ def channel(circuit, values, temp):
     node = circuit.node
     value = lambda device, item: values[(device.path, item)]
     caps = defaultdict(float)
-    conductance = defaultdict(float)
-    noise = defaultdict(float)
 
     def cap(a, b, c):
         a, b = node(a), node(b)

@@ -31,7 +31,6 @@ SHOWN = {
     "channel": ["code_cal", "code_best", "code_err_lsb", "gd_1g_ps", "gd_dev_pct", "ripple_db", "cal_cycles", "cal_done", "power_mw"],
     "loop": ["pm_deg"],
 }
-FIGURE = re.compile(r"(?m)^(\w+) = ([-+0-9.eE]+)\s*$")
 
 
 def scaled_inductor(folder, scale):
@@ -46,7 +45,7 @@ def scaled_inductor(folder, scale):
 def startup(run):
     deck = (bench.ROOT / "benches/startup.sp").read_text().split("\n", 1)
     text = "\n".join([deck[0], f'.include "{run.header}"', f'.include "{run.netlist}"', deck[1]])
-    return dict(FIGURE.findall(spice.run(text, run.folder, "startup")))
+    return dict(bench.FIGURE.findall(spice.run(text, run.folder, "startup")))
 
 
 def command(run, name):
@@ -58,7 +57,7 @@ def command(run, name):
     (run.folder / f"{name}.out").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         return {"failed": (done.stderr.strip().splitlines() or ["exit " + str(done.returncode)])[-1]}
-    return dict(FIGURE.findall(done.stdout))
+    return dict(bench.FIGURE.findall(done.stdout))
 
 
 def crossing(name, root):

@@ -2,7 +2,6 @@
 and crossing, and the trim error over 200 mismatch draws from the spread that the model bench
 measured. Writes a Markdown report; the operating points come from Magic's netlist of the drawn core."""
 import argparse
-import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -20,7 +19,6 @@ SWEEP = np.linspace(0.3e9, 3e9, 55)
 DRAWS = 200
 SEED = 1
 MISMATCH_SAMPLES = 20
-FIGURE = re.compile(r"(?m)^(\w+) = ([-+0-9.eE]+)\s*$")
 
 
 def code_sweep(name, root):
@@ -60,7 +58,7 @@ def mismatch_samples(root, jobs):
     (root / "samples.log").write_text(done.stdout + done.stderr)
     runs = {}
     for log in sorted((out / "spec/model").glob("tt*/command.log")):
-        runs[log.parent.name] = {key: float(value) for key, value in FIGURE.findall(log.read_text())}
+        runs[log.parent.name] = {key: float(value) for key, value in bench.FIGURE.findall(log.read_text())}
     wanted = ["replica_gain_err", "cmp_offset_mv", "code_err_lsb", "code_best", "k_ratio", "step_mv"]
     complete = [name for name, figures in runs.items() if all(key in figures for key in wanted)]
     if "tt" not in complete or len(complete) != MISMATCH_SAMPLES + 1:
