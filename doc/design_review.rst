@@ -40,12 +40,12 @@ The plan was reviewed before design work started, a second set of cases was work
    * - R6
      - The second follower loads cell 1's drain with 0.35 to 0.4 pF.
      - degrades gd_flat, ripple
-     - Held. The drain capacitance is part of the response that the inductor choice balances, and the delay deviation stays under 10% at the calibrated codes.
-     - channel prints gd_dev_pct and gd_dev_4g_pct at every corner (signoff run); sizing/design_point.py estimates each drain
+     - Held. The drain capacitance is part of the response that the inductor choice balances, and the delay deviation stays at or under 12.4% at the calibrated codes. The channel model carries one capacitance for each drain, taken from the netlist's operating point and extraction (175 and 254 fF at tt, 162 to 269 fF over the corners), and its delay stands beside the netlist's from 0.1 to 5 GHz.
+     - channel prints gd_dev_pct and gd_dev_4g_pct at every corner; model prints stage1_c_d_ff, stage2_c_d_ff and the delay of model and netlist (CI run of afbc30f, doc/model_agreement.png); sizing/design_point.py estimates each drain
    * - R7
      - One LSB was below four comparator sigmas.
      - degrades trim_mismatch
-     - Fixed by offset storage (D3, D10): three stored gain stages put 45 dB ahead of the comparator, and the input offset is 33 µV sigma over 20 samples against 0.38 to 1.8 mV per LSB at the comparator input.
+     - Fixed by offset storage (D3, D10): three stored gain stages put 45 dB ahead of the comparator, and the input offset is 33 µV sigma over 20 samples against 0.35 to 1.6 mV per LSB at the comparator input (CI run of afbc30f).
      - model prints cmp_offset_mv and the input per LSB (signoff sim model, 20 samples)
    * - R8
      - 600 fF on the source node lowers the damping of the R1 loop.
@@ -110,7 +110,7 @@ The plan was reviewed before design work started, a second set of cases was work
    * - D8
      - With k at the least-ripple gain the search truncates, and the nominal case lands a code low half the time.
      - blocks trim_code, trim_mismatch
-     - The gain per LSB spans 0.013 to 0.043 over the corners, so no single k sits half an LSB above the least-ripple gain at every corner. With L = 0.36 nH, k = 1.10 lands the search within one code of the least-ripple code at every sign-off corner, where 1.085 left the fast corner two codes low.
+     - The gain per LSB spans 0.012 to 0.041 over the corners near their least-ripple codes (CI run of afbc30f), so no single k sits half an LSB above the least-ripple gain at every corner. With L = 0.36 nH, k = 1.10 lands the search within one code of the least-ripple code at every sign-off corner, where 1.085 left the fast corner two codes low.
      - calsweep; model at every corner (signoff sim model)
    * - D9
      - The schematic carried wire loads on d1 and out only, with 0.6 points of margin at slow_cold.

@@ -53,11 +53,11 @@ A phase margin of 180° means that the loop gain never reaches unity. The loop b
 | DAC | 8 + 3·code units of 1.25 µA at tt |
 | Divider ratio k | 1.10 |
 
-One code moves the replica gain by 0.013 (slow_cold) to 0.043 (fast), so the stored gain must resolve 0.38 to 1.8 mV at the comparator input. With L = 0.36 nH, k = 1.10 lands the search on the extracted core within one code of the least-ripple code at every sign-off corner, where 1.085 left the fast corner two codes low (`signoff sim signoff/quedal.toml channel` at each corner).
+Near the least-ripple codes one code moves the replica gain by 0.012 (slow_cold) to 0.041 (fast), so the stored gain must resolve 0.35 to 1.6 mV at the comparator input (model bench in the CI run of afbc30f, extracted core). With L = 0.36 nH, k = 1.10 lands the search on the extracted core within one code of the least-ripple code at every sign-off corner, where 1.085 left the fast corner two codes low (`signoff sim signoff/quedal.toml channel` at each corner).
 
 ### Mismatch budget
 
-The code error over 20 mismatch samples at tt is judged by the model bench on transistors. Each device group's share below comes from `python3 -m sizing.mismatch_budget --seeds 10`, which turns mismatch on for one group at a time (10 samples a group, the core on its schematic without wire loads). The noise terms are estimates from kT/C and the first stage's thermal noise, because ngspice's transient carries no noise.
+The code error over 20 mismatch samples at tt is judged by the model bench on transistors. Each device group's share below comes from `python3 -m sizing.mismatch_budget --seeds 10`, which turns mismatch on for one group at a time (10 samples a group, the core on its schematic without wire loads). It ran on the design with L = 0.4 nH and k = 1.085 and was not run again after the change to 0.36 nH and 1.10. The noise terms are estimates from kT/C and the first stage's thermal noise, because ngspice's transient carries no noise.
 
 | Source | Trim sigma (LSB) |
 |---|---|
@@ -70,7 +70,7 @@ The code error over 20 mismatch samples at tt is judged by the model bench on tr
 | kT/C on Cs (2 pF, 63 µV rms), estimate | 0.03 |
 | All noise in one decision (104 µV rms), estimate | 0.05 |
 
-The total is about 1.3 LSB of sigma against the 0.3 LSB that the accuracy budget allows, and the worst of 20 samples is 3 LSB, so trim_mismatch is not met (doc/attempts/trim_mismatch.md). At slow_cold one LSB is only 0.38 mV at the comparator, and the noise per decision rises to about 0.3 LSB.
+The total is about 1.3 LSB of sigma against the 0.3 LSB that the accuracy budget allows, and the worst of 20 samples is 3 LSB, so trim_mismatch is not met (doc/attempts/trim_mismatch.md). At slow_cold one LSB is only 0.35 mV at the comparator, and the noise per decision rises to about 0.3 LSB.
 
 ## Core layout
 

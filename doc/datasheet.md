@@ -101,7 +101,7 @@ quedal/model.py holds the cells' closed form above and a nodal model of the whol
 | Follower output resistance Ro (Ω) | operating point | 29.4 | 32.7 | 35.3 | 26.0 |
 | Cell 1 drain capacitance to ground (fF) | operating point and extraction | 175 | 189 | 184 | 162 |
 
-The netlist figures of this table are from the model bench, which runs an .ac at the least-ripple code of its own 55-point sweep, so they differ slightly from the channel bench's figures at the calibrated code above. The bare closed form, with only gm1, R1, Ro, the drain capacitance and L, gives about half the delay, because M1's gate-source capacitance and the gate node's capacitance carry most of it.
+Every figure of this table is from the model bench in the same CI run of commit afbc30f. Its netlist figures come from an .ac at the least-ripple code of the bench's own 55-point sweep, so they differ slightly from the channel bench's figures at the calibrated code above. The bare closed form, with only gm1, R1, Ro, the drain capacitance and L, gives about half the delay, because M1's gate-source capacitance and the gate node's capacitance carry most of it.
 
 ![model against netlist](model_agreement.png)
 
