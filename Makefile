@@ -3,7 +3,7 @@ CORNER ?= tt
 # drawn core; the interpreter needs the klayout module and gdstk
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all logic logic-bench flow sizing calsweep crossings model-records test layout layout-png extract rules channel signoff ci clean
+.PHONY: all logic logic-bench flow sizing calsweep crossings model-records forms test layout layout-png extract rules channel signoff ci clean
 
 all: logic flow sizing layout
 
@@ -32,6 +32,10 @@ crossings: extract
 model-records: extract
 	$(PYTHON) -m sizing.model_records
 
+# the channel at tt and slow_cold on both forms of the core's netlist
+forms: extract
+	$(PYTHON) -m sizing.forms
+
 test: logic-bench
 	$(PYTHON) -m pytest -q tests
 
@@ -44,7 +48,7 @@ layout:
 layout-png: layout
 	$(LAYOUT_PYTHON) layout/png.py build/gds/core.gds doc/core_layout.png
 
-# magic's netlist of the core, with its fingers merged for the channel's transients
+# magic's netlist of the core, and the same with its fingers merged for the comparison of the two forms
 extract: layout
 	signoff extract signoff/core.toml core
 	$(PYTHON) -m layout.fingers build/extracted/core.spice build/extracted/core_merged.spice

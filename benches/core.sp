@@ -25,13 +25,13 @@ xvbpf vbpf vbpf vdd vdd sg13_lv_pmos w=4u l=0.3u ng=2
 * vb stack: m1 and follower at 1/10, fed by the dac copy and 17 follower units
 xvbn ivb ivb 0 0 sg13_lv_nmos w=20u l=0.13u ng=4
 ivbfeed vdd ivb 204u
-xvbp vb vb ivb ivb sg13_lv_pmos w=60u l=0.13u ng=12
+xvbp vb vb ivb ivb sg13_lv_pmos w=40u l=0.13u ng=8
 ivbsink vb 0 204u
 
 * the same stack for the replica, whose follower gate sits on it
 xvbrn ivbr ivbr 0 0 sg13_lv_nmos w=20u l=0.13u ng=4
 ivbrfeed vdd ivbr 204u
-xvbrp rstep rstep ivbr ivbr sg13_lv_pmos w=60u l=0.13u ng=12
+xvbrp rstep rstep ivbr ivbr sg13_lv_pmos w=40u l=0.13u ng=8
 ivbrsink rstep 0 204u
 
 * source inductors, 0.36 nH with q = 10 at 2 GHz and their winding capacitance

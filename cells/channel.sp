@@ -1,5 +1,5 @@
 * analog channel: every block but the calibration logic
-.subckt channel in out src1 src2 code4 code3 code2 code1 code0 stepc zero strobe mute dec vdd vss kratio=1.10
+.subckt channel in out src1 src2 code4 code3 code2 code1 code0 stepc zero strobe mute dec vdd vss kratio=0.999
 xfront in fg1 vb mute vss frontend
 xcore in fg1 out src1 src2 g1 g2 d1 rstep d_r code4 code3 code2 code1 code0 vb vbpf ibias ivb ivbr vdd vss core
 xref ivb ivbr vb vbr vbpf ibias vdd vss reference

@@ -1,5 +1,5 @@
 * source inductor, lumped (off the drawn core)
-.subckt inductor a b lval=0.36n
+.subckt inductor a b lval=0.47n
 * series loss for q = 10 at 2 GHz
 .param rloss={2*3.14159265*2e9*lval/10}
 l1 a mid {lval}

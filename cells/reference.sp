@@ -16,7 +16,7 @@ xstart_sense kick nbias vss vss sg13_lv_nmos w=1u l=2u $ one unit, outruns the b
 xstart_kick pbias kick vss vss sg13_lv_nmos w=1u l=0.13u $ short channel for high vth, leaks under 0.1 nA
 
 * trim dac bias
-xibias_out ibias pbias vdd vdd sg13_lv_pmos w=10u l=1u ng=5 $ 5 units, 10 uA
+xibias_out ibias pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=4 $ 4 units, 8 uA
 
 * follower bias
 xfollower_diode vbpf vbpf vdd vdd sg13_lv_pmos w=4u l=0.3u ng=2 $ two follower units at 12 uA
@@ -36,7 +36,7 @@ xfeed_mirror feed_drain feed_gate vss vss sg13_lv_nmos w=12u l=2u ng=12 $ 12 uni
 * so the pmos diode carries the follower's density whatever biases the followers.
 xvb_feed ivb vbpf vdd vdd sg13_lv_pmos w=34u l=0.3u ng=17 $ 17 follower units against 167
 xvb_ndiode ivb ivb vss vss sg13_lv_nmos w=20u l=0.13u ng=4 $ m1 at 1/10
-xvb_pdiode vb vb ivb ivb sg13_lv_pmos w=60u l=0.13u ng=12 $ follower at 1/10
+xvb_pdiode vb vb ivb ivb sg13_lv_pmos w=40u l=0.13u ng=8 $ follower at 1/10
 
 * vb sink
 * the sink runs into triode at low vb. its drain is held at the drain of a reference pair fed one
@@ -60,7 +60,7 @@ xvb_comp vb_sink_gate vss cap_cmim w=10u l=10u $ 150 fF beside 0.6 pF of sink ga
 * the same as the vb stack, for the replica follower's gate behind the step ladder
 xvbr_feed ivbr vbpf vdd vdd sg13_lv_pmos w=34u l=0.3u ng=17
 xvbr_ndiode ivbr ivbr vss vss sg13_lv_nmos w=20u l=0.13u ng=4
-xvbr_pdiode vbr vbr ivbr ivbr sg13_lv_pmos w=60u l=0.13u ng=12
+xvbr_pdiode vbr vbr ivbr ivbr sg13_lv_pmos w=40u l=0.13u ng=8
 
 * vbr sink
 * takes the feed plus the calibration unit. without the fixed share that unit held vbr near vdd after a slow ramp.

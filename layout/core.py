@@ -103,7 +103,7 @@ def follower(x):
     c.vias(3, vbpf[0], TRACK["vbpf"][0], vbpf[2], TRACK["vbpf"][1])
 
     # follower device, well on its source
-    xmf = rows("pmos", 5.0, 0.13, [60, 60], x0, BIG_ROWS, **BIG)
+    xmf = rows("pmos", 5.0, 0.13, [40, 40], x0, BIG_ROWS, **BIG)
     fright = max(d.right for d in xmf)
     fleft = min(d.left for d in xmf)
     sources = [xmf[0].bus["s"], xmf[1].bus["s"]]
@@ -217,7 +217,7 @@ def replica(x):
     strap(5, tap_x, tap_x + 1.0, [track("vss", tap_x, tap_x + 1.0)], high=high)
 
     # follower at a quarter, well on its source
-    xmf = Mos(c, "pmos", 5.0, 0.13, 30, x + 16.5, BIG_ROWS[0], **BIG)
+    xmf = Mos(c, "pmos", 5.0, 0.13, 20, x + 16.5, BIG_ROWS[0], **BIG)
     source = xmf.bus["s"]
     tap("ntap1", xmf.left + 0.5, xmf.right - 0.5, source[1], source[3], 3)
     c.box(NWELL, xmf.left - 1.0, source[1] - 1.0, xmf.right + 1.0, xmf.bus["d"][3] + 1.0)

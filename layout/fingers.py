@@ -2,8 +2,8 @@
 
 Magic extracts every finger of a multi-finger transistor as a device of its own, which makes the channel's
 calibration transient about ten times slower. Fingers with the same model, length, gate, bulk and pair of
-source/drain nets are one device with the summed width, ng set to their count, and summed junctions.
-Every other line, the wiring capacitances among them, is kept as it is.
+source/drain nets within one subcircuit are one device with the summed width, ng set to their count,
+and summed junctions. Every other line, the wiring capacitances among them, is kept as it is.
 
 Usage: python3 -m layout.fingers EXTRACTED.spice MERGED.spice"""
 import re
@@ -45,13 +45,20 @@ def joined(lines):
     return out
 
 
-def merge(text):
+def merge(text, within=None):
+    """The netlist with its parallel fingers merged; with within, only those of that subcircuit."""
     lines = joined(text.splitlines())
     groups = OrderedDict()
     kept = []
+    scope = None
     for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            scope = words[1] if len(words) > 1 else ""
+        elif words and words[0].lower() == ".ends":
+            scope = None
         found = MOS.match(line)
-        if not found:
+        if not found or (within is not None and scope != within):
             kept.append(line)
             continue
         name, drain, gate, source, bulk, model, rest = found.groups()
@@ -64,7 +71,7 @@ def merge(text):
             drain, source = source, drain
             for first, second in (("ad", "as"), ("pd", "ps")):
                 settings[first], settings[second] = settings.get(second, "0"), settings.get(first, "0")
-        key = (model.lower(), settings.get("l"), drain, gate, source, bulk,
+        key = (scope, model.lower(), settings.get("l"), drain, gate, source, bulk,
                tuple(sorted((k, v) for k, v in settings.items() if k not in SUMMED + ("ng",))))
         group = groups.setdefault(key, {"name": name, "model": model, "settings": settings, "sums": dict.fromkeys(SUMMED, 0.0), "ng": 0})
         for item in SUMMED:
@@ -80,7 +87,7 @@ def merge(text):
         group = groups.pop(item, None)
         if group is None:
             continue
-        model, l, drain, gate, source, bulk, _ = item
+        _, model, l, drain, gate, source, bulk, _ = item
         settings = OrderedDict(group["settings"])
         for name in SUMMED:
             settings[name] = f"{group['sums'][name]:.6g}"

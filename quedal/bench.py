@@ -2,10 +2,12 @@
 import os
 import re
 import subprocess
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
+
+from layout import fingers
 
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -164,9 +166,19 @@ def compile_logic(folder):
         raise RuntimeError(f"iverilog failed: {done.stderr.strip()}")
 
 
-def calibrate(run, kratio=KRATIO):
+def merged(run):
+    """The run with the drawn core's parallel fingers merged into ng devices. The DC operating point is the
+    same in both forms, and the merged transient is about ten times faster."""
+    path = run.folder / "merged.spice"
+    path.write_text(fingers.merge(run.netlist.read_text(), within="core"))
+    return replace(run, netlist=path)
+
+
+def calibrate(run, kratio=KRATIO, form="merged"):
+    """Calibration out of a supply ramp, on the merged core unless form is "extracted"."""
     compile_logic(run.folder)
-    simulate(run, "calibration", calibration_deck(run, kratio))
+    target = merged(run) if form == "merged" else run
+    simulate(target, "calibration", calibration_deck(target, kratio))
     return read_calibration(run.folder / "calibration.txt", run.vdd)
 
 

@@ -1,6 +1,6 @@
 """Each block's shortest bench at the crossings of the specification's ranges, run once outside CI.
 
-The core is Magic's netlist of the drawn core with its fingers merged. The reference runs its start-up deck, and the channel (cells, followers, replica, DAC, calibration network,
+The core is Magic's netlist of the drawn core as extracted. The reference runs its start-up deck, and the channel (cells, followers, replica, DAC, calibration network,
 comparator and logic) runs the channel and loop benches, which calibrate with the logic in the loop."""
 import argparse
 import datetime
@@ -25,7 +25,7 @@ CROSSINGS = {
     "slow_cold_l110": ("slow_cold", 1.1),
 }
 BENCHES = ["channel", "loop"]
-EXTRACTED = bench.ROOT / "build/extracted/core_merged.spice"
+EXTRACTED = bench.ROOT / "build/extracted/core.spice"
 SHOWN = {
     "startup": ["iref_ua", "vb_v", "vbr_v"],
     "channel": ["code_cal", "code_best", "code_err_lsb", "gd_1g_ps", "gd_dev_pct", "ripple_db", "cal_cycles", "cal_done", "power_mw"],

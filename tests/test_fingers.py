@@ -59,3 +59,17 @@ def test_garbled_parameter_fails():
 def test_multiplied_device_fails():
     with pytest.raises(ValueError):
         fingers.merge("X0 a g s vss sg13_lv_nmos w=5u l=0.13u m=2\n")
+
+
+def test_subcircuits_stay_apart():
+    text = NETLIST + NETLIST.replace("core", "copy")
+    merged = devices(fingers.merge(text))
+    assert len(merged) == 6
+    assert [settings(device)["ng"] for device in merged] == ["2", "1", "1"] * 2
+
+
+def test_merge_within_one_subcircuit():
+    text = NETLIST + NETLIST.replace("core", "copy")
+    merged = devices(fingers.merge(text, within="copy"))
+    assert len(merged) == 7
+    assert [settings(device).get("ng") for device in merged[4:]] == ["2", "1", "1"]
