@@ -34,12 +34,12 @@ ivbrfeed vdd ivbr 204u
 xvbrp rstep rstep ivbr ivbr sg13_lv_pmos w=40u l=0.13u ng=8
 ivbrsink rstep 0 204u
 
-* source inductors, 0.36 nH with q = 10 at 2 GHz and their winding capacitance
-lsrc1 src1 loss1 0.36n
-rsrc1 loss1 0 0.452
+* source inductors, 0.47 nH with q = 10 at 2 GHz and their winding capacitance
+lsrc1 src1 loss1 0.47n
+rsrc1 loss1 0 0.591
 csrc1 src1 0 12f
-lsrc2 src2 loss2 0.36n
-rsrc2 loss2 0 0.452
+lsrc2 src2 loss2 0.47n
+rsrc2 loss2 0 0.591
 csrc2 src2 0 12f
 
 * specified output load
