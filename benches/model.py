@@ -1,5 +1,6 @@
-"""Model bench: replica step gains and least-ripple code of the channel, and the comparator offset
-through the zero, step and strobe sequence, turned into the code that the SAR search picks. At the
+"""Model bench: replica step gains and least-ripple code of the channel, and the offset of the stored
+chain (calnet and comparator) through the zero, step and strobe sequence, turned into the code that the
+SAR search picks. The comparator's own offset is found at its inputs, without the stored gain. At the
 least-ripple code, the cells' operating point gives the channel model, which is held against an .ac of
 the same netlist."""
 import re
@@ -24,6 +25,9 @@ DECIDE = ZERO_FALL + 5
 EDGE_NS = 0.1
 SEARCH_SPAN_MV = 4.0
 SEARCH_TRIALS = 10
+CMP_SPAN_MV = 12.0
+# the last gain stage's outputs sit near half the supply, about 0.62 V at typical
+STAGE_LEVEL = 0.5
 
 # model against the netlist
 RESPONSE = dict(start=0.1e9, stop=5e9, points=491)
@@ -82,21 +86,12 @@ def design_k():
     return float(found[1])
 
 
-def offset_deck(run, levels):
-    """calnet and comparator alone, run through one bit of the schedule from a held reset.
-
-    d_r is driven through the replica drain's resistance, and steps with the ladder by the tap's
-    own step plus the trial difference. A bounded bisection over that difference finds the point
-    where dec turns to 1."""
-    cycle = bench.CLOCK_NS
-    at = {name: tick * cycle for name, tick in
+def schedule():
+    """Times of the logic's phases in ns, and their waveforms through kit buffers."""
+    at = {name: tick * bench.CLOCK_NS for name, tick in
           dict(zero=ZERO_FALL, step=STEP_RISE, strobe=STROBE_RISE, strobe_end=STROBE_FALL, decide=DECIDE).items()}
-    stop = at["decide"] - 0.2
     edge = EDGE_NS
-    before_step = (at["step"] - 2, at["step"] - 0.5)
-    before_strobe = (at["strobe"] - 1.5, at["strobe"] - 0.2)
-    span = SEARCH_SPAN_MV * 1e-3
-    return bench.preamble(run, "model bench: comparator offset") + f"""
+    lines = f"""
 * schedule, through kit buffers
 vzero zero_src 0 pwl(0 {{vdd}} {at['zero']}n {{vdd}} {at['zero'] + edge}n 0)
 vstep step_src 0 pwl(0 0 {at['step']}n 0 {at['step'] + edge}n {{vdd}})
@@ -104,7 +99,69 @@ vstrobe strobe_src 0 pwl(0 0 {at['strobe']}n 0 {at['strobe'] + edge}n {{vdd}} {a
 xbzero zero zero_src vdd 0 sg13g2_buf_2
 xbstep stepc step_src vdd 0 sg13g2_buf_2
 xbstrobe strobe strobe_src vdd 0 sg13g2_buf_2
+"""
+    return at, lines
 
+
+def bisection(span, stop, vdd, apply, measure):
+    """Control lines of a bisection over the trial $x, bracketed by -span and span, with a fixed count of trials.
+    apply sets the trial up from $x, and measure leaves the vectors difference and decided."""
+    return f"""
+* bracket, then bisect
+set low = {-span}
+set high = {span}
+let trial = 0
+while trial < {SEARCH_TRIALS + 2}
+  if trial = 0
+    set x = $low
+  else
+    if trial = 1
+      set x = $high
+    else
+      let value = ($low + $high) / 2
+      set x = $&value
+    end
+  end
+{apply}
+  tran 50p {stop}n 0 250p
+{measure}
+  meas tran decided find v(dec) at={stop - 0.1}n
+  echo trial $&trial $x $&difference $&decided
+  if trial > 1
+    if decided > {vdd / 2}
+      set high = $x
+    else
+      set low = $x
+    end
+  end
+  let next = trial + 1
+  set count = $&next
+  destroy all
+  let trial = $count
+end
+"""
+
+
+def offset_deck(run, levels):
+    """calnet and comparator alone, run through one bit of the schedule from a held reset.
+
+    d_r is driven through the replica drain's resistance, and steps with the ladder by the tap's
+    own step plus the trial difference. A bounded bisection over that difference finds the point
+    where dec turns to 1."""
+    at, phases = schedule()
+    stop = at["decide"] - 0.2
+    before_step = (at["step"] - 2, at["step"] - 0.5)
+    before_strobe = (at["strobe"] - 1.5, at["strobe"] - 0.2)
+    pulse = f"{at['step'] + EDGE_NS}n 0.5n 0.5n 1u 2u"
+    apply = f"""  let value = $drain + $tapstep + $x
+  set level = $&value
+  alter @vdrain[pulse] = [ $drain $level {pulse} ]"""
+    measure = f"""  meas tran d0 avg v(d_r) from={before_step[0]}n to={before_step[1]}n
+  meas tran d1 avg v(d_r) from={before_strobe[0]}n to={before_strobe[1]}n
+  meas tran t0 avg v(xcal.tap) from={before_step[0]}n to={before_step[1]}n
+  meas tran t1 avg v(xcal.tap) from={before_strobe[0]}n to={before_strobe[1]}n
+  let difference = (d1 - d0) - (t1 - t0)"""
+    return bench.preamble(run, "model bench: offset of the stored chain") + phases + f"""
 * bias pins at the levels of the channel at code {BIAS_CODE}, through the impedances of their stacks
 vvbpf vbpf_src 0 dc {levels['vbpf']}
 rvbpf vbpf_src vbpf 10k
@@ -114,7 +171,7 @@ rvbr vbr_src vbr 1k
 cvbr vbr 0 2p
 
 * replica drain, stepped with the ladder
-vdrain drain_src 0 pulse({levels['drain']} {levels['drain']} {at['step'] + edge}n 0.5n 0.5n 1u 2u)
+vdrain drain_src 0 pulse({levels['drain']} {levels['drain']} {pulse})
 rdrain drain_src d_r 1k
 xwdr d_r 0 cparasitic c=15f
 xwrstep rstep 0 cparasitic c=15f
@@ -134,62 +191,84 @@ let value = tap1 - tap0
 set tapstep = $&value
 echo tapstep $tapstep
 destroy all
-
-* bracket, then bisect
-set low = {-span}
-set high = {span}
-let trial = 0
-while trial < {SEARCH_TRIALS + 2}
-  if trial = 0
-    set x = $low
-  else
-    if trial = 1
-      set x = $high
-    else
-      let value = ($low + $high) / 2
-      set x = $&value
-    end
-  end
-  let value = $drain + $tapstep + $x
-  set level = $&value
-  alter @vdrain[pulse] = [ $drain $level {at['step'] + edge}n 0.5n 0.5n 1u 2u ]
-  tran 50p {stop}n 0 250p
-  meas tran d0 avg v(d_r) from={before_step[0]}n to={before_step[1]}n
-  meas tran d1 avg v(d_r) from={before_strobe[0]}n to={before_strobe[1]}n
-  meas tran t0 avg v(xcal.tap) from={before_step[0]}n to={before_step[1]}n
-  meas tran t1 avg v(xcal.tap) from={before_strobe[0]}n to={before_strobe[1]}n
-  meas tran decided find v(dec) at={stop - 0.1}n
-  let difference = (d1 - d0) - (t1 - t0)
-  echo trial $&trial $x $&difference $&decided
-  if trial > 1
-    if decided > {run.vdd / 2}
-      set high = $x
-    else
-      set low = $x
-    end
-  end
-  let next = trial + 1
-  set count = $&next
-  destroy all
-  let trial = $count
-end
-.endc
+{bisection(SEARCH_SPAN_MV * 1e-3, stop, run.vdd, apply, measure)}.endc
 .end
 """
 
 
-def read_offset(log, vdd):
+def comparator_deck(run):
+    """The comparator alone, driven as the last gain stage of calnet drives it: the stage's loads
+    behind its coupling caps, with the inputs held at vcm_cmp until zero falls. The trial steps the
+    stage's outputs apart when the replica step rises, and the difference at cmp_p and cmp_n before
+    the strobe is recorded, with the time from the strobe to the latch's decision."""
+    at, phases = schedule()
+    stop = at["decide"] - 0.2
+    before_strobe = (at["strobe"] - 1.5, at["strobe"] - 0.2)
+    pulse = f"{at['step'] + EDGE_NS}n 0.5n 0.5n 1u 2u"
+    level = STAGE_LEVEL * run.vdd
+    half = run.vdd / 2
+    apply = f"""  let value = {level} + $x / 2
+  set plus = $&value
+  let value = {level} - $x / 2
+  set minus = $&value
+  alter @vstage_p[pulse] = [ {level} $plus {pulse} ]
+  alter @vstage_n[pulse] = [ {level} $minus {pulse} ]"""
+    measure = f"""  meas tran cp avg v(cmp_p) from={before_strobe[0]}n to={before_strobe[1]}n
+  meas tran cn avg v(cmp_n) from={before_strobe[0]}n to={before_strobe[1]}n
+  let difference = cp - cn
+  let split = abs(v(xcmp.lat_p) - v(xcmp.lat_n))
+  meas tran strobed when v(strobe)={half} rise=1
+  meas tran resolved when split={half} rise=1
+  let took = resolved - strobed
+  echo decision $&trial $&took"""
+    return bench.preamble(run, "model bench: comparator offset at its own inputs") + phases + f"""
+* last gain stage: its loads at its output level, and its coupling caps
+vstage_p stage_p_src 0 pulse({level} {level} {pulse})
+vstage_n stage_n_src 0 pulse({level} {level} {pulse})
+xload_p stage_p_src stage_p 0 rppd w=0.5u l=50u
+xload_n stage_n_src stage_n 0 rppd w=0.5u l=50u
+xc_p stage_p cmp_p cap_cmim w=12.9u l=12.9u
+xc_n stage_n cmp_n cap_cmim w=12.9u l=12.9u
+xw_p cmp_p 0 cparasitic c=10f
+xw_n cmp_n 0 cparasitic c=10f
+
+* vcm_cmp through its divider's impedance, and the reset switches
+vcm cm_src 0 dc {{0.2 * vdd}}
+rcm cm_src vcm_cmp 8.7k
+xcm_cap vcm_cmp 0 cap_cmim w=18u l=18u
+xrst_p cmp_p zero vcm_cmp 0 sg13_lv_nmos w=0.5u l=0.13u
+xrst_n cmp_n zero vcm_cmp 0 sg13_lv_nmos w=0.5u l=0.13u
+
+xcmp cmp_p cmp_n strobe dec vdd 0 comparator
+
+.control
+{bisection(CMP_SPAN_MV * 1e-3, stop, run.vdd, apply, measure)}.endc
+.end
+"""
+
+
+def read_offset(log, vdd, span_mv=SEARCH_SPAN_MV):
     """The input difference at which dec turns to 1, in volts, from the bisection's trials."""
     trials = [(int(float(n)), float(x), float(difference), float(dec) > vdd / 2)
-              for n, x, difference, dec in re.findall(r"(?m)^trial (\S+) (\S+) (\S+) (\S+)", log)]
+              for n, x, difference, dec in re.findall(r"(?m)^trial (\S+) (\S+) (\S+) (\S+)\s*$", log)]
     if len(trials) != SEARCH_TRIALS + 2:
         raise RuntimeError(f"the offset deck printed {len(trials)} of {SEARCH_TRIALS + 2} trials")
     (_, _, _, low_dec), (_, _, _, high_dec) = trials[0], trials[1]
     if low_dec or not high_dec:
-        raise RuntimeError(f"the comparator offset lies outside +-{SEARCH_SPAN_MV} mV (dec {int(low_dec)} and {int(high_dec)} at the ends)")
+        raise RuntimeError(f"the offset lies outside +-{span_mv} mV (dec {int(low_dec)} and {int(high_dec)} at the ends)")
     ones = [difference for _, _, difference, dec in trials if dec]
     zeros = [difference for _, _, difference, dec in trials if not dec]
     return (min(ones) + max(zeros)) / 2
+
+
+def read_decision(log):
+    """The longest time from the strobe to the latch's decision over the trials, in seconds."""
+    times = [float(took) for took in re.findall(r"(?m)^decision \S+ (\S+)\s*$", log)]
+    if len(times) != SEARCH_TRIALS + 2:
+        raise RuntimeError(f"the comparator deck printed {len(times)} of {SEARCH_TRIALS + 2} decision times")
+    if not all(0 < took < (STROBE_FALL - STROBE_RISE) * bench.CLOCK_NS * 1e-9 for took in times):
+        raise RuntimeError(f"a decision took {max(times) * 1e9:.2f} ns, beyond the strobe")
+    return max(times)
 
 
 def operating_deck(run, code, keys, expressions):
@@ -254,12 +333,16 @@ def main():
     run = bench.setting()
     levels = read_channel(run, bench.simulate(run, "channel", channel_deck(run)))
     offset = read_offset(bench.simulate(run, "offset", offset_deck(run, levels)), run.vdd)
+    log = bench.simulate(run, "comparator", comparator_deck(run))
+    comparator = read_offset(log, run.vdd, CMP_SPAN_MV)
 
     gains, k, step = levels["gains"], levels["k"], levels["step"]
     best = measure.least_ripple_code(levels["ripple"])
     picked = model.search(gains, k, step, offset)
     figures = {
-        "cmp_offset_mv": offset * 1e3,
+        "cmp_offset_mv": comparator * 1e3,
+        "cmp_decide_ns": read_decision(log) * 1e9,
+        "stored_offset_mv": offset * 1e3,
         "k_ratio": k,
         "step_mv": step * 1e3,
         "replica_gain_err": gains[best] - k,

@@ -59,7 +59,7 @@ def mismatch_samples(root, jobs):
     runs = {}
     for log in sorted((out / "spec/model").glob("tt*/command.log")):
         runs[log.parent.name] = {key: float(value) for key, value in bench.FIGURE.findall(log.read_text())}
-    wanted = ["replica_gain_err", "cmp_offset_mv", "code_err_lsb", "code_best", "k_ratio", "step_mv"]
+    wanted = ["replica_gain_err", "stored_offset_mv", "code_err_lsb", "code_best", "k_ratio", "step_mv"]
     complete = [name for name, figures in runs.items() if all(key in figures for key in wanted)]
     if "tt" not in complete or len(complete) != MISMATCH_SAMPLES + 1:
         raise RuntimeError(f"{len(complete)} complete model bench runs in {out}, not the nominal and {MISMATCH_SAMPLES} samples; see {root / 'samples.log'}")
@@ -73,7 +73,7 @@ def draws(runs):
     gains = {code: nominal[f"replica_gain_{code:02d}"] for code in range(model.CODES)}
     k, step, best = nominal["k_ratio"], nominal["step_mv"] * 1e-3, int(nominal["code_best"])
     gain_errors = np.array([sample["replica_gain_err"] for sample in runs.values()])
-    offsets = np.array([sample["cmp_offset_mv"] * 1e-3 for sample in runs.values()])
+    offsets = np.array([sample["stored_offset_mv"] * 1e-3 for sample in runs.values()])
     measured = np.array([sample["code_err_lsb"] for sample in runs.values()])
 
     generator = np.random.default_rng(SEED)
@@ -111,7 +111,7 @@ def report(sweeps, trim, names):
     errors = trim["errors"]
     lines += ["", "## Trim error over mismatch", "",
               f"The model bench ran at tt on {MISMATCH_SAMPLES} mismatch samples. Their replica gain error at the least-ripple code",
-              f"has mean {trim['gain_errors'].mean():+.4f} and spread {trim['gain_errors'].std(ddof=1):.4f}, and their comparator offset",
+              f"has mean {trim['gain_errors'].mean():+.4f} and spread {trim['gain_errors'].std(ddof=1):.4f}, and the offset of their stored chain",
               f"mean {trim['offsets'].mean() * 1e6:+.1f} uV and spread {trim['offsets'].std(ddof=1) * 1e6:.1f} uV. {DRAWS} draws from these normal",
               f"distributions (seed {SEED}) shift the nominal replica gain curve and offset the comparator, and the model's search",
               f"picks a code against the nominal least-ripple code {trim['best']}.", "",

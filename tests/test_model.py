@@ -163,6 +163,37 @@ def test_missing_or_garbled_trials_fail():
         bench.read_offset(log.replace("trial 3 ", "trial 3 nonsense "), 1.2)
 
 
+def test_comparator_offset_on_its_own_span():
+    bench = offset_bench()
+    span = bench.CMP_SPAN_MV * 1e-3
+    log = bisection_log(-6.1e-3, bench.SEARCH_TRIALS, span=span)
+    # a 24 mV span after ten halvings leaves a bracket of 23 uV
+    assert bench.read_offset(log, 1.2, bench.CMP_SPAN_MV) == pytest.approx(-6.1e-3, abs=24e-6)
+    with pytest.raises(RuntimeError):
+        bench.read_offset(bisection_log(13e-3, bench.SEARCH_TRIALS, span=span), 1.2, bench.CMP_SPAN_MV)
+
+
+def decision_log(times):
+    return "".join(f"decision {n} {took}\n" for n, took in enumerate(times))
+
+
+def test_longest_decision():
+    bench = offset_bench()
+    times = [1.2e-9 + 0.1e-9 * n for n in range(bench.SEARCH_TRIALS + 2)]
+    assert bench.read_decision(decision_log(times)) == pytest.approx(times[-1])
+
+
+def test_missing_garbled_or_late_decisions_fail():
+    bench = offset_bench()
+    times = [2e-9] * (bench.SEARCH_TRIALS + 2)
+    with pytest.raises(RuntimeError):
+        bench.read_decision(decision_log(times[:-1]))
+    with pytest.raises((RuntimeError, ValueError)):
+        bench.read_decision(decision_log(times).replace("decision 4 2e-09", "decision 4 nan"))
+    with pytest.raises(RuntimeError):
+        bench.read_decision(decision_log(times[:-1] + [12e-9]))
+
+
 # channel part
 
 import dataclasses
