@@ -6,12 +6,12 @@
 * different rates, which reads as an offset. the static preamp takes the kick on matched loads.
 * its own offset and the latch's sit behind 40 dB of offset-stored gain in the calibration network.
 xpre_tail vdd pre_src vss rppd w=0.5u l=59u ; 30 kOhm, 20 uA at typical
-xpre_p pre_p cmp_p pre_src pre_src sg13_lv_pmos w=8u l=0.25u ng=2 ; small input, 250 fF storage caps drive it
-xpre_n pre_n cmp_n pre_src pre_src sg13_lv_pmos w=8u l=0.25u ng=2
-xload_p pre_p vss vss rppd w=0.5u l=64u ; 33 kOhm, gain 6 at 0.34 V output
+xpre_p pre_p cmp_p pre_src pre_src sg13_lv_pmos w=16u l=0.5u ng=4 ; 1.1 mV sigma, a_vt 2.2 mV um a device, 8 um2
+xpre_n pre_n cmp_n pre_src pre_src sg13_lv_pmos w=16u l=0.5u ng=4
+xload_p pre_p vss vss rppd w=0.5u l=64u ; 33 kOhm, gain 4.9 at 0.29 V output
 xload_n pre_n vss vss rppd w=0.5u l=64u
-xkick_p pre_p vss cap_cmim w=8u l=8u ; keeps the kick under 100 mV, so the pair stays saturated
-xkick_n pre_n vss cap_cmim w=8u l=8u
+xkick_p pre_p vss cap_cmim w=11.3u l=11.3u ; keeps the kick under 100 mV, so the pair stays saturated
+xkick_n pre_n vss cap_cmim w=11.3u l=11.3u
 
 * clock phases
 xstrobe_inv strobe_b strobe vdd vss sg13g2_inv_2
@@ -23,8 +23,8 @@ xdly_buf strobe_late strobe_rc vdd vss sg13g2_buf_1
 
 * latch input pair and tail
 xtail tail strobe_b vdd vdd sg13_lv_pmos w=1u l=0.5u ; starved, so the pair integrates at high gm/id
-xin_p src_p pre_p tail vdd sg13_lv_pmos w=4u l=0.5u ng=2 ; 3 mV sigma
-xin_n src_n pre_n tail vdd sg13_lv_pmos w=4u l=0.5u ng=2
+xin_p src_p pre_p tail vdd sg13_lv_pmos w=8u l=0.5u ng=2 ; 1.6 mV sigma alone, a_vt 2.2 mV um a device, 4 um2
+xin_n src_n pre_n tail vdd sg13_lv_pmos w=8u l=0.5u ng=2
 
 * cross-coupled latch
 xlat_pp lat_p lat_n src_p vdd sg13_lv_pmos w=2u l=0.4u ; long for matching, regeneration has ns to spare
