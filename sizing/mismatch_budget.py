@@ -123,7 +123,7 @@ def main():
         print(f"{group:28s} {trims.std(ddof=1):17.2f} {trims.mean():16.2f} {offsets.std(ddof=1) * 1e6:18.1f}  {errors}")
     for row in results:
         if row["group"] == EVERYTHING:
-            print(f"{EVERYTHING}, seed {row['seed']:2d}: cmp_offset {row['offset'] * 1e3:+.4f} mV, code {row['picked']:2d}, "
+            print(f"{EVERYTHING}, seed {row['seed']:2d}: stored_offset {row['offset'] * 1e3:+.4f} mV, code {row['picked']:2d}, "
                   f"least ripple {row['best']:2d}, error {abs(row['picked'] - row['best'])} lsb, trim {row['trim']:+.2f} lsb")
     total = 0.0
     for source, value in noise_estimate().items():
