@@ -39,7 +39,10 @@ def fundamental_dbm(path):
 def main():
     run = bench.setting()
     cal = bench.calibrate(run)
-    bench.simulate(run, "tone", deck(run, cal.code))
+    # compression is a row on schematic transistors, which carry ng as the merged core does,
+    # and the tone's transient runs about ten times faster on that form
+    merged = bench.merged(run)
+    bench.simulate(merged, "tone", deck(merged, cal.code))
     output = [fundamental_dbm(run.folder / f"tone_{n:02d}.txt") for n in range(len(LEVELS_DBM))]
     figures = {"code_cal": cal.code, "p1db_dbm": measure.compression_point_dbm(LEVELS_DBM, output),
                "gain_small_db": output[0] - LEVELS_DBM[0]}

@@ -141,6 +141,16 @@ def channel(circuit, values, temp):
             raise ValueError(f"{len(found)} devices found for {what}")
         return found[0]
 
+    # magic's netlist lists every finger of a transistor as a device of its own, so a transistor's
+    # conductances and noise are the sums over its fingers
+    def fingers(found, what):
+        if not found:
+            raise ValueError(f"no device found for {what}")
+        return found
+
+    def total(devices, item):
+        return sum(value(device, item) for device in devices)
+
     # capacitance, every device at a signal node
     for device in circuit.touching():
         if device.kind in MOS:
@@ -163,11 +173,11 @@ def channel(circuit, values, temp):
     for number in range(1, STAGES + 1):
         fg, g, src, d = (net[f"{name}{number}"] for name in ("fg", "g", "src", "d"))
         driver = "in" if number == 1 else f"d{number - 1}"
-        follower = only(mos("sg13_lv_pmos", None, fg, g, None), f"the follower of stage {number}")
-        source = only([device for device in mos("sg13_lv_pmos", g, None, None, None) if node(device.nets[1]) is None
-                       and node(device.nets[2]) is None], f"the follower current source of stage {number}")
-        m1 = only(mos("sg13_lv_nmos", d, g, src, None), f"m1 of stage {number}")
-        load = only([device for device in mos("sg13_lv_pmos", d, net["vbp"], "vdd", None)], f"the load of stage {number}")
+        follower = fingers(mos("sg13_lv_pmos", None, fg, g, None), f"the follower of stage {number}")
+        source = fingers([device for device in mos("sg13_lv_pmos", g, None, None, None) if node(device.nets[1]) is None
+                          and node(device.nets[2]) is None], f"the follower current source of stage {number}")
+        m1 = fingers(mos("sg13_lv_nmos", d, g, src, None), f"m1 of stage {number}")
+        load = fingers(mos("sg13_lv_pmos", d, net["vbp"], "vdd", None), f"the load of stage {number}")
         r1 = only([device for device in circuit.devices if device.kind in RESISTORS and set(device.nets[:2]) == {d, g}],
                   f"r1 of stage {number}")
         rb = only([device for device in circuit.devices if device.kind in RESISTORS and fg in device.nets[:2]],
@@ -181,16 +191,16 @@ def channel(circuit, values, temp):
         pair = lambda a, b: caps.pop(frozenset((a, b)), 0.0)
         stages.append(dict(
             cc=pair(driver, f"fg{number}"), rb=value(rb, "r"), c_fg=pair(f"fg{number}", None),
-            gm_f=value(follower, "gm"), g_out=value(follower, "gds") + value(source, "gds"),
+            gm_f=total(follower, "gm"), g_out=total(follower, "gds") + total(source, "gds"),
             cgs_f=pair(f"fg{number}", f"g{number}"), c_g=pair(f"g{number}", None),
-            gm1=value(m1, "gm"), gmb1=value(m1, "gmb"), gds1=value(m1, "gds"),
+            gm1=total(m1, "gm"), gmb1=total(m1, "gmb"), gds1=total(m1, "gds"),
             cgs1=pair(f"g{number}", f"src{number}"), cgd1=pair(f"g{number}", f"d{number}"),
             cds1=pair(f"d{number}", f"src{number}"), r1=value(r1, "r"),
             inductance=value(coil, "l"), r_loss=value(loss, "r"), c_src=pair(f"src{number}", None),
-            g_load=value(load, "gds"), c_d=pair(f"d{number}", None),
-            gm_load=value(load, "gm"), cgd_load=pair(f"d{number}", "vbp"),
-            noise_f=value(follower, "sid"), noise_source=value(source, "sid"),
-            noise_m1=value(m1, "sid"), noise_load=value(load, "sid")))
+            g_load=total(load, "gds"), c_d=pair(f"d{number}", None),
+            gm_load=total(load, "gm"), cgd_load=pair(f"d{number}", "vbp"),
+            noise_f=total(follower, "sid"), noise_source=total(source, "sid"),
+            noise_m1=total(m1, "sid"), noise_load=total(load, "sid")))
 
     termination = [device for device in circuit.devices if device.kind in RESISTORS and "in" in device.nets[:2]
                    and all(node(other) in (None, "in") for other in device.nets[:2])]

@@ -397,12 +397,13 @@ cload out 0 100f
 # drain and source voltages that order the ends: m1 of stage 1 and follower 1 are written
 # with their ends exchanged
 VOLTS = {"xdut.xm1": (0.1, 0.8), "xdut.xf1": (0.8, 0.0), "xdut.xm2": (0.8, 0.1), "xdut.xf2": (0.0, 0.8),
+         "xdut.xm2a": (0.8, 0.1), "xdut.xm2b": (0.1, 0.8),
          "xdut.xs1": (0.8, 1.2), "xdut.xs2": (0.8, 1.2), "xdut.xl1": (0.8, 1.2), "xdut.xl2": (0.8, 1.2),
          "xdut.xdiode": (0.6, 1.2)}
 
 
-def lumped():
-    circuit = parameters.circuit(CHANNEL)
+def lumped(text=CHANNEL):
+    circuit = parameters.circuit(text)
     values = {}
     for path, item in parameters.probes(circuit):
         name = path.rsplit(".", 1)[-1]
@@ -410,7 +411,7 @@ def lumped():
             values[(path, item)] = VOLTS[path][item == "v_source"]
         elif item in ("gm", "gds", "gmb", "sid"):
             # a different value for every device, so a wrong pick shows
-            values[(path, item)] = {"xm1": 0.045, "xm2": 0.046, "xf1": 0.031, "xf2": 0.032, "xs1": 0.002, "xs2": 0.0021,
+            values[(path, item)] = {"xm1": 0.045, "xm2": 0.046, "xm2a": 0.02, "xm2b": 0.026, "xf1": 0.031, "xf2": 0.032, "xs1": 0.002, "xs2": 0.0021,
                                     "xl1": 0.003, "xl2": 0.0031, "xdiode": 0.0005}[name] * {"gm": 1, "gds": 0.1, "gmb": 0.2, "sid": 1e-21}[item]
         elif item == "r":
             values[(path, item)] = {"xrt": 50.0, "xrb1": 62e3, "xrb2": 62e3, "xr1": 101.0, "xr2": 102.0, "ra": 0.45, "rb": 0.45}[name]
@@ -459,8 +460,22 @@ def test_unjoined_capacitance_is_folded_once():
     assert channel.c_in == pytest.approx(3e-15)
 
 
+def test_fingers_of_one_transistor_add():
+    # m1 of stage 2 as two fingers of unequal gm, the second written with its ends exchanged
+    fingers = "xm2a out g2 src2 0 sg13_lv_nmos w=100u l=0.13u\nxm2b src2 g2 out 0 sg13_lv_nmos w=100u l=0.13u\n"
+    circuit, values = lumped(CHANNEL.replace("xm2 out g2 src2 0 sg13_lv_nmos w=200u l=0.13u\n", fingers))
+    two = parameters.channel(circuit, values, 27.0)[0].stages[1]
+    assert two.gm1 == pytest.approx(0.046)
+    assert two.gds1 == pytest.approx(0.0046)
+    assert two.noise_m1 == pytest.approx(0.046e-21)
+    assert two.cgs1 == pytest.approx(180e-15)
+
+
 def test_lumping_fails_on_a_missing_device():
     circuit = parameters.circuit(CHANNEL.replace("xr2 g2 out 0 rppd w=4u l=1.3u\n", ""))
     values = lumped()[1]
+    with pytest.raises(ValueError):
+        parameters.channel(circuit, values, 27.0)
+    circuit = parameters.circuit(CHANNEL.replace("xm2 out g2 src2 0 sg13_lv_nmos w=200u l=0.13u\n", ""))
     with pytest.raises(ValueError):
         parameters.channel(circuit, values, 27.0)
