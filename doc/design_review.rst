@@ -132,3 +132,60 @@ The plan was reviewed before design work started, a second set of cases was work
      - degrades trim_mismatch
      - Both stacks are at 1/10 of a cell, 20 times the first cut. The vb stack is still the largest term (0.99 LSB of trim σ). Sharing one stack with the replica made it worse (1.27 LSB), and doubling both stacks did not show a gain (0.95 LSB), so both were reverted.
      - budget; model over 20 samples (signoff sim model)
+
+The drawn core, the model, the logic and the records were then reviewed as built, with two added runs: the channel at slow_cold on Magic's netlist as extracted, finger by finger, and a deck that compares one M1 with ng = 40 against 40 separate fingers. A second reading of the revised plan by hand added E6 to E9. Figures of the E rows are from Magic's netlist of the drawn core as extracted, with every other block on its schematic, unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 33 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - E1
+     - Each cell's gate sits at a stack's vb + Vsg while its load forces the drain current, so a stack offset splits the load current between M1 and R1, which the replica on its own stack cannot see. Over 20 samples the code error was 0 to 3 LSB with 6 outside.
+     - blocks trim_mismatch
+     - Not fixed yet. A DC servo in each cell that holds V(d) = V(g) is the planned fix, and trim_mismatch stays in signoff/pending until it is built.
+     - model over 20 samples (signoff run)
+   * - E2
+     - The StrongARM's input pair was 4/0.5 µm with 2 fingers, and the offset row read the stored chain's residual, so it could not see the pair.
+     - blocks cmp_offset
+     - The StrongARM pair is 8/0.5 µm (4 µm²) and the preamplifier pair 16/0.5 µm (8 µm²), from the kit's 2.2 mV·µm for one device. cmp_offset_mv is now the comparator cell's own offset at its inputs, and the chain's residual is printed as stored_offset_mv, which the model's search uses.
+     - model over 20 samples prints both (signoff run)
+   * - E3
+     - The kit's PSP gives separate fingers more overlap capacitance than one device with ng, and the channel signed off on the merged form. On Magic's netlist the least-ripple code at slow_cold was 31.
+     - degrades trim_code
+     - The extracted rows are judged on Magic's netlist as extracted. The followers are 80 fingers, L is 0.47 nH and the DAC's unit is 1.0 µA, which put the least-ripple codes between 7 and 23 on that netlist (doc/failures.md). The README gives both forms side by side at tt and slow_cold.
+     - channel at every corner (signoff run); make forms
+   * - E4
+     - .ci/run installed its packages into whatever python3 it found, and Debian's own python3 refuses pip.
+     - blocks the set-up on a stock interpreter
+     - .ci/run makes two virtual environments under build/, one for the project's packages and one on the layout interpreter that adds gdstk, and puts the first on PATH for the benches.
+     - .ci/run with Debian's python3 first on PATH and an empty HOME
+   * - E5
+     - At slow_bcs the search ran to code 31 and the channel took 34.5 mW, which no row judges.
+     - degrades power at a crossing
+     - The datasheet states the greatest supply power over the corners and crossings, with its crossing and code.
+     - crossings print power and both codes (make crossings)
+   * - E6
+     - The replica cannot use the cells' slow servo, because a bit trial moves its current by several LSB within the 70 ns code-settling phase.
+     - blocks trim_code once the cells have servos
+     - Not built yet. The replica gets a fast servo of its own, with the vbr stack as feedforward, together with the cells' servos.
+     - none yet
+   * - E7
+     - The accuracy budget was counted at tt only, while one LSB at slow_cold is half the share of the current, and the decision noise was left out.
+     - degrades trim_mismatch
+     - Not done yet. The mismatch budget is to be run by device group at tt and slow_cold with the servos.
+     - none yet
+   * - E8
+     - In a two-cell mode of a delay select, cell 2's drain would carry the third follower's input.
+     - blocks gd_flat in that mode
+     - The delay select is not built. Note that the follower's input is now about a third smaller (80 fingers).
+     - none yet
+   * - E9
+     - The extracted rows were signed off on a netlist that the project chose after seeing both forms.
+     - blocks trim_code on the specification's netlist
+     - Magic's netlist as extracted signs off every extracted row. The calibration transient alone runs on the same netlist with its fingers merged (the operating point is the same), because at tt and slow_cold both forms give the same calibrated code.
+     - make forms; channel at every corner (signoff run)

@@ -76,7 +76,7 @@ With six straps on each 5 µm finger, g1 carried 237 fF of wiring and out 100 fF
 
 ## Finger-by-finger netlist ten times slower
 
-Magic extracts each finger of a multi-finger transistor as a device of its own, so the core's netlist holds 1,270 transistors, and one calibration transient took over 15 minutes at tt. The parallel fingers are merged into one device each with ng set (layout/fingers.py), as the schematic writes them, and the wiring capacitance is kept whole. The kit's models give a finger-by-finger device about 36% more gate-drain capacitance than the same fingers under ng, so the finger-by-finger netlist read 102 ps at 1 GHz at tt against 87 ps merged, on the first drawn core.
+Magic extracts each finger of a multi-finger transistor as a device of its own, so the core's netlist holds 1,270 transistors, and one calibration transient took over 15 minutes at tt. The parallel fingers are merged into one device each with ng set (layout/fingers.py), as the schematic writes them, and the wiring capacitance is kept whole. The kit's models give a finger-by-finger device about 36% more gate-drain capacitance than the same fingers under ng, so the finger-by-finger netlist read 102 ps at 1 GHz at tt against 87 ps merged, on the first drawn core. Since then the merged form serves only the calibration transient, whose operating point it shares, and every extracted row is judged on Magic's netlist as extracted (the least-ripple code entry below).
 
 ## Model read the drawn ends of a transistor
 
@@ -89,3 +89,23 @@ With L = 0.4 nH the extracted core's delay deviation reached 13.2% at slow_cold,
 ## Model gain high near 3 GHz
 
 The first channel model took the loads' gate line (vbp) as AC ground. Its delay at 2 GHz agreed within 1.7% at every corner, but its gain read about 0.3 dB high near 3 GHz at tt, and in the model records of commit 960728f its least-ripple codes lay 2 to 5 codes below the netlist's (6, 10, 14 and 3 against 8, 13, 19 and 6). Both drains reach vbp through the loads' gate-drain capacitance, and the 1.4 pF decoupling capacitor leaves about 30 Ω there at 3 GHz, so the loads feed part of the drain signal back. The model now carries vbp as a node with the DAC's diode, its decoupling and the loads' transconductance, and its ripple at tt reads 0.13 dB against 0.12 dB from the netlist.
+
+## Least-ripple code off the top of the range on Magic's netlist
+
+The channel had been signed off on the merged netlist. On Magic's netlist as extracted, finger by finger, the least-ripple code moved from 9 to 17 at tt and to 31, the end of the range, at slow_cold (calibration sweeps of the extracted core with L = 0.36 nH). Each finger carries its own overlap capacitance, about 37% more gate-drain capacitance than the same fingers under ng, and the extra roll-off at 3 GHz had to be made up by more peaking from a larger gm1. The largest single load on a drain was the next follower's input through Cc, because the 600 µm follower's gate-drain capacitance goes to ground. Scratch netlists with fingers removed showed that halving the follower brought the tt code to 3, while 20% less M1 or 28% less load moved it by 5 codes or less. The followers now have 80 fingers (400 µm), the replica's follower 20 and the vb and vbr stacks' diodes 8, so the stacks keep the followers' current density.
+
+## Ripple least at code 31 at slow
+
+With the 80-finger followers and L = 0.36 nH the ripple at slow fell to 0.12 dB near code 21, rose, and fell again to 0.10 dB at code 31. Above about 7 mA at 1.08 V and 85 °C the loads leave saturation (vsd 0.36 V against a vdsat of 0.37 V at code 31, operating point of the schematic), and the gain falls evenly at every frequency. L went to 0.47 nH, which gives the same flatness at less current, and the DAC's reference current went from 10 to 8 µA, so one unit is 1.0 µA and code 31 stays below that current at slow. The least-ripple codes then lie between 7 (fast) and 23 (slow_cold).
+
+## Replica gain at the least-ripple code moved with temperature
+
+With a fixed divider ratio no k put the calibrated code within 2 LSB at both slow and slow_cold. The replica gain at the least-ripple code was 1.009 at slow (85 °C) and 0.970 at slow_cold (−40 °C), while one code moves it by only 0.010 to 0.011 at those corners (operating-point sweeps of the replica at every code). The tap leg of the divider is now 89% rppd and 11% rsil. rsil's 3100 ppm/K against rppd's 170 ppm/K gives k a slope of about 320 ppm/K, and k reads 0.994 at tt, 1.016 at slow, 0.976 at slow_cold and 0.970 at fast (a divider deck at each corner).
+
+## Comparator offset row blind to the comparator
+
+The comparator offset row read the residual offset of the offset-stored chain, about 33 µV σ, in which the comparator's own offset is divided by about 40 dB of stored gain. Measured alone at its own inputs, the comparator gave 2.6 mV σ over 20 samples (worst 5.1 mV), because both the preamplifier pair and the StrongARM pair were 2 µm² (about 2.4 mV σ each at its own gates). The model bench now finds the comparator's offset alone, behind the last gain stage's loads and coupling capacitors, and keeps the chain's residual as a figure of its own for the trim search. The preamplifier pair is 8 µm² and the StrongARM pair 4 µm², sized from the kit's 2.2 mV·µm for one device, with the kick capacitors doubled.
+
+## Model parameters on a finger-by-finger netlist
+
+The model's parameter reader expected one device for each follower, M1 and load, as the merged netlist has them, and stopped on Magic's netlist with "80 devices found for the follower of stage 1". It now sums gm, gds and noise over the fingers of each transistor, and the capacitances were already summed by node pair.
