@@ -21,9 +21,9 @@ sizing:
 	$(PYTHON) -m sizing.gmid --corner tt --corner fs --corner slow_cold
 	$(PYTHON) -m sizing.design_point
 
-# corner sweeps that set k, and the crossings, run outside CI
-calsweep:
-	$(PYTHON) -m sizing.calsweep
+# corner sweeps of magic's netlist that set k, and the crossings, run outside CI
+calsweep: extract
+	$(PYTHON) -m sizing.calsweep --extracted build/extracted/core.spice
 
 crossings: extract
 	$(PYTHON) -m sizing.crossings

@@ -15,7 +15,7 @@ The plan was reviewed before design work started, a second set of cases was work
    * - R1
      - The code of least ripple is not the flat code, and the DC replica cannot see the drain capacitance that moves it between corners.
      - blocks trim_code, trim_mismatch
-     - τC could not be held below τL: each drain carries about 0.8 pF, so τC/τL is near 9. The source inductor (now 0.36 nH) was chosen instead so that the peaking of the τC/τL pole pair cancels the input and drain roll-off near mid-range. On the extracted core the least-ripple codes lie between 7 (fast) and 20 (slow_cold), so one k serves every sign-off corner (D2, D8).
+     - τC could not be held below τL: each drain carries about 0.8 pF, so τC/τL is near 9. The source inductor (now 0.47 nH) was chosen instead so that the peaking of the τC/τL pole pair cancels the input and drain roll-off near mid-range. On Magic's netlist as extracted the least-ripple codes lie between 7 (fast) and 23 (slow_cold), and a divider whose ratio rises with temperature serves every sign-off corner (D2, D8, E3).
      - channel prints all 32 ripples and both codes at every corner (signoff sim channel); calsweep; crossings
    * - R2
      - vb near 0 V, so the sink under the stack has no headroom.
@@ -110,12 +110,12 @@ The plan was reviewed before design work started, a second set of cases was work
    * - D8
      - With k at the least-ripple gain the search truncates, and the nominal case lands a code low half the time.
      - blocks trim_code, trim_mismatch
-     - The gain per LSB spans 0.012 to 0.041 over the corners near their least-ripple codes (CI run of afbc30f), so no single k sits half an LSB above the least-ripple gain at every corner. With L = 0.36 nH, k = 1.10 lands the search within one code of the least-ripple code at every sign-off corner, where 1.085 left the fast corner two codes low.
+     - The gain per LSB spans 0.012 to 0.041 over the corners near their least-ripple codes (CI run of afbc30f), so no single k sits half an LSB above the least-ripple gain at every corner. With L = 0.36 nH, k = 1.10 landed the search within one code of the least-ripple code at every sign-off corner of the merged netlist. On Magic's netlist as extracted (E3) the replica's gain at the least-ripple code rises with temperature, so 11% of the tap leg is rsil, and kratio = 0.999 lands every sign-off corner within one code (CI run of cd3bf62).
      - calsweep; model at every corner (signoff sim model)
    * - D9
      - The schematic carried wire loads on d1 and out only, with 0.6 points of margin at slow_cold.
      - blocks gd_flat after extraction
-     - Metal estimates on g1, g2, d1 and out were added before drawing (100 fF on each gate, 120 fF on d1, 60 fF on out), and L was re-centred, which gave 2.6 points of margin at slow_cold on the schematic. On the extracted core the margin was 1.8 points (13.2%) with L = 0.4 nH, and is 2.6 points (12.4%) with L = 0.36 nH and k = 1.10.
+     - Metal estimates on g1, g2, d1 and out were added before drawing (100 fF on each gate, 120 fF on d1, 60 fF on out), and L was re-centred, which gave 2.6 points of margin at slow_cold on the schematic. On the merged netlist the margin was 1.8 points (13.2%) with L = 0.4 nH and 2.6 points (12.4%) with L = 0.36 nH. On Magic's netlist as extracted, with 80-finger followers and L = 0.47 nH, it is 4.7 points (10.3%) in the CI run of cd3bf62.
      - signoff sim channel at every corner
    * - D10
      - A preamplifier gain of 6 leaves the StrongARM's offset at 0.5 mV, and kT/C adds 83 to 91 µV.
@@ -133,7 +133,7 @@ The plan was reviewed before design work started, a second set of cases was work
      - Both stacks are at 1/10 of a cell, 20 times the first cut. The vb stack is still the largest term (0.99 LSB of trim σ). Sharing one stack with the replica made it worse (1.27 LSB), and doubling both stacks did not show a gain (0.95 LSB), so both were reverted.
      - budget; model over 20 samples (signoff sim model)
 
-The drawn core, the model, the logic and the records were then reviewed as built, with two added runs: the channel at slow_cold on Magic's netlist as extracted, finger by finger, and a deck that compares one M1 with ng = 40 against 40 separate fingers. A second reading of the revised plan by hand added E6 to E9. Figures of the E rows are from Magic's netlist of the drawn core as extracted, with every other block on its schematic, unless the row says otherwise.
+The drawn core, the model, the logic and the records were then reviewed as built, with two added runs: the channel at slow_cold on Magic's netlist as extracted, finger by finger, and a deck that compares one M1 with ng = 40 against 40 separate fingers. A second reading of the revised plan by hand added E6 to E9. Figures of the E rows are from Magic's netlist of the drawn core as extracted, with every other block on its schematic, in the CI run of commit cd3bf62, unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -145,14 +145,14 @@ The drawn core, the model, the logic and the records were then reviewed as built
      - Fix, or the reason for none
      - Test or run
    * - E1
-     - Each cell's gate sits at a stack's vb + Vsg while its load forces the drain current, so a stack offset splits the load current between M1 and R1, which the replica on its own stack cannot see. Over 20 samples the code error was 0 to 3 LSB with 6 outside.
+     - Each cell's gate sits at a stack's vb + Vsg while its load forces the drain current, so a stack offset splits the load current between M1 and R1, which the replica on its own stack cannot see. Over 20 samples the code error was 0 to 3 LSB with 6 outside, and is 0 to 6 LSB with 5 outside on the current design.
      - blocks trim_mismatch
      - Not fixed yet. A DC servo in each cell that holds V(d) = V(g) is the planned fix, and trim_mismatch stays in signoff/pending until it is built.
      - model over 20 samples (signoff run)
    * - E2
      - The StrongARM's input pair was 4/0.5 µm with 2 fingers, and the offset row read the stored chain's residual, so it could not see the pair.
      - blocks cmp_offset
-     - The StrongARM pair is 8/0.5 µm (4 µm²) and the preamplifier pair 16/0.5 µm (8 µm²), from the kit's 2.2 mV·µm for one device. cmp_offset_mv is now the comparator cell's own offset at its inputs, and the chain's residual is printed as stored_offset_mv, which the model's search uses.
+     - The StrongARM pair is 8/0.5 µm (4 µm²) and the preamplifier pair 16/0.5 µm (8 µm²), from the kit's 2.2 mV·µm for one device. cmp_offset_mv is now the comparator cell's own offset at its inputs, 1.50 mV σ over 20 samples, and the chain's residual is printed as stored_offset_mv (28 µV σ), which the model's search uses.
      - model over 20 samples prints both (signoff run)
    * - E3
      - The kit's PSP gives separate fingers more overlap capacitance than one device with ng, and the channel signed off on the merged form. On Magic's netlist the least-ripple code at slow_cold was 31.
@@ -167,7 +167,7 @@ The drawn core, the model, the logic and the records were then reviewed as built
    * - E5
      - At slow_bcs the search ran to code 31 and the channel took 34.5 mW, which no row judges.
      - degrades power at a crossing
-     - The datasheet states the greatest supply power over the corners and crossings, with its crossing and code.
+     - The datasheet states the greatest supply power over the corners and crossings, 31.3 mW at slow_bcs with code 31. The search still runs to code 31 there, because the replica's gain never reaches k.
      - crossings print power and both codes (make crossings)
    * - E6
      - The replica cannot use the cells' slow servo, because a bit trial moves its current by several LSB within the 70 ns code-settling phase.

@@ -1,6 +1,6 @@
 # QUEDAL datasheet
 
-QUEDAL is a true-time-delay IP for one element channel of a phased-array receiver on IHP SG13G2. It delays a 0.3 to 3 GHz signal by about 95 ps with a flat group delay and a flat gain. Two first-order voltage-mode all-pass cells, each driven by an AC-coupled PMOS source follower, carry the signal. A calibration loop trims the load current of both cells at power-up, so that each cell stays at its all-pass condition over process, supply and temperature, and then releases the input mute.
+QUEDAL is a true-time-delay IP for one element channel of a phased-array receiver on IHP SG13G2. It delays a 0.3 to 3 GHz signal by about 110 ps with a flat group delay and a flat gain. Two first-order voltage-mode all-pass cells, each driven by an AC-coupled PMOS source follower, carry the signal. A calibration loop trims the load current of both cells at power-up, so that each cell stays at its all-pass condition over process, supply and temperature, and then releases the input mute.
 
 ## Block diagram
 
@@ -28,7 +28,7 @@ with a1 = gm1·R1 − 1, a2 = 1 + gm1·Ro, τL = L·gm1 and τC = Cd·(R1 + Ro).
 |---|---|---|
 | in | input | RF input, terminated in 50 Ω on chip |
 | out | output | delayed output, for a load of up to 100 fF |
-| src1, src2 | analog | source of cell 1 and cell 2, each to an off-core 0.36 nH inductor to vss |
+| src1, src2 | analog | source of cell 1 and cell 2, each to an off-core 0.47 nH inductor to vss |
 | clk | input | calibration clock, 100 MHz |
 | rst_n | input | active-low reset; calibration starts when it is released |
 | done | output | high when calibration has ended and the mute is released |
@@ -44,35 +44,38 @@ with a1 = gm1·R1 − 1, a2 = 1 + gm1·Ro, τL = L·gm1 and τC = Cd·(R1 + Ro).
 | Clock frequency (MHz) | | 100 | |
 | Source impedance (Ω) | | 50 | |
 | Load capacitance at out (fF) | | | 100 |
-| Source inductors L1, L2 (nH), Q of 10 at 2 GHz | | 0.36 | |
+| Source inductors L1, L2 (nH), Q of 10 at 2 GHz | | 0.47 | |
 
 The sign-off corners are tt (typical, 1.2 V, 27 °C), slow (ss, 1.08 V, 85 °C, worst-case passives), slow_cold (ss, 1.08 V, −40 °C, worst-case passives) and fast (ff, 1.32 V, −40 °C, best-case passives).
 
 ## Electrical characteristics
 
-The channel is simulated on Magic's netlist of the drawn core, with every other block on its schematic with estimated wire loads, and the calibration runs on transistors with the logic in the loop out of a supply ramp. Every figure in this table is from the whole sign-off run in the CI run of commit afbc30f (`.ci/run` on a clean clone). signoff labels these figures "on the schematic", because the blocks outside the core have no layout.
+The channel is simulated on Magic's netlist of the drawn core as extracted, finger by finger, with every other block on its schematic with estimated wire loads, and the calibration runs on transistors with the logic in the loop out of a supply ramp. The calibration transient alone runs on the same netlist with the core's fingers merged into ng devices, which has the same operating point and calibrates to the same code at tt and slow_cold (README, Netlist form). Every figure in this table is from the whole sign-off run in the CI run of commit cd3bf62 (`.ci/run` on a clean clone). signoff labels these figures "on the schematic", because the blocks outside the core have no layout.
 
 | Characteristic | Limit | tt | slow | slow_cold | fast |
 |---|---|---|---|---|---|
-| Group delay at 1 GHz (ps) | ≥ 50 | 91.0 | 92.7 | 91.4 | 90.8 |
-| Group-delay deviation from 1 GHz, 0.3 to 3 GHz (%) | ≤ 15 | 9.1 | 10.3 | 12.4 | 6.4 |
-| Group-delay deviation, 0.3 to 4 GHz (%), stretch | ≤ 15 | 12.0 | 13.5 | **16.0** | 8.2 |
-| Gain ripple, 0.3 to 3 GHz, calibrated code (dB) | ≤ 1.5 | 0.11 | 0.16 | 0.14 | 0.13 |
-| Gain ripple at the power-up code 16 (dB) | printed | 0.45 | 0.15 | 0.30 | 0.58 |
-| Calibrated code | | 9 | 13 | 21 | 6 |
-| Calibrated code against the least-ripple code (LSB) | ≤ 2 | 0 | 1 | 1 | 1 |
+| Group delay at 1 GHz (ps) | ≥ 50 | 109.9 | 109.1 | 110.3 | 110.5 |
+| Group-delay deviation from 1 GHz, 0.3 to 3 GHz (%) | ≤ 15 | 7.2 | 11.1 | 10.3 | 3.4 |
+| Group-delay deviation, 0.3 to 4 GHz (%), stretch | ≤ 15 | 7.8 | 12.9 | 11.1 | 3.4 |
+| Gain ripple, 0.3 to 3 GHz, calibrated code (dB) | ≤ 1.5 | 0.14 | 0.18 | 0.18 | 0.14 |
+| Gain ripple at the power-up code 16 (dB) | printed | 0.39 | 0.18 | 0.45 | 0.51 |
+| Gain at 1 GHz, calibrated code (dB) | | −1.4 | −0.5 | −1.4 | −2.7 |
+| Calibrated code | | 10 | 18 | 23 | 6 |
+| Calibrated code against the least-ripple code (LSB) | ≤ 2 | 0 | 1 | 0 | 1 |
 | Clock cycles from reset release to done | ≤ 64 | 63 | 63 | 63 | 63 |
-| Input 1-dB compression at 2 GHz (dBm) | ≥ −15 | −8.7 | −8.6 | −11.5 | −8.9 |
-| Input-referred noise at 2 GHz (nV/rtHz) | ≤ 4 (stretch 3) | | 3.54 | | |
-| Supply power, calibrated, clock running (mW) | ≤ 22 | 20.3 | | | |
-| Phase margin of each R1 loop (deg) | ≥ 45 | 180 | 180 | 165 | 180 |
+| Input 1-dB compression at 2 GHz (dBm) | ≥ −15 | −8.1 | −8.1 | −10.7 | −8.6 |
+| Input-referred noise at 2 GHz (nV/rtHz) | ≤ 4 (stretch 3) | | 3.81 | | |
+| Supply power, calibrated, clock running (mW) | ≤ 22 at tt | 18.9 | 19.6 | 13.3 | 18.6 |
+| Phase margin of each R1 loop (deg) | ≥ 45 | 180 | 180 | 149 | 180 |
 | Reference current after a supply ramp (µA) | ≥ 5 | 12.1 | 12.2 | 7.4 | 11.7 |
 
-Over 20 fixed-seed mismatch samples at tt, the comparator's input offset has a sigma of 33 µV against a limit of 2 mV. The code error over the same samples is 0 to 3 LSB, with 6 of 20 samples outside the 2 LSB limit, so the trim_mismatch row is not met (see Open items). A phase margin of 180° means that the loop gain never reaches unity. The loop bench opens R1 in the cells' schematic, because the drawn core joins R1 to the gate inside it. The noise figure is taken from .noise at the calibrated code, because ngspice has no periodic noise analysis, so it leaves out any noise that the clock folds in.
+The power row is judged at tt only. The greatest supply power over the sign-off corners and the crossings of the specification's ranges is 31.3 mW, at slow_bcs (ss, best-case passives, 1.08 V, 85 °C) with code 31, where the replica's gain never reaches k and the search runs to the top of the range (doc/crossings.md, `make crossings` on commit 58e73f9). An integrator should budget that figure.
+
+Over 20 fixed-seed mismatch samples at tt, the comparator cell (preamplifier and StrongARM) has an input offset sigma of 1.50 mV at its own inputs, against a limit of 2 mV, and the offset-stored chain ahead of it leaves a residual of 28 µV sigma. The code error over the same samples is 0 to 6 LSB, with 5 of 20 samples outside the 2 LSB limit, so the trim_mismatch row is not met (see Open items). A phase margin of 180° means that the loop gain never reaches unity. The loop bench opens R1 in the cells' schematic, because the drawn core joins R1 to the gate inside it. The noise figure is taken from .noise at the calibrated code, because ngspice has no periodic noise analysis, so it leaves out any noise that the clock folds in. The compression tone runs on the merged form of the core's netlist, which carries ng as the schematic does.
 
 ![gain and group delay](response.png)
 
-Gain from the pin to the output and group delay at the calibrated code of each corner. The shaded band is 0.3 to 3 GHz. This and the other two curves are generated by `python3 doc/curves.py build/signoff/quedal doc` from the run folders of the same CI run.
+Gain from the pin to the output and group delay at the calibrated code of each corner. The shaded band is 0.3 to 3 GHz. This and the other two curves are generated by `python3 doc/curves.py build/signoff/quedal doc` from the run folders of the CI run of commit cd3bf62.
 
 ![ripple against code](ripple.png)
 
@@ -84,30 +87,30 @@ quedal/model.py holds the cells' closed form above and a nodal model of the whol
 
 | Figure | Source | tt | slow | slow_cold | fast |
 |---|---|---|---|---|---|
-| Least-ripple code | netlist | 9 | 14 | 20 | 7 |
-| Group delay at 2 GHz (ps) | netlist | 94.8 | 96.5 | 97.2 | 92.7 |
-| Group delay at 2 GHz (ps) | model | 95.9 | 98.3 | 98.5 | 93.3 |
-| Model error at 2 GHz (%), limit 5 | model | 1.2 | 1.8 | 1.4 | 0.7 |
-| Group delay at 1 GHz (ps) | netlist | 91.0 | 91.9 | 92.0 | 89.5 |
-| Group delay at 1 GHz (ps) | model | 91.5 | 92.9 | 92.6 | 89.5 |
-| Delay deviation, 0.3 to 3 GHz (%) | netlist | 9.1 | 11.1 | 11.7 | 8.0 |
-| Delay deviation, 0.3 to 3 GHz (%) | model | 10.7 | 12.8 | 13.5 | 9.5 |
-| Gain ripple, 0.3 to 3 GHz (dB) | netlist | 0.11 | 0.12 | 0.13 | 0.08 |
-| Gain ripple, 0.3 to 3 GHz (dB) | model | 0.12 | 0.13 | 0.16 | 0.14 |
-| Input-referred noise at 2 GHz (nV/rtHz) | netlist (.noise) | 3.18 | 3.46 | 2.89 | 2.73 |
-| Input-referred noise at 2 GHz (nV/rtHz) | model | 3.16 | 3.45 | 2.89 | 2.71 |
-| Group delay at 2 GHz, bare closed form (ps) | model | 48.3 | 49.0 | 47.3 | 47.9 |
-| gm1 (mS) | operating point | 46.1 | 46.7 | 45.4 | 48.6 |
-| Follower output resistance Ro (Ω) | operating point | 29.4 | 32.7 | 35.3 | 26.0 |
-| Cell 1 drain capacitance to ground (fF) | operating point and extraction | 175 | 189 | 184 | 162 |
+| Least-ripple code | netlist | 10 | 17 | 23 | 7 |
+| Group delay at 2 GHz (ps) | netlist | 114.0 | 115.4 | 116.3 | 112.0 |
+| Group delay at 2 GHz (ps) | model | 116.0 | 118.2 | 118.4 | 113.5 |
+| Model error at 2 GHz (%), limit 5 | model | 1.8 | 2.4 | 1.9 | 1.4 |
+| Group delay at 1 GHz (ps) | netlist | 109.9 | 109.8 | 110.3 | 109.0 |
+| Group delay at 1 GHz (ps) | model | 111.0 | 111.4 | 111.4 | 109.7 |
+| Delay deviation, 0.3 to 3 GHz (%) | netlist | 7.2 | 10.4 | 10.3 | 5.1 |
+| Delay deviation, 0.3 to 3 GHz (%) | model | 9.0 | 12.4 | 12.2 | 6.8 |
+| Gain ripple, 0.3 to 3 GHz (dB) | netlist | 0.14 | 0.16 | 0.18 | 0.11 |
+| Gain ripple, 0.3 to 3 GHz (dB) | model | 0.18 | 0.21 | 0.21 | 0.18 |
+| Input-referred noise at 2 GHz (nV/rtHz) | netlist (.noise) | 3.70 | 3.88 | 3.36 | 3.31 |
+| Input-referred noise at 2 GHz (nV/rtHz) | model | 3.56 | 3.73 | 3.24 | 3.19 |
+| Group delay at 2 GHz, bare closed form (ps) | model | 55.1 | 55.2 | 53.1 | 55.1 |
+| gm1 (mS) | operating point | 43.0 | 45.5 | 43.2 | 43.4 |
+| Follower output resistance Ro (Ω) | operating point | 34.2 | 37.8 | 41.4 | 30.5 |
+| Cell 1 drain capacitance to ground (fF) | operating point and extraction | 185 | 201 | 194 | 171 |
 
-Every figure of this table is from the model bench in the same CI run of commit afbc30f. Its netlist figures come from an .ac at the least-ripple code of the bench's own 55-point sweep, so they differ slightly from the channel bench's figures at the calibrated code above. The bare closed form, with only gm1, R1, Ro, the drain capacitance and L, gives about half the delay, because M1's gate-source capacitance and the gate node's capacitance carry most of it.
+Every figure of this table is from the model bench in the same CI run of commit cd3bf62, on Magic's netlist as extracted, where each transistor's conductances and noise are summed over its fingers. Its netlist figures come from an .ac at the least-ripple code of the bench's own 55-point sweep, so they can differ slightly from the channel bench's figures at the calibrated code above. The bare closed form, with only gm1, R1, Ro, the drain capacitance and L, gives about half the delay, because M1's gate-source capacitance and the gate node's capacitance carry most of it. The model's noise reads 3 to 4% below .noise on this netlist.
 
 ![model against netlist](model_agreement.png)
 
-Group delay of the netlist (solid) and of the model (dashed) at the least-ripple code. The model holds within 2% up to 3 GHz and reads up to 4 ps high above it. Adding the transistors' non-reciprocal capacitances to the model did not close this gap (a scratch computation at tt, not kept).
+Group delay of the netlist (solid) and of the model (dashed) at the least-ripple code. The model holds within 4% up to 3 GHz and reads up to 5 ps high above it. Adding the transistors' non-reciprocal capacitances to the model did not close this gap (a scratch computation at tt, not kept).
 
-At 2 GHz the model shares the input-referred noise power at tt as follows: the two loads 30%, the two M1 devices 20%, the two R1 resistors 19%, the two followers 17%, the followers' current sources 10%, the termination 2%, and the loads' gate line and the inductors' loss 1% together.
+At 2 GHz the model shares the input-referred noise power at tt as follows: the two loads 32%, the two M1 devices 21%, the two R1 resistors 20%, the two followers 17%, the followers' current sources 6%, the termination 2%, and the loads' gate line and the inductors' loss 1.5% together.
 
 The records that are too long for CI use the model (`make model-records`, doc/model_records.md): ripple and delay at all 32 codes at each corner and crossing, and the trim error of 200 draws from the mismatch spread of the model bench. The model's least-ripple code lies within one code of the netlist's at every corner and crossing but slow_bcs, where the netlist's ripple stays within 0.01 dB of its least over most of the range. Of the 200 draws, 92% lie within 2 LSB, and the worst is 4 LSB.
 
@@ -120,9 +123,9 @@ The records that are too long for CI use the model (`make model-records`, doc/mo
 | Cycles per bit | 12 (code settling 7, release 1, step 2, strobe 1, latch 1) |
 | Reset release to done | 63 cycles (630 ns) |
 | Power-up code | 16 |
-| DAC | 8 + 3·code units of 1.25 µA at tt |
+| DAC | 8 + 3·code units of 1.0 µA at tt |
 | Replica step | 45 mV, from 12 µA in a 3.8 kΩ rppd ladder |
-| Divider ratio k | 1.10 |
+| Divider ratio k | 0.994 at tt, about +320 ppm/K (tap leg 11% rsil) |
 | Offset-stored gain ahead of the comparator | three stages, 45 dB |
 
 The power-up sequence is:
@@ -136,7 +139,7 @@ The calibration logic is checked by a self-checking testbench in Icarus Verilog 
 
 ## Layout
 
-The followers, cells, replica and DAC form one drawn core of 30,970 µm² (`make layout`). In the same CI run (`signoff run signoff/core.toml`) it has no DRC error, matches its schematic in LVS, and its extracted netlist gives 98.6 ps (tt), 104.6 ps (slow) and 95.7 ps (fast) of group delay at 1 GHz at code 16 with bench bias and 0.36 nH inductors (limit 50 ps). The inductors, the termination, the reference, the calibration network, the comparator and the logic are not drawn.
+The followers, cells, replica and DAC form one drawn core of 30,688 µm² (`make layout`). In the same CI run (`signoff run signoff/core.toml`) it has no DRC error, matches its schematic in LVS, and its extracted netlist gives 102.8 ps (tt), 107.8 ps (slow) and 101.2 ps (fast) of group delay at 1 GHz at code 16 with bench bias and 0.47 nH inductors (limit 50 ps). The inductors, the termination, the reference, the calibration network, the comparator and the logic are not drawn.
 
 ![core layout](core_layout.png)
 
@@ -144,8 +147,8 @@ The followers, cells, replica and DAC form one drawn core of 30,970 µm² (`make
 
 | Item | Status |
 |---|---|
-| trim_mismatch | 3 LSB worst of 20 mismatch samples at tt, 6 of 20 outside the 2 LSB limit; five attempts are recorded in doc/attempts/trim_mismatch.md |
-| 0.3 to 4 GHz delay deviation (stretch) | 16.0% at slow_cold (limit 15%), met at the other corners; three attempts in doc/attempts/gd_flat_4g.md |
-| 3 nV/rtHz noise (stretch) | 3.54 nV/rtHz at slow; analysis in doc/attempts/noise_3nv.md |
+| trim_mismatch | 6 LSB worst of 20 mismatch samples at tt, 5 of 20 outside the 2 LSB limit (CI run of cd3bf62); attempts are recorded in doc/attempts/trim_mismatch.md |
+| 3 nV/rtHz noise (stretch) | 3.81 nV/rtHz at slow; analysis in doc/attempts/noise_3nv.md |
+| trim_code at four crossings | fs 11, slow_bcs 26, fast_hot 5 and slow_cold with 0.9 L 3 LSB (doc/crossings.md) |
 
-The crossings of the specification's ranges (doc/crossings.md) all land within 2 LSB, but at slow_bcs the calibration runs to code 31 and 34.5 mW, where the ripple is least by a few hundredths of a dB. signoff/pending lists the open rows, and only a sign-off run that ends in SIGNOFF PASS signs the IP off.
+Every crossing calibrates and keeps its ripple below 0.42 dB and its delay deviation below 12.2%. signoff/pending lists the open rows, and only a sign-off run that ends in SIGNOFF PASS signs the IP off.

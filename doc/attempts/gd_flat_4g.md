@@ -14,6 +14,10 @@ A smaller L leaves less of that peaking. The deviation was 9.8% (tt), 13.5% (slo
 
 k was raised so that every sign-off corner lands within one code of its least-ripple code. The code errors are 0 (tt), 1 (slow), 1 (slow_cold) and 1 (fast) LSB. The deviation is 12.0% (tt), 13.5% (slow), 16.0% (slow_cold) and 8.2% (fast). At slow_cold the calibration now picks code 21, one above the least-ripple code 20, where the deviation was 14.9% in attempt 2.
 
-## Where it stands
+## Attempt 4: Magic's netlist as extracted, L = 0.47 nH
+
+The extracted rows moved to Magic's netlist as extracted, finger by finger, and the design was re-centred on it with 80-finger followers, L = 0.47 nH, a DAC unit of 1.0 µA and a divider whose ratio rises with temperature (doc/failures.md). The deviation over 0.3 to 4 GHz is 7.8% (tt), 12.9% (slow), 11.1% (slow_cold) and 3.4% (fast) in the CI run of commit cd3bf62, so the row is met at every corner. The smaller followers take capacitance off the drains, so the least-ripple point needs less peaking from L and gm1.
+
+## Where it stood after attempt 3
 
 Attempt 3 is the committed design, because the binding trim_code row keeps one code of margin there, and the stretch row is missed by 1.0 point at slow_cold only. A deviation below 15% at slow_cold needs the calibration to land on the least-ripple code or below it there, which the spread of the replica's gain per code (0.013 at slow_cold against 0.05 at fast) does not allow with one k.

@@ -35,4 +35,6 @@ For margin on the delay deviation, L was cut to 0.36 nH and k raised to 1.10, wh
 
 ## Where it stands
 
-The row stays open at 3 LSB (attempt 5, which is the committed design). The largest term is the offset of the vb stack, which drives a DC current through R1 in both cells. It moves their least-ripple code, and the DC replica cannot see it. The way forward is to remove that current at its cause, for example with a slow servo that nulls the DC voltage across each R1, rather than with more area in the stack.
+The design has since moved to Magic's netlist as extracted, finger by finger, where every finger draws its own mismatch, and was re-centred on it with 80-finger followers, L = 0.47 nH, a DAC unit of 1.0 µA and a divider whose ratio rises with temperature (doc/failures.md). That change was not aimed at this row, so it is not counted as an attempt. In the CI run of commit cd3bf62 the 20 samples give code errors from 0 to 6 LSB, with 5 outside 2 LSB. The samples' least-ripple code spreads from 8 to 14 while the searched code stays between 7 and 11, the same pattern as in attempts 2 and 5. The comparator cell's own offset (1.50 mV sigma) is now a figure of its own, and the search uses the stored chain's residual (28 µV sigma).
+
+After attempt 5 the row stood at 3 LSB. The largest term is the offset of the vb stack, which drives a DC current through R1 in both cells. It moves their least-ripple code, and the DC replica cannot see it. The way forward is to remove that current at its cause, for example with a slow servo that nulls the DC voltage across each R1, rather than with more area in the stack.
