@@ -71,7 +71,7 @@ Both forms calibrate to the same code at both corners, and every calibration end
 | DAC | 8 + 3·code units of 1.0 µA at tt |
 | Divider ratio k | 0.994 at tt, rising about 320 ppm/K |
 
-The replica's gain at the least-ripple code rises with temperature on the slow corners, from 0.970 at slow_cold to 1.009 at slow, while one code moves it by only 0.010 to 0.011 there, so no fixed ratio serves both. 11% of the divider's tap leg is rsil (3100 ppm/K against rppd's 170 ppm/K), and the model bench of the CI run of cd3bf62 reads k as 0.994 (tt), 1.015 (slow), 0.976 (slow_cold) and 0.970 (fast). Near the least-ripple codes one code moves the comparator input by 0.29 mV (slow_cold) to 1.44 mV (fast) in the same run.
+k is taken from `make calsweep` (32-code sweeps of Magic's netlist, commit 70bf486). The replica's gain at the least-ripple code is 0.991 at tt (code 10), 1.009 at slow (17), 0.970 at slow_cold (23) and 0.985 at fast (7), and one code moves it by 0.010 (slow and slow_cold) to 0.035 (fast). It rises with temperature on the slow corners, while one code there moves it by only a quarter of that rise, so no fixed ratio serves both. 11% of the divider's tap leg is rsil (3100 ppm/K against rppd's 170 ppm/K), and the model bench of the CI run of cd3bf62 reads k as 0.994 (tt), 1.015 (slow), 0.976 (slow_cold) and 0.970 (fast). Near the least-ripple codes one code moves the comparator input by 0.29 mV (slow_cold) to 1.44 mV (fast) in the same run.
 
 ### Mismatch budget
 

@@ -112,7 +112,7 @@ Group delay of the netlist (solid) and of the model (dashed) at the least-ripple
 
 At 2 GHz the model shares the input-referred noise power at tt as follows: the two loads 32%, the two M1 devices 21%, the two R1 resistors 20%, the two followers 17%, the followers' current sources 6%, the termination 2%, and the loads' gate line and the inductors' loss 1.5% together.
 
-The records that are too long for CI use the model (`make model-records`, doc/model_records.md): ripple and delay at all 32 codes at each corner and crossing, and the trim error of 200 draws from the mismatch spread of the model bench. The model's least-ripple code lies within one code of the netlist's at every corner and crossing but slow_bcs, where the netlist's ripple stays within 0.01 dB of its least over most of the range. Of the 200 draws, 92% lie within 2 LSB, and the worst is 4 LSB.
+The records that are too long for CI use the model (`make model-records`, doc/model_records.md): ripple and delay at all 32 codes at each corner and crossing, and the trim error of 200 draws from the mismatch spread of the model bench. In the records made on commit 70bf486, the model's least-ripple code lies within one code of the netlist's at every corner and crossing, one code below it everywhere but fs. Of the 200 draws, 80.5% lie within 2 LSB, and the worst is 6 LSB.
 
 ## Calibration
 
