@@ -51,7 +51,7 @@ layout-png: layout
 # magic's netlist of the core, and the same with its fingers merged for the comparison of the two forms
 extract: layout
 	signoff extract signoff/core.toml core
-	$(PYTHON) -m layout.fingers build/extracted/core.spice build/extracted/core_merged.spice
+	$(PYTHON) -m quedal.fingers build/extracted/core.spice build/extracted/core_merged.spice
 
 rules: layout
 	$(PYTHON) -m layout.rules build/gds/core.gds

@@ -1,7 +1,57 @@
-"""Channel bench: calibration with the logic in the loop, then the response at the chosen code and at all 32."""
+"""Channel bench: calibration with the logic in the loop, then the response at the chosen code and at all 32,
+and the settling of the cells' servos after done."""
 import sys
 
+import numpy as np
+
 from quedal import bench, measure
+
+# the servos start settled at the power-up code, and done steps the code to the calibrated one
+SETTLE_US = 30.0
+SETTLE_SAMPLES = 60
+SETTLE_PCT = 1.0
+SERVO_NODES = ("xdut.vs1", "xdut.vs2")
+
+
+def settle_deck(run, start, final):
+    """A transient of the servos' outputs after the code steps from start to final."""
+    instance = bench.channel_instance()
+    for b in range(bench.CODE_BITS):
+        low, high = [run.vdd if (code >> b) & 1 else 0 for code in (start, final)]
+        instance = instance.replace(f"vbit{b} bit{b} 0 dc 0", f"vbit{b} bit{b} 0 pwl(0 {low} 10n {low} 10.1n {high})")
+    waves = " ".join(f"v({node})" for node in SERVO_NODES)
+    control = [f"tran 20n {SETTLE_US}u 0 20n", f"linearize {waves}", "set wr_singlescale", f"wrdata settle.txt {waves}"]
+    return bench.preamble(run, "servo settling after done") + instance + bench.driven(control)
+
+
+def delay_deck(run, code, levels):
+    """The delay at 1 GHz with the servos' outputs forced to each sampled level."""
+    control = bench.set_code(code, run.vdd)
+    for number, level in enumerate(levels):
+        control += [f"alter vforce{k + 1} dc = {value}" for k, value in enumerate(level)]
+        control += ["ac lin 3 0.99e9 1.01e9", "let h = v(out)/v(in)", f"wrdata delay_{number:03d}.txt cph(h)", "destroy all"]
+    force = "".join(f"vforce{k + 1} force{k + 1} 0 dc 0\nrforce{k + 1} force{k + 1} {node} 1\n" for k, node in enumerate(SERVO_NODES))
+    return bench.preamble(run, "delay at 1 ghz with the servos forced") + bench.channel_instance() + force + bench.driven(control)
+
+
+def settling_us(run, final):
+    merged = bench.merged(run)
+    bench.simulate(merged, "settle", settle_deck(merged, bench.POWER_UP_CODE, final))
+    data = np.loadtxt(run.folder / "settle.txt", ndmin=2)
+    if data.shape[1] != 1 + len(SERVO_NODES) or data.shape[0] < SETTLE_SAMPLES:
+        raise RuntimeError(f"settle.txt has shape {data.shape}")
+    time, levels = data[:, 0], data[:, 1:]
+    picks = np.unique(np.searchsorted(time, np.geomspace(time[-1] / 1000, time[-1], SETTLE_SAMPLES)).clip(0, len(time) - 1))
+    bench.simulate(run, "delay", delay_deck(run, final, levels[picks]))
+    delays = []
+    for number in range(len(picks)):
+        freq, (phase,) = bench.table(run.folder / f"delay_{number:03d}.txt", 1)
+        delays.append(measure.at(freq, measure.group_delay(freq, phase), 1e9))
+    error = np.abs(np.array(delays) / delays[-1] - 1) * 100
+    outside = np.nonzero(error > SETTLE_PCT)[0]
+    if len(outside) and outside[-1] >= len(picks) - 3:
+        raise RuntimeError(f"the delay at 1 GHz is still {error[outside[-1]]:.2f}% off near the end of the {SETTLE_US} us run")
+    return 0.0 if len(outside) == 0 else float(time[picks[outside[-1] + 1]] * 1e6)
 
 
 def main():
@@ -31,6 +81,7 @@ def main():
         "cal_cycles": cal.cycles,
         "cal_done": cal.done,
         "power_mw": cal.power_mw,
+        "servo_settle_us": settling_us(run, cal.code),
     }
     figures |= {f"ripple_code_{code:02d}_db": value for code, value in ripple.items()}
     bench.report(figures)

@@ -2,7 +2,7 @@ core alone: group delay of the two cells at 1 GHz and its spread to 3 GHz, mid c
 .options method=gear reltol=1e-4
 
 vsupply vdd 0 {vdd}
-xcore in fg1 out src1 src2 g1 g2 d1 rstep d_r code4 code3 code2 code1 code0 vb vbpf ibias ivb ivbr vdd 0 core
+xcore in fg1 out src1 src2 g1 g2 d1 vs1 vs2 rstep d_r hold held vbr code4 code3 code2 code1 code0 vbpf ibias ivb ivbr vdd 0 core
 
 * 50 ohm source into the 50 ohm termination
 vin source 0 dc 0 ac 1
@@ -22,17 +22,17 @@ iibias vdd ibias 10u
 ivbpf vbpf 0 24u
 xvbpf vbpf vbpf vdd vdd sg13_lv_pmos w=4u l=0.3u ng=2
 
-* vb stack: m1 and follower at 1/10, fed by the dac copy and 17 follower units
-xvbn ivb ivb 0 0 sg13_lv_nmos w=20u l=0.13u ng=4
-ivbfeed vdd ivb 204u
-xvbp vb vb ivb ivb sg13_lv_pmos w=40u l=0.13u ng=8
-ivbsink vb 0 204u
-
-* the same stack for the replica, whose follower gate sits on it
+* vbr stack: m1 and follower at 1/10, fed by the dac copy and 17 follower units
 xvbrn ivbr ivbr 0 0 sg13_lv_nmos w=20u l=0.13u ng=4
 ivbrfeed vdd ivbr 204u
-xvbrp rstep rstep ivbr ivbr sg13_lv_pmos w=40u l=0.13u ng=8
-ivbrsink rstep 0 204u
+xvbrp vbr vbr ivbr ivbr sg13_lv_pmos w=40u l=0.13u ng=8
+* the sink also takes the replica servo's drive, about 48 uA
+ivbrsink vbr 0 252u
+* the calibration network's step resistor, 3.8 kohm, carrying no current here
+xrstep rstep vbr 0 rppd w=2u l=28.8u
+
+* replica servo tracking
+vhold hold 0 0
 
 * source inductors, 0.47 nH with q = 10 at 2 GHz and their winding capacitance
 lsrc1 src1 loss1 0.47n

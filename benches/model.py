@@ -37,17 +37,15 @@ NOISE_HZ = 2e9
 
 def channel_deck(run):
     """Replica and divider levels with the step off and on, and the response, at each code."""
-    control = []
+    control = bench.hold_at(bench.POWER_UP_CODE, run.vdd)
     for code in range(model.CODES):
-        control += bench.set_code(code, run.vdd)
-        control += ["alter vstep dc = 0", "op",
-                    f"echo level {code} off $&v(xdut.rstep) $&v(xdut.d_r) $&v(xdut.xcal.tap)"]
+        off = [f"echo level {code} off $&v(xdut.rstep) $&v(xdut.d_r) $&v(xdut.xcal.tap)"]
         if code == BIAS_CODE:
-            control += ["echo bias $&v(xdut.vbpf) $&v(xdut.vbr) $&v(xdut.d_r)"]
-        control += [f"ac lin {SWEEP['points']} {SWEEP['start']} {SWEEP['stop']}", "let h = v(out)/v(in)",
-                    f"wrdata response_{code:02d}.txt mag(h) cph(h)", "destroy all",
-                    f"alter vstep dc = {run.vdd}", "op",
-                    f"echo level {code} on $&v(xdut.rstep) $&v(xdut.d_r) $&v(xdut.xcal.tap)", "destroy all"]
+            off += ["echo bias $&v(xdut.vbpf) $&v(xdut.vbr) $&v(xdut.d_r)"]
+        off += [f"ac lin {SWEEP['points']} {SWEEP['start']} {SWEEP['stop']}", "let h = v(out)/v(in)",
+                f"wrdata response_{code:02d}.txt mag(h) cph(h)"]
+        on = [f"echo level {code} on $&v(xdut.rstep) $&v(xdut.d_r) $&v(xdut.xcal.tap)"]
+        control += bench.set_code(code, run.vdd) + bench.replica_step(run.vdd, off, on)
     return (bench.preamble(run, "model bench: replica steps and code sweep") + bench.channel_instance(stepped=True)
             + bench.driven(control))
 

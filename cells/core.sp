@@ -1,10 +1,13 @@
-* drawn core: two followers and cells, replica and trim dac
+* drawn core: two followers and cells with their servos, replica with its servo, and trim dac
 * g1, g2 and d1 are ports so that the level above can carry their wire loads until extraction
-.subckt core in fg1 out src1 src2 g1 g2 d1 rstep d_r code4 code3 code2 code1 code0 vb vbpf ibias ivb ivbr vdd vss
-xfol1 in fg1 g1 vb vbpf vdd vss follower
+.subckt core in fg1 out src1 src2 g1 g2 d1 vs1 vs2 rstep d_r hold held vbr code4 code3 code2 code1 code0 vbpf ibias ivb ivbr vdd vss
+xfol1 in fg1 g1 vs1 vbpf vdd vss follower
 xcell1 g1 g1 d1 src1 vbp vdd vss apcell
-xfol2 d1 fg2 g2 vb vbpf vdd vss follower
+xservo1 d1 g1 vs1 ibias vdd vss servo
+xfol2 d1 fg2 g2 vs2 vbpf vdd vss follower
 xcell2 g2 g2 out src2 vbp vdd vss apcell
-xrep rstep d_r vbpf vbp vdd vss replica
+xservo2 out g2 vs2 ibias vdd vss servo
+xrep rstep d_r g_r vbpf vbp vdd vss replica
+xservor d_r g_r hold held vbr ibias vdd vss replica_servo
 xdac code4 code3 code2 code1 code0 ibias vbp ivb ivbr vdd vss trimdac
 .ends core

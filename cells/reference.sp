@@ -63,13 +63,14 @@ xvbr_ndiode ivbr ivbr vss vss sg13_lv_nmos w=20u l=0.13u ng=4
 xvbr_pdiode vbr vbr ivbr ivbr sg13_lv_pmos w=40u l=0.13u ng=8
 
 * vbr sink
-* takes the feed plus the calibration unit. without the fixed share that unit held vbr near vdd after a slow ramp.
+* takes the feed, the calibration unit and the replica servo's drive at the centre of its range.
+* without the fixed share the calibration unit held vbr near vdd after a slow ramp.
 xvbr_ref_feed vbr_ref_top vbpf vdd vdd sg13_lv_pmos w=2u l=0.3u
 xvbr_ref_level vbr_ref vbr_ref vbr_ref_top vbr_ref_top sg13_lv_pmos w=3.6u l=0.13u
 xvbr_ref vbr_ref vbr_sink_gate vss vss sg13_lv_nmos w=10u l=0.5u ng=5
-xvbr_sink vbr vbr_sink_gate vss vss sg13_lv_nmos w=180u l=0.5u ng=90 $ 18 units, feed and calibration unit
+xvbr_sink vbr vbr_sink_gate vss vss sg13_lv_nmos w=220u l=0.5u ng=110 $ 22 units: feed, calibration unit, servo's four
 xvbr_ref_fixed vbr_ref nbias vss vss sg13_lv_nmos w=3.5u l=2u ng=5
-xvbr_sink_fixed vbr nbias vss vss sg13_lv_nmos w=63u l=2u ng=90
+xvbr_sink_fixed vbr nbias vss vss sg13_lv_nmos w=77u l=2u ng=110
 xvbr_tail vbr_tail pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=4
 xvbr_input_ref vbr_mirror vbr_ref vbr_tail vbr_tail sg13_lv_pmos w=4u l=0.13u
 xvbr_input vbr_sink_gate vbr vbr_tail vbr_tail sg13_lv_pmos w=4u l=0.13u

@@ -1,6 +1,6 @@
 * dc replica of one follower and cell at 1/4 current
 * every device keeps the cell's finger width and length, so the ratios hold over corners
-.subckt replica step d_r vbpf vbp vdd vss
+.subckt replica step d_r g_r vbpf vbp vdd vss
 * follower, 20 of the main follower's 80 fingers
 xmf vss step g_r g_r sg13_lv_pmos w=100u l=0.13u ng=20
 * 42 units of the vbpf mirror against 167 in the main follower

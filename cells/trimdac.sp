@@ -1,10 +1,10 @@
 * 5-bit current-steering trim dac and load-mirror master
 .subckt trimdac code4 code3 code2 code1 code0 ibias vbp ivb ivbr vdd vss
-* input diode, 8 units for the 10 uA reference
+* input diode, 8 units for the 8 uA reference
 xmin ibias ibias vss vss sg13_lv_nmos w=8u l=1u ng=8
 
 * unit sources
-* every source is made of one unit (w=1u l=1u, 1.25 uA) for a common-centroid array.
+* every source is made of one unit (w=1u l=1u, 1.0 uA at tt) for a common-centroid array.
 * one lsb is three units, about 8% of the cell current at the typical code, because the code error
 * budget counts in lsb. codes 0 to 31 span 8 to 101 units. below about 5 units the cells are nearly
 * off and their response is flat at -26 dB, which the least-ripple search would take for a minimum.

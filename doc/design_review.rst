@@ -133,7 +133,7 @@ The plan was reviewed before design work started, a second set of cases was work
      - Both stacks are at 1/10 of a cell, 20 times the first cut. The vb stack is still the largest term (0.99 LSB of trim σ). Sharing one stack with the replica made it worse (1.27 LSB), and doubling both stacks did not show a gain (0.95 LSB), so both were reverted.
      - budget; model over 20 samples (signoff sim model)
 
-The drawn core, the model, the logic and the records were then reviewed as built, with two added runs: the channel at slow_cold on Magic's netlist as extracted, finger by finger, and a deck that compares one M1 with ng = 40 against 40 separate fingers. A second reading of the revised plan by hand added E6 to E9. Figures of the E rows are from Magic's netlist of the drawn core as extracted, with every other block on its schematic, in the CI run of commit cd3bf62, unless the row says otherwise.
+The drawn core, the model, the logic and the records were then reviewed as built, with two added runs: the channel at slow_cold on Magic's netlist as extracted, finger by finger, and a deck that compares one M1 with ng = 40 against 40 separate fingers. A second reviewer then read the specification, the revised plan, the netlists, the logic, the records and the kit's mismatch cards, and worked cases on paper without simulation, which added E6 to E9. Figures of the E rows are from Magic's netlist of the drawn core as extracted, with every other block on its schematic, in the CI run of commit cd3bf62, unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1

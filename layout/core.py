@@ -26,15 +26,29 @@ WELL_TOP = VDD_RAILS[2][1]
 BIG_ROWS = [WELL_TOP + 4.0 + GAP + BUS]
 BIG_ROWS.append(BIG_ROWS[0] + BIG_STEP)
 BAND_TOP = BIG_ROWS[1] + GAP + BUS
-VB_LINE = (BAND_TOP + 1.0, BAND_TOP + 1.6)
+VS_LINE = (BAND_TOP + 1.0, BAND_TOP + 1.6)
 RES_Y = BAND_TOP + 3.0
+SENSE_Y = RES_Y + 3.1
 CC_Y = BAND_TOP + 6.0
 CC = 44.7
 TOP = CC_Y + CC + 1.2
 
 # bias channel below the vdd well
-TRACK = {"vss": (0.0, 1.5), "vbpf": (2.1, 2.7), "vbp": (3.3, 3.9)}
+TRACK = {"vss": (0.0, 1.5), "vbpf": (2.1, 2.7), "vbp": (3.3, 3.9), "ibias": (4.5, 5.1)}
 FOLLOWER_WIDTH = CC + 2.4
+
+# servo rows between the well and the vs line: the pair's drains face the mirror's
+MATCH_PITCH = 8.7
+PAIR_ROW = WELL_TOP + 8.9
+TAIL_ROW = PAIR_ROW + 4.6
+DRIVE_ROW = WELL_TOP + 6.8
+INTEGRATOR = 36.6
+REPLICA_TAIL_ROWS = [WELL_TOP + 3.1, WELL_TOP + 7.7]
+REPLICA_PAIR_ROW = WELL_TOP + 11.7
+# cell 1's drain runs to the next coupling capacitor on metal5 between these two, so servo wiring
+# crosses it on metal3
+BELOW_LINK = (CC_Y - 1.7, CC_Y - 0.3)
+ABOVE_LINK = (CC_Y + 4.9, CC_Y + 6.3)
 
 
 def rows(kind, finger, length, counts, x, ys, **options):
@@ -88,6 +102,29 @@ def join_rails(x0, x1):
     return strap(5, x0, x1, [(x0, y0, x1, y1) for y0, y1 in VDD_RAILS])
 
 
+def resistor(length, x, y):
+    """upright rhigh of w=0.5u, its lower and upper terminals"""
+    r = c.place("rhigh", {"w": "0.5u", "l": f"{length}u", "b": 0}, x, y)
+    return sorted(r[METAL[1]], key=lambda b: b[1])
+
+
+def matched(kind, count, x, y, flip):
+    """one-finger w=4u l=2u units side by side in one orientation, sources joined"""
+    units = [Mos(c, kind, 4.0, 2.0, 1, x + MATCH_PITCH * k, y, flip) for k in range(count)]
+    first, last = units[0].bus["s"], units[-1].bus["s"]
+    c.metal(4, first[0], first[1], last[2], first[3])
+    return units
+
+
+def tap_gate(device, y):
+    """metal3 from the middle of a gate line to y"""
+    g = device.gate
+    middle = (g[0] + g[2]) / 2
+    c.metal(2, middle - 0.3, g[1], middle + 0.3, g[3])
+    c.vias(2, middle - 0.15, g[1], middle + 0.15, g[3])
+    return c.metal(3, middle - 0.15, min(g[1], y), middle + 0.15, max(g[3], y))
+
+
 def follower(x):
     width = 30.6
     x0 = x + FOLLOWER_WIDTH - 5.6 - width
@@ -126,7 +163,7 @@ def follower(x):
     c.stack(1, 3, end[0], end[1], fg[2], end[3])
     end = ends[0]
     c.stack(1, 4, end[0] - 0.6, end[1], end[2], end[3])
-    c.metal(4, end[0] - 0.6, VB_LINE[0], end[0] - 0.1, end[3])
+    c.metal(4, end[0] - 0.6, VS_LINE[0], end[0] - 0.1, end[3])
 
     # output strap at the right edge, below the capacitor
     edge = x + FOLLOWER_WIDTH - 2.0
@@ -137,7 +174,7 @@ def follower(x):
     drain = extend([xmf[0].bus["d"]], x + 1.0)
     strap(5, x + 1.0, x + 3.0, drain + [track("vss", x + 1.0, x + 3.0)])
     join_rails(x + 4.0, x + 6.0)
-    return {"fg": fg, "out": out, "plate": plate, "right": x + FOLLOWER_WIDTH}
+    return {"fg": fg, "out": out, "plate": plate, "rb": end[0] - 0.6, "right": x + FOLLOWER_WIDTH}
 
 
 def apcell(x, g_from, feeds_capacitor):
@@ -181,16 +218,25 @@ def apcell(x, g_from, feeds_capacitor):
     c.vias(4, g_from[0], link_y, g_from[2], link_y + 1.0)
     c.vias(3, g[0], link_y, g[2], link_y + 1.0)
 
-    # drain strap at the right edge
+    # servo sense resistors standing on r1's gate end and beside its drain end
     edge = right + 3.0
+    gate_end, gate_far = resistor(6, top[0] + 0.5, SENSE_Y)
+    c.metal(1, gate_end[0], top[1], gate_end[2], gate_end[3])
+    drain_end, drain_far = resistor(6, top[0] + 2.1, SENSE_Y)
+    stub = c.metal(2, drain_end[0], drain_end[1] - 0.09, edge + 2.0, drain_end[3] + 0.05)
+    c.metal(1, drain_end[0], stub[1], drain_end[2], stub[3])
+    c.vias(1, drain_end[0], stub[1], drain_end[2], stub[3])
+    c.stack(2, 5, edge, stub[1], edge + 2.0, stub[3])
+
+    # drain strap at the right edge
     drains = extend([load[0].bus["d"], load[2].bus["d"], m1[0].bus["d"]], edge + 2.0)
     drains.append(c.metal(4, bottom[0], bottom[1], edge + 2.0, bottom[3]))
-    d = strap(5, edge, edge + 2.0, drains, high=CC_Y + 4.0 if feeds_capacitor else None)
+    d = strap(5, edge, edge + 2.0, drains, high=CC_Y + 4.0 if feeds_capacitor else stub[3])
 
     # source strap up to the top edge, sized for 5 mA
     middle = (mleft + mright) / 2
     src = strap(5, middle - 3.0, middle + 3.0, [m1[0].bus["s"], m1[1].bus["s"]], high=TOP)
-    return {"g": g, "d": d, "src": src, "right": edge + 2.0}
+    return {"g": g, "d": d, "src": src, "sense": {"d": drain_far, "g": gate_far}, "right": edge + 2.0}
 
 
 def replica(x):
@@ -258,7 +304,7 @@ def replica(x):
     links.append(c.metal(4, gate[0], gate[3] - 1.2, gx + 1.6, gate[3] - 0.2))
     c.vias(3, gate[0], gate[3] - 1.2, gate[2], gate[3] - 0.2)
     links.append(c.metal(4, top[0][0], top[0][1], gx + 1.6, top[0][3]))
-    strap(5, gx, gx + 1.6, links)
+    g_r = strap(5, gx, gx + 1.6, links)
 
     # source loss bars, src_r comb on top and vss comb below
     bx = xmf.left + 3.0
@@ -281,7 +327,185 @@ def replica(x):
     mx = (m1.left + m1.right) / 2
     strap(5, mx - 1.0, mx + 1.0, [src], high=combs["src"][1])
     c.metal(5, mx - 1.0, combs["src"][0], x0 + 1.6, combs["src"][1])
-    return {"d_r": d_r, "step": step, "right": max(x1, xmf.right + 7.0, right + 4.4)}
+    return {"d_r": d_r, "g_r": g_r, "step": step, "right": max(x1, xmf.right + 7.0, right + 4.4)}
+
+
+def servo(x, cell, rb):
+    ux = x + 3.0
+
+    # mirror in the vdd well: mirror_out, then the diode
+    mirror_out, mirror = matched("pmos", 2, ux, LOAD_ROWS[3], True)
+    tap("ntap1", mirror_out.left + 0.5, mirror.right - 0.5, *VDD_RAILS[2], 3)
+    c.box(NWELL, mirror_out.left - 1.0, mirror_out.bus["d"][1] - 1.0, mirror.right + 1.0, VDD_RAILS[2][1] + 1.0)
+    c.metal(2, mirror_out.gate[0], mirror_out.gate[1], mirror.gate[2], mirror.gate[3])
+    diode = tap_gate(mirror, mirror.bus["d"][1])
+    c.vias(3, diode[0], mirror.bus["d"][1], diode[2], mirror.bus["d"][3])
+
+    # pair over the mirror in the same order, tail on the pair's sources
+    pair_d, pair_g = matched("nmos", 2, ux, PAIR_ROW, True)
+    tail = Mos(c, "nmos", 0.5, 8.0, 1, ux, TAIL_ROW, flip=True)
+    c.metal(4, pair_d.left, pair_d.bus["s"][3], pair_g.right, tail.bus["d"][1])
+    riser([tail], x, x + 0.5, low=TRACK["ibias"][0])
+    c.vias(3, x, TRACK["ibias"][0], x + 0.5, TRACK["ibias"][1])
+
+    # substrate tie above the tail
+    tie = (tail.bus["s"][3] + 0.6, tail.bus["s"][3] + 1.6)
+    tap("ptap1", x + 1.0, tail.right, *tie, 1)
+    c.stack(1, 4, x + 1.0, tie[0], x + 2.0, tie[1])
+    vss = extend([tail.bus["s"]], x + 1.0)
+    strap(5, x + 1.0, x + 2.0, vss + [track("vss", x + 1.0, x + 2.0), (x + 1.0, tie[0], x + 2.0, tie[1])])
+
+    # drive in its own well, tied to vdd beside it
+    drive = Mos(c, "pmos", 5.0, 0.5, 3, x + 30.8, DRIVE_ROW)
+    well_tap = (drive.right + 0.6, drive.right + 1.6)
+    tap("ntap1", *well_tap, drive.bus["s"][1], drive.bus["d"][3], 4)
+    c.box(NWELL, drive.left - 1.0, drive.bus["s"][1] - 1.0, well_tap[1] + 1.0, drive.bus["d"][3] + 1.0)
+    vx0, vx1 = well_tap[0] + 0.16, well_tap[1] - 0.16
+    strap(5, vx0, vx1, [(vx0, VDD_RAILS[2][0], vx1, VDD_RAILS[2][1]),
+                        (vx0, drive.bus["s"][1] + 0.03, vx1, drive.bus["d"][3] - 0.03)], high=BELOW_LINK[1])
+
+    # degeneration from vdd into the drive's source
+    lower, upper = resistor(15, x + 22.0, VDD_RAILS[0][1] + 1.0)
+    c.stack(1, 4, lower[0], VDD_RAILS[0][0] + 0.1, lower[2], lower[3])
+    source = extend([drive.bus["s"]], upper[0])[0]
+    c.stack(1, 3, upper[0], upper[1], upper[2], upper[1] + 0.4)
+    c.metal(3, upper[0], upper[1], upper[2], source[3])
+    c.vias(3, upper[0], source[1], upper[2], source[3])
+
+    # vs: rx, cbias, the drive's drain and the line to the follower's rb
+    lower, upper = resistor(15, x + 24.0, VDD_RAILS[0][1] + 1.0)
+    c.stack(1, 3, lower[0], lower[3] - 0.4, lower[2], lower[3])
+    c.metal(3, lower[0], TRACK["vss"][0], lower[2], lower[3])
+    c.vias(3, lower[0], TRACK["vss"][0], lower[2], TRACK["vss"][1])
+    c.stack(1, 4, upper[0], upper[1], upper[2], upper[1] + 0.6)
+    link = c.metal(4, upper[0], upper[1], x + 33.0, upper[1] + 0.6)
+    cbias = (x + 26.0, VDD_RAILS[0][1] + 1.5)
+    c.place("cmim", {"w": "12.9u", "l": "12.9u"}, *cbias)
+    strap(5, cbias[0] - 0.6, cbias[0] + 1.0, [track("vss", cbias[0] - 0.6, cbias[0] + 1.0)], high=cbias[1])
+    pad = (x + 31.0, link[1] - 0.55, x + 33.0, link[1] + 0.85)
+    c.metal(6, pad[0], cbias[1] + 11.0, pad[2], pad[3])
+    c.vias(5, *pad)
+    line = c.metal(4, rb, VS_LINE[0], pad[2], VS_LINE[1])
+    vs = strap(5, pad[0], pad[2], [link, drive.bus["d"], line], low=pad[1])
+
+    # out: the left column, the drive's gate and the integrator
+    out_line = c.metal(4, ux + 0.5, tie[1] + 1.0, x + 30.1, tie[1] + 1.6)
+    g = drive.gate
+    c.metal(2, x + 29.6, g[1], g[2], g[3])
+    c.vias(2, x + 29.6, g[1], x + 30.1, g[3])
+    c.metal(3, x + 29.6, g[1], x + 30.1, out_line[3])
+    c.vias(3, x + 29.6, out_line[1], x + 30.1, out_line[3])
+    strap(5, ux + 0.5, ux + 2.0, [mirror_out.bus["d"], pair_d.bus["d"], out_line], high=BELOW_LINK[1])
+    strap(5, pair_g.x + 0.5, pair_g.x + 2.0, [mirror.bus["d"], pair_g.bus["d"]])
+
+    # integrator in the capacitor row, bottom plate on vdd
+    y = CC_Y + 0.6 + CC - INTEGRATOR
+    c.place("cmim", {"w": f"{INTEGRATOR}u", "l": f"{INTEGRATOR}u"}, x + 1.2, y)
+    c.stack(3, 5, ux + 0.5, BELOW_LINK[0], ux + 2.0, BELOW_LINK[1])
+    c.metal(3, ux + 0.5, BELOW_LINK[0], ux + 2.0, ABOVE_LINK[1])
+    c.stack(3, 5, ux, ABOVE_LINK[0], ux + 2.0, ABOVE_LINK[1])
+    c.vias(5, ux, ABOVE_LINK[0], ux + 2.0, ABOVE_LINK[1])
+    c.metal(6, ux, ABOVE_LINK[0], ux + 2.0, y + 2.0)
+    c.stack(3, 5, vx0, BELOW_LINK[0], vx1, BELOW_LINK[1])
+    c.metal(3, vx0, BELOW_LINK[0], vx1, y + 1.0)
+    c.stack(3, 5, vx0, y - 0.4, vx1, y + 1.0)
+
+    # sense lines from the resistors' far ends to the pair's gates
+    for name, unit, rise in (("d", pair_d, 0.0), ("g", pair_g, 1.0)):
+        end = cell["sense"][name]
+        y0 = end[1] - 0.1 + rise
+        c.metal(1, end[0], min(end[1], y0), end[2], max(end[3], y0 + 0.4))
+        c.vias(1, end[0], y0, end[2], y0 + 0.4)
+        up = tap_gate(unit, y0 + 0.4)
+        c.metal(2, end[0], y0, up[2], y0 + 0.4)
+        c.vias(2, up[0], y0, up[2], y0 + 0.4)
+    return {"vs": vs, "right": cbias[0] + 13.5}
+
+
+def replica_servo(x, rep):
+    ux = x + 3.0
+
+    # mirror in the vdd well, a b b a: mirror_out at the ends, the diode in the middle
+    mirror = matched("pmos", 4, ux, LOAD_ROWS[3], True)
+    tap("ntap1", mirror[0].left + 0.5, mirror[-1].right - 0.5, *VDD_RAILS[2], 3)
+    c.metal(2, mirror[0].gate[0], mirror[0].gate[1], mirror[-1].gate[2], mirror[0].gate[3])
+    for unit in mirror[1:3]:
+        diode = tap_gate(unit, unit.bus["d"][1])
+        c.vias(3, diode[0], unit.bus["d"][1], diode[2], unit.bus["d"][3])
+
+    # tail in two rows under the pair, ties on both sides
+    tail = rows("nmos", 1.0, 1.0, [16, 16], ux, REPLICA_TAIL_ROWS)
+    riser(tail, x, x + 0.5, low=TRACK["ibias"][0])
+    c.vias(3, x, TRACK["ibias"][0], x + 0.5, TRACK["ibias"][1])
+    low, high = tail[0].bus["s"][1], tail[0].bus["s"][3]
+    tap("ptap1", x + 1.0, x + 2.0, low, tail[1].bus["s"][3], 1)
+    tap("ptap1", tail[0].right + 0.7, tail[0].right + 1.7, low, tail[1].bus["s"][3], 1)
+    for y0, y1 in (tail[0].bus["s"][1::2], tail[1].bus["s"][1::2]):
+        c.stack(1, 4, x + 1.0, y0, x + 2.0, y1)
+    c.stack(1, 4, tail[0].right + 0.7, low, tail[0].right + 1.7, high)
+    vss = extend([tail[1].bus["s"]], x + 1.0)
+    strap(5, x + 1.0, x + 2.0, vss + [track("vss", x + 1.0, x + 2.0), (x + 1.0, low, x + 2.0, high)])
+
+    # pair over the tail, a b b a: pair_d at the ends on d_r, pair_g in the middle on g_r
+    pair = matched("nmos", 4, ux, REPLICA_PAIR_ROW, False)
+    for unit in pair[:3]:
+        strap(5, unit.x + 5.5, unit.x + 7.0, [tail[0].bus["d"], unit.bus["s"]])
+
+    # hold switch, inverter and drive in a column on the right
+    sx = x + 42.0
+    invp = Mos(c, "pmos", 1.0, 0.13, 1, sx, LOAD_ROWS[0])
+    switch_p = Mos(c, "pmos", 2.0, 0.13, 1, sx, VDD_RAILS[1][1] + 2.1)
+    invn = Mos(c, "nmos", 0.5, 0.13, 1, sx, REPLICA_TAIL_ROWS[0])
+    switch_n = Mos(c, "nmos", 1.0, 0.13, 1, sx, REPLICA_TAIL_ROWS[0] + 5.2)
+    drive = Mos(c, "pmos", 6.0, 0.5, 4, sx, REPLICA_TAIL_ROWS[0] + 10.8)
+    tap("ntap1", invp.right + 0.5, invp.right + 3.5, *VDD_RAILS[0], 4)
+    c.box(NWELL, mirror[0].left - 1.0, mirror[0].bus["d"][1] - 1.0, mirror[-1].right + 1.0, VDD_RAILS[2][1] + 1.0)
+    c.box(NWELL, sx - 1.0, VDD_RAILS[0][0] - 1.0, invp.right + 4.5, VDD_RAILS[2][1] + 1.0)
+    source = drive.bus["s"]
+    tap("ntap1", drive.left + 0.5, drive.right - 0.5, source[1], source[3], 3)
+    c.box(NWELL, drive.left - 1.0, source[1] - 1.0, drive.right + 1.0, drive.bus["d"][3] + 1.0)
+    c.metal(4, x + 1.0, low, invn.right, high)
+
+    # drains: a columns with the switches on out, b columns on mirror
+    out_line = c.metal(4, pair[0].x + 0.5, switch_p.bus["d"][1], x + 45.5, switch_p.bus["d"][3])
+    for upper, lower in zip(pair, mirror):
+        boxes = [lower.bus["d"], upper.bus["d"]]
+        strap(5, upper.x + 0.5, upper.x + 2.0, boxes + ([out_line] if upper in (pair[0], pair[3]) else []))
+    for units in (mirror, pair):
+        inner = units[1].bus["d"]
+        c.metal(4, inner[2], inner[1], units[2].bus["d"][0], inner[3])
+    strap(5, x + 44.5, x + 45.5, [out_line] + extend([switch_n.bus["d"]], x + 45.5))
+
+    # gates from the replica: d_r to the ends, g_r to the middle
+    for strap_box, (y0, y1), units in ((rep["d_r"], VS_LINE, [pair[0], pair[3]]),
+                                       (rep["g_r"], (VS_LINE[0] - 1.8, VS_LINE[0] - 1.2), pair[1:3])):
+        ups = [tap_gate(unit, y1) for unit in units]
+        c.metal(4, strap_box[0], y0, ups[-1][2], y1)
+        c.vias(4, strap_box[0], y0, strap_box[2], y1)
+        for up in ups:
+            c.vias(3, up[0], y0, up[2], y1)
+
+    # hold and hold_b lanes on the left of the column
+    hold = riser([invp, switch_p, invn], x + 39.0, x + 39.5)
+    g = switch_n.gate
+    c.metal(2, x + 40.3, g[1], g[2], g[3])
+    c.stack(2, 4, x + 40.3, g[1], x + 41.3, g[3])
+    strap(5, x + 40.3, x + 41.3, extend([invp.bus["d"], invn.bus["d"]], x + 40.3) + [(x + 40.3, g[1], x + 41.3, g[3])])
+
+    # hold capacitor above the pair's right end, the held lane and vdd beside it
+    cap = (x + 28.4, VS_LINE[1] + 1.1)
+    c.place("cmim", {"w": "18.3u", "l": "18.3u"}, *cap)
+    strap(5, x + 46.3, x + 47.3, [(x + 46.3, VDD_RAILS[2][0], x + 47.3, VDD_RAILS[2][1]), source], high=cap[1])
+    g = drive.gate
+    c.metal(2, g[0], g[1], x + 49.3, g[3])
+    c.stack(2, 4, x + 48.3, g[1], x + 49.3, g[3])
+    pad = (x + 48.3, cap[1] + 0.4, x + 50.3, cap[1] + 1.8)
+    held = strap(5, x + 48.3, x + 49.3, extend([switch_p.bus["s"], switch_n.bus["s"]], x + 49.3) +
+                 [(x + 48.3, g[1], x + 49.3, g[3])], high=pad[3])
+    c.metal(5, *pad)
+    c.vias(5, *pad)
+    c.metal(6, x + 44.0, pad[1], pad[2], pad[3] + 0.6)
+    return {"hold": hold, "held": held, "vbr": drive.bus["d"], "right": x + 51.0}
 
 
 # unit array of the dac, six rows; b0 to b4 are the bit sources, ib the input diode
@@ -447,6 +671,11 @@ def dac(x):
     vx = straps["vbp"]
     strap(5, vx, vx + 1.5, [track("vbp", vx, vx + 1.5), (vx, track_y["vbp"], vx + 1.5, track_y["vbp"] + 0.5)])
 
+    # ibias down to the bias channel for the servo tails
+    ty = track_y["ibias"]
+    c.metal(4, west - 1.6, ty, west, ty + 0.5)
+    strap(5, west - 1.6, west - 0.4, [track("ibias", west - 1.6, west - 0.4), (west - 1.6, ty, west - 0.4, ty + 0.5)])
+
     # vbp decoupling, bottom plate on vbp and top plate on vdd
     side = 30.0
     cx, cy = east + 3.0, VDD_RAILS[0][0] + 2.0
@@ -467,22 +696,24 @@ def dac(x):
 
 fol1 = follower(0.0)
 cell1 = apcell(fol1["right"] + 2.0, fol1["out"], True)
-fol2 = follower(cell1["right"] + 2.0)
+servo1 = servo(cell1["right"] + 2.0, cell1, fol1["rb"])
+fol2 = follower(servo1["right"] + 2.0)
 cell2 = apcell(fol2["right"] + 2.0, fol2["out"], False)
-rep = replica(cell2["right"] + 2.0)
-trim = dac(rep["right"] + 2.0)
+servo2 = servo(cell2["right"] + 2.0, cell2, fol2["rb"])
+rep = replica(servo2["right"] + 2.0)
+servor = replica_servo(rep["right"] + 2.0, rep)
+trim = dac(servor["right"] + 2.0)
 right = trim["right"]
 
 # cell 1 drain into the second coupling capacitor
 d1 = cell1["d"]
 c.metal(5, d1[0], CC_Y + 1.0, fol2["plate"][0] + 1.0, CC_Y + 4.0)
 
-# rails, tracks and the vb line across the row
+# rails and tracks across the row
 for y0, y1 in VDD_RAILS:
     c.metal(4, -1.0, y0, right, y1)
 for name in TRACK:
     c.metal(4, -1.0, TRACK[name][0], right, TRACK[name][1])
-c.metal(4, -1.0, VB_LINE[0], rep["right"], VB_LINE[1])
 
 # ports
 c.label("in", 5, *fol1["plate"])
@@ -493,9 +724,13 @@ c.label("d1", 5, *cell1["d"])
 c.label("out", 5, *cell2["d"])
 c.label("src1", 5, *cell1["src"])
 c.label("src2", 5, *cell2["src"])
-c.label("vb", 4, -1.0, VB_LINE[0], 1.0, VB_LINE[1])
+c.label("vs1", 5, *servo1["vs"])
+c.label("vs2", 5, *servo2["vs"])
 c.label("d_r", 5, *rep["d_r"])
 c.label("rstep", 3, *rep["step"])
+c.label("hold", 3, *servor["hold"])
+c.label("held", 5, *servor["held"])
+c.label("vbr", 4, *servor["vbr"])
 for name, box in trim["ports"].items():
     c.label(name, 4, *box)
 c.label("vbpf", 4, -1.0, TRACK["vbpf"][0], 1.0, TRACK["vbpf"][1])

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from layout import fingers
+from quedal import fingers
 
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -21,6 +21,8 @@ SUPPLY_PIN_OHM = 0.5
 # calibration waveforms, in the order read_calibration takes them
 WAVES = "v(clk) v(rst_n) v(done) v(c4) v(c3) v(c2) v(c1) v(c0) v(vdd_src) v(vdd)"
 CODE_BITS = 5
+# the replica servo's held node is forced through rheld, which is open unless a step is being held
+OPEN_OHM = 1e12
 KRATIO = None  # the design value is the default in cells/quedal.sp and cells/channel.sp
 
 
@@ -185,14 +187,20 @@ def calibrate(run, kratio=KRATIO, form="merged"):
 # forced-code channel, logic outputs held by kit buffers
 
 def channel_instance(kratio=KRATIO, mute=0, stepped=False):
-    """The channel with its code forced through kit buffers; with stepped, vstep drives the replica step."""
+    """The channel with its code forced through kit buffers and the replica's servo tracking. With stepped,
+    vstep drives the replica step and vhold the servo's hold, and vheld can force the held node through rheld."""
     k = f" kratio={kratio}" if kratio is not None else ""
     lines = [f"vbit{b} bit{b} 0 dc 0" for b in range(CODE_BITS)]
     lines += [f"xbuf{b} c{b} bit{b} vdd 0 sg13g2_buf_2" for b in range(CODE_BITS)]
-    step = ["vstep stepraw 0 dc 0", "xbufstep stepc stepraw vdd 0 sg13g2_buf_2"] if stepped else ["xtiestep stepc vdd 0 sg13g2_tielo"]
+    if stepped:
+        step = ["vstep stepraw 0 dc 0", "xbufstep stepc stepraw vdd 0 sg13g2_buf_2",
+                "vhold holdraw 0 dc 0", "xbufhold hold holdraw vdd 0 sg13g2_buf_2",
+                "vheld heldforce 0 dc 0", f"rheld heldforce xdut.held {OPEN_OHM:g}"]
+    else:
+        step = ["xtiestep stepc vdd 0 sg13g2_tielo", "xtiehold hold vdd 0 sg13g2_tielo"]
     lines += ["xtiezero zero vdd 0 sg13g2_tiehi", *step, "xtiestrobe strobe vdd 0 sg13g2_tielo",
               f"xtiemute mute vdd 0 sg13g2_{'tiehi' if mute else 'tielo'}",
-              f"xdut in out src1 src2 c4 c3 c2 c1 c0 stepc zero strobe mute dec vdd 0 channel{k}",
+              f"xdut in out src1 src2 c4 c3 c2 c1 c0 stepc zero strobe hold mute dec vdd 0 channel{k}",
               "xl1 src1 0 inductor", "xl2 src2 0 inductor",
               "xw1 src1 0 cparasitic c=40f", "xw2 src2 0 cparasitic c=40f",
               "cload out 0 100f"]
@@ -215,6 +223,20 @@ rsig sig in 50{noisy}
 
 def set_code(code, vdd):
     return [f"alter vbit{b} dc = {vdd if (code >> b) & 1 else 0}" for b in range(CODE_BITS)]
+
+
+
+def hold_at(code, vdd):
+    """Control lines that let the replica's servo track at code, then hold what it found, as the logic does
+    from the first bit on. A held node floats in an operating point, so the level is forced there."""
+    return [*set_code(code, vdd), "alter vstep dc = 0", "alter vhold dc = 0", f"alter rheld = {OPEN_OHM:g}", "op",
+            "let held = v(xdut.held)", "alter vheld dc = $&held", "destroy all", f"alter vhold dc = {vdd}", "alter rheld = 1"]
+
+
+def replica_step(vdd, off, on):
+    """Control lines of the replica step with the servo held: an operating point with the step off, then
+    one with it on. off and on are the lines to run after each."""
+    return ["alter vstep dc = 0", "op", *off, "destroy all", f"alter vstep dc = {vdd}", "op", *on, "destroy all"]
 
 
 def response_deck(run, codes, start=0.1e9, stop=5e9, points=491, kratio=KRATIO):

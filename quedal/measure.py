@@ -120,6 +120,19 @@ def phase_margin_deg(freq, loop_gain):
     return float(min(margins))
 
 
+def unity_crossing_hz(freq, loop_gain):
+    """Frequency of the first downward unity crossing of |T|, interpolated on log scales."""
+    freq = np.asarray(freq, dtype=float)
+    magnitude = np.abs(np.asarray(loop_gain, dtype=complex))
+    _arrays(freq, magnitude)
+    downward = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
+    if len(downward) == 0:
+        raise ValueError("the loop gain never falls through unity in the sweep")
+    k = downward[0]
+    weight = math.log(magnitude[k]) / (math.log(magnitude[k]) - math.log(magnitude[k + 1]))
+    return float(math.exp(math.log(freq[k]) + weight * (math.log(freq[k + 1]) - math.log(freq[k]))))
+
+
 def worst(values, lowest=True):
     """The worst of several named figures: (name, value)."""
     if not values:

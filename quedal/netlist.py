@@ -36,14 +36,15 @@ def _lines(text):
 
 
 def subcircuits(text):
-    """Name to (ports, element lines), names in lower case."""
+    """Name to (ports, element lines), names in lower case. A name defined again is taken from its last
+    definition, so a block listed both as a leaf and inside its parent's netlist counts once."""
     found, current = {}, None
     for line in _lines(text):
         words = line.split()
         head = words[0].lower()
         if head == ".subckt":
             ports = [word.lower() for word in words[2:] if "=" not in word]
-            current = found.setdefault(words[1].lower(), (ports, []))
+            current = found[words[1].lower()] = (ports, [])
         elif head == ".ends":
             current = None
         elif current is not None and not head.startswith("."):

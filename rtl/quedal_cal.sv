@@ -9,10 +9,12 @@ module quedal_cal (
   output logic       zero,
   output logic       strobe,
   output logic       mute,
-  output logic       done
+  output logic       done,
+  output logic       hold
 );
 
   // the replica bias needs seven cycles after a code change, the replica step only two
+  localparam logic [3:0] HoldRise = 4'd6;
   localparam logic [3:0] ZeroRelease = 4'd7;
   localparam logic [3:0] StepRise = 4'd8;
   localparam logic [3:0] StrobeRise = 4'd10;
@@ -58,11 +60,15 @@ module quedal_cal (
       strobe  <= 1'b0;
       mute    <= 1'b1;
       done    <= 1'b0;
+      hold    <= 1'b0;
     end else if (running) begin
       tick   <= tick_next;
       zero   <= tick_next < ZeroRelease;
       step   <= tick_next >= StepRise;
       strobe <= tick_next == StrobeRise;
+      // the replica servo's correction holds at every code, so it tracks only until the first
+      // bit's tick 6 and then holds through the search, clear of the bias settling after each trial
+      hold   <= hold | (tick_next >= HoldRise);
 
       if (tick == Decide) begin
         code  <= code_kept | (trial >> 1);
@@ -74,6 +80,7 @@ module quedal_cal (
     end else begin
       done <= 1'b1;
       mute <= 1'b0;
+      hold <= 1'b0;
     end
   end
 

@@ -33,13 +33,11 @@ R1_OHM = 102.0
 
 def replica_deck(run, codes, probes):
     """The replica drain and the tap, step off and on, at each code."""
-    control = []
+    control = bench.hold_at(bench.POWER_UP_CODE, run.vdd)
     for code in codes:
-        control += bench.set_code(code, run.vdd)
-        for level, state in ((0, "off"), (run.vdd, "on")):
-            control += [f"alter vstep dc = {level}", "op",
-                        f"echo step {code} {state} $&v(xdut.rstep) $&v(xdut.d_r) $&v(xdut.xcal.tap)",
-                        f"echo bias {code} {state} $&v(xdut.vb) $&v(xdut.vbr) " + " ".join(probes), "destroy all"]
+        echoes = {state: [f"echo step {code} {state} $&v(xdut.rstep) $&v(xdut.d_r) $&v(xdut.xcal.tap)",
+                          f"echo bias {code} {state} $&v(xdut.vb) $&v(xdut.vbr) " + " ".join(probes)] for state in ("off", "on")}
+        control += bench.set_code(code, run.vdd) + bench.replica_step(run.vdd, echoes["off"], echoes["on"])
     return bench.preamble(run, "replica steps") + bench.channel_instance(stepped=True) + f"""
 vsig sig 0 dc 0
 rsig sig in 50

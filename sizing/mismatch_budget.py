@@ -1,4 +1,4 @@
-"""Share of each device group in the trim error at tt: mismatch on for one group at a time, the rest
+"""Share of each device group in the trim error at one corner: mismatch on for one group at a time, the rest
 of the kit devices held at nominal with mm_ok=0, through the model bench's own decks."""
 import argparse
 import importlib.util
@@ -16,7 +16,7 @@ KIT = re.compile(r"^(x\S+\s[^;$]*?\b(?:sg13_lv_nmos|sg13_lv_pmos|rppd|rhigh|cap_
 # subcircuit and instance names of each group; every other kit device keeps its nominal values
 GROUPS = {
     "replica": [("replica", r"x"), ("reference", r"xvbr_"), ("trimdac", r"xmivbr$")],
-    "vb stack": [("reference", r"xvb_"), ("trimdac", r"xmivb$")],
+    "servos": [("servo", r"x"), ("replica_servo", r"x")],
     "cells": [("apcell", r"x"), ("follower", r"x")],
     "divider k": [("calnet", r"xr_(s|c1|c2)$")],
     "comparator": [("calnet", r"x(a1|c1|c2|c3|cs|rst|cm)"), ("calnet_stage", r"x"), ("comparator", r"x")],
@@ -55,16 +55,16 @@ def quiet(text, keep):
     return "\n".join(lines) + "\n"
 
 
-def sample(model_bench, group, seed, root, nominal_cells):
+def sample(model_bench, group, seed, root, nominal_cells, corner):
     folder = (root / group.replace(" ", "_") / f"seed_{seed}").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     spice.spiceinit(folder)
-    (folder / "header.spice").write_text(spice.header("tt", seed))
+    (folder / "header.spice").write_text(spice.header(corner, seed))
     # the core's schematic, because a group is picked by instance name, which the extracted core does not keep
     cells = "".join((bench.ROOT / "cells" / f"{cell}.sp").read_text() for cell in LEAVES)
     (folder / "cells.spice").write_text(cells if group == EVERYTHING else quiet(cells, GROUPS[group]))
-    corner = spice.CORNERS["tt"]
-    run = bench.Setting("tt", corner["vdd"], corner["temp"], folder, folder / "header.spice", folder / "cells.spice")
+    values = spice.CORNERS[corner]
+    run = bench.Setting(corner, values["vdd"], values["temp"], folder, folder / "header.spice", folder / "cells.spice")
 
     def own(deck):
         return deck if group == EVERYTHING else deck.replace(f'"{bench.STDCELLS}"', f'"{nominal_cells}"')
@@ -94,6 +94,7 @@ def noise_estimate():
 
 def main():
     parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
     parser.add_argument("--seeds", type=int, default=10)
     parser.add_argument("--all-seeds", type=int, default=20)
     parser.add_argument("--group", action="append", choices=[*GROUPS, EVERYTHING])
@@ -102,17 +103,17 @@ def main():
     args = parser.parse_args()
     model_bench = load_bench()
     # the standard cells keep nominal devices too, except in the run with every group on
-    root = Path(args.out).resolve()
+    root = (Path(args.out) / args.corner).resolve()
     root.mkdir(parents=True, exist_ok=True)
     nominal_cells = root / "stdcells_nominal.spice"
     nominal_cells.write_text(re.sub(r"(?m)^(X\S+ .*\bsg13_lv_[np]mos\b.*)$", r"\1 mm_ok=0", bench.STDCELLS.read_text()))
     groups = args.group or [*GROUPS, EVERYTHING]
     jobs = [(group, seed) for group in groups for seed in range(1, (args.all_seeds if group == EVERYTHING else args.seeds) + 1)]
     with ThreadPoolExecutor(args.jobs) as pool:
-        results = list(pool.map(lambda job: sample(model_bench, *job, root, nominal_cells), jobs))
+        results = list(pool.map(lambda job: sample(model_bench, *job, root, nominal_cells, args.corner), jobs))
 
     lsb = np.median([result["lsb"] for result in results])
-    print(f"tt, seeds 1 to {args.seeds} a group and 1 to {args.all_seeds} with every group on, "
+    print(f"{args.corner}, seeds 1 to {args.seeds} a group and 1 to {args.all_seeds} with every group on, "
           f"comparator input per lsb {lsb * 1e3:.3f} mV (median)")
     print(f"{'group':28s} {'sigma trim (lsb)':>17s} {'mean trim (lsb)':>16s} {'sigma offset (uV)':>18s}  code error by seed")
     for group in groups:

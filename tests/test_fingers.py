@@ -1,6 +1,6 @@
 import pytest
 
-from layout import fingers
+from quedal import fingers
 
 NETLIST = """* core, extracted by Magic
 .subckt core a b c vss

@@ -132,6 +132,30 @@ def test_phase_margin_without_crossing_fails():
         measure.phase_margin_deg(freq, 1000 / (1 + 1j * freq / 1e9))
 
 
+def test_unity_crossing_of_an_integrator():
+    freq = np.logspace(3, 9, 601)
+    loop = 2e5 / (1j * freq)
+    assert measure.unity_crossing_hz(freq, loop) == pytest.approx(2e5, rel=1e-3)
+    assert measure.unity_crossing_hz(freq, 2 * loop) == pytest.approx(4e5, rel=1e-3)
+
+
+def test_unity_crossing_takes_the_first_one():
+    freq = np.logspace(3, 9, 601)
+    falling = 1e5 / (1j * freq)
+    peak = 3.0 / (1 + ((freq - 1e8) / 2e6) ** 2)
+    assert measure.unity_crossing_hz(freq, falling + peak) == pytest.approx(1e5, rel=1e-2)
+
+
+def test_unity_crossing_without_one_fails():
+    freq = np.logspace(3, 6, 100)
+    with pytest.raises(ValueError):
+        measure.unity_crossing_hz(freq, 1e9 / (1j * freq))
+    with pytest.raises(ValueError):
+        measure.unity_crossing_hz(freq[:2], [2.0, 0.5])
+    with pytest.raises(ValueError):
+        measure.unity_crossing_hz(freq, np.full(100, np.nan))
+
+
 def test_worst_in_both_orders():
     assert measure.worst({"cell1": 60.0, "cell2": 50.0}) == ("cell2", 50.0)
     assert measure.worst({"cell2": 50.0, "cell1": 60.0}) == ("cell2", 50.0)

@@ -331,6 +331,13 @@ def test_flatten_names_nets_by_instance():
         netlist.flatten(NETLIST.replace("x2 mid q inner", "x2 mid inner"), "top")
 
 
+def test_a_repeated_definition_counts_once():
+    again = NETLIST + ".subckt inner a b\nxm b a 0 0 sg13_lv_nmos w=2u l=0.13u\n.ends\n"
+    devices = netlist.flatten(again, "top")
+    assert sorted(device.path for device in devices) == ["r9", "x1.xm", "x2.xm"]
+    assert {device.params["w"] for device in devices if device.kind == "sg13_lv_nmos"} == {"2u"}
+
+
 def test_numbers_with_suffixes():
     assert netlist.number("4.5f") == pytest.approx(4.5e-15)
     assert netlist.number("2meg") == pytest.approx(2e6)

@@ -21,6 +21,7 @@ module quedal_cal_reset;
   logic [Runs-1:0] strobe;
   logic [Runs-1:0] mute;
   logic [Runs-1:0] done;
+  logic [Runs-1:0] hold;
 
   int unknowns = 0;
 
@@ -38,7 +39,8 @@ module quedal_cal_reset;
       .zero(zero[run]),
       .strobe(strobe[run]),
       .mute(mute[run]),
-      .done(done[run])
+      .done(done[run]),
+      .hold(hold[run])
     );
 
     replica_comparator comparator (
@@ -53,17 +55,18 @@ module quedal_cal_reset;
 
   // counts the x and z bits of every output of both instances
   task automatic sample(input string point);
-    logic [9:0] outputs;
+    logic [10:0] outputs;
     int found;
     for (int run = 0; run < Runs; run++) begin
-      outputs = {code[run], step[run], zero[run], strobe[run], mute[run], done[run]};
+      outputs = {code[run], step[run], zero[run], strobe[run], mute[run], done[run], hold[run]};
       found = 0;
-      for (int bit_index = 0; bit_index < 10; bit_index++) begin
+      for (int bit_index = 0; bit_index < $bits(outputs); bit_index++) begin
         if ($isunknown(outputs[bit_index])) found++;
       end
       if (found > 0) begin
-        $display("UNKNOWN %s, %s reset: code %b step %b zero %b strobe %b mute %b done %b", point,
-                 run == 0 ? "declared" : "driven", code[run], step[run], zero[run], strobe[run], mute[run], done[run]);
+        $display("UNKNOWN %s, %s reset: code %b step %b zero %b strobe %b mute %b done %b hold %b", point,
+                 run == 0 ? "declared" : "driven", code[run], step[run], zero[run], strobe[run], mute[run], done[run],
+                 hold[run]);
         unknowns += found;
       end
     end

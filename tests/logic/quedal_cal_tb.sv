@@ -6,8 +6,8 @@ module quedal_cal_tb;
   localparam int TrialCycles = 12;
   localparam int SettleCycles = 7;
   localparam int MaxCycles = 64;
-  localparam int HoldCycles = 16;
-  localparam int LongHoldCycles = 200;
+  localparam int AfterDoneCycles = 16;
+  localparam int LongAfterDoneCycles = 200;
 
   // each check fails at most once in a case, at its first miss
   localparam int CheckSchedule = 0;
@@ -16,9 +16,10 @@ module quedal_cal_tb;
   localparam int CheckDone = 3;
   localparam int CheckCycles = 4;
   localparam int CheckFinalCode = 5;
-  localparam int CheckHold = 6;
+  localparam int CheckAfterDone = 6;
   localparam int CheckReset = 7;
-  localparam int Checks = 8;
+  localparam int CheckSampleHold = 8;
+  localparam int Checks = 9;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
@@ -29,6 +30,7 @@ module quedal_cal_tb;
   logic       strobe;
   logic       mute;
   logic       done;
+  logic       hold;
 
   int   threshold = 0;
   logic stuck = 1'b0;
@@ -49,7 +51,8 @@ module quedal_cal_tb;
     .zero(zero),
     .strobe(strobe),
     .mute(mute),
-    .done(done)
+    .done(done),
+    .hold(hold)
   );
 
   replica_comparator comparator (
@@ -100,20 +103,21 @@ module quedal_cal_tb;
     rst_n = 1'b0;
     repeat (cycles) @(posedge clk);
     @(negedge clk);
-    if (code !== 5'b10000 || zero !== 1'b1 || step !== 1'b0 || strobe !== 1'b0 || mute !== 1'b1 || done !== 1'b0) begin
-      fail(CheckReset, $sformatf("under reset code %b zero %b step %b strobe %b mute %b done %b",
-                                 code, zero, step, strobe, mute, done));
+    if (code !== 5'b10000 || zero !== 1'b1 || step !== 1'b0 || strobe !== 1'b0 || mute !== 1'b1 || done !== 1'b0 ||
+        hold !== 1'b0) begin
+      fail(CheckReset, $sformatf("under reset code %b zero %b step %b strobe %b mute %b done %b hold %b",
+                                 code, zero, step, strobe, mute, done, hold));
     end
   endtask
 
-  task automatic hold_after_done(input int cycles);
+  task automatic watch_after_done(input int cycles);
     logic [4:0] final_code;
     final_code = code;
     for (int cycle = 1; cycle <= cycles; cycle++) begin
       @(negedge clk);
-      if (code !== final_code || done !== 1'b1 || mute !== 1'b0 || strobe !== 1'b0) begin
-        fail(CheckHold, $sformatf("%0d cycles after done code %0d done %b mute %b strobe %b",
-                                  cycle, code, done, mute, strobe));
+      if (code !== final_code || done !== 1'b1 || mute !== 1'b0 || strobe !== 1'b0 || hold !== 1'b0) begin
+        fail(CheckAfterDone, $sformatf("%0d cycles after done code %0d done %b mute %b strobe %b hold %b",
+                                       cycle, code, done, mute, strobe, hold));
       end
     end
   endtask
@@ -128,8 +132,13 @@ module quedal_cal_tb;
     int trial;
     int phase;
     int strobes;
+    int holds;
+    int hold_rise_cycle;
     int done_cycle;
     logic last_strobe;
+    logic last_step;
+    logic last_hold;
+    logic [4:0] last_code;
     logic want_zero;
     logic want_step;
     logic want_strobe;
@@ -138,8 +147,13 @@ module quedal_cal_tb;
     answer = expected_code();
     release_cycle = 0;
     strobes = 0;
+    holds = 0;
+    hold_rise_cycle = 0;
     done_cycle = 0;
     last_strobe = 1'b0;
+    last_step = step;
+    last_hold = hold;
+    last_code = code;
 
     @(negedge clk);
     #2 rst_n = 1'b1;
@@ -199,7 +213,41 @@ module quedal_cal_tb;
       if (strobe === 1'b1 && step !== 1'b1) begin
         fail(CheckSchedule, $sformatf("strobe without step at cycle %0d", cycle));
       end
+
+      // hold against zero, step, strobe, code and done
+      if (hold === 1'b1 && last_hold !== 1'b1) begin
+        holds++;
+        hold_rise_cycle = cycle;
+      end
+      if (release_cycle == 0 && hold !== 1'b0 && hold_rise_cycle != cycle) begin
+        fail(CheckSampleHold, $sformatf("hold %b at cycle %0d, more than a cycle before zero fell", hold, cycle));
+      end
+      if (cycle == release_cycle && hold_rise_cycle != cycle - 1) begin
+        fail(CheckSampleHold, $sformatf("zero first fell at cycle %0d, hold rose at cycle %0d",
+                                        cycle, hold_rise_cycle));
+      end
+      if (release_cycle != 0 && done !== 1'b1 && hold !== 1'b1) begin
+        fail(CheckSampleHold, $sformatf("hold %b at cycle %0d, after zero fell and before done", hold, cycle));
+      end
+      if (step === 1'b1 && last_step !== 1'b1 && hold !== 1'b1) begin
+        fail(CheckSampleHold, $sformatf("step rose at cycle %0d with hold %b", cycle, hold));
+      end
+      if (strobe === 1'b1 && hold !== 1'b1) begin
+        fail(CheckSampleHold, $sformatf("strobe at cycle %0d with hold %b", cycle, hold));
+      end
+      if (code !== last_code && (hold !== 1'b1 || last_hold !== 1'b1)) begin
+        fail(CheckSampleHold, $sformatf("code changed at cycle %0d with hold %b, %b a cycle before",
+                                        cycle, hold, last_hold));
+      end
+      if (cycle == done_cycle && (hold !== 1'b0 || last_hold !== 1'b1)) begin
+        fail(CheckSampleHold, $sformatf("done rose at cycle %0d with hold %b, %b a cycle before",
+                                        cycle, hold, last_hold));
+      end
+
       last_strobe = strobe;
+      last_step = step;
+      last_hold = hold;
+      last_code = code;
     end
 
     if (done_cycle == 0) begin
@@ -212,6 +260,9 @@ module quedal_cal_tb;
     if (strobes != Trials) begin
       fail(CheckSchedule, $sformatf("%0d strobe pulses before done", strobes));
     end
+    if (holds != 1) begin
+      fail(CheckSampleHold, $sformatf("%0d hold pulses in the search", holds));
+    end
     if (code !== answer) begin
       fail(CheckFinalCode, $sformatf("final code %0d, expected %0d", code, answer));
     end
@@ -219,7 +270,7 @@ module quedal_cal_tb;
       fail(CheckMute, $sformatf("mute %b at done", mute));
     end
 
-    hold_after_done(HoldCycles);
+    watch_after_done(AfterDoneCycles);
   endtask
 
   initial begin
@@ -263,9 +314,9 @@ module quedal_cal_tb;
     threshold = 19;
     search(0);
     stuck = 1'b1;
-    for (int swing = 0; swing < LongHoldCycles / 10; swing++) begin
+    for (int swing = 0; swing < LongAfterDoneCycles / 10; swing++) begin
       stuck_value = swing[0];
-      hold_after_done(10);
+      watch_after_done(10);
     end
     stuck = 1'b0;
 

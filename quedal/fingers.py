@@ -5,7 +5,7 @@ calibration transient about ten times slower. Fingers with the same model, lengt
 source/drain nets within one subcircuit are one device with the summed width, ng set to their count,
 and summed junctions. Every other line, the wiring capacitances among them, is kept as it is.
 
-Usage: python3 -m layout.fingers EXTRACTED.spice MERGED.spice"""
+Usage: python3 -m quedal.fingers EXTRACTED.spice MERGED.spice"""
 import re
 import sys
 from collections import OrderedDict
@@ -106,7 +106,7 @@ def main(argv=None):
     text = source.read_text()
     merged = merge(text)
     Path(target).parent.mkdir(parents=True, exist_ok=True)
-    Path(target).write_text(f"* {source.name} with parallel fingers merged by layout/fingers.py\n" + merged)
+    Path(target).write_text(f"* {source.name} with parallel fingers merged by quedal/fingers.py\n" + merged)
     before = sum(1 for line in joined(text.splitlines()) if MOS.match(line))
     after = sum(1 for line in merged.splitlines() if MOS.match(line))
     print(f"{before} transistor fingers merged into {after} devices")

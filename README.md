@@ -45,7 +45,7 @@ The crossings of the specification's ranges (doc/crossings.md, `make crossings` 
 
 ## Netlist form
 
-Magic extracts every finger of a transistor as a device of its own. The kit's PSP does not give that form the capacitance of the same fingers under ng, because the overlap terms of a device with ng do not grow with its finger count (40 fingers of 5/0.13 µm show 148 fF gate-drain and 314 fF gate capacitance at tt, one device with ng = 40 shows 108 and 236 fF). The extracted rows (delay, deviation, ripple, noise and the least-ripple code that trim_code compares with) are therefore judged on Magic's netlist as extracted. The two forms share their DC operating point, so the calibration transient of the channel, noise, P1dB and loop benches runs on the same netlist with the core's fingers merged into ng devices (layout/fingers.py), which is about ten times faster. The tone of the P1dB bench runs on the merged form too, because compression is a row on schematic transistors, which carry ng.
+Magic extracts every finger of a transistor as a device of its own. The kit's PSP does not give that form the capacitance of the same fingers under ng, because the overlap terms of a device with ng do not grow with its finger count (40 fingers of 5/0.13 µm show 148 fF gate-drain and 314 fF gate capacitance at tt, one device with ng = 40 shows 108 and 236 fF). The extracted rows (delay, deviation, ripple, noise and the least-ripple code that trim_code compares with) are therefore judged on Magic's netlist as extracted. The two forms share their DC operating point, so the calibration transient of the channel, noise, P1dB and loop benches runs on the same netlist with the core's fingers merged into ng devices (quedal/fingers.py), which is about ten times faster. The tone of the P1dB bench runs on the merged form too, because compression is a row on schematic transistors, which carry ng.
 
 `make forms` runs the channel bench's calibration and 32-code sweep on both forms. On commit 58e73f9 it gave:
 

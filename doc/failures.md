@@ -76,7 +76,7 @@ With six straps on each 5 µm finger, g1 carried 237 fF of wiring and out 100 fF
 
 ## Finger-by-finger netlist ten times slower
 
-Magic extracts each finger of a multi-finger transistor as a device of its own, so the core's netlist holds 1,270 transistors, and one calibration transient took over 15 minutes at tt. The parallel fingers are merged into one device each with ng set (layout/fingers.py), as the schematic writes them, and the wiring capacitance is kept whole. The kit's models give a finger-by-finger device about 36% more gate-drain capacitance than the same fingers under ng, so the finger-by-finger netlist read 102 ps at 1 GHz at tt against 87 ps merged, on the first drawn core. Since then the merged form serves only the calibration transient, whose operating point it shares, and every extracted row is judged on Magic's netlist as extracted (the least-ripple code entry below).
+Magic extracts each finger of a multi-finger transistor as a device of its own, so the core's netlist holds 1,270 transistors, and one calibration transient took over 15 minutes at tt. The parallel fingers are merged into one device each with ng set (quedal/fingers.py), as the schematic writes them, and the wiring capacitance is kept whole. The kit's models give a finger-by-finger device about 36% more gate-drain capacitance than the same fingers under ng, so the finger-by-finger netlist read 102 ps at 1 GHz at tt against 87 ps merged, on the first drawn core. Since then the merged form serves only the calibration transient, whose operating point it shares, and every extracted row is judged on Magic's netlist as extracted (the least-ripple code entry below).
 
 ## Model read the drawn ends of a transistor
 
@@ -109,3 +109,19 @@ The comparator offset row read the residual offset of the offset-stored chain, a
 ## Model parameters on a finger-by-finger netlist
 
 The model's parameter reader expected one device for each follower, M1 and load, as the merged netlist has them, and stopped on Magic's netlist with "80 devices found for the follower of stage 1". It now sums gm, gds and noise over the fingers of each transistor, and the capacitances were already summed by node pair.
+
+## Servo pair held off balance by its own output
+
+The first servos used a plain five-transistor OTA whose output drove the servo's output device. With the kit's long devices the OTA's gain is only about 30, and the output device's gate sat 0.2 V from the mirror's diode, so the pair settled 7 mV off balance and R1 kept 70 µA at tt in both cells (operating point of the schematic at code 10). Each output device is now sized so that its gate sits near the mirror's diode at its nominal current (15/0.5 µm with 20 kΩ of degeneration in the cells' servos, 24/0.5 µm in the replica's), which leaves 0.5 to 4 mV over the corners.
+
+## Hold switch near its threshold at slow_cold
+
+The replica servo's hold switch was first a single PMOS of 0.5/0.13 µm. Its source sits near 0.55 V, and at 1.08 V and −40 °C, with its well on vdd, it is close to its threshold, so its resistance put a pole into the servo's loop. The loop crossed unity at 1.5 MHz at slow_cold against 12 MHz at tt (loop bench on the schematic). A transmission gate of a 2 µm PMOS and a 1 µm NMOS with its own inverter took slow_cold to 6 MHz, and a wider tail to 11 MHz at its calibrated code.
+
+## Second operating point of the vbr sink
+
+To speed up vbr after a code change, the vbr sink amplifier's tail was raised from 8 to 32 µA. vbr settled no faster, because the slow part is the DAC's vbp line, and the stepped operating point of the model bench then found a second state with about 160 µA more in the sink and vbr 50 mV lower, so the replica's step read negative above code 5. The tail is back at 8 µA.
+
+## Replica servo tracking at every bit
+
+The replica's servo first tracked while zero was high in every bit and held from tick 6, as planned. After each code change the vbr stack and the DAC's vbp line settle for about 50 ns, the servo followed that transient, and it held a level that no longer fitted once they had settled. On Magic's netlist as extracted the calibration ended at code 5 at tt and 31 at slow_cold, against least-ripple codes of 9 and 22, while the model's search on the same netlist gave 10 and 27. The stack's offset that the servo removes is a voltage, and a current into vbr trims it by a voltage, so one correction serves every code while the stack follows the code. The logic now lets the servo track through reset and the first bit's code-settling phase, and holds it from that bit's tick 6 to the end of the search. The same benches then gave codes 11 and 23.
