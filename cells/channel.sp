@@ -1,5 +1,5 @@
 * analog channel: every block but the calibration logic
-.subckt channel in out src1 src2 code4 code3 code2 code1 code0 stepc zero strobe hold mute dec vdd vss kratio=0.999
+.subckt channel in out src1 src2 code4 code3 code2 code1 code0 stepc zero strobe hold mute dec vdd vss kratio=0.955
 xfront in fg1 vb mute vss frontend
 xcore in fg1 out src1 src2 g1 g2 d1 vs1 vs2 rstep d_r hold held vbr code4 code3 code2 code1 code0 vbpf ibias ivb ivbr vdd vss core
 xref ivb ivbr vb vbr vbpf ibias vdd vss reference

@@ -15,7 +15,8 @@ xhold_invp hold_b hold vdd vdd sg13_lv_pmos w=1u l=0.13u
 xhold_invn hold_b hold vss vss sg13_lv_nmos w=0.5u l=0.13u
 xswitch_p out hold held vdd sg13_lv_pmos w=2u l=0.13u
 xswitch_n out hold_b held vss sg13_lv_nmos w=1u l=0.13u
-xhold held vdd cap_cmim w=18.3u l=18.3u
+* 2 pF, because the pair's output swings with every step and reaches the held node through the switch
+xhold held vdd cap_cmim w=36.6u l=36.6u
 
 * drive into vbr; the vbr sink takes four units more for it, so it can move vbr both ways
 xdrive vbr held vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4

@@ -492,9 +492,9 @@ def replica_servo(x, rep):
     c.stack(2, 4, x + 40.3, g[1], x + 41.3, g[3])
     strap(5, x + 40.3, x + 41.3, extend([invp.bus["d"], invn.bus["d"]], x + 40.3) + [(x + 40.3, g[1], x + 41.3, g[3])])
 
-    # hold capacitor above the pair's right end, the held lane and vdd beside it
-    cap = (x + 28.4, VS_LINE[1] + 1.1)
-    c.place("cmim", {"w": "18.3u", "l": "18.3u"}, *cap)
+    # hold capacitor above the pair, the held lane and vdd at its right edge
+    cap = (x + 10.0, VS_LINE[1] + 1.1)
+    c.place("cmim", {"w": "36.6u", "l": "36.6u"}, *cap)
     strap(5, x + 46.3, x + 47.3, [(x + 46.3, VDD_RAILS[2][0], x + 47.3, VDD_RAILS[2][1]), source], high=cap[1])
     g = drive.gate
     c.metal(2, g[0], g[1], x + 49.3, g[3])

@@ -11,18 +11,19 @@ import numpy as np
 
 from quedal import bench, measure, model, spice
 from sizing.calsweep import LEAVES
-KIT = re.compile(r"^(x\S+\s[^;$]*?\b(?:sg13_lv_nmos|sg13_lv_pmos|rppd|rhigh|cap_cmim)\b[^;$]*)")
+KIT = re.compile(r"^(x\S+\s[^;$]*?\b(?:sg13_lv_nmos|sg13_lv_pmos|rppd|rhigh|rsil|cap_cmim)\b[^;$]*)", re.IGNORECASE)
 
 # subcircuit and instance names of each group; every other kit device keeps its nominal values
 GROUPS = {
     "replica": [("replica", r"x"), ("reference", r"xvbr_"), ("trimdac", r"xmivbr$")],
     "servos": [("servo", r"x"), ("replica_servo", r"x")],
     "cells": [("apcell", r"x"), ("follower", r"x")],
-    "divider k": [("calnet", r"xr_(s|c1|c2)$")],
+    "divider k": [("calnet", r"xr_(s|c1|c1_tc|c2)$")],
     "comparator": [("calnet", r"x(a1|c1|c2|c3|cs|rst|cm)"), ("calnet_stage", r"x"), ("comparator", r"x")],
     "dac": [("trimdac", r"xm(fix|b\d|s\d|d\d|master|in)$|xcdec")],
 }
 EVERYTHING = "all groups"
+KIT_MODEL = re.compile(r"^(sg13_lv_nmos|sg13_lv_pmos|rppd|rhigh|rsil|cap_cmim)$")
 
 # kT/C and amplifier noise, an estimate: ngspice's transient has no noise
 BOLTZMANN_T = 1.380649e-23 * 300.15
@@ -37,8 +38,25 @@ def load_bench():
     return module
 
 
-def quiet(text, keep):
-    """Append mm_ok=0 to every kit device outside the kept (subcircuit, pattern) pairs."""
+def core_group(nets):
+    """The group of a device of Magic's netlist of the core, from the nets that it touches. signoff names
+    the core's inner nets after the schematic's instances, and the replica's R1 strings alone are unnamed."""
+    nets = set(nets)
+    if any(net.startswith("xservo") for net in nets) or nets & {"vs1", "vs2", "held", "hold", "vbr"}:
+        return "servos"
+    if any(net.startswith(("xrep_", "net_")) for net in nets) or nets & {"g_r", "d_r", "rstep", "ivbr"}:
+        return "replica"
+    if any(net.startswith(("xdac_", "code")) for net in nets) or nets <= {"vbp", "vdd", "vss", "ibias", "ivb"}:
+        return "dac"
+    if nets & {"g1", "g2", "d1", "out", "fg1", "fg2", "src1", "src2", "in"}:
+        return "cells"
+    raise ValueError(f"no group for a core device on {sorted(nets)}")
+
+
+def quiet(text, group):
+    """Append mm_ok=0 to every kit device outside the group: by (subcircuit, pattern) pairs in the
+    schematics, and by the nets that it touches in Magic's netlist of the core."""
+    keep = GROUPS[group]
     lines, inside = [], None
     for line in text.splitlines():
         opened = re.match(r"\.subckt (\S+)", line)
@@ -48,21 +66,25 @@ def quiet(text, keep):
             inside = None
         device = KIT.match(line)
         if device and inside is not None:
-            name = line.split()[0]
-            if not any(inside == subckt and re.match(pattern, name) for subckt, pattern in keep):
+            words = line.split()
+            if inside == "core" and words[0].startswith("X"):
+                kept = core_group(word for word in words[1:] if "=" not in word and not KIT_MODEL.match(word)) == group
+            else:
+                kept = any(inside == subckt and re.match(pattern, words[0]) for subckt, pattern in keep)
+            if not kept:
                 line = f"{device[1].rstrip()} mm_ok=0 {line[len(device[1]):].lstrip()}".rstrip()
         lines.append(line)
     return "\n".join(lines) + "\n"
 
 
-def sample(model_bench, group, seed, root, nominal_cells, corner):
+def sample(model_bench, group, seed, root, nominal_cells, corner, extracted):
     folder = (root / group.replace(" ", "_") / f"seed_{seed}").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     spice.spiceinit(folder)
     (folder / "header.spice").write_text(spice.header(corner, seed))
-    # the core's schematic, because a group is picked by instance name, which the extracted core does not keep
-    cells = "".join((bench.ROOT / "cells" / f"{cell}.sp").read_text() for cell in LEAVES)
-    (folder / "cells.spice").write_text(cells if group == EVERYTHING else quiet(cells, GROUPS[group]))
+    cells = "".join((Path(extracted) if extracted and cell == "core" else bench.ROOT / "cells" / f"{cell}.sp").read_text()
+                    for cell in LEAVES)
+    (folder / "cells.spice").write_text(cells if group == EVERYTHING else quiet(cells, group))
     values = spice.CORNERS[corner]
     run = bench.Setting(corner, values["vdd"], values["temp"], folder, folder / "header.spice", folder / "cells.spice")
 
@@ -100,6 +122,7 @@ def main():
     parser.add_argument("--group", action="append", choices=[*GROUPS, EVERYTHING])
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--out", default="build/sizing/mismatch")
+    parser.add_argument("--extracted", help="netlist of the drawn core to use in place of its schematic")
     args = parser.parse_args()
     model_bench = load_bench()
     # the standard cells keep nominal devices too, except in the run with every group on
@@ -110,7 +133,7 @@ def main():
     groups = args.group or [*GROUPS, EVERYTHING]
     jobs = [(group, seed) for group in groups for seed in range(1, (args.all_seeds if group == EVERYTHING else args.seeds) + 1)]
     with ThreadPoolExecutor(args.jobs) as pool:
-        results = list(pool.map(lambda job: sample(model_bench, *job, root, nominal_cells, args.corner), jobs))
+        results = list(pool.map(lambda job: sample(model_bench, *job, root, nominal_cells, args.corner, args.extracted), jobs))
 
     lsb = np.median([result["lsb"] for result in results])
     print(f"{args.corner}, seeds 1 to {args.seeds} a group and 1 to {args.all_seeds} with every group on, "
