@@ -28,8 +28,9 @@ BENCHES = ["channel", "loop"]
 EXTRACTED = bench.ROOT / "build/extracted/core.spice"
 SHOWN = {
     "startup": ["iref_ua", "vb_v", "vbr_v"],
-    "channel": ["code_cal", "code_best", "code_err_lsb", "gd_1g_ps", "gd_dev_pct", "ripple_db", "cal_cycles", "cal_done", "power_mw"],
-    "loop": ["pm_deg"],
+    "channel": ["code_cal", "code_best", "code_err_lsb", "gd_1g_ps", "gd_dev_pct", "ripple_db", "cal_cycles", "cal_done", "power_mw",
+                "servo_settle_us"],
+    "loop": ["pm_deg", "pm_servo_deg", "pm_servor_deg"],
 }
 
 

@@ -49,13 +49,15 @@ def code_sweep(name, root):
     return name, rows
 
 
-def mismatch_samples(root, jobs):
-    """The model bench's nominal run and its mismatch samples at tt, through signoff."""
-    out = root / "samples"
-    # signoff sim exits with 1 when a row misses, and trim_mismatch is one, so each run's figures are checked instead
-    done = subprocess.run(["signoff", "sim", "signoff/quedal.toml", "model", "--corner", "tt", "--samples", str(MISMATCH_SAMPLES),
-                           "-j", str(jobs), "--out", str(out)], cwd=bench.ROOT, capture_output=True, text=True)
-    (root / "samples.log").write_text(done.stdout + done.stderr)
+def mismatch_samples(root, jobs, taken=None):
+    """The model bench's nominal run and its mismatch samples at tt, through signoff, or from the folder
+    of a sign-off run that already made them."""
+    out = Path(taken) if taken else root / "samples"
+    if not taken:
+        # signoff sim exits with 1 when a row misses, and trim_mismatch is one, so each run's figures are checked instead
+        done = subprocess.run(["signoff", "sim", "signoff/quedal.toml", "model", "--corner", "tt", "--samples", str(MISMATCH_SAMPLES),
+                               "-j", str(jobs), "--out", str(out)], cwd=bench.ROOT, capture_output=True, text=True)
+        (root / "samples.log").write_text(done.stdout + done.stderr)
     runs = {}
     for log in sorted((out / "spec/model").glob("tt*/command.log")):
         runs[log.parent.name] = {key: float(value) for key, value in bench.FIGURE.findall(log.read_text())}
@@ -128,6 +130,7 @@ def main():
     parser.add_argument("--out", default="build/model_records")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--report", default="doc/model_records.md")
+    parser.add_argument("--samples-from", help="folder of a sign-off run whose model bench made the mismatch samples")
     args = parser.parse_args()
     if not EXTRACTED.is_file():
         parser.error(f"{EXTRACTED} does not exist; run make extract")
@@ -135,7 +138,8 @@ def main():
     names = list(SIGNOFF_CORNERS) + list(CROSSINGS)
     with ThreadPoolExecutor(args.jobs) as pool:
         sweeps = dict(pool.map(lambda name: code_sweep(name, root), names))
-    trim = draws(mismatch_samples(root, args.jobs))
+    root.mkdir(parents=True, exist_ok=True)
+    trim = draws(mismatch_samples(root, args.jobs, args.samples_from))
     Path(args.report).write_text(report(sweeps, trim, names))
 
 

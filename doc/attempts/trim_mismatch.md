@@ -1,6 +1,6 @@
 # trim_mismatch
 
-The code that the calibration picks must lie within 2 LSB of the least-ripple code in every one of 20 mismatch samples at tt. The model bench (benches/model.py) takes the replica's step gains, the divider ratio and the comparator's input offset of each sample on transistors, and the model (quedal/model.py) runs the SAR search on them. The least-ripple code of the sample comes from a forced-code sweep of the channel in the same bench. The row is not met. The best figure is 3 LSB, with 2 of 20 samples outside, on the extracted core.
+The code that the calibration picks must lie within 2 LSB of the least-ripple code in every one of 20 mismatch samples at tt. The model bench (benches/model.py) takes the replica's step gains, the divider ratio and the comparator's input offset of each sample on transistors, and the model (quedal/model.py) runs the SAR search on them. The least-ripple code of the sample comes from a forced-code sweep of the channel in the same bench. The row is not met. The best figure is 3 LSB, with 1 of 20 samples outside, on the extracted core with the servos (attempt 6).
 
 ## Attempt 1: offset-stored gain ahead of the comparator
 
@@ -38,3 +38,7 @@ For margin on the delay deviation, L was cut to 0.36 nH and k raised to 1.10, wh
 The design has since moved to Magic's netlist as extracted, finger by finger, where every finger draws its own mismatch, and was re-centred on it with 80-finger followers, L = 0.47 nH, a DAC unit of 1.0 µA and a divider whose ratio rises with temperature (doc/failures.md). That change was not aimed at this row, so it is not counted as an attempt. In the CI run of commit cd3bf62 the 20 samples give code errors from 0 to 6 LSB, with 5 outside 2 LSB. The samples' least-ripple code spreads from 8 to 14 while the searched code stays between 7 and 11, the same pattern as in attempts 2 and 5. The comparator cell's own offset (1.50 mV sigma) is now a figure of its own, and the search uses the stored chain's residual (28 µV sigma).
 
 After attempt 5 the row stood at 3 LSB. The largest term is the offset of the vb stack, which drives a DC current through R1 in both cells. It moves their least-ripple code, and the DC replica cannot see it. The way forward is to remove that current at its cause, for example with a slow servo that nulls the DC voltage across each R1, rather than with more area in the stack.
+
+## Attempt 6: DC servos in the cells and the replica
+
+Each cell now has a slow servo that holds its drain at its gate through the follower's bias resistor, so R1 carries no DC current and M1 takes its load's current whatever the bias stacks' offsets. The cells' vb stack only holds the first follower's gate while the input is muted. The replica has a servo of its own into vbr, which tracks through reset and the first bit's code-settling phase and then holds to the end of the search, with the vbr stack kept as feedforward. k was fitted again to 0.955 from sweeps and calibration transients of Magic's netlist. `signoff run signoff/quedal.toml -j 6` on commit 45a93b6 (the model bench on Magic's netlist as extracted, 20 samples at tt) gave code errors from 0 to 3 LSB, with 1 of 20 samples outside 2 LSB: 7 samples at 0, 8 at 1, 4 at 2 and one at 3. The searched code spreads from 7 to 11 and the least-ripple code from 9 to 12, and the sample that misses (sample 6) has its least-ripple code at 12, the highest of the 20, while its replica reads 0.054 above k there. The signed error (searched less least-ripple code) has a mean of −0.45 LSB and a spread of 1.2 LSB, so the spread of the cells' least-ripple code, which a DC replica does not see, is now the largest term.
