@@ -101,6 +101,8 @@ xbstrobe strobe strobe_src vdd 0 sg13g2_buf_2
     return at, lines
 
 
+# the trials step at most 100 ps: at 250 ps one mismatch sample stopped with a timestep too small
+# on the bracketing trial, while the gain stages slewed
 def bisection(span, stop, vdd, apply, measure):
     """Control lines of a bisection over the trial $x, bracketed by -span and span, with a fixed count of trials.
     apply sets the trial up from $x, and measure leaves the vectors difference and decided."""
@@ -121,7 +123,7 @@ while trial < {SEARCH_TRIALS + 2}
     end
   end
 {apply}
-  tran 50p {stop}n 0 250p
+  tran 50p {stop}n 0 100p
 {measure}
   meas tran decided find v(dec) at={stop - 0.1}n
   echo trial $&trial $x $&difference $&decided

@@ -57,10 +57,38 @@ xvb_load vb_sink_gate vb_mirror vss vss sg13_lv_nmos w=4u l=2u ng=2
 xvb_comp vb_sink_gate vss cap_cmim w=10u l=10u $ 150 fF beside 0.6 pF of sink gate
 
 * vbr stack
-* the same as the vb stack, for the replica follower's gate behind the step ladder
-xvbr_feed ivbr vbpf vdd vdd sg13_lv_pmos w=34u l=0.3u ng=17
-xvbr_ndiode ivbr ivbr vss vss sg13_lv_nmos w=20u l=0.13u ng=4
-xvbr_pdiode vbr vbr ivbr ivbr sg13_lv_pmos w=40u l=0.13u ng=8
+* the same as the vb stack, for the replica follower's gate behind the step ladder.
+* one instance a finger, because the kit draws l and w once an instance and a short stack
+* device with ng carries its whole length error into the replica's operating point
+xvbr_feed1 ivbr vbpf vdd vdd sg13_lv_pmos w=2u l=0.3u
+xvbr_feed2 ivbr vbpf vdd vdd sg13_lv_pmos w=2u l=0.3u
+xvbr_feed3 ivbr vbpf vdd vdd sg13_lv_pmos w=2u l=0.3u
+xvbr_feed4 ivbr vbpf vdd vdd sg13_lv_pmos w=2u l=0.3u
+xvbr_feed5 ivbr vbpf vdd vdd sg13_lv_pmos w=2u l=0.3u
+xvbr_feed6 ivbr vbpf vdd vdd sg13_lv_pmos w=2u l=0.3u
+xvbr_feed7 ivbr vbpf vdd vdd sg13_lv_pmos w=2u l=0.3u
+xvbr_feed8 ivbr vbpf vdd vdd sg13_lv_pmos w=2u l=0.3u
+xvbr_feed9 ivbr vbpf vdd vdd sg13_lv_pmos w=2u l=0.3u
+xvbr_feed10 ivbr vbpf vdd vdd sg13_lv_pmos w=2u l=0.3u
+xvbr_feed11 ivbr vbpf vdd vdd sg13_lv_pmos w=2u l=0.3u
+xvbr_feed12 ivbr vbpf vdd vdd sg13_lv_pmos w=2u l=0.3u
+xvbr_feed13 ivbr vbpf vdd vdd sg13_lv_pmos w=2u l=0.3u
+xvbr_feed14 ivbr vbpf vdd vdd sg13_lv_pmos w=2u l=0.3u
+xvbr_feed15 ivbr vbpf vdd vdd sg13_lv_pmos w=2u l=0.3u
+xvbr_feed16 ivbr vbpf vdd vdd sg13_lv_pmos w=2u l=0.3u
+xvbr_feed17 ivbr vbpf vdd vdd sg13_lv_pmos w=2u l=0.3u
+xvbr_ndiode1 ivbr ivbr vss vss sg13_lv_nmos w=5u l=0.13u
+xvbr_ndiode2 ivbr ivbr vss vss sg13_lv_nmos w=5u l=0.13u
+xvbr_ndiode3 ivbr ivbr vss vss sg13_lv_nmos w=5u l=0.13u
+xvbr_ndiode4 ivbr ivbr vss vss sg13_lv_nmos w=5u l=0.13u
+xvbr_pdiode1 vbr vbr ivbr ivbr sg13_lv_pmos w=5u l=0.13u
+xvbr_pdiode2 vbr vbr ivbr ivbr sg13_lv_pmos w=5u l=0.13u
+xvbr_pdiode3 vbr vbr ivbr ivbr sg13_lv_pmos w=5u l=0.13u
+xvbr_pdiode4 vbr vbr ivbr ivbr sg13_lv_pmos w=5u l=0.13u
+xvbr_pdiode5 vbr vbr ivbr ivbr sg13_lv_pmos w=5u l=0.13u
+xvbr_pdiode6 vbr vbr ivbr ivbr sg13_lv_pmos w=5u l=0.13u
+xvbr_pdiode7 vbr vbr ivbr ivbr sg13_lv_pmos w=5u l=0.13u
+xvbr_pdiode8 vbr vbr ivbr ivbr sg13_lv_pmos w=5u l=0.13u
 
 * vbr sink
 * takes the feed, the calibration unit and the replica servo's drive at the centre of its range.
