@@ -145,10 +145,10 @@ The drawn core, the model, the logic and the records were then reviewed as built
      - Fix, or the reason for none
      - Test or run
    * - E1
-     - Each cell's gate sits at a stack's vb + Vsg while its load forces the drain current, so a stack offset splits the load current between M1 and R1, which the replica on its own stack cannot see. Over 20 samples the code error was 0 to 3 LSB with 6 outside, and is 0 to 6 LSB with 5 outside on the current design.
+     - Each cell's gate sits at a stack's vb + Vsg while its load forces the drain current, so a stack offset splits the load current between M1 and R1, which the replica on its own stack cannot see. Over 20 samples the code error was 0 to 3 LSB with 6 outside, and 0 to 6 LSB with 5 outside on the design before the servos.
      - blocks trim_mismatch
-     - Not fixed yet. A DC servo in each cell that holds V(d) = V(g) is the planned fix, and trim_mismatch stays in signoff/pending until it is built.
-     - model over 20 samples (signoff run)
+     - Each cell has a DC servo (cells/servo.sp) that holds V(d) = V(g) through the follower's bias resistor, and the replica has a fast servo of its own into vbr (cells/replica_servo.sp). With them the 20 samples give code errors from 0 to 2 LSB, which meets trim_mismatch with little margin (the crossing less the least-ripple point spreads by 1.08 LSB). The row stays in signoff/pending, with the budget and the attempts that explain the rest (doc/attempts/trim_mismatch.md).
+     - model over 20 samples; loop prints each servo's phase margin; mismatch budget by group (signoff run of 5e901d7)
    * - E2
      - The StrongARM's input pair was 4/0.5 µm with 2 fingers, and the offset row read the stored chain's residual, so it could not see the pair.
      - blocks cmp_offset
@@ -172,20 +172,83 @@ The drawn core, the model, the logic and the records were then reviewed as built
    * - E6
      - The replica cannot use the cells' slow servo, because a bit trial moves its current by several LSB within the 70 ns code-settling phase.
      - blocks trim_code once the cells have servos
-     - Not built yet. The replica gets a fast servo of its own, with the vbr stack as feedforward, together with the cells' servos.
-     - none yet
+     - The replica's servo crosses unity near 3.3 (slow_cold) to 7.7 MHz (fast) MHz with the vbr stack kept as feedforward. It tracks through reset and the first bit's code-settling phase and holds from that bit's tick 6 to the end of the search, because a servo that tracked at every bit followed the settling of the stack and the DAC line (doc/failures.md). The cells' servos cross unity near 0.11 to 0.21 MHz, below a third of the R_b·Cc pole at 0.86 MHz.
+     - loop prints both servos' phase margins and unity crossings at every corner; channel prints the code error at every corner (signoff run of 5e901d7)
    * - E7
      - The accuracy budget was counted at tt only, while one LSB at slow_cold is half the share of the current, and the decision noise was left out.
      - degrades trim_mismatch
-     - Not done yet. The mismatch budget is to be run by device group at tt and slow_cold with the servos.
-     - none yet
+     - The mismatch budget was run by device group at tt and at slow_cold, each in its own LSB, on Magic's netlist as extracted with the servos, with the decision noise as a term of its own (README, Mismatch budget). The DAC law is kept for the trim-range work (G1).
+     - mismatch budget at tt and slow_cold (5 seeds a group, commit 1ee157d); sizing.trim_spread on the signoff run of 5e901d7
    * - E8
      - In a two-cell mode of a delay select, cell 2's drain would carry the third follower's input.
      - blocks gd_flat in that mode
-     - The delay select is not built. Note that the follower's input is now about a third smaller (80 fingers).
+     - Open, for the delay select. The follower's input is now about a third smaller (80 fingers).
      - none yet
    * - E9
      - The extracted rows were signed off on a netlist that the project chose after seeing both forms.
      - blocks trim_code on the specification's netlist
      - Magic's netlist as extracted signs off every extracted row. The calibration transient alone runs on the same netlist with its fingers merged (the operating point is the same), because at tt and slow_cold both forms give the same calibrated code.
      - make forms; channel at every corner (signoff run)
+
+The extracted sign-off was then read as built, and a second review worked the trim's range, the crossings and the order of the remaining work on paper. Their findings are F1 to F5 and G1 to G5. The rows that belong to the trim-range work and the delay select are open and are listed here with what stands today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 33 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - F1
+     - The code moves the gain at 1 GHz by 13 to 18 dB over its range but the in-band tilt by only 1.0 to 1.7 dB, because each cell's all-pass transition lies near 9 GHz, above the band. A tilt that the DC replica cannot see moves the least-ripple code by 2 to 3 codes per 0.1 dB.
+     - blocks trim_code at crossings, degrades trim_mismatch
+     - Open, for the trim-range work. The servos leave the transition where it was.
+     - crossings (doc/crossings.md, make crossings on 5e901d7)
+   * - F2
+     - The bottom of the range is dead: below about 5 units the cells are nearly off and flat, which the least-ripple search could take for a minimum.
+     - degrades trim_code, wastes range
+     - Open. The DAC law (8 + 3·code units) is kept until the trim-range work sizes a new one (G1).
+     - channel prints the ripple at all 32 codes at every corner
+   * - F3
+     - Crossings that held once now miss trim_code, and they run outside CI, so a change that breaks one shows only in the pending list.
+     - degrades the calibration at crossings
+     - Open. The crossings were run again with the servos and their table is in doc/crossings.md. Running them in CI as a configuration of their own comes with the trim-range work.
+     - make crossings (make crossings on 5e901d7)
+   * - F4
+     - 11% of the divider's tap leg is rsil, fitted to the replica's temperature slope before the servos, a cause that no device of the replica shares.
+     - degrades trim_code at resistor corners and over temperature
+     - Open. The rsil share now follows k (0.955), and the channel's code error is +2 LSB at slow and −1 LSB at slow_cold (signoff run of 5e901d7), so the slope still does not fit both ends. The replica's slope with the servos is to be found by calsweep before the share is kept.
+     - calsweep at slow and slow_cold with the servos (not run yet)
+   * - F5
+     - trimdac.sp described a 10 µA reference and 1.25 µA units, and this record said a reading was done by a person.
+     - reading
+     - Fixed. trimdac.sp gives the 8 µA reference and the 1.0 µA unit, and this record says which runs and files were read.
+     - reading of cells/trimdac.sp and this file
+   * - G1
+     - A fixed-fraction DAC law at 8.6% steps spends codes 0 to 12 in the dead band, and one at 5% makes the servos' mismatch about 0.6 LSB of σ.
+     - blocks trim_mismatch or the range aims
+     - Open, for the trim-range work. The servo work keeps 8 + 3·code units, and trim_mismatch is to be judged again in the new LSB.
+     - model over 20 samples after the law changes
+   * - G2
+     - The replica's servo had no signal to hold on before the Cs resets open.
+     - degrades trim_code and trim_mismatch
+     - Built, with its aim not met. The logic gives a hold output at tick 6, one cycle before zero falls, with 12 cycles a bit and 63 in all. The loop bench prints the replica's step gain after a real hold against an ideal hold: 0.26 LSB at tt, 0.44 at slow, 0.50 at slow_cold and 0.10 at fast, against an aim of 0.1, because vbr still moves from the step to the strobe while the servo holds (signoff/pending).
+     - logic bench and reset test; loop prints servor_hold_step_lsb at every corner (signoff run of 5e901d7)
+   * - G3
+     - The delay select loads cell 2's drain and vbp, so a range and k fitted before it would be fitted again.
+     - blocks the four-cell trim_code row
+     - Open, for the delay select. Its devices and the four-cell mode's loads go into the core's schematic before the range and k are fitted.
+     - none yet
+   * - G4
+     - In the four-cell mode three of four drains carry a follower's input, which adds about 4.5 points of delay deviation.
+     - blocks the flatness row in the four-cell mode
+     - Open, for the delay select.
+     - none yet
+   * - G5
+     - The second pair of cells adds noise, about 5.8 nV/rtHz at slow in the four-cell mode against the planned 5.
+     - blocks the planned four-cell noise row
+     - Open, for the delay select.
+     - none yet
+

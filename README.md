@@ -2,46 +2,67 @@
 
 QUEDAL is a wideband true-time-delay IP for the element channels of a phased-array receiver on IHP SG13G2. Two first-order voltage-mode all-pass cells give about 110 ps of group delay that stays flat from 0.3 to 3 GHz. At power-up a calibration loop trims the load current of both cells, so the response stays flat over process, supply (1.08 to 1.32 V) and temperature (−40 to 85 °C), and then releases the mute.
 
-Each cell is a common-source sg13_lv_nmos device with an rppd feedback resistor R1 from drain to gate, a PMOS current-source load, and a lumped 0.47 nH source inductor that stays outside the drawn core. An AC-coupled PMOS source follower drives each gate. A constant-gm reference biases the followers, and a 5-bit current-steering DAC sets the load current. A DC replica of one follower and cell at 1/4 of the current is stepped by 45 mV. Three AC-coupled gain stages with stored offsets (45 dB) and a StrongARM comparator compare the replica's gain against a kit-resistor divider, whose tap leg is 11% rsil so that its ratio k follows the replica's temperature slope, and a SAR search in SystemVerilog picks the code. The followers, cells, replica and DAC form one drawn core, and the channel is signed off on Magic's netlist of it as extracted, finger by finger.
+Each cell is a common-source sg13_lv_nmos device with an rppd feedback resistor R1 from drain to gate, a PMOS current-source load, and a lumped 0.47 nH source inductor that stays outside the drawn core. An AC-coupled PMOS source follower drives each gate. A slow DC servo beside each cell holds its drain at its gate through the follower's bias resistor, so R1 carries no DC current and M1 takes its load's current whatever the bias stacks' offsets. A constant-gm reference biases the followers, and a 5-bit current-steering DAC sets the load current. A DC replica of one follower and cell at 1/4 of the current is stepped by 45 mV, and a fast servo of its own trims vbr, the replica follower's gate bias, until the first bit's trial and then holds. Three AC-coupled gain stages with stored offsets (45 dB) and a StrongARM comparator compare the replica's gain against a kit-resistor divider, whose tap leg is 11% rsil so that its ratio k rises with temperature, and a SAR search in SystemVerilog picks the code. The followers, cells, servos, replica and DAC form one drawn core, and the channel is signed off on Magic's netlist of it as extracted, finger by finger.
 
 ```
              frontend                  core (drawn)                                  100 fF
  in ──┬──[mute]──┬─ Cc ─ FOL1 ─┬─ R1 ─┬─ d1 ─ Cc ─ FOL2 ─┬─ R1 ─┬── out ───||──
-      R_term     vb            g1      M1                 g2      M2
-      │                                 │ src1 ── L1 (off core)    │ src2 ── L2 (off core)
-     vss                        load(vbp)                  load(vbp)
+      R_term     vb    │  Rb    g1      M1           │  Rb  g2      M2
+      │                vs1 <── servo 1 (d1, g1)       vs2 <── servo 2 (out, g2)
+     vss                        load(vbp)                  load(vbp)      src1, src2 ── L1, L2 (off core)
  reference ── ibias, vbpf ──> trimdac ── vbp ──> loads of cell 1, cell 2, replica
      vb, vbr <── ivb, ivbr (copies of the DAC current, 1/10 of a cell)
+     vbr <── replica servo (d_r, g_r; tracks until hold, then holds on its own capacitor)
  calnet: 12 uA ladder ── rstep ──> replica ── d_r ─ Cs ─┐
-         divider tap (k) ──────────────────────── Cs ─┴─ 3 stored gain stages ── comparator ── dec ──> quedal_cal ── code[4:0]
+         divider tap (k) ──────────────────────── Cs ─┴─ 3 stored gain stages ── comparator ── dec ──> quedal_cal ── code[4:0], hold
 ```
 
 The datasheet, doc/datasheet.md, gives the pins, operating conditions, electrical characteristics, calibration sequence and the model's agreement with the transistors, with the main curves.
 
 ## Results
 
-The channel is simulated on Magic's netlist of the drawn core as extracted, with every other block on its schematic. The calibration runs on transistors with the logic in the loop at each corner, out of a supply ramp. Every figure below is from the whole sign-off run of CI (`.ci/run` on a clean clone of commit cd3bf62 with Debian's python3 first on PATH and an empty HOME, 2026-12-24). signoff labels these figures "on the schematic", because the blocks outside the core have no layout.
+The channel is simulated on Magic's netlist of the drawn core as extracted, with every other block on its schematic. The calibration runs on transistors with the logic in the loop at each corner, out of a supply ramp. Every figure below is from `signoff run signoff/quedal.toml -j 5` on commit 5e901d7 (2026-12-25), and the flow's figures from `make flow` on the same commit. signoff labels these figures "on the schematic", because the blocks outside the core have no layout.
 
 | Row | Limit | tt | slow | slow_cold | fast |
 |---|---|---|---|---|---|
-| Group delay at 1 GHz (ps) | ≥ 50 | 109.9 | 109.1 | 110.3 | 110.5 |
-| Delay deviation, 0.3 to 3 GHz (%) | ≤ 15 | 7.2 | 11.1 | 10.3 | 3.4 |
-| Delay deviation, 0.3 to 4 GHz (%), stretch | ≤ 15 | 7.8 | 12.9 | 11.1 | 3.4 |
-| Ripple, calibrated code (dB) | ≤ 1.5 | 0.14 | 0.18 | 0.18 | 0.14 |
-| Ripple at the power-up code 16 (dB) | printed | 0.39 | 0.18 | 0.45 | 0.51 |
-| Calibrated / least-ripple code | | 10 / 10 | 18 / 17 | 23 / 23 | 6 / 7 |
-| Code error (LSB) | ≤ 2 | 0 | 1 | 0 | 1 |
+| Group delay at 1 GHz (ps) | ≥ 50 | 110.8 | 110.6 | 113.4 | 113.1 |
+| Delay deviation, 0.3 to 3 GHz (%) | ≤ 15 | 9.2 | 13.2 | 10.7 | 3.1 |
+| Delay deviation, 0.3 to 4 GHz (%), stretch | ≤ 15 | 10.5 | 15.9 | 11.6 | 3.1 |
+| Ripple, calibrated code (dB) | ≤ 1.5 | 0.16 | 0.22 | 0.21 | 0.16 |
+| Ripple at the power-up code 16 (dB) | printed | 0.50 | 0.16 | 0.45 | 0.68 |
+| Calibrated / least-ripple code | | 10 / 9 | 18 / 16 | 21 / 22 | 5 / 6 |
+| Code error (LSB) | ≤ 2 | 1 | 2 | 1 | 1 |
 | Calibration cycles | ≤ 64 | 63 | 63 | 63 | 63 |
-| Input P1dB at 2 GHz (dBm) | ≥ −15 | −8.1 | −8.1 | −10.7 | −8.6 |
-| Input-referred noise at 2 GHz (nV/rtHz) | ≤ 4 (slow only) | | 3.81 | | |
-| Supply power (mW) | ≤ 22 (tt only) | 18.9 | 19.6 | 13.3 | 18.6 |
-| Phase margin of the R1 loops (deg) | ≥ 45 | 180 | 180 | 149 | 180 |
+| Input P1dB at 2 GHz (dBm) | ≥ −15 | −8.1 | −8.1 | −10.7 | −8.7 |
+| Input-referred noise at 2 GHz (nV/rtHz) | ≤ 4 (slow only) | | 3.86 | | |
+| Supply power (mW) | ≤ 22 (tt only) | 18.8 | 19.5 | 12.7 | 17.5 |
+| Phase margin of the R1 loops (deg) | ≥ 45 | 179 | 171 | 147 | 180 |
+| Phase margin of the cells' servos (deg) | ≥ 45 | 72.0 | 75.2 | 63.3 | 68.6 |
+| Phase margin of the replica's servo (deg) | ≥ 45 | 71.3 | 80.6 | 85.3 | 63.2 |
 | Reference current after a supply ramp (µA) | ≥ 5 | 12.1 | 12.2 | 7.4 | 11.7 |
-| Model group-delay error at 2 GHz (%) | ≤ 5 | 1.8 | 2.4 | 1.9 | 1.4 |
+| Model group-delay error at 2 GHz (%) | ≤ 5 | 1.9 | 2.5 | 1.9 | 1.5 |
 
-A phase margin of 180° means that the loop gain never reaches unity. The loop bench opens R1 in the cells' schematic, because the drawn core joins R1 to the gate inside. The power row is judged at tt only, and the other corners are printed. Over 20 mismatch samples at tt the comparator cell's offset at its own inputs has a sigma of 1.50 mV (limit 2 mV), and the residual of the offset-stored chain, which the model's search uses, has a sigma of 28 µV. The code error over the same samples is 0 to 6 LSB with 5 samples outside 2 LSB, which misses trim_mismatch (doc/attempts/trim_mismatch.md). The 3 nV/rtHz noise row is a stretch row and is missed, while the 4 GHz delay row, also a stretch row, is met at every corner. The model row compares the channel model's group delay at 2 GHz with an .ac of the same netlist at the least-ripple code. The calibration logic's testbench and reset test report no failure, and its OpenROAD flow closes with 6.89 ns of setup slack at the slow corner, 0.13 ns of hold slack at the fast corner and no routing violation. The three planted faults of this configuration are caught. The core alone, in `signoff run signoff/core.toml` of the same CI run, passes DRC and LVS. The open rows are listed in signoff/pending. The whole CI run took 1789 s on 8 cores, of which the sign-off rows took 1106 s and the planted faults 456 s.
+The two servo rows are the project's own, at the specification's 45°. A phase margin of 180° means that the loop gain never reaches unity. The loop bench opens R1 in the cells' schematic, because the drawn core joins R1 to the gate inside, and opens each servo between its output and the node it drives. The power row is judged at tt only, and the other corners are printed.
 
-The crossings of the specification's ranges (doc/crossings.md, `make crossings` on commit 58e73f9) all calibrate within 63 cycles with at most 0.41 dB of ripple and 12.1% of delay deviation, but four of them miss trim_code (fs, slow_bcs, fast_hot and slow_cold with 0.9 L). The greatest supply power over the corners and crossings is 31.3 mW, at slow_bcs with code 31.
+Over 20 mismatch samples at tt the code error is 0 to 2 LSB (8 samples at 0, 7 at 1 and 5 at 2), which meets trim_mismatch. The row is met with little margin. Taken as continuous values, the crossing of the replica's gain with k less the least-ripple point has a spread of 1.08 LSB over the same samples, so one sample in about twenty is expected outside 2 LSB, and another set of 20 samples would likely hold one (doc/attempts/trim_mismatch.md). The comparator cell's offset at its own inputs has a sigma of 1.50 mV (limit 2 mV), and the residual of the offset-stored chain, which the model's search uses, 21 µV. The 3 nV/rtHz noise row and the 4 GHz delay row are stretch rows and both are missed at slow. The model row compares the channel model's group delay at 2 GHz with an .ac of the same netlist at the least-ripple code. The calibration logic's testbench and reset test report no failure, and its OpenROAD flow closes with 6.86 ns of setup slack at the slow corner, 0.13 ns of hold slack at the fast corner and no routing violation. The planted faults of this configuration are caught. The open items are listed in signoff/pending.
+
+The crossings of the specification's ranges (doc/crossings.md, `make crossings` on commit 5e901d7) all calibrate within 63 cycles with at most 0.39 dB of ripple and 14.4% of delay deviation. Three of them miss trim_code: slow_bcs by 14 LSB, slow_cold with 0.9 L by 4 LSB and fast_hot by 3 LSB. At fs the replica's servo has a DC loop gain of 0.35, so it does not trim there. The greatest supply power over the corners and crossings is 26.8 mW, at slow_bcs with code 23.
+
+## Servos
+
+Each cell's servo (cells/servo.sp) senses d and g through 20 kΩ rhigh resistors, compares them in a long-channel pair on a sixteenth of an ibias unit, and drives the follower's bias resistor R_b through a degenerated PMOS into a resistor to ground. The pole of R_b and Cc near 0.86 MHz sits inside its loop, so the loop crosses unity near 0.15 MHz. The replica's servo (cells/replica_servo.sp) compares d_r and g_r and drives a current into vbr, whose stack stays as feedforward, so it only trims the stack's offset. It tracks through reset and the first bit's code-settling phase and holds on a 2 pF capacitor behind a transmission gate from the logic's hold output, which rises at tick 6 of the first bit and stays high to the end of the search. The stack's offset is a voltage, and a current into vbr trims it by a voltage, so one correction serves every code.
+
+| Figure | Aim | tt | slow | slow_cold | fast | Source |
+|---|---|---|---|---|---|---|
+| Cells' servos, unity crossing (MHz) | below 0.29 | 0.15 | 0.11 | 0.14 | 0.21 | loop bench |
+| Cells' servos, DC loop gain | | 25.5 | 17.2 | 25.7 | 39.8 | loop bench |
+| Replica's servo, unity crossing (MHz) | | 6.2 | 4.3 | 3.3 | 7.7 | loop bench |
+| Replica's servo, DC loop gain | | 16.6 | 12.1 | 14.2 | 20.9 | loop bench |
+| Replica's step gain after the real hold against an ideal hold (LSB) | under 0.1 | 0.26 | 0.44 | 0.50 | 0.10 | loop bench |
+| Time from done until the delay at 1 GHz is within 1% of its final value (µs) | printed | 1.82 | 0 | 1.62 | 2.04 | channel bench |
+| Supply power of the three servos (mW) | under 0.5 | 0.12 | 0.12 | 0.07 | 0.13 | operating point, schematic |
+
+The bench figures are from the sign-off run of 5e901d7. At slow the calibrated code moves the delay by less than 1% from the power-up code, so the delay is within 1% from the start. The power is from an operating point of the schematic channel at each corner's calibrated code with the servos on a supply of their own, and the same schematic gave the delay near 0.3 GHz and the noise at 2 GHz within 0.03% of the figures with the servos' outputs forced to their operating levels (tt and slow). The layout adds 0.2 fF on g1 and g2, 4.8 fF on d1 and 0.9 fF on out (Magic's extraction with and without the servos), under the 10 fF aim. The hold-step figure misses its aim at every corner but fast. It is not a charge step of the hold switch, because a wider and a narrower switch both read worse at tt: vbr still moves during the 20 ns from the step to the strobe while the servo holds, and the transient calibration, which sees that movement, lands up to one code above the model's search at tt and slow. It is in signoff/pending.
 
 ## Netlist form
 
@@ -69,40 +90,43 @@ Both forms calibrate to the same code at both corners, and every calibration end
 | Reset release to done | 63 cycles |
 | Power-up code | 16 |
 | DAC | 8 + 3·code units of 1.0 µA at tt |
-| Divider ratio k | 0.994 at tt, rising about 320 ppm/K |
+| Divider ratio k | 0.955 at tt, rising about 330 ppm/K |
+| Replica servo | tracks through reset and the first bit's code settling, holds from its tick 6 to done |
 
-k is taken from `make calsweep` (32-code sweeps of Magic's netlist, commit 70bf486). The replica's gain at the least-ripple code is 0.991 at tt (code 10), 1.009 at slow (17), 0.970 at slow_cold (23) and 0.985 at fast (7), and one code moves it by 0.010 (slow and slow_cold) to 0.035 (fast). It rises with temperature on the slow corners, while one code there moves it by only a quarter of that rise, so no fixed ratio serves both. 11% of the divider's tap leg is rsil (3100 ppm/K against rppd's 170 ppm/K), and the model bench of the CI run of cd3bf62 reads k as 0.994 (tt), 1.015 (slow), 0.976 (slow_cold) and 0.970 (fast). Near the least-ripple codes one code moves the comparator input by 0.29 mV (slow_cold) to 1.44 mV (fast) in the same run.
+k is 0.955, fitted with the servos in place from 32-code sweeps and calibration transients of Magic's netlist (commit 45a93b6). The model bench of the sign-off run of 5e901d7 reads the divider's ratio as 0.956 (tt), 0.978 (slow), 0.938 (slow_cold) and 0.932 (fast), and one code near the least-ripple code moves the comparator input by 0.29 mV (slow_cold) to 1.41 mV (fast). The tap leg is still 11% rsil (3100 ppm/K against rppd's 170 ppm/K). With the servos the calibrated code lies 2 codes above the least-ripple code at slow (85 °C) and 1 code below it at slow_cold (−40 °C), so this slope is still steeper than the replica's, and the share is to be fitted again with the trim's range.
 
 ### Mismatch budget
 
-The code error over 20 mismatch samples at tt is judged by the model bench on transistors. Each device group's share below comes from `python3 -m sizing.mismatch_budget --seeds 10`, which turns mismatch on for one group at a time (10 samples a group, the core on its schematic without wire loads). It ran on an earlier design (L = 0.4 nH, k = 1.085, 120-finger followers, a fixed divider) and was not run again on this one. The noise terms are estimates from kT/C and the first stage's thermal noise, because ngspice's transient carries no noise.
+The code error over 20 mismatch samples at tt is judged by the model bench on transistors. `python3 -m sizing.mismatch_budget --corner CORNER --seeds 5 --jobs 3 --extracted build/extracted/core.spice` turns mismatch on for one device group at a time (5 seeds a group) on Magic's netlist as extracted with the servos, at tt and at slow_cold, each in its own LSB. It ran on commit 1ee157d, before the vbr stack was drawn one instance a finger. One LSB moves the comparator input by 1.00 mV at tt and 0.28 mV at slow_cold (median over the runs).
 
-| Source | Trim sigma (LSB) |
-|---|---|
-| vb stack and its DAC copy | 0.99 |
-| Replica with its vbr stack | 0.63 |
-| Cells and followers | 0.42 |
-| DAC | 0.29 |
-| Divider k | 0.06 |
-| Offset-stored gain and comparator (33 µV sigma) | 0.03 |
-| kT/C on Cs (2 pF, 63 µV rms), estimate | 0.03 |
-| All noise in one decision (104 µV rms), estimate | 0.05 |
+| Group | tt trim sigma (LSB) | slow_cold trim sigma (LSB) |
+|---|---|---|
+| Servos (both cells' and the replica's) | 0.52 | 0.59 |
+| Replica with its vbr stack and DAC copy | 0.34 | 0.48 |
+| Cells and followers | 0.00 | 0.45 |
+| DAC | 0.26 | 0.28 |
+| Divider k | 0.11 | 0.22 |
+| Offset-stored gain and comparator | 0.03 (33 µV) | 0.04 (14 µV) |
+| kT/C on Cs (2 pF, 63 µV rms), estimate | 0.06 | 0.23 |
+| All noise in one decision (104 µV rms), estimate | 0.10 | 0.38 |
 
-The total is about 1.3 LSB of sigma against the 0.3 LSB that the accuracy budget allows. On the current design the worst of 20 samples is 6 LSB (CI run of cd3bf62), so trim_mismatch is not met (doc/attempts/trim_mismatch.md). Each cell's gate sits at a stack's vb + Vsg while its load forces the drain current, so a stack offset splits the load current between M1 and R1, and the replica on its own stack cannot see it. A DC servo in each cell is the planned fix.
+The noise terms are estimates from kT/C and the first stage's thermal noise, because ngspice's transient carries no noise. Two things limit what these figures say. A sample's trim is its crossing less the least-ripple code plus one half, and at tt the ripple at codes 9 and 10 differs by under 0.01 dB, so a group that only moves the least-ripple code across that flat minimum reads up to half a code, and a group that never moves it reads zero (the cells at tt). The figures therefore bound each group's share, and five seeds give each sigma only to about ±35%. Second, every group read a mean trim of −1.33 LSB at tt and about −2.7 LSB at slow_cold, also the groups that move nothing, against −0.03 LSB at tt on the kit's nominal models. The kit's resistor models in its mismatch libraries draw the number of standard deviations with a mean of one, not zero, so in every mismatch sample, the sign-off's own included, each resistor sits one standard deviation of its own mismatch high on average (R1's unit 0.68%, doc/failures.md). On the tt netlist this alone moves the crossing down by 0.28 codes and the least-ripple point up by about 0.35 codes.
+
+The 20 samples of the sign-off run measure the whole directly. `python3 -m sizing.trim_spread build/signoff/quedal` takes them as continuous values, the crossing of the replica's gain with k and the least-ripple point from a parabola through the three least ripples. The crossing has a spread of 1.07 codes and the least-ripple point one of 0.86 codes, with a correlation of 0.38, so their difference spreads by 1.08 LSB with a mean of −0.07 LSB. The crossing carries the larger part: the replica's gain at code 10 spreads by 0.024 (1.08 LSB), some of it through the DAC and vbp, which the cells share, while the divider ratio spreads by 0.09 LSB and the stored offset by 21 µV. trim_mismatch is met on these 20 samples, and the attempts and this analysis are in doc/attempts/trim_mismatch.md. The model's 200 draws from the samples' spread are in doc/model_records.md: of 200 draws that shift the nominal replica gain curve and the comparator's offset by the samples' spread, 97.0% lie within 2 LSB and the worst is 3 LSB (`python3 -m sizing.model_records --samples-from` on the sign-off run of 5e901d7). The draws keep the nominal least-ripple code, so they leave out the cells' own spread.
 
 ## Core layout
 
-layout/core.py draws the core as one top cell from the kit's PCells, with FOL1, cell 1, FOL2 and cell 2 in one row, the coupling capacitors above their followers, the replica beside cell 2 and the DAC's unit sources in a common-centroid array with dummy columns. `make layout` writes build/gds/core.gds, and `make layout-png` the picture below. `signoff run signoff/core.toml` checks it with KLayout's DRC and netgen's LVS, extracts its capacitance with Magic, and holds one row on the core alone: the group delay at 1 GHz at code 16 with bench bias must be at least the specification's 50 ps. In the CI run of cd3bf62 it is 102.8 ps (tt), 107.8 ps (slow) and 101.2 ps (fast) on the extracted core with 0.47 nH inductors, with zero DRC errors, an LVS match and the planted layout fault caught. The core's area is 30,688 µm².
+layout/core.py draws the core as one top cell from the kit's PCells, with FOL1, cell 1, FOL2 and cell 2 in one row, the coupling capacitors above their followers, each cell's servo beside its cell with its sense resistors standing on R1's ends, the replica and its servo beside cell 2, and the DAC's unit sources in a common-centroid array with dummy columns. The servos' pairs and mirrors are one-finger units in an a b b a order, and each servo's 2 pF capacitor lies above its pair. `make layout` writes build/gds/core.gds, and `make layout-png` the picture below. `signoff run signoff/core.toml` checks it with KLayout's DRC and netgen's LVS, extracts its capacitance with Magic, and holds one row on the core alone: the group delay at 1 GHz at code 16 with bench bias must be at least the specification's 50 ps. In `signoff run signoff/core.toml -j 1` on commit 5e901d7 (SIGNOFF PASS) it is 103.4 ps (tt), 109.2 ps (slow) and 100.9 ps (fast) on the extracted core with 0.47 nH inductors, with zero DRC errors, an LVS match and the planted layout fault caught. The core's area is 43,907 µm², against 30,688 µm² before the servos.
 
 ![core layout](doc/core_layout.png)
 
-The wiring on the signal nodes, summed from the capacitors of `signoff extract signoff/core.toml core`:
+The wiring on the signal nodes, summed from the capacitors of `make extract` on commit 5e901d7 (the layout has not changed since the servos were drawn):
 
-| Node | Extracted wiring (fF) | Schematic estimate before drawing (fF) |
-|---|---|---|
-| g1, g2 | 159 | 100 |
-| d1 | 104 | 120 |
-| out | 80 | 60 |
+| Node | Extracted wiring (fF) | Added by the servos (fF) | Schematic estimate before drawing (fF) |
+|---|---|---|---|
+| g1, g2 | 159.2 | 0.1, 0.2 | 100 |
+| d1 | 109.0 | 4.8 | 120 |
+| out | 81.2 | 0.9 | 60 |
 
 `python3 -m layout.rules build/gds/core.gds` measures two of the kit's rules on the drawn core: every N+ area outside an n-well within 20 µm of a contacted substrate tie (LU.b), and the space beside wide metal (0.22 µm on Metal1 wider than 0.3 µm, 0.24 µm on Metal2 to Metal5 wider than 0.39 µm, over a run above 1 µm; 0.6 µm where width and run pass 10 µm; 5 µm on TopMetal2 wider than 5 µm over a run above 50 µm). It finds no violation on the core. Its tests run it on small layouts that tests/cases/make_rule_cases.py writes, each with a known number of violations.
 
@@ -127,22 +151,22 @@ Each fault is a patch in tests/faults that signoff applies to a copy of the proj
 | Fault | Slip | Caught by |
 |---|---|---|
 | r1_gate_end_open | R1's gate-end via stack left out of the core's layout | LVS of signoff/core.toml |
-| divider_leg_width | the divider's tap leg drawn at half width, which nearly doubles k, so the search runs to code 31 at every corner (8 to 24 LSB from the least-ripple code in the CI run of cd3bf62) | trim_code |
+| divider_leg_width | the divider's tap leg drawn at half width, which nearly doubles k, so the search runs to code 31 at every corner | trim_code |
 | startup_kick_node | the start-up kick device drawn on nbias instead of pbias | startup |
 | cal_keep_sense | the SAR keeps the trial bit on the wrong sense of dec | logic_bench |
 
-The divider fault moves the model's figures (the divider ratio, the searched code and the code error). The row that judges those figures over mismatch, trim_mismatch, is still open, so the channel bench's code error is the item that the fault turns from passing to failing.
+The divider fault moves the model's figures too (the divider ratio, the searched code and the code error), and the channel bench's code error is the item that it is declared to fail.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| cells/ | one hand-written SPICE subcircuit a block; core.sp, channel.sp and quedal.sp are the levels above the leaves |
+| cells/ | one hand-written SPICE subcircuit a block, the servos included; core.sp, channel.sp and quedal.sp are the levels above the leaves |
 | rtl/quedal_cal.sv | SAR calibration logic |
 | benches/ | the command benches channel, noise, p1db, loop and model, and the start-up and core decks |
-| quedal/ | measurement code (`measure.py`), the bench decks (`bench.py`), the channel model and its trim error (`model.py`), and the model's parameters from a netlist's operating point (`netlist.py`, `parameters.py`) |
-| layout/ | the core's layout script, the finger merge of its extracted netlist and the rule measures |
-| sizing/ | gm/ID tables, the design-point estimate, the calibration sweeps that set k, the mismatch budget, the crossings, the comparison of the two netlist forms and the model records |
+| quedal/ | measurement code (`measure.py`), the bench decks (`bench.py`), the channel model and its trim error (`model.py`), the model's parameters from a netlist's operating point (`netlist.py`, `parameters.py`) and the finger merge of Magic's netlist (`fingers.py`) |
+| layout/ | the core's layout script, its drawing helpers, the picture and the rule measures |
+| sizing/ | gm/ID tables, the design-point estimate, the calibration sweeps that set k, the mismatch budget and the trim's spread over a run's samples, the crossings, the comparison of the two netlist forms and the model records |
 | flow/ | the OpenROAD flow of the calibration logic, its constraints and the reader of its reports |
 | signoff/ | the configurations, the locked limits and the list of open items |
 | doc/ | the datasheet and its curves (`curves.py`), review findings, design failures, attempts, crossings, model records, the flow and the layout picture |

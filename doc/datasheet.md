@@ -7,20 +7,21 @@ QUEDAL is a true-time-delay IP for one element channel of a phased-array receive
 ```
              frontend                  core (drawn)                                  100 fF
  in ──┬──[mute]──┬─ Cc ─ FOL1 ─┬─ R1 ─┬─ d1 ─ Cc ─ FOL2 ─┬─ R1 ─┬── out ───||──
-      R_term     vb            g1      M1                 g2      M2
-      │                                 │ src1 ── L1 (off core)    │ src2 ── L2 (off core)
-     vss                        load(vbp)                  load(vbp)
+      R_term     vb    │  Rb    g1      M1           │  Rb  g2      M2
+      │                vs1 <── servo 1 (d1, g1)       vs2 <── servo 2 (out, g2)
+     vss                        load(vbp)                  load(vbp)      src1, src2 ── L1, L2 (off core)
  reference ── ibias, vbpf ──> trimdac ── vbp ──> loads of cell 1, cell 2, replica
      vb, vbr <── ivb, ivbr (copies of the DAC current, 1/10 of a cell)
+     vbr <── replica servo (d_r, g_r; tracks until hold, then holds on its own capacitor)
  calnet: 12 uA ladder ── rstep ──> replica ── d_r ─ Cs ─┐
-         divider tap (k) ──────────────────────── Cs ─┴─ 3 stored gain stages ── comparator ── dec ──> quedal_cal ── code[4:0]
+         divider tap (k) ──────────────────────── Cs ─┴─ 3 stored gain stages ── comparator ── dec ──> quedal_cal ── code[4:0], hold
 ```
 
 Each cell's transfer function, driven from the follower's output resistance Ro, is
 
     H(s) = -(a1 - s τL) / (a2 + s (τL + τC) + s² τL τC)
 
-with a1 = gm1·R1 − 1, a2 = 1 + gm1·Ro, τL = L·gm1 and τC = Cd·(R1 + Ro). The gain is flat where a1 = a2, and the DAC sets gm1 through the load current until the replica's gain equals the divider ratio k.
+with a1 = gm1·R1 − 1, a2 = 1 + gm1·Ro, τL = L·gm1 and τC = Cd·(R1 + Ro). The gain is flat where a1 = a2, and the DAC sets gm1 through the load current until the replica's gain equals the divider ratio k. Each cell's DC servo holds its drain at its gate, so R1 carries no DC current and M1 takes exactly its load's current. Its loop crosses unity near 0.15 MHz, far below the band, and leaves the response unchanged within 0.03% (README, Servos).
 
 ## Pins
 
@@ -50,32 +51,35 @@ The sign-off corners are tt (typical, 1.2 V, 27 °C), slow (ss, 1.08 V, 85 °C, 
 
 ## Electrical characteristics
 
-The channel is simulated on Magic's netlist of the drawn core as extracted, finger by finger, with every other block on its schematic with estimated wire loads, and the calibration runs on transistors with the logic in the loop out of a supply ramp. The calibration transient alone runs on the same netlist with the core's fingers merged into ng devices, which has the same operating point and calibrates to the same code at tt and slow_cold (README, Netlist form). Every figure in this table is from the whole sign-off run in the CI run of commit cd3bf62 (`.ci/run` on a clean clone). signoff labels these figures "on the schematic", because the blocks outside the core have no layout.
+The channel is simulated on Magic's netlist of the drawn core as extracted, finger by finger, with every other block on its schematic with estimated wire loads, and the calibration runs on transistors with the logic in the loop out of a supply ramp. The calibration transient alone runs on the same netlist with the core's fingers merged into ng devices, which has the same operating point (README, Netlist form). Every figure in this table is from `signoff run signoff/quedal.toml` on commit 5e901d7. signoff labels these figures "on the schematic", because the blocks outside the core have no layout.
 
 | Characteristic | Limit | tt | slow | slow_cold | fast |
 |---|---|---|---|---|---|
-| Group delay at 1 GHz (ps) | ≥ 50 | 109.9 | 109.1 | 110.3 | 110.5 |
-| Group-delay deviation from 1 GHz, 0.3 to 3 GHz (%) | ≤ 15 | 7.2 | 11.1 | 10.3 | 3.4 |
-| Group-delay deviation, 0.3 to 4 GHz (%), stretch | ≤ 15 | 7.8 | 12.9 | 11.1 | 3.4 |
-| Gain ripple, 0.3 to 3 GHz, calibrated code (dB) | ≤ 1.5 | 0.14 | 0.18 | 0.18 | 0.14 |
-| Gain ripple at the power-up code 16 (dB) | printed | 0.39 | 0.18 | 0.45 | 0.51 |
-| Gain at 1 GHz, calibrated code (dB) | | −1.4 | −0.5 | −1.4 | −2.7 |
-| Calibrated code | | 10 | 18 | 23 | 6 |
-| Calibrated code against the least-ripple code (LSB) | ≤ 2 | 0 | 1 | 0 | 1 |
+| Group delay at 1 GHz (ps) | ≥ 50 | 110.8 | 110.6 | 113.4 | 113.1 |
+| Group-delay deviation from 1 GHz, 0.3 to 3 GHz (%) | ≤ 15 | 9.2 | 13.2 | 10.7 | 3.1 |
+| Group-delay deviation, 0.3 to 4 GHz (%), stretch | ≤ 15 | 10.5 | 15.9 | 11.6 | 3.1 |
+| Gain ripple, 0.3 to 3 GHz, calibrated code (dB) | ≤ 1.5 | 0.16 | 0.22 | 0.21 | 0.16 |
+| Gain ripple at the power-up code 16 (dB) | printed | 0.50 | 0.16 | 0.45 | 0.68 |
+| Gain at 1 GHz, calibrated code (dB) | | −1.5 | −0.7 | −2.0 | −3.6 |
+| Calibrated code | | 10 | 18 | 21 | 5 |
+| Calibrated code against the least-ripple code (LSB) | ≤ 2 | 1 | 2 | 1 | 1 |
 | Clock cycles from reset release to done | ≤ 64 | 63 | 63 | 63 | 63 |
-| Input 1-dB compression at 2 GHz (dBm) | ≥ −15 | −8.1 | −8.1 | −10.7 | −8.6 |
-| Input-referred noise at 2 GHz (nV/rtHz) | ≤ 4 (stretch 3) | | 3.81 | | |
-| Supply power, calibrated, clock running (mW) | ≤ 22 at tt | 18.9 | 19.6 | 13.3 | 18.6 |
-| Phase margin of each R1 loop (deg) | ≥ 45 | 180 | 180 | 149 | 180 |
+| Time from done until the delay at 1 GHz is within 1% (µs) | | 1.82 | 0 | 1.62 | 2.04 |
+| Input 1-dB compression at 2 GHz (dBm) | ≥ −15 | −8.1 | −8.1 | −10.7 | −8.7 |
+| Input-referred noise at 2 GHz (nV/rtHz) | ≤ 4 (stretch 3) | | 3.86 | | |
+| Supply power, calibrated, clock running (mW) | ≤ 22 at tt | 18.8 | 19.5 | 12.7 | 17.5 |
+| Phase margin of each R1 loop (deg) | ≥ 45 | 179 | 171 | 147 | 180 |
+| Phase margin of each cell's servo (deg) | ≥ 45 | 72.0 | 75.2 | 63.3 | 68.6 |
+| Phase margin of the replica's servo (deg) | ≥ 45 | 71.3 | 80.6 | 85.3 | 63.2 |
 | Reference current after a supply ramp (µA) | ≥ 5 | 12.1 | 12.2 | 7.4 | 11.7 |
 
-The power row is judged at tt only. The greatest supply power over the sign-off corners and the crossings of the specification's ranges is 31.3 mW, at slow_bcs (ss, best-case passives, 1.08 V, 85 °C) with code 31, where the replica's gain never reaches k and the search runs to the top of the range (doc/crossings.md, `make crossings` on commit 58e73f9). An integrator should budget that figure.
+The power row is judged at tt only. The greatest supply power over the sign-off corners and the crossings of the specification's ranges is 26.8 mW, at slow_bcs (ss, best-case passives, 1.08 V, 85 °C) with code 23 (doc/crossings.md, `make crossings` on commit 5e901d7). An integrator should budget that figure. The delay is within 1% of its final value 2.04 µs after done at the latest, while the cells' servos follow the code's step from 16, so a system should wait that long before it relies on the delay. At slow the code's step moves the delay by less than 1%.
 
-Over 20 fixed-seed mismatch samples at tt, the comparator cell (preamplifier and StrongARM) has an input offset sigma of 1.50 mV at its own inputs, against a limit of 2 mV, and the offset-stored chain ahead of it leaves a residual of 28 µV sigma. The code error over the same samples is 0 to 6 LSB, with 5 of 20 samples outside the 2 LSB limit, so the trim_mismatch row is not met (see Open items). A phase margin of 180° means that the loop gain never reaches unity. The loop bench opens R1 in the cells' schematic, because the drawn core joins R1 to the gate inside it. The noise figure is taken from .noise at the calibrated code, because ngspice has no periodic noise analysis, so it leaves out any noise that the clock folds in. The compression tone runs on the merged form of the core's netlist, which carries ng as the schematic does.
+Over 20 fixed-seed mismatch samples at tt, the code error is 0 to 2 LSB, which meets the 2 LSB limit, with little margin (README, Mismatch budget). The comparator cell (preamplifier and StrongARM) has an input offset sigma of 1.50 mV at its own inputs, against a limit of 2 mV, and the offset-stored chain ahead of it leaves a residual of 21 µV sigma. A phase margin of 180° means that the loop gain never reaches unity. The loop bench opens R1 in the cells' schematic, because the drawn core joins R1 to the gate inside it, and opens each servo between its output and the node it drives. The noise figure is taken from .noise at the calibrated code, because ngspice has no periodic noise analysis, so it leaves out any noise that the clock folds in. The compression tone runs on the merged form of the core's netlist, which carries ng as the schematic does.
 
 ![gain and group delay](response.png)
 
-Gain from the pin to the output and group delay at the calibrated code of each corner. The shaded band is 0.3 to 3 GHz. This and the other two curves are generated by `python3 doc/curves.py build/signoff/quedal doc` from the run folders of the CI run of commit cd3bf62.
+Gain from the pin to the output and group delay at the calibrated code of each corner. The shaded band is 0.3 to 3 GHz. This and the other two curves are generated by `python3 doc/curves.py build/signoff/quedal doc` from the run folders of the sign-off run of commit 5e901d7.
 
 ![ripple against code](ripple.png)
 
@@ -87,32 +91,32 @@ quedal/model.py holds the cells' closed form above and a nodal model of the whol
 
 | Figure | Source | tt | slow | slow_cold | fast |
 |---|---|---|---|---|---|
-| Least-ripple code | netlist | 10 | 17 | 23 | 7 |
-| Group delay at 2 GHz (ps) | netlist | 114.0 | 115.4 | 116.3 | 112.0 |
-| Group delay at 2 GHz (ps) | model | 116.0 | 118.2 | 118.4 | 113.5 |
-| Model error at 2 GHz (%), limit 5 | model | 1.8 | 2.4 | 1.9 | 1.4 |
-| Group delay at 1 GHz (ps) | netlist | 109.9 | 109.8 | 110.3 | 109.0 |
-| Group delay at 1 GHz (ps) | model | 111.0 | 111.4 | 111.4 | 109.7 |
-| Delay deviation, 0.3 to 3 GHz (%) | netlist | 7.2 | 10.4 | 10.3 | 5.1 |
-| Delay deviation, 0.3 to 3 GHz (%) | model | 9.0 | 12.4 | 12.2 | 6.8 |
-| Gain ripple, 0.3 to 3 GHz (dB) | netlist | 0.14 | 0.16 | 0.18 | 0.11 |
-| Gain ripple, 0.3 to 3 GHz (dB) | model | 0.18 | 0.21 | 0.21 | 0.18 |
-| Input-referred noise at 2 GHz (nV/rtHz) | netlist (.noise) | 3.70 | 3.88 | 3.36 | 3.31 |
-| Input-referred noise at 2 GHz (nV/rtHz) | model | 3.56 | 3.73 | 3.24 | 3.19 |
-| Group delay at 2 GHz, bare closed form (ps) | model | 55.1 | 55.2 | 53.1 | 55.1 |
-| gm1 (mS) | operating point | 43.0 | 45.5 | 43.2 | 43.4 |
-| Follower output resistance Ro (Ω) | operating point | 34.2 | 37.8 | 41.4 | 30.5 |
-| Cell 1 drain capacitance to ground (fF) | operating point and extraction | 185 | 201 | 194 | 171 |
+| Least-ripple code | netlist | 9 | 16 | 22 | 6 |
+| Group delay at 2 GHz (ps) | netlist | 116.6 | 118.5 | 119.3 | 114.2 |
+| Group delay at 2 GHz (ps) | model | 118.8 | 121.4 | 121.6 | 116.0 |
+| Model error at 2 GHz (%), limit 5 | model | 1.9 | 2.5 | 1.9 | 1.5 |
+| Group delay at 1 GHz (ps) | netlist | 112.1 | 112.0 | 112.6 | 111.1 |
+| Group delay at 1 GHz (ps) | model | 113.5 | 113.9 | 113.8 | 112.2 |
+| Delay deviation, 0.3 to 3 GHz (%) | netlist | 7.7 | 11.7 | 11.5 | 5.1 |
+| Delay deviation, 0.3 to 3 GHz (%) | model | 9.4 | 13.6 | 13.4 | 6.7 |
+| Gain ripple, 0.3 to 3 GHz (dB) | netlist | 0.15 | 0.16 | 0.18 | 0.11 |
+| Gain ripple, 0.3 to 3 GHz (dB) | model | 0.18 | 0.24 | 0.24 | 0.18 |
+| Input-referred noise at 2 GHz (nV/rtHz) | netlist (.noise) | 3.88 | 4.00 | 3.47 | 3.52 |
+| Input-referred noise at 2 GHz (nV/rtHz) | model | 3.72 | 3.84 | 3.34 | 3.38 |
+| Group delay at 2 GHz, bare closed form (ps) | model | 55.1 | 55.0 | 52.9 | 55.1 |
+| gm1 (mS) | operating point | 41.9 | 45.0 | 42.9 | 41.8 |
+| Follower output resistance Ro (Ω) | operating point | 35.3 | 39.0 | 42.7 | 31.5 |
+| Cell 1 drain capacitance to ground (fF) | operating point and extraction | 190 | 206 | 199 | 176 |
 
-Every figure of this table is from the model bench in the same CI run of commit cd3bf62, on Magic's netlist as extracted, where each transistor's conductances and noise are summed over its fingers. Its netlist figures come from an .ac at the least-ripple code of the bench's own 55-point sweep, so they can differ slightly from the channel bench's figures at the calibrated code above. The bare closed form, with only gm1, R1, Ro, the drain capacitance and L, gives about half the delay, because M1's gate-source capacitance and the gate node's capacitance carry most of it. The model's noise reads 3 to 4% below .noise on this netlist.
+Every figure of this table is from the model bench in the same sign-off run of commit 5e901d7, on Magic's netlist as extracted, where each transistor's conductances and noise are summed over its fingers. Its netlist figures come from an .ac at the least-ripple code of the bench's own 55-point sweep, so they can differ slightly from the channel bench's figures at the calibrated code above. The bare closed form, with only gm1, R1, Ro, the drain capacitance and L, gives about half the delay, because M1's gate-source capacitance and the gate node's capacitance carry most of it. The model's noise reads 4% below .noise on this netlist. The noise at slow in this table (4.00 nV/rtHz) is at the least-ripple code 16, and the noise row's 3.86 nV/rtHz at the calibrated code 18.
 
 ![model against netlist](model_agreement.png)
 
 Group delay of the netlist (solid) and of the model (dashed) at the least-ripple code. The model holds within 4% up to 3 GHz and reads up to 5 ps high above it. Adding the transistors' non-reciprocal capacitances to the model did not close this gap (a scratch computation at tt, not kept).
 
-At 2 GHz the model shares the input-referred noise power at tt as follows: the two loads 32%, the two M1 devices 21%, the two R1 resistors 20%, the two followers 17%, the followers' current sources 6%, the termination 2%, and the loads' gate line and the inductors' loss 1.5% together.
+At 2 GHz the model shares the input-referred noise power at tt as follows: the two loads 32%, the two M1 devices 21%, the two R1 resistors 21%, the two followers 17%, the followers' current sources 6%, the termination 1.5%, the loads' gate line and the inductors' loss 1.4% together, and the followers' bias resistors, which the servos drive, under 0.01%.
 
-The records that are too long for CI use the model (`make model-records`, doc/model_records.md): ripple and delay at all 32 codes at each corner and crossing, and the trim error of 200 draws from the mismatch spread of the model bench. In the records made on commit 70bf486, the model's least-ripple code lies within one code of the netlist's at every corner and crossing, one code below it everywhere but fs. Of the 200 draws, 80.5% lie within 2 LSB, and the worst is 6 LSB.
+The records that are too long for CI use the model (`make model-records`, doc/model_records.md): ripple and delay at all 32 codes at each corner and crossing, and the trim error of 200 draws from the mismatch spread of the model bench. In the records made on commit 5e901d7 from the samples of its sign-off run, the model's least-ripple code lies one code below the netlist's at every sign-off corner and at six of the crossings, two below at slow_cold with 0.9 L and seven below at fs, where the netlist's ripple is nearly flat over the low codes. Of the 200 draws, 97.0% lie within 2 LSB and the worst is 3 LSB. The draws keep the nominal least-ripple code, so they leave out the cells' own spread, which the 20 simulated samples carry.
 
 ## Calibration
 
@@ -125,21 +129,22 @@ The records that are too long for CI use the model (`make model-records`, doc/mo
 | Power-up code | 16 |
 | DAC | 8 + 3·code units of 1.0 µA at tt |
 | Replica step | 45 mV, from 12 µA in a 3.8 kΩ rppd ladder |
-| Divider ratio k | 0.994 at tt, about +320 ppm/K (tap leg 11% rsil) |
+| Divider ratio k | 0.955 at tt, about +330 ppm/K (tap leg 11% rsil) |
+| Replica servo | tracks through reset and the first bit's code settling, holds from its tick 6 to done |
 | Offset-stored gain ahead of the comparator | three stages, 45 dB |
 
 The power-up sequence is:
 
 1. vdd rises. The constant-gm reference starts on its own, and the input stays muted while done is low.
 2. rst_n is held low for at least 0.5 µs after vdd is valid, which is twice the slowest bias settling (vbr, 257 ns at slow_cold). The code is 16 while rst_n is low.
-3. rst_n is released, and after two clock cycles of reset synchronisation the SAR search tries one bit every 12 cycles from the top bit. In each trial zero holds the comparator inputs while the code settles and the offsets are stored, step raises the replica's gate by 45 mV, strobe fires the comparator, and the bit is kept when the replica's gain is still below k.
-4. After 63 cycles done rises and the mute is released. The code then holds until the next reset.
+3. rst_n is released, and after two clock cycles of reset synchronisation the SAR search tries one bit every 12 cycles from the top bit. In each trial zero holds the comparator inputs while the code settles and the offsets are stored, step raises the replica's gate by 45 mV, strobe fires the comparator, and the bit is kept when the replica's gain is still below k. The replica's servo tracks until tick 6 of the first bit, one cycle before zero falls, and then holds vbr's correction to the end of the search. The cells' servos run all the time.
+4. After 63 cycles done rises and the mute is released. The code then holds until the next reset, and the cells' servos settle to the new code within about 2 µs (the table above).
 
-The calibration logic is checked by a self-checking testbench in Icarus Verilog over every threshold code, a comparator stuck in either sense, a reset in each cycle of a search and a clock that runs on after done, and by a reset test that fails on any unknown output (`make logic-bench`). Both report no failure in the CI run (logic.failures and logic.reset_unknowns are 0). The logic is placed and routed on sg13g2_stdcell by the stock OpenROAD flow (`make flow`, doc/flow.md): 100 cells (1816 µm²), worst setup slack 6.89 ns at the slow corner and worst hold slack 0.13 ns at the fast corner, with a 5% derate, and no routing violation.
+The calibration logic is checked by a self-checking testbench in Icarus Verilog over every threshold code, a comparator stuck in either sense, a reset in each cycle of a search and a clock that runs on after done, and by a reset test that fails on any unknown output (`make logic-bench`). The testbench also checks the hold output, which rises at tick 6 of the first bit and stays high to done. Both report no failure in the sign-off run of 5e901d7 (logic.failures and logic.reset_unknowns are 0). The logic is placed and routed on sg13g2_stdcell by the stock OpenROAD flow (`make flow`, doc/flow.md): 100 cells (1862 µm²), worst setup slack 6.86 ns at the slow corner and worst hold slack 0.13 ns at the fast corner, with a 5% derate, and no routing violation.
 
 ## Layout
 
-The followers, cells, replica and DAC form one drawn core of 30,688 µm² (`make layout`). In the same CI run (`signoff run signoff/core.toml`) it has no DRC error, matches its schematic in LVS, and its extracted netlist gives 102.8 ps (tt), 107.8 ps (slow) and 101.2 ps (fast) of group delay at 1 GHz at code 16 with bench bias and 0.47 nH inductors (limit 50 ps). The inductors, the termination, the reference, the calibration network, the comparator and the logic are not drawn.
+The followers, cells, servos, replica and DAC form one drawn core of 43,907 µm² (`make layout`). In `signoff run signoff/core.toml` on commit 5e901d7 it has no DRC error, matches its schematic in LVS, and its extracted netlist gives 103.4 ps (tt), 109.2 ps (slow) and 100.9 ps (fast) of group delay at 1 GHz at code 16 with bench bias and 0.47 nH inductors (limit 50 ps). The inductors, the termination, the reference, the calibration network, the comparator and the logic are not drawn.
 
 ![core layout](core_layout.png)
 
@@ -147,8 +152,10 @@ The followers, cells, replica and DAC form one drawn core of 30,688 µm² (`make
 
 | Item | Status |
 |---|---|
-| trim_mismatch | 6 LSB worst of 20 mismatch samples at tt, 5 of 20 outside the 2 LSB limit (CI run of cd3bf62); attempts are recorded in doc/attempts/trim_mismatch.md |
-| 3 nV/rtHz noise (stretch) | 3.81 nV/rtHz at slow; analysis in doc/attempts/noise_3nv.md |
-| trim_code at four crossings | fs 11, slow_bcs 26, fast_hot 5 and slow_cold with 0.9 L 3 LSB (doc/crossings.md) |
+| 3 nV/rtHz noise (stretch) | 3.86 nV/rtHz at slow; analysis in doc/attempts/noise_3nv.md |
+| 0.3 to 4 GHz deviation (stretch) | 15.9% at slow against 15% |
+| trim_code at three crossings | slow_bcs 14, slow_cold with 0.9 L 4 and fast_hot 3 LSB (doc/crossings.md) |
+| replica servo at fs | its DC loop gain is 0.35 there, so it does not trim vbr |
+| replica hold | the step gain after the real hold differs from an ideal hold by 0.10 to 0.50 LSB, against an aim of 0.1 |
 
-Every crossing calibrates and keeps its ripple below 0.42 dB and its delay deviation below 12.2%. signoff/pending lists the open rows, and only a sign-off run that ends in SIGNOFF PASS signs the IP off.
+Every crossing calibrates and keeps its ripple below 0.39 dB and its delay deviation below 14.5%. trim_mismatch is met on the sign-off's 20 samples with little margin (README, Mismatch budget). signoff/pending lists the open items, and only a sign-off run that ends in SIGNOFF PASS signs the IP off.

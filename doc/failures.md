@@ -125,3 +125,15 @@ To speed up vbr after a code change, the vbr sink amplifier's tail was raised fr
 ## Replica servo tracking at every bit
 
 The replica's servo first tracked while zero was high in every bit and held from tick 6, as planned. After each code change the vbr stack and the DAC's vbp line settle for about 50 ns, the servo followed that transient, and it held a level that no longer fitted once they had settled. On Magic's netlist as extracted the calibration ended at code 5 at tt and 31 at slow_cold, against least-ripple codes of 9 and 22, while the model's search on the same netlist gave 10 and 27. The stack's offset that the servo removes is a voltage, and a current into vbr trims it by a voltage, so one correction serves every code while the stack follows the code. The logic now lets the servo track through reset and the first bit's code-settling phase, and holds it from that bit's tick 6 to the end of the search. The same benches then gave codes 11 and 23.
+
+## Offset deck stopped on one mismatch sample
+
+With the vbr stack drawn one instance a finger, sample 2 of the model bench at tt stopped in the offset deck's bracketing trial (4 mV) with a timestep too small inside the buffer of zero, about 2 ns after the replica step, while the gain stages slewed. The bisection's transients now step at most 100 ps instead of 250 ps. The same deck then ran all twelve trials, and the eleven that had run before gave the same differences within 0.1 µV (`ngspice -b offset.sp` on the sample's own netlist, both step limits).
+
+## Mismatch budget off centre by the kit's resistor mismatch
+
+The mismatch budget held every group but one at nominal by giving its devices mm_ok=0 in the kit's mismatch libraries. Its trim error then read −1.33 LSB at tt for every group whose devices move nothing (the comparator's, for one), while the model bench at nominal reads −0.03 LSB. The kit's resistor models in the mismatch libraries switch their manual mismatch on and draw the number of standard deviations as gauss(1, 1, 1), and mm_ok=0 leaves it at 1, so every rppd, rsil and rhigh sits one standard deviation of its own mismatch high (R1's unit of 4/1.3 µm by 0.68%, a 0.5/10 µm rppd by 0.19%, a 0.5/2 µm rsil by 0.32% and a 0.5/6 µm rhigh by 2.3%, from an operating point of each against res_typ). The MOS and MIM models return their nominal values with mm_ok=0. The same offset is in every mismatch sample that the kit's libraries draw, the sign-off's own included, because a drawn sample has a mean of one standard deviation, not zero. On the tt netlist the shift moves the replica's crossing down by 0.28 codes and the cells' least-ripple point up by about 0.35 codes. The budget's figures are read as spreads about that offset, and the offset is given beside them.
+
+## Replica step gain after the hold
+
+The plan's budget allows the replica servo's hold 0.1 LSB at the comparator. The loop bench compares the replica's step gain at the strobe, after a real hold at tick 6, with its gain for an ideal hold, and reads 0.26 LSB at tt, 0.44 at slow, 0.50 at slow_cold and 0.10 at fast (sign-off run of 5e901d7). The loop bench on the schematic at tt gave 0.256 LSB with the 2/1 µm transmission gate, 0.290 with a 3 µm NMOS and 0.266 with both devices halved, so the charge of the switch is not the cause. In the bench's waveform the hold itself moves rstep by 0.11 mV, while after the step rstep still falls by 0.5 mV in the 15 ns before the strobe and d_r follows it late. vbr is still settling after the step when the servo no longer holds it, and the transient calibration, which sees this, lands up to one code above the model's DC search at tt and slow. No fix is in yet, and the figure is in signoff/pending.

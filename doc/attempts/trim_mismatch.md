@@ -1,6 +1,6 @@
 # trim_mismatch
 
-The code that the calibration picks must lie within 2 LSB of the least-ripple code in every one of 20 mismatch samples at tt. The model bench (benches/model.py) takes the replica's step gains, the divider ratio and the comparator's input offset of each sample on transistors, and the model (quedal/model.py) runs the SAR search on them. The least-ripple code of the sample comes from a forced-code sweep of the channel in the same bench. The row is not met. The best figure is 3 LSB, with 1 of 20 samples outside, on the extracted core with the servos (attempt 6).
+The code that the calibration picks must lie within 2 LSB of the least-ripple code in every one of 20 mismatch samples at tt. The model bench (benches/model.py) takes the replica's step gains, the divider ratio and the comparator's input offset of each sample on transistors, and the model (quedal/model.py) runs the SAR search on them. The least-ripple code of the sample comes from a forced-code sweep of the channel in the same bench. The row is met in the sign-off run of commit 5e901d7 (attempt 7), with code errors from 0 to 2 LSB over the 20 samples, and with little margin (below).
 
 ## Attempt 1: offset-stored gain ahead of the comparator
 
@@ -42,3 +42,17 @@ After attempt 5 the row stood at 3 LSB. The largest term is the offset of the vb
 ## Attempt 6: DC servos in the cells and the replica
 
 Each cell now has a slow servo that holds its drain at its gate through the follower's bias resistor, so R1 carries no DC current and M1 takes its load's current whatever the bias stacks' offsets. The cells' vb stack only holds the first follower's gate while the input is muted. The replica has a servo of its own into vbr, which tracks through reset and the first bit's code-settling phase and then holds to the end of the search, with the vbr stack kept as feedforward. k was fitted again to 0.955 from sweeps and calibration transients of Magic's netlist. `signoff run signoff/quedal.toml -j 6` on commit 45a93b6 (the model bench on Magic's netlist as extracted, 20 samples at tt) gave code errors from 0 to 3 LSB, with 1 of 20 samples outside 2 LSB: 7 samples at 0, 8 at 1, 4 at 2 and one at 3. The searched code spreads from 7 to 11 and the least-ripple code from 9 to 12, and the sample that misses (sample 6) has its least-ripple code at 12, the highest of the 20, while its replica reads 0.054 above k there. The signed error (searched less least-ripple code) has a mean of −0.45 LSB and a spread of 1.2 LSB, so the spread of the cells' least-ripple code, which a DC replica does not see, is now the largest term.
+
+## Budget with the servos
+
+`python3 -m sizing.mismatch_budget --corner tt --seeds 5 --jobs 3 --extracted build/extracted/core.spice` and the same at slow_cold, on commit 1ee157d, turned mismatch on for one device group at a time (5 seeds a group) on Magic's netlist as extracted. Its figures are in the README. Two things were found in reading them. First, every group read a mean trim of −1.33 LSB at tt and about −2.7 LSB at slow_cold, also those whose devices move nothing, while the model bench at nominal reads −0.03 LSB at tt. The kit's resistor models sit one standard deviation of their own mismatch high in its mismatch libraries whenever their mismatch is off, and a drawn sample has that same mean (doc/failures.md). Second, the trim of one sample is the crossing less the least-ripple code plus one half, and at tt the ripple at codes 9 and 10 differs by under 0.01 dB, so a group that only moves the least-ripple code across that flat minimum reads a spread of up to half a code. The group figures therefore bound each group's share rather than measure it.
+
+## Attempt 7: vbr stack one instance a finger
+
+The kit draws L and W once an instance whatever its fingers, and the vbr stack in the reference's schematic was three devices with ng (17, 4 and 8 fingers), while the replica it feeds is drawn and extracted one finger a device. The stack's feed, NMOS diode and PMOS diode are now one instance a finger, as they will be drawn, and nothing else changed. `signoff sim signoff/quedal.toml model --corner tt --samples 20 -j 7` on that netlist gave code errors from 0 to 2 LSB over 19 samples: 7 at 0, 6 at 1 and 6 at 2. Sample 2 gave no figure, because its offset deck stopped with a timestep too small, which the 100 ps step limit of the bisection has since removed (doc/failures.md). The searched code spreads from 7 to 11 and the least-ripple code from 9 to 12. Taken as continuous values (the crossing of the replica's gain with k, and the least-ripple point from a parabola through the three least ripples), the crossing less the least-ripple point has a mean of −0.09 LSB and a spread of 1.10 LSB over the 19 samples. With that spread, one sample in twenty falls outside 2 LSB on average, so about two runs of 20 samples in three hold at least one (a draw of a million samples from that spread, with the least-ripple point spread evenly between codes). The row is judged on the whole sign-off run below.
+
+`signoff run signoff/quedal.toml -j 5` on commit 5e901d7, which is this attempt's netlist with the bench's 100 ps step limit, gave code errors from 0 to 2 LSB over all 20 samples: 8 at 0, 7 at 1 and 5 at 2, so trim_mismatch is met. Sample 2 gave 0 LSB, and the other 19 gave the same codes as the attempt's run. `python3 -m sizing.trim_spread build/signoff/quedal` on that run gives the crossing less the least-ripple point a mean of −0.07 LSB and a spread of 1.08 LSB. The crossing spreads by 1.07 codes and the least-ripple point by 0.86 codes, with a correlation of 0.38. The replica's gain at code 10 spreads by 0.024, 1.08 LSB, against 0.09 LSB for the divider ratio and 21 µV for the stored offset.
+
+## Where it stands with the servos
+
+The row is met on the sign-off's 20 samples, but the spread that they show puts a sample outside 2 LSB in about two sets of 20 in three. Three causes remain. The replica's gain at a given code spreads by about one LSB, more than its devices' own mismatch explains on paper (its R1 of 16 units has 0.17% σ, its load of 25 fingers under 1% of current), which suggests that part of it comes with the servo's hold of vbr at the first bit, whose correction at other codes scales with the stack's current. That was not run on its own. The integer search keeps the code below the crossing while the least-ripple code is the nearest one, which costs half a code on the low side, and the kit's resistor mismatch adds about −0.6 LSB of offset to every drawn sample at tt. The next steps are to split the servos' and the replica's groups in the budget on continuous values, to centre the search half a code up once the divider's temperature slope fits both slow corners, and to give each cell's R1 four units, which halves its 0.68% σ.
