@@ -48,7 +48,8 @@ def main():
     point = np.array([row["point"] for row in rows])
     crossing = np.array([row["crossing"] for row in rows])
     difference = crossing - point
-    slope = np.median([row["gain"][args.code + 1] - row["gain"][args.code - 1] for row in rows]) / 2
+    # replica gain per code: the comparator input per lsb for a unit step
+    slope = np.median([model.input_per_lsb(row["gain"], 1.0, args.code) for row in rows])
     print(f"crossing less least-ripple point: mean {difference.mean():+.2f}, sigma {difference.std(ddof=1):.2f} lsb over {len(rows)} samples")
     print(f"crossing sigma {crossing.std(ddof=1):.2f}, least-ripple point sigma {point.std(ddof=1):.2f}, "
           f"correlation {np.corrcoef(point, crossing)[0, 1]:.2f}")
