@@ -62,7 +62,7 @@ Each cell's servo (cells/servo.sp) senses d and g through 20 kΩ rhigh resistors
 | Time from done until the delay at 1 GHz is within 1% of its final value (µs) | printed | 1.82 | 0 | 1.62 | 2.04 | channel bench |
 | Supply power of the three servos (mW) | under 0.5 | 0.12 | 0.12 | 0.07 | 0.13 | operating point, schematic |
 
-The bench figures are from the sign-off run of 5e901d7. At slow the calibrated code moves the delay by less than 1% from the power-up code, so the delay is within 1% from the start. The power is from an operating point of the schematic channel at each corner's calibrated code with the servos on a supply of their own, and the same schematic gave the delay near 0.3 GHz and the noise at 2 GHz within 0.03% of the figures with the servos' outputs forced to their operating levels (tt and slow). The layout adds 0.2 fF on g1 and g2, 4.8 fF on d1 and 0.9 fF on out (Magic's extraction with and without the servos), under the 10 fF aim. The hold-step figure misses its aim at every corner but fast. It is not a charge step of the hold switch, because a wider and a narrower switch both read worse at tt: vbr still moves during the 20 ns from the step to the strobe while the servo holds, and the transient calibration, which sees that movement, lands up to one code above the model's search at tt and slow. It is in signoff/pending.
+The bench figures are from the sign-off run of 5e901d7, on Magic's netlist of the core as extracted with the rest on schematics. At slow the calibrated code moves the delay by less than 1% from the power-up code, so the delay is within 1% from the start. The power is from an operating point of the schematic channel at each corner's calibrated code with the servos on a supply of their own, and the same schematic gave the delay near 0.3 GHz and the noise at 2 GHz within 0.03% of the figures with the servos' outputs forced to their operating levels (tt and slow). The layout adds 0.2 fF on g1 and g2, 4.8 fF on d1 and 0.9 fF on out (Magic's extraction with and without the servos), under the 10 fF aim. The hold-step figure misses its aim at every corner but fast. It is not a charge step of the hold switch, because a wider and a narrower switch both read worse at tt: vbr still moves during the 20 ns from the step to the strobe while the servo holds, and the transient calibration, which sees that movement, lands up to one code above the model's search at tt and slow. It is in signoff/pending.
 
 ## Netlist form
 

@@ -152,10 +152,10 @@ The followers, cells, servos, replica and DAC form one drawn core of 43,907 ÂµmÂ
 
 | Item | Status |
 |---|---|
-| 3 nV/rtHz noise (stretch) | 3.86 nV/rtHz at slow; analysis in doc/attempts/noise_3nv.md |
-| 0.3 to 4 GHz deviation (stretch) | 15.9% at slow against 15% |
-| trim_code at three crossings | slow_bcs 14, slow_cold with 0.9 L 4 and fast_hot 3 LSB (doc/crossings.md) |
-| replica servo at fs | its DC loop gain is 0.35 there, so it does not trim vbr |
-| replica hold | the step gain after the real hold differs from an ideal hold by 0.10 to 0.50 LSB, against an aim of 0.1 |
+| 3 nV/rtHz noise (stretch) | 3.86 nV/rtHz at slow (sign-off run of 5e901d7, extracted core); analysis in doc/attempts/noise_3nv.md |
+| 0.3 to 4 GHz deviation (stretch) | 15.9% at slow against 15% (sign-off run of 5e901d7, extracted core) |
+| trim_code at three crossings | slow_bcs 14, slow_cold with 0.9 L 4 and fast_hot 3 LSB (make crossings on 5e901d7, extracted core, doc/crossings.md) |
+| replica servo at fs | its DC loop gain is 0.35 there, so it does not trim vbr (make crossings on 5e901d7, extracted core) |
+| replica hold | the step gain after the real hold differs from an ideal hold by 0.10 to 0.50 LSB, against an aim of 0.1 (loop bench, sign-off run of 5e901d7, extracted core) |
 
 Every crossing calibrates and keeps its ripple below 0.39 dB and its delay deviation below 14.5%. trim_mismatch is met on the sign-off's 20 samples with little margin (README, Mismatch budget). signoff/pending lists the open items, and only a sign-off run that ends in SIGNOFF PASS signs the IP off.

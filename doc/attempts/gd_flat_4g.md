@@ -21,3 +21,7 @@ The extracted rows moved to Magic's netlist as extracted, finger by finger, and 
 ## Where it stood after attempt 3
 
 Attempt 3 is the committed design, because the binding trim_code row keeps one code of margin there, and the stretch row is missed by 1.0 point at slow_cold only. A deviation below 15% at slow_cold needs the calibration to land on the least-ripple code or below it there, which the spread of the replica's gain per code (0.013 at slow_cold against 0.05 at fast) does not allow with one k.
+
+## With the servos
+
+The servos and k = 0.955 were not aimed at this row, so they are not counted as an attempt. In the sign-off run of commit 5e901d7 (Magic's netlist of the core as extracted) the deviation is 10.5% (tt), 15.9% (slow), 11.6% (slow_cold) and 3.1% (fast). At slow the calibration lands on code 18, two codes above the least-ripple code 16, and the row is missed there. It is in signoff/pending.
