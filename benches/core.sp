@@ -2,7 +2,7 @@ core alone: group delay of the two cells at 1 GHz and its spread to 3 GHz, mid c
 .options method=gear reltol=1e-4
 
 vsupply vdd 0 {vdd}
-xcore in fg1 out src1 src2 g1 g2 d1 vs1 vs2 rstep d_r hold held vbr code4 code3 code2 code1 code0 vbpf ibias ivb ivbr vdd 0 core
+xcore in fg1 out src1 src2 g1 g2 d1 vs1 vs2 rstep d_r hold held vbr code4 code3 code2 code1 code0 vbpf ibias ivb ivbr vbp vdd 0 core
 
 * 50 ohm source into the 50 ohm termination
 vin source 0 dc 0 ac 1

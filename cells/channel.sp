@@ -1,7 +1,7 @@
 * analog channel: every block but the calibration logic
 .subckt channel in out src1 src2 code4 code3 code2 code1 code0 stepc zero strobe hold mute dec vdd vss kratio=0.955
 xfront in fg1 vb mute vss frontend
-xcore in fg1 out src1 src2 g1 g2 d1 vs1 vs2 rstep d_r hold held vbr code4 code3 code2 code1 code0 vbpf ibias ivb ivbr vdd vss core
+xcore in fg1 out src1 src2 g1 g2 d1 vs1 vs2 rstep d_r hold held vbr code4 code3 code2 code1 code0 vbpf ibias ivb ivbr vbp vdd vss core
 xref ivb ivbr vb vbr vbpf ibias vdd vss reference
 xcal stepc zero vbr vbpf rstep d_r cmp_p cmp_n vdd vss calnet k={kratio}
 xcmp cmp_p cmp_n strobe dec vdd vss comparator

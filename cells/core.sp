@@ -1,6 +1,7 @@
 * drawn core: two followers and cells with their servos, replica with its servo, and trim dac
 * g1, g2 and d1 are ports so that the level above can carry their wire loads until extraction
-.subckt core in fg1 out src1 src2 g1 g2 d1 vs1 vs2 rstep d_r hold held vbr code4 code3 code2 code1 code0 vbpf ibias ivb ivbr vdd vss
+* vbp is a port for the delay select's second pair of loads
+.subckt core in fg1 out src1 src2 g1 g2 d1 vs1 vs2 rstep d_r hold held vbr code4 code3 code2 code1 code0 vbpf ibias ivb ivbr vbp vdd vss
 xfol1 in fg1 g1 vs1 vbpf vdd vss follower
 xcell1 g1 g1 d1 src1 vbp vdd vss apcell
 xservo1 d1 g1 vs1 ibias vdd vss servo

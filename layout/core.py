@@ -734,6 +734,7 @@ c.label("vbr", 4, *servor["vbr"])
 for name, box in trim["ports"].items():
     c.label(name, 4, *box)
 c.label("vbpf", 4, -1.0, TRACK["vbpf"][0], 1.0, TRACK["vbpf"][1])
+c.label("vbp", 4, -1.0, TRACK["vbp"][0], 1.0, TRACK["vbp"][1])
 c.label("vss", 4, -1.0, TRACK["vss"][0], 1.0, TRACK["vss"][1])
 c.label("vdd", 4, -1.0, VDD_RAILS[0][0], 1.0, VDD_RAILS[0][1])
 
