@@ -61,8 +61,8 @@ xref ivb ivbr vb vbr vbpf ibias vdd 0 reference
 xcal stepc zero vbr vbpf rstep d_r cmp_p cmp_n vdd 0 calnet
 xwd1 d1 0 cparasitic c=20f
 xwout out 0 cparasitic c=20f
-xl1 src1 0 inductor
-xl2 src2 0 inductor
+xl1 src1 0 inductor scale={{lscale}}
+xl2 src2 0 inductor scale={{lscale}}
 xw1 src1 0 cparasitic c={wiring}
 xw2 src2 0 cparasitic c={wiring}
 cload out 0 100f

@@ -48,8 +48,14 @@ def setting():
 def preamble(run, title, supply=True):
     includes = [f'.include "{run.header}"', f'.include "{STDCELLS}"', f'.include "{run.netlist}"']
     includes += [f'.include "{ROOT / "cells" / (level + ".sp")}"' for level in LEVELS]
-    lines = [title, *includes, ".options method=gear reltol=1e-4"] + (["vdd vdd 0 {vdd}"] if supply else [])
+    lines = [title, *includes, ".options method=gear reltol=1e-4", f".param lscale={inductor_scale()}"]
+    lines += ["vdd vdd 0 {vdd}"] if supply else []
     return "\n".join(lines) + "\n"
+
+
+def inductor_scale():
+    """The off-core inductors' spread, a parameter of the crossings' corners."""
+    return float(os.environ.get("SIGNOFF_LSCALE", "1"))
 
 
 def simulate(run, name, deck, minutes=20):
@@ -104,8 +110,8 @@ rrst rst_src rst_n 50
 vsig sig 0 dc 0
 rsig sig in 50
 xdut in out src1 src2 clk rst_n done c4 c3 c2 c1 c0 vdd 0 quedal{k}
-xl1 src1 0 inductor
-xl2 src2 0 inductor
+xl1 src1 0 inductor scale={{lscale}}
+xl2 src2 0 inductor scale={{lscale}}
 * inductor wiring
 xw1 src1 0 cparasitic c=40f
 xw2 src2 0 cparasitic c=40f
@@ -201,7 +207,7 @@ def channel_instance(kratio=KRATIO, mute=0, stepped=False):
     lines += ["xtiezero zero vdd 0 sg13g2_tiehi", *step, "xtiestrobe strobe vdd 0 sg13g2_tielo",
               f"xtiemute mute vdd 0 sg13g2_{'tiehi' if mute else 'tielo'}",
               f"xdut in out src1 src2 c4 c3 c2 c1 c0 stepc zero strobe hold mute dec vdd 0 channel{k}",
-              "xl1 src1 0 inductor", "xl2 src2 0 inductor",
+              "xl1 src1 0 inductor scale={lscale}", "xl2 src2 0 inductor scale={lscale}",
               "xw1 src1 0 cparasitic c=40f", "xw2 src2 0 cparasitic c=40f",
               "cload out 0 100f"]
     return "\n".join(lines) + "\n"
