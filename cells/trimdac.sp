@@ -1,19 +1,49 @@
-* 5-bit current-steering trim dac and load-mirror master
+* 5-bit exponential trim dac and load-mirror master
+* each bit switches the ratio of one mirror of a chain, so every code steps the cell current by
+* 6.5 to 7.5% (10% once, at code 16, at the fast corners). codes 0 to 31 span about 20 to 160 ua
+* of master current, where the cells stay in the all-pass regime at every corner
 .subckt trimdac code4 code3 code2 code1 code0 ibias vbp ivb ivbr vdd vss
-* input diode, 8 units for the 8 uA reference
-xmin ibias ibias vss vss sg13_lv_nmos w=8u l=1u ng=8
+* mirrors of w=2u l=4u units in common-centroid rows; the long unit keeps each ratio within
+* about 1% of its step. each stage's drain moves with the next diode, which shrinks every ratio
+* by 5 to 19% in the log, so the ratios are set above the plain 7% powers to land on it
 
-* unit sources
-* every source is made of one unit (w=1u l=1u, 1.0 uA at tt) for a common-centroid array.
-* one lsb is three units, about 8% of the cell current at the typical code, because the code error
-* budget counts in lsb. codes 0 to 31 span 8 to 101 units. below about 5 units the cells are nearly
-* off and their response is flat at -26 dB, which the least-ripple search would take for a minimum.
-xmfix vbp ibias vss vss sg13_lv_nmos w=8u l=1u ng=8
-xmb0 s0 ibias vss vss sg13_lv_nmos w=3u l=1u ng=3
-xmb1 s1 ibias vss vss sg13_lv_nmos w=6u l=1u ng=6
-xmb2 s2 ibias vss vss sg13_lv_nmos w=12u l=1u ng=12
-xmb3 s3 ibias vss vss sg13_lv_nmos w=24u l=1u ng=24
-xmb4 s4 ibias vss vss sg13_lv_nmos w=48u l=1u ng=48
+* input diode, 8 units for the 8 ua reference
+xmin ibias ibias vss vss sg13_lv_nmos w=16u l=4u ng=8
+
+* bit 0, 12/11
+xm0fix a0 ibias vss vss sg13_lv_nmos w=22u l=4u ng=11
+xm0bit s0 ibias vss vss sg13_lv_nmos w=2u l=4u
+xm0on a0 code0 s0 vss sg13_lv_nmos w=1u l=0.13u
+xm0off vdd n0 s0 vss sg13_lv_nmos w=1u l=0.13u
+
+* bit 1, 20/17
+xm1in a0 a0 vdd vdd sg13_lv_pmos w=34u l=4u ng=17
+xm1fix a1 a0 vdd vdd sg13_lv_pmos w=34u l=4u ng=17
+xm1bit s1 a0 vdd vdd sg13_lv_pmos w=6u l=4u ng=3
+xm1on a1 n1 s1 vdd sg13_lv_pmos w=2u l=0.13u
+xm1off vss code1 s1 vdd sg13_lv_pmos w=2u l=0.13u
+
+* bit 2, 15/11
+xm2in a1 a1 vss vss sg13_lv_nmos w=22u l=4u ng=11
+xm2fix a2 a1 vss vss sg13_lv_nmos w=22u l=4u ng=11
+xm2bit s2 a1 vss vss sg13_lv_nmos w=8u l=4u ng=4
+xm2on a2 code2 s2 vss sg13_lv_nmos w=2u l=0.13u
+xm2off vdd n2 s2 vss sg13_lv_nmos w=2u l=0.13u
+
+* bit 3, 20/11
+xm3in a2 a2 vdd vdd sg13_lv_pmos w=22u l=4u ng=11
+xm3fix a3 a2 vdd vdd sg13_lv_pmos w=22u l=4u ng=11
+xm3bit s3 a2 vdd vdd sg13_lv_pmos w=18u l=4u ng=9
+xm3on a3 n3 s3 vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xm3off vss code3 s3 vdd sg13_lv_pmos w=4u l=0.13u ng=2
+
+* bit 4, 35/11; 11/9 at code 0 sets the bottom of the range
+* w=6u units keep the last stage in saturation at 160 ua with vbp near 0.3 v
+xm4in a3 a3 vss vss sg13_lv_nmos w=54u l=4u ng=9
+xm4fix vbp a3 vss vss sg13_lv_nmos w=66u l=4u ng=11
+xm4bit s4 a3 vss vss sg13_lv_nmos w=144u l=4u ng=24
+xm4on vbp code4 s4 vss sg13_lv_nmos w=48u l=0.13u ng=24
+xm4off vdd n4 s4 vss sg13_lv_nmos w=48u l=0.13u ng=24
 
 * complements
 xinvn0 n0 code0 vss vss sg13_lv_nmos w=0.74u l=0.13u
@@ -26,19 +56,6 @@ xinvn3 n3 code3 vss vss sg13_lv_nmos w=0.74u l=0.13u
 xinvp3 n3 code3 vdd vdd sg13_lv_pmos w=1.12u l=0.13u
 xinvn4 n4 code4 vss vss sg13_lv_nmos w=0.74u l=0.13u
 xinvp4 n4 code4 vdd vdd sg13_lv_pmos w=1.12u l=0.13u
-
-* steering pairs, a set bit sends its current to the master, a clear one to vdd
-* switch width follows the bit weight, 1 um for each lsb
-xms0 vbp code0 s0 vss sg13_lv_nmos w=1u l=0.13u
-xmd0 vdd n0 s0 vss sg13_lv_nmos w=1u l=0.13u
-xms1 vbp code1 s1 vss sg13_lv_nmos w=2u l=0.13u ng=2
-xmd1 vdd n1 s1 vss sg13_lv_nmos w=2u l=0.13u ng=2
-xms2 vbp code2 s2 vss sg13_lv_nmos w=4u l=0.13u ng=4
-xmd2 vdd n2 s2 vss sg13_lv_nmos w=4u l=0.13u ng=4
-xms3 vbp code3 s3 vss sg13_lv_nmos w=8u l=0.13u ng=8
-xmd3 vdd n3 s3 vss sg13_lv_nmos w=8u l=0.13u ng=8
-xms4 vbp code4 s4 vss sg13_lv_nmos w=16u l=0.13u ng=16
-xmd4 vdd n4 s4 vss sg13_lv_nmos w=16u l=0.13u ng=16
 
 * load-mirror master, 1/100 of each cell load
 xmmaster vbp vbp vdd vdd sg13_lv_pmos w=2u l=0.13u
