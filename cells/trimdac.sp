@@ -1,18 +1,19 @@
 * 5-bit exponential trim dac and load-mirror master
 * each bit switches the ratio of one mirror of a chain, so every code steps the cell current by
-* 6.5 to 7.5% (10% once, at code 16, at the fast corners). codes 0 to 31 span about 20 to 160 ua
+* 6.6 to 7.2% (9 to 11% once, at code 16). codes 0 to 31 span about 21 to 175 ua
 * of master current, where the cells stay in the all-pass regime at every corner
 .subckt trimdac code4 code3 code2 code1 code0 ibias vbp ivb ivbr vdd vss
-* mirrors of w=2u l=4u units in common-centroid rows; the long unit keeps each ratio within
-* about 1% of its step. each stage's drain moves with the next diode, which shrinks every ratio
+* bits 1 to 3 are mirrors of w=2u l=4u units in common-centroid rows; the long unit keeps
+* each ratio within about 1% of its step. each stage's drain moves with the next diode, which shrinks every ratio
 * by 5 to 19% in the log, so the ratios are set above the plain 7% powers to land on it
 
-* input diode, 8 units for the 8 ua reference
-xmin ibias ibias vss vss sg13_lv_nmos w=16u l=4u ng=8
+* input diode, 8 units for the 8 ua reference. the servos' tails mirror it too, so it and
+* bit 0 keep the w=1u l=1u unit
+xmin ibias ibias vss vss sg13_lv_nmos w=8u l=1u ng=8
 
 * bit 0, 12/11
-xm0fix a0 ibias vss vss sg13_lv_nmos w=22u l=4u ng=11
-xm0bit s0 ibias vss vss sg13_lv_nmos w=2u l=4u
+xm0fix a0 ibias vss vss sg13_lv_nmos w=11u l=1u ng=11
+xm0bit s0 ibias vss vss sg13_lv_nmos w=1u l=1u
 xm0on a0 code0 s0 vss sg13_lv_nmos w=1u l=0.13u
 xm0off vdd n0 s0 vss sg13_lv_nmos w=1u l=0.13u
 
