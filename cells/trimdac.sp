@@ -1,6 +1,6 @@
 * 5-bit exponential trim dac and load-mirror master
 * each bit switches the ratio of one mirror of a chain, so every code steps the cell current by
-* 6.6 to 7.2% (9 to 11% once, at code 16). codes 0 to 31 span about 21 to 175 ua
+* 6.6 to 7.4% (8.5 to 13% once, at code 16). codes 0 to 31 span about 14 to 116 ua at tt
 * of master current, where the cells stay in the all-pass regime at every corner
 .subckt trimdac code4 code3 code2 code1 code0 ibias vbp ivb ivbr vdd vss
 * bits 1 to 3 are mirrors of w=2u l=4u units in common-centroid rows; the long unit keeps
@@ -38,13 +38,14 @@ xm3bit s3 a2 vdd vdd sg13_lv_pmos w=18u l=4u ng=9
 xm3on a3 n3 s3 vdd sg13_lv_pmos w=4u l=0.13u ng=2
 xm3off vss code3 s3 vdd sg13_lv_pmos w=4u l=0.13u ng=2
 
-* bit 4, 35/11; 11/9 at code 0 sets the bottom of the range
-* w=6u units keep the last stage in saturation at 160 ua with vbp near 0.3 v
-xm4in a3 a3 vss vss sg13_lv_nmos w=54u l=4u ng=9
-xm4fix vbp a3 vss vss sg13_lv_nmos w=66u l=4u ng=11
-xm4bit s4 a3 vss vss sg13_lv_nmos w=144u l=4u ng=24
-xm4on vbp code4 s4 vss sg13_lv_nmos w=48u l=0.13u ng=24
-xm4off vdd n4 s4 vss sg13_lv_nmos w=48u l=0.13u ng=24
+* bit 4, 32/10; 10/13 at code 0 sets the bottom of the range, so the top code stays below
+* the cell current where the tilt turns back down and the replica's gain peaks (about 9 ma a cell)
+* w=6u units keep the last stage in saturation at the top code with vbp near 0.3 v
+xm4in a3 a3 vss vss sg13_lv_nmos w=78u l=4u ng=13
+xm4fix vbp a3 vss vss sg13_lv_nmos w=60u l=4u ng=10
+xm4bit s4 a3 vss vss sg13_lv_nmos w=132u l=4u ng=22
+xm4on vbp code4 s4 vss sg13_lv_nmos w=44u l=0.13u ng=22
+xm4off vdd n4 s4 vss sg13_lv_nmos w=44u l=0.13u ng=22
 
 * complements
 xinvn0 n0 code0 vss vss sg13_lv_nmos w=0.74u l=0.13u
