@@ -508,30 +508,71 @@ def replica_servo(x, rep):
     return {"hold": hold, "held": held, "vbr": drive.bus["d"], "right": x + 51.0}
 
 
-# unit array of the dac, six rows; b0 to b4 are the bit sources, ib the input diode
-UNIT_COLUMNS = ["b4", "b3", "b4", "b2", "b4", "b3", "b4", "x", "m", "y",
-                "b4", "b3", "b4", "b2", "b4", "b3", "b4"]
-MIXED = {"x": ["ib", "b1"] * 3, "m": ["ib", "b0", "b0", "fix", "b0", "ib"], "y": ["b1", "ib"] * 3}
-UNIT_NETS = {"ib": "ibias", "fix": "vbp", "b0": "s0", "b1": "s1", "b2": "s2", "b3": "s3", "b4": "s4"}
-TRACKS = ["s4", "s3", "s2", "s1", "s0", "vbp", "ibias", "vss", "vdd",
-          "code0", "code1", "code2", "code3", "code4", "n0", "n1", "n2", "n3", "n4"]
-SWITCHES = {"ms": ("s", "vbp", "code"), "md": ("s", "vdd", "n")}
-UNIT_X, UNIT_Y = 2.6, 2.6
+# trim dac: one mirror per bit, each in common-centroid rows of units with a dummy at each end;
+# D is a diode unit, O a fixed output unit and S a switched one
+STAGES = [("nmos", 1.0, 1.0, ("ibias", "a0", "s0"), ["ODODODODOSOODODODODO"]),
+          ("pmos", 2.0, 4.0, ("a0", "a1", "s1"), ["ODODODODODODSODODOD", "DODOSDODODSODODODO"]),
+          ("nmos", 2.0, 4.0, ("a1", "a2", "s2"), ["DODODOSDOSDOD", "ODSODODSODODO"]),
+          ("pmos", 2.0, 4.0, ("a2", "a3", "s3"), ["ODSDOSDODOSODODS", "ODSOSDSDOSDOSDO"]),
+          ("nmos", 6.0, 4.0, ("a3", "vbp", "s4"), ["SDSODSDSOSDSDSDOSOSOSDS", "SOSOSDSOSDSDSDOSDSDSOS"])]
+SPINES = ["vss", "vdd", "ibias", "a0", "s0", "a1", "s1", "a2", "s2", "a3", "s3", "vbp", "s4"]
+# the code and ibias ports stay on the tracks they had
+CHANNEL = 49.5
+TRACKS = ["s4", "s3", "s2", "s1", "s0", "vbp", "ibias", "vss", "vdd", "code0", "code1", "code2", "code3", "code4",
+          "n0", "n1", "n2", "n3", "n4", "a0", "a1", "a2", "a3"]
+# steering pair of each bit: kind, finger width, fingers
+SWITCHES = [("nmos", 1.0, 1), ("pmos", 2.0, 1), ("nmos", 2.0, 1), ("pmos", 2.0, 2), ("nmos", 2.0, 22)]
 
 
-def unit(x, y, dummy):
-    """one w=1u l=1u source; a dummy has every terminal on its tied strip"""
-    c.place("nmos", {"w": "1u", "l": "1u", "ng": 1}, x, y)
-    source, drain, middle = (x + 0.07, x + 0.23), (x + 1.45, x + 1.61), x + 0.84
-    c.metal(1, source[0], y - 0.75, source[1], y + 0.1)
+def unit(kind, w, l, x, y, dummy):
+    """one unit, source strip down to the tap; a dummy has every terminal on its source"""
+    c.place(kind, {"w": f"{w:g}u", "l": f"{l:g}u", "ng": 1}, x, y)
+    c.metal(1, x + 0.07, y - 2.0, x + 0.23, y + 0.1)
     if dummy:
-        c.metal(1, drain[0], y - 0.75, drain[1], y + 0.1)
-        c.box(POLY, x + 0.34, y + 1.18, x + 1.34, y + 1.54)
-        c.box(CONT, middle - 0.08, y + 1.28, middle + 0.08, y + 1.44)
-        c.metal(1, source[0], y + 0.9, middle + 0.13, y + 1.505)
-    else:
-        c.box(CONT, middle - 0.08, y + 1.28, middle + 0.08, y + 1.44)
-    return (drain[0] + drain[1]) / 2
+        c.metal(1, x + l + 0.45, y - 2.0, x + l + 0.61, y + 0.1)
+        c.box(POLY, x + 0.34, y + w + 0.18, x + l + 0.34, y + w + 0.54)
+        c.box(CONT, x + 0.5, y + w + 0.28, x + 0.66, y + w + 0.44)
+        c.metal(1, x + 0.07, y + w - 0.1, x + 0.79, y + w + 0.505)
+
+
+def unit_row(kind, w, l, pattern, nets, x, y, spine):
+    """one row of units; returns the metal2 ends of its gate, output and switched lines at their spines"""
+    count = len(pattern)
+    xs = [x + (l + 1.0) * k for k in range(count + 2)]
+    for k, ux in enumerate(xs):
+        unit(kind, w, l, ux, y, k in (0, count + 1))
+    first, last = xs[1], xs[-2]
+    drain = l + 0.53
+    c.box(POLY, first + 0.34, y + w + 0.18, last + l + 0.34, y + w + 0.54)
+    c.metal(1, first + 0.5, y + w + 0.215, last + drain + 0.08, y + w + 0.505)
+    gate, out, switched = nets
+    lines = {"D": (gate, y + w + 0.19, y + w + 0.53), "O": (out, y - 0.75, y - 0.45), "S": (switched, y - 1.3, y - 1.0)}
+    ends = []
+    for net, y0, y1 in lines.values():
+        c.metal(2, spine[net][0], y0, last + drain + (0.08 if net == gate else 0.27), y1)
+        ends.append((net, (spine[net][0], y0, spine[net][1], y1)))
+    for ux, role in zip(xs[1:-1], pattern):
+        middle = ux + 0.34 + l / 2
+        c.box(CONT, middle - 0.08, y + w + 0.28, middle + 0.08, y + w + 0.44)
+        c.box(VIA[1], middle - 0.095, y + w + 0.265, middle + 0.095, y + w + 0.455)
+        dx = ux + drain
+        if role == "D":
+            c.metal(1, dx - 0.08, y + w - 0.1, dx + 0.08, y + w + 0.3)
+            continue
+        _, y0, y1 = lines[role]
+        c.metal(1, dx - 0.08, y0, dx + 0.08, y + 0.1)
+        c.metal(1, dx - 0.105, y0, dx + 0.105, y1)
+        c.box(VIA[1], dx - 0.095, y0 + 0.055, dx + 0.095, y1 - 0.055)
+
+    # tap strip under the row, out to its rail spine
+    rail = spine["vss" if kind == "nmos" else "vdd"]
+    east = xs[-1] + l + 1.68
+    tap("ptap1" if kind == "nmos" else "ntap1", xs[0] - 1.0, east, y - 2.6, y - 1.6, 1)
+    c.metal(1, rail[0], y - 2.57, xs[0], y - 1.63)
+    box = c.metal(2, rail[0], y - 2.57, rail[1], y - 1.63)
+    c.vias(1, *box)
+    ends.append(("vss" if kind == "nmos" else "vdd", box))
+    return ends, east
 
 
 def dac(x):
@@ -547,63 +588,59 @@ def dac(x):
     diode = extend([master.bus["d"]], vbp[0])[0]
     c.vias(3, vbp[0], diode[1], vbp[2], diode[3])
 
-    # unit array with a dummy column at each end and substrate ties above and below
-    xa = x + 9.0
-    count = len(UNIT_COLUMNS) + 2
-    bottom = WELL_TOP + 4.0
-    rows_y = [bottom + 2.2 + UNIT_Y * r for r in range(6)]
-    ties = [(bottom, bottom + 1.0), (rows_y[-1] + 2.2, rows_y[-1] + 3.2)]
-    east = xa + (count - 1) * UNIT_X + 1.68
-    for y0, y1 in ties:
-        tap("ptap1", xa - 1.0, east + 1.0, y0, y1, 1)
-    c.metal(1, xa - 1.0, ties[0][0], xa - 0.5, ties[1][1])
-    c.metal(1, east + 0.5, ties[0][0], east + 1.0, ties[1][1])
-    c.metal(1, xa - 1.0, ties[0][1] - 0.1, east + 1.0, rows_y[0] - 0.45)
-    channel = ties[1][1] + 2.0
-    track_y = {name: channel + 1.0 * k for k, name in enumerate(TRACKS)}
-    lines = {}
-    for r, y in enumerate(rows_y):
-        c.metal(1, xa - 1.0, y - 0.75, east + 1.0, y - 0.45)
-        first = xa + UNIT_X + 0.34
-        last = xa + (count - 2) * UNIT_X + 1.34
-        c.box(POLY, first, y + 1.18, last, y + 1.54)
-        c.metal(1, first + 0.37, y + 1.215, last - 0.37, y + 1.505)
-        for k in range(count):
-            ux = xa + k * UNIT_X
-            dummy = k in (0, count - 1)
-            drain = unit(ux, y, dummy)
-            if dummy:
-                continue
-            kind = UNIT_COLUMNS[k - 1]
-            nets = [kind] if kind not in MIXED else list(dict.fromkeys(MIXED[kind]))
-            here = kind if kind not in MIXED else MIXED[kind][r]
-            j = nets.index(here)
-            lx = ux + 2.05 + 0.6 * j
-            c.metal(1, drain - 0.105, y + 0.355, drain + 0.105, y + 0.645)
-            c.box(VIA[1], drain - 0.095, y + 0.405, drain + 0.095, y + 0.595)
-            c.metal(2, drain - 0.15, y + 0.355, lx + 0.15, y + 0.645)
-            c.box(VIA[2], lx - 0.095, y + 0.405, lx + 0.095, y + 0.595)
-            net = UNIT_NETS[here]
-            lines.setdefault((k, j), net)
-            if "ib" in nets:
-                ib = ux + 2.05 + 0.6 * nets.index("ib")
-                c.metal(2, ib - 0.3, y + 1.215, ib + 0.3, y + 1.505)
-                c.box(VIA[1], ib - 0.095, y + 1.265, ib + 0.095, y + 1.455)
-                c.box(VIA[2], ib - 0.095, y + 1.265, ib + 0.095, y + 1.455)
-    for (k, j), net in lines.items():
-        lx = xa + k * UNIT_X + 2.05 + 0.6 * j
-        ty = track_y[net]
-        c.metal(3, lx - 0.15, rows_y[0] + 0.3, lx + 0.15, ty + 0.5)
-        c.vias(3, lx - 0.15, ty, lx + 0.15, ty + 0.5)
+    # metal3 spines west of the mirror rows, the rails wider
+    spine = {}
+    sx = x + 7.0
+    for name in SPINES:
+        width = 1.0 if name in ("vss", "vdd") else 0.4
+        spine[name] = (sx, sx + width)
+        sx += width + 0.6 if width > 0.5 else width + 0.4
+    xa = sx + 1.0
+    track_y = {name: CHANNEL + 1.0 * k for k, name in enumerate(TRACKS)}
 
-    # switch row: the five inverters, then the steering pair of every bit
-    row = track_y["n4"] + 3.5
+    # mirror rows bottom up, nmos and pmos stages apart for the wells
+    links = {name: [] for name in SPINES}
+    y = WELL_TOP - 11.1
+    east = xa
+    widest = max((len(pattern) + 2) * (l + 1.0) for _, _, l, _, patterns in STAGES for pattern in patterns)
+    for kind, w, l, nets, patterns in STAGES:
+        y += 2.0
+        bottom = y - 2.6
+        for pattern in patterns:
+            start = xa + (widest - (len(pattern) + 2) * (l + 1.0)) / 2
+            ends, row_east = unit_row(kind, w, l, pattern, nets, start, y, spine)
+            for net, box in ends:
+                links[net].append(box)
+            east = max(east, row_east)
+            top = y + w + 0.54
+            y += w + 3.6
+        if kind == "pmos":
+            c.box(NWELL, xa - 1.6, bottom - 0.6, east + 0.6, top + 0.6)
+    for name in SPINES:
+        x0, x1 = spine[name]
+        ty = track_y[name]
+        low = min([b[1] for b in links[name]] + [ty])
+        high = max([b[3] for b in links[name]] + [ty + 0.5])
+        c.metal(3, x0, low, x1, high)
+        for b in links[name]:
+            c.vias(2, *b)
+        c.vias(3, x0, ty, x1, ty + 0.5)
+
+    # switch row: the five inverters, then the steering pairs, pmos in one well
+    row = top + 3.0
     cursor = xa
     drops = []
     for bit in range(5):
         invn = Mos(c, "nmos", 0.74, 0.13, 1, cursor, row)
         drops.append((invn, "vss", f"n{bit}", f"code{bit}"))
         cursor = invn.right + 1.8
+    for bit in (0, 2, 4):
+        _, finger, fingers = SWITCHES[bit]
+        on = Mos(c, "nmos", finger, 0.13, fingers, cursor, row)
+        off = Mos(c, "nmos", finger, 0.13, fingers, on.right + 1.8, row)
+        drops += [(on, f"s{bit}", "vbp" if bit == 4 else f"a{bit}", f"code{bit}"), (off, f"s{bit}", "vdd", f"n{bit}")]
+        cursor = off.right + 1.8
+    tie_segments = [(xa - 3.0, cursor - 1.0)]
     well = cursor + 1.0
     cursor = well + 2.2
     for bit in range(5):
@@ -614,25 +651,20 @@ def dac(x):
     c.place("ntap1", {"w": "1u", "l": f"{tap_box[3] - tap_box[1]:.3f}u"}, tap_box[0], tap_box[1])
     c.stack(1, 4, tap_box[0] + 0.16, tap_box[1] + 0.03, tap_box[2] - 0.16, tap_box[1] + 1.0)
     c.metal(4, tap_box[0] + 0.16, invp.bus["s"][1], invp.right, invp.bus["s"][3])
-    c.box(NWELL, tap_box[0] - 0.5, tap_box[1] - 0.5, invp.right + 0.5, invp.bus["d"][3] + 0.5)
-    tie_segments = [(xa - 0.5, well - 1.5)]
-    cursor = invp.right + 3.0
-    tie_segments.append((cursor - 1.5, None))
-    for bit, fingers in enumerate([1, 2, 4, 8, 16]):
-        pair = []
-        for name in ("ms", "md"):
-            device = Mos(c, "nmos", 1.0, 0.13, fingers, cursor, row)
-            source, drain, gate = SWITCHES[name]
-            drops.append((device, f"s{bit}", drain, f"{gate}{bit}"))
-            pair.append(device)
-            cursor = device.right + 1.8
-        c.metal(4, pair[0].bus["s"][0], pair[0].bus["s"][1], pair[1].bus["s"][2], pair[0].bus["s"][3])
+    for bit in (1, 3):
+        _, finger, fingers = SWITCHES[bit]
+        on = Mos(c, "pmos", finger, 0.13, fingers, cursor, row)
+        off = Mos(c, "pmos", finger, 0.13, fingers, on.right + 1.8, row)
+        drops += [(on, f"s{bit}", f"a{bit}", f"n{bit}"), (off, f"s{bit}", "vss", f"code{bit}")]
+        cursor = off.right + 1.8
 
-    # seven of the eight fixed units sit here, because only the bits need the common centroid
-    fixed = Mos(c, "nmos", 1.0, 1.0, 7, cursor, row)
-    drops.append((fixed, "vss", "vbp", "ibias"))
-    cursor = fixed.right + 1.8
-    tie_segments[-1] = (tie_segments[-1][0], cursor)
+    # second well tap east of the pmos switches
+    c.place("ntap1", {"w": "1u", "l": f"{tap_box[3] - tap_box[1]:.3f}u"}, cursor, tap_box[1])
+    c.stack(1, 4, cursor + 0.16, tap_box[1] + 0.03, cursor + 0.84, tap_box[1] + 1.0)
+    strap(5, cursor + 0.16, cursor + 0.84, [(cursor + 0.16, tap_box[1] + 0.03, cursor + 0.84, tap_box[1] + 1.0),
+                                            (cursor + 0.16, track_y["vdd"], cursor + 0.84, track_y["vdd"] + 0.5)])
+    cursor += 2.0
+    c.box(NWELL, tap_box[0] - 0.5, tap_box[1] - 0.5, cursor - 0.5, drops[-1][0].bus["d"][3] + 0.5)
     for device, source, drain, gate in drops:
         for net, x0, bus in ((source, device.left + 0.2, device.bus["s"]),
                              (drain, device.right - 0.8, device.bus["d"])):
@@ -646,25 +678,22 @@ def dac(x):
         c.metal(3, gx, ty, gx + 0.5, g[3])
         c.vias(3, gx, ty, gx + 0.5, ty + 0.5)
 
-    # substrate ties above the switch row, off the inverter wells
-    tie_y = drops[0][0].bus["d"][3] + 1.5
+    # substrate ties above the nmos half of the switch row
+    tie_y = max(d.bus["d"][3] for d, *_ in drops) + 1.5
     for x0, x1 in tie_segments:
         tap("ptap1", x0, x1, tie_y, tie_y + 1.0, 4)
 
     # tracks, and straps to the rails and the bias channel
     west = x
     straps = {name: x + 0.5 + 2.5 * k for k, name in enumerate(["vss", "vdd", "vbp"])}
-    span = cursor + 1.0
-    c.metal(4, xa - 1.0, tie_y + 0.03, span, tie_y + 0.97)
+    span = max(cursor + 1.0, east + 1.0)
     for name, ty in track_y.items():
         c.metal(4, west, ty, span, ty + 0.5)
+    x0 = tie_segments[0][0] + 0.5
+    strap(5, x0, x0 + 1.6, [(x0, tie_y + 0.03, x0 + 1.6, tie_y + 0.97),
+                            (x0, track_y["vss"], x0 + 1.6, track_y["vss"] + 0.5)])
     vx = straps["vss"]
-    for y0, y1 in ties:
-        c.stack(1, 4, vx, y0, xa - 0.5, y1)
-    strap(5, span - 1.6, span, [(span - 1.6, tie_y + 0.03, span, tie_y + 0.97),
-                                (span - 1.6, track_y["vss"], span, track_y["vss"] + 0.5)])
-    strap(5, vx, vx + 1.5, [track("vss", vx, vx + 1.5), (vx, track_y["vss"], vx + 1.5, track_y["vss"] + 0.5)] +
-          [(vx, y0, vx + 1.5, y1) for y0, y1 in ties])
+    strap(5, vx, vx + 1.5, [track("vss", vx, vx + 1.5), (vx, track_y["vss"], vx + 1.5, track_y["vss"] + 0.5)])
     vx = straps["vdd"]
     strap(5, vx, vx + 1.5, [(vx, y0, vx + 1.5, y1) for y0, y1 in VDD_RAILS] +
           [(vx, track_y["vdd"], vx + 1.5, track_y["vdd"] + 0.5)])
@@ -676,9 +705,9 @@ def dac(x):
     c.metal(4, west - 1.6, ty, west, ty + 0.5)
     strap(5, west - 1.6, west - 0.4, [track("ibias", west - 1.6, west - 0.4), (west - 1.6, ty, west - 0.4, ty + 0.5)])
 
-    # vbp decoupling, bottom plate on vbp and top plate on vdd
+    # vbp decoupling over the mirror rows, bottom plate on vbp and top plate on vdd
     side = 30.0
-    cx, cy = east + 3.0, VDD_RAILS[0][0] + 2.0
+    cx, cy = span - side - 5.0, VDD_RAILS[0][0] + 2.0
     c.place("cmim", {"w": f"{side}u", "l": f"{side}u"}, cx + 0.6, cy + 0.6)
     c.metal(5, vx, cy + 2.0, cx + 2.0, cy + 4.0)
     tab = (cx + side + 2.0, VDD_RAILS[1][0], cx + side + 5.0, VDD_RAILS[2][1])
