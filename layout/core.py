@@ -508,15 +508,15 @@ def replica_servo(x, rep):
     return {"hold": hold, "held": held, "vbr": drive.bus["d"], "right": x + 51.0}
 
 
-# trim dac: one mirror per bit, each in common-centroid rows of units with a dummy at each end;
-# D is a diode unit, O a fixed output unit and S a switched one
+# dac mirrors, one stage per bit, in common-centroid rows with a dummy unit at each end.
+# D marks a diode unit, O a fixed output unit and S a switched one
 STAGES = [("nmos", 1.0, 1.0, ("ibias", "a0", "s0"), ["ODODODODOSOODODODODO"]),
           ("pmos", 2.0, 4.0, ("a0", "a1", "s1"), ["ODODODODODODSODODOD", "DODOSDODODSODODODO"]),
           ("nmos", 2.0, 4.0, ("a1", "a2", "s2"), ["DODODOSDOSDOD", "ODSODODSODODO"]),
           ("pmos", 2.0, 4.0, ("a2", "a3", "s3"), ["ODSDOSDODOSODODS", "ODSOSDSDOSDOSDO"]),
           ("nmos", 6.0, 4.0, ("a3", "vbp", "s4"), ["SDSODSDSOSDSDSDOSOSOSDS", "SOSOSDSOSDSDSDOSDSDSOS"])]
 SPINES = ["vss", "vdd", "ibias", "a0", "s0", "a1", "s1", "a2", "s2", "a3", "s3", "vbp", "s4"]
-# the code and ibias ports stay on the tracks they had
+# the channel's height places the code and ibias ports
 CHANNEL = 49.5
 TRACKS = ["s4", "s3", "s2", "s1", "s0", "vbp", "ibias", "vss", "vdd", "code0", "code1", "code2", "code3", "code4",
           "n0", "n1", "n2", "n3", "n4", "a0", "a1", "a2", "a3"]
@@ -565,13 +565,14 @@ def unit_row(kind, w, l, pattern, nets, x, y, spine):
         c.box(VIA[1], dx - 0.095, y0 + 0.055, dx + 0.095, y1 - 0.055)
 
     # tap strip under the row, out to its rail spine
-    rail = spine["vss" if kind == "nmos" else "vdd"]
+    rail = "vss" if kind == "nmos" else "vdd"
+    x0, x1 = spine[rail]
     east = xs[-1] + l + 1.68
     tap("ptap1" if kind == "nmos" else "ntap1", xs[0] - 1.0, east, y - 2.6, y - 1.6, 1)
-    c.metal(1, rail[0], y - 2.57, xs[0], y - 1.63)
-    box = c.metal(2, rail[0], y - 2.57, rail[1], y - 1.63)
+    c.metal(1, x0, y - 2.57, xs[0], y - 1.63)
+    box = c.metal(2, x0, y - 2.57, x1, y - 1.63)
     c.vias(1, *box)
-    ends.append(("vss" if kind == "nmos" else "vdd", box))
+    ends.append((rail, box))
     return ends, east
 
 
@@ -594,7 +595,7 @@ def dac(x):
     for name in SPINES:
         width = 1.0 if name in ("vss", "vdd") else 0.4
         spine[name] = (sx, sx + width)
-        sx += width + 0.6 if width > 0.5 else width + 0.4
+        sx += width + (0.6 if width > 0.5 else 0.4)
     xa = sx + 1.0
     track_y = {name: CHANNEL + 1.0 * k for k, name in enumerate(TRACKS)}
 
