@@ -192,10 +192,12 @@ def calibrate(run, kratio=KRATIO, form="merged"):
 
 # forced-code channel, logic outputs held by kit buffers
 
-def channel_instance(kratio=KRATIO, mute=0, stepped=False):
+def channel_instance(kratio=KRATIO, mute=0, stepped=False, long=0):
     """The channel with its code forced through kit buffers and the replica's servo tracking. With stepped,
-    vstep drives the replica step and vhold the servo's hold, and vheld can force the held node through rheld."""
+    vstep drives the replica step and vhold the servo's hold, and vheld can force the held node through rheld.
+    long=1 selects the four-cell delay."""
     k = f" kratio={kratio}" if kratio is not None else ""
+    k += " long=1" if long else ""
     lines = [f"vbit{b} bit{b} 0 dc 0" for b in range(CODE_BITS)]
     lines += [f"xbuf{b} c{b} bit{b} vdd 0 sg13g2_buf_2" for b in range(CODE_BITS)]
     if stepped:
@@ -245,13 +247,13 @@ def replica_step(vdd, off, on):
     return ["alter vstep dc = 0", "op", *off, "destroy all", f"alter vstep dc = {vdd}", "op", *on, "destroy all"]
 
 
-def response_deck(run, codes, start=0.1e9, stop=5e9, points=491, kratio=KRATIO):
+def response_deck(run, codes, start=0.1e9, stop=5e9, points=491, kratio=KRATIO, long=0):
     """Pin-to-output response at each code, one file a code."""
     control = []
     for code in codes:
         control += set_code(code, run.vdd)
         control += [f"ac lin {points} {start} {stop}", "let h = v(out)/v(in)", f"wrdata response_{code:02d}.txt mag(h) cph(h)", "destroy all"]
-    return preamble(run, "forced-code response") + channel_instance(kratio) + driven(control)
+    return preamble(run, "forced-code response") + channel_instance(kratio, long=long) + driven(control)
 
 
 def read_response(path):
