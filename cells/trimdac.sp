@@ -38,14 +38,15 @@ xm3bit s3 a2 vdd vdd sg13_lv_pmos w=18u l=4u ng=9
 xm3on a3 n3 s3 vdd sg13_lv_pmos w=4u l=0.13u ng=2
 xm3off vss code3 s3 vdd sg13_lv_pmos w=4u l=0.13u ng=2
 
-* bit 4, 32/10; 10/13 at code 0 sets the bottom of the range, so the top code stays below
-* the cell current where the tilt turns back down and the replica's gain peaks (about 9 ma a cell)
+* bit 4, 33/10; 10/12 at code 0 sets the bottom of the range. the top code stays near the cell
+* current where the tilt turns back down at 85 c and 1.08 v, and the slow_cold crossing with
+* 0.9 l needs the range to reach two codes above its zero-tilt point
 * w=6u units keep the last stage in saturation at the top code with vbp near 0.3 v
-xm4in a3 a3 vss vss sg13_lv_nmos w=78u l=4u ng=13
+xm4in a3 a3 vss vss sg13_lv_nmos w=72u l=4u ng=12
 xm4fix vbp a3 vss vss sg13_lv_nmos w=60u l=4u ng=10
-xm4bit s4 a3 vss vss sg13_lv_nmos w=132u l=4u ng=22
-xm4on vbp code4 s4 vss sg13_lv_nmos w=44u l=0.13u ng=22
-xm4off vdd n4 s4 vss sg13_lv_nmos w=44u l=0.13u ng=22
+xm4bit s4 a3 vss vss sg13_lv_nmos w=138u l=4u ng=23
+xm4on vbp code4 s4 vss sg13_lv_nmos w=46u l=0.13u ng=23
+xm4off vdd n4 s4 vss sg13_lv_nmos w=46u l=0.13u ng=23
 
 * complements
 xinvn0 n0 code0 vss vss sg13_lv_nmos w=0.74u l=0.13u

@@ -514,14 +514,14 @@ STAGES = [("nmos", 1.0, 1.0, ("ibias", "a0", "s0"), ["ODODODODOSOODODODODO"]),
           ("pmos", 2.0, 4.0, ("a0", "a1", "s1"), ["ODODODODODODSODODOD", "DODOSDODODSODODODO"]),
           ("nmos", 2.0, 4.0, ("a1", "a2", "s2"), ["DODODOSDOSDOD", "ODSODODSODODO"]),
           ("pmos", 2.0, 4.0, ("a2", "a3", "s3"), ["ODSDOSDODOSODODS", "ODSOSDSDOSDOSDO"]),
-          ("nmos", 6.0, 4.0, ("a3", "vbp", "s4"), ["SDSODSDSOSDSDSDOSOSOSDS", "SOSOSDSOSDSDSDOSDSDSOS"])]
+          ("nmos", 6.0, 4.0, ("a3", "vbp", "s4"), ["SDSODSDSOSDSSSDOSOSOSDS", "SOSOSDSOSDSDSDOSDSDSOS"])]
 SPINES = ["vss", "vdd", "ibias", "a0", "s0", "a1", "s1", "a2", "s2", "a3", "s3", "vbp", "s4"]
 # the channel's height places the code and ibias ports
 CHANNEL = 49.5
 TRACKS = ["s4", "s3", "s2", "s1", "s0", "vbp", "ibias", "vss", "vdd", "code0", "code1", "code2", "code3", "code4",
           "n0", "n1", "n2", "n3", "n4", "a0", "a1", "a2", "a3"]
 # steering pair of each bit: kind, finger width, fingers
-SWITCHES = [("nmos", 1.0, 1), ("pmos", 2.0, 1), ("nmos", 2.0, 1), ("pmos", 2.0, 2), ("nmos", 2.0, 22)]
+SWITCHES = [("nmos", 1.0, 1), ("pmos", 2.0, 1), ("nmos", 2.0, 1), ("pmos", 2.0, 2), ("nmos", 2.0, 23)]
 
 
 def unit(kind, w, l, x, y, dummy):
