@@ -84,6 +84,17 @@ def main():
         "servo_settle_us": settling_us(run, cal.code),
     }
     figures |= {f"ripple_code_{code:02d}_db": value for code, value in ripple.items()}
+
+    # trim range at the end codes
+    tilt = {code: measure.tilt_db(freq, gain) for code, (freq, gain, _) in responses.items()}
+    figures |= {
+        "tilt_code00_db": tilt[0],
+        "tilt_code31_db": tilt[31],
+        # below 0 or above the last code where the tilt keeps one sign, from the line through the two end codes
+        "zero_tilt_code": measure.zero_code([tilt[code] for code in sorted(tilt)]),
+        "gain_1g_code00_db": measure.at(*responses[0][:2], 1e9),
+        "gain_1g_code31_db": measure.at(*responses[31][:2], 1e9),
+    }
     bench.report(figures)
 
 

@@ -154,3 +154,33 @@ def least_ripple_code(ripples):
     if len(ripples) < 2:
         raise ValueError("a code sweep needs more than one code")
     return min(sorted(ripples), key=lambda code: ripples[code])
+
+
+def tilt_db(freq, gain_db, low=0.3e9, high=3e9):
+    """Gain at high less gain at low."""
+    return at(freq, gain_db, high) - at(freq, gain_db, low)
+
+
+def zero_code(values):
+    """Code at which a figure swept over codes 0, 1, 2 ... first crosses zero, interpolated linearly between neighbours.
+
+    Where it keeps one sign, the line through the two codes at the end nearer zero is extended past that end,
+    so a result below 0 or above the last code tells how far the range falls short."""
+    values = np.asarray(values, dtype=float)
+    if len(values) < 2 or not np.all(np.isfinite(values)):
+        raise ValueError("a code sweep needs two or more values, all of them numbers")
+    for code, (value, following) in enumerate(zip(values[:-1], values[1:])):
+        if value == 0:
+            return float(code)
+        if value * following < 0:
+            return code + value / (value - following)
+    last = len(values) - 1
+    if values[last] == 0:
+        return float(last)
+
+    end, inner = (0, 1) if abs(values[0]) <= abs(values[last]) else (last, last - 1)
+    slope = values[inner] - values[end]
+    found = end - values[end] * (inner - end) / slope if slope else math.nan
+    if not (found < 0 or found > last):
+        raise ValueError(f"the figure keeps one sign over codes 0 to {last} and does not head for zero at code {end}")
+    return float(found)

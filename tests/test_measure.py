@@ -192,3 +192,44 @@ def test_tone_needs_whole_periods():
     time = np.arange(0, 0.6e-9, 5e-12)
     with pytest.raises(ValueError):
         measure.tone_dbm(time, np.sin(2 * np.pi * 2e9 * time), 2e9)
+
+
+def test_tilt_of_known_slope():
+    assert measure.tilt_db(FREQ, -1.0 * FREQ / 1e9) == pytest.approx(-2.7)
+    assert measure.tilt_db(FREQ, np.full(len(FREQ), 3.0)) == pytest.approx(0.0)
+    with pytest.raises(ValueError):
+        measure.tilt_db(FREQ, FREQ, high=6e9)
+
+
+def test_zero_code_interpolates_between_neighbours():
+    codes = np.arange(32)
+    assert measure.zero_code(0.1 * (codes - 9.4)) == pytest.approx(9.4)
+    assert measure.zero_code(-0.1 * (codes - 20.25)) == pytest.approx(20.25)
+    assert measure.zero_code(codes - 7.0) == 7.0
+    assert measure.zero_code(codes - 31.0) == 31.0
+
+
+def test_zero_code_takes_the_first_crossing():
+    codes = np.arange(32)
+    assert measure.zero_code((codes - 5.5) * (codes - 20.5)) == pytest.approx(5.5, abs=0.5)
+    assert measure.zero_code([-1.0, -0.5, 0.5, -0.5, 0.5]) == pytest.approx(1.5)
+
+
+def test_zero_code_outside_the_range():
+    codes = np.arange(32)
+    assert measure.zero_code(0.1 * (codes + 2.5)) == pytest.approx(-2.5)
+    assert measure.zero_code(-0.1 * (codes + 2.5)) == pytest.approx(-2.5)
+    assert measure.zero_code(0.1 * (codes - 35.0)) == pytest.approx(35.0)
+    # only the two end codes set the line, whatever the middle does
+    assert measure.zero_code([0.2, 0.3, 2.0, 1.0, 0.5]) == pytest.approx(-2.0)
+
+
+def test_zero_code_without_a_way_to_zero_fails():
+    with pytest.raises(ValueError):
+        measure.zero_code([0.2, 0.1, 0.15, 0.3])
+    with pytest.raises(ValueError):
+        measure.zero_code([0.5, 0.5, 0.6])
+    with pytest.raises(ValueError):
+        measure.zero_code([0.5])
+    with pytest.raises(ValueError):
+        measure.zero_code([0.5, math.nan, 0.2])
