@@ -3,7 +3,7 @@ CORNER ?= tt
 # drawn core; the interpreter needs the klayout module and gdstk
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all logic logic-bench flow sizing calsweep crossings model-records forms test layout layout-png extract rules channel signoff ci clean
+.PHONY: all logic logic-bench flow sizing calsweep crossings crossings-table model-records forms test layout layout-png extract rules channel signoff ci clean
 
 all: logic flow sizing layout
 
@@ -21,12 +21,18 @@ sizing:
 	$(PYTHON) -m sizing.gmid --corner tt --corner fs --corner slow_cold
 	$(PYTHON) -m sizing.design_point
 
-# corner sweeps of magic's netlist that set k, and the crossings, run outside CI
+# corner sweeps of magic's netlist that set k, run outside CI
 calsweep: extract
 	$(PYTHON) -m sizing.calsweep --extracted build/extracted/core.spice
 
+# the crossings of the specification's ranges, a sign-off configuration of their own
 crossings: extract
-	$(PYTHON) -m sizing.crossings
+	signoff run signoff/crossings.toml
+
+# doc/crossings.md from the last run of the crossings
+crossings-table:
+	$(PYTHON) -m sizing.crossing_table build/signoff/crossings > build/crossings.md
+	mv build/crossings.md doc/crossings.md
 
 # ripple and delay at every code of each corner and crossing, and the trim error of 200 draws, from the model
 model-records: extract
@@ -59,11 +65,12 @@ rules: layout
 channel: extract
 	signoff sim signoff/quedal.toml channel --corner $(CORNER)
 
-# both configurations run, and either one's failure fails the target
+# every configuration runs, and any one's failure fails the target
 signoff: extract
 	status=0; \
 	signoff run signoff/core.toml || status=1; \
 	signoff run signoff/quedal.toml || status=1; \
+	signoff run signoff/crossings.toml || status=1; \
 	exit $$status
 
 ci: all test rules signoff

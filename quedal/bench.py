@@ -45,10 +45,11 @@ def setting():
         raise SystemExit(f"not run by signoff: {missing} is not set")
 
 
-def preamble(run, title, supply=True):
+def preamble(run, title, supply=True, lscale=None):
     includes = [f'.include "{run.header}"', f'.include "{STDCELLS}"', f'.include "{run.netlist}"']
     includes += [f'.include "{ROOT / "cells" / (level + ".sp")}"' for level in LEVELS]
-    lines = [title, *includes, ".options method=gear reltol=1e-4", f".param lscale={inductor_scale()}"]
+    scale = inductor_scale() if lscale is None else lscale
+    lines = [title, *includes, ".options method=gear reltol=1e-4", f".param lscale={scale}"]
     lines += ["vdd vdd 0 {vdd}"] if supply else []
     return "\n".join(lines) + "\n"
 

@@ -3,6 +3,7 @@ and crossing, and the trim error over 200 mismatch draws from the spread that th
 measured. Writes a Markdown report; the operating points come from Magic's netlist of the drawn core."""
 import argparse
 import subprocess
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -10,8 +11,8 @@ import numpy as np
 
 from quedal import bench, measure, model, parameters, spice
 from sizing.calsweep import prepare
-from sizing.crossings import CROSSINGS, EXTRACTED, scaled_inductor
 
+EXTRACTED = bench.ROOT / "build/extracted/core.spice"
 SIGNOFF_CORNERS = {name: (name, 1.0) for name in ("tt", "slow", "slow_cold", "fast")}
 FREQ = np.linspace(0.1e9, 5e9, 491)
 # the netlist's ripple on the model bench's grid
@@ -21,12 +22,25 @@ SEED = 1
 MISMATCH_SAMPLES = 20
 
 
+def crossings(path=bench.ROOT / "signoff/crossings.toml"):
+    """Each crossing of the sign-off configuration as (corner of quedal.spice, inductor scale)."""
+    found = {}
+    for entry in tomllib.loads(path.read_text())["corner"]:
+        values = dict(mos=entry["process"], res=entry.get("res", "typ"), cap=entry.get("cap", "typ"), temp=entry["temp"], vdd=entry["vdd"])
+        names = [name for name, corner in spice.CORNERS.items() if corner == values]
+        if not names:
+            raise ValueError(f"{path}: corner {entry['name']} has no match in quedal.spice.CORNERS")
+        found[entry["name"]] = (names[0], float(entry.get("params", {}).get("lscale", 1.0)))
+    return found
+
+
+CROSSINGS = crossings()
+
+
 def code_sweep(name, root):
     """Model ripple, delay at 1 GHz and deviation at every code of one corner or crossing."""
     corner, scale = (SIGNOFF_CORNERS | CROSSINGS)[name]
     run = prepare(corner, (root / name).resolve(), EXTRACTED)
-    if scale != 1.0:
-        scaled_inductor(run.folder, scale)
     circuit = parameters.bench_circuit(run)
     expressions = parameters.probes(circuit)
     keys = list(expressions)
@@ -35,7 +49,7 @@ def code_sweep(name, root):
         control += parameters.operating_point(run, code, keys, expressions)
         control += [f"ac lin {len(SWEEP)} {SWEEP[0]} {SWEEP[-1]}", "let h = v(out)/v(in)",
                     f"wrdata response_{code:02d}.txt mag(h) cph(h)", "destroy all"]
-    deck = bench.preamble(run, "model records: operating points") + bench.channel_instance() + bench.driven(control)
+    deck = bench.preamble(run, "model records: operating points", lscale=scale) + bench.channel_instance() + bench.driven(control)
     log = spice.run(deck, run.folder, "operating", minutes=30)
 
     rows = {}
