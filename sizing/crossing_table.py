@@ -2,6 +2,7 @@
 import argparse
 import csv
 import json
+import re
 import subprocess
 import sys
 import tomllib
@@ -11,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIGURATION = ROOT / "signoff/crossings.toml"
 INDUCTOR_NH = 0.47
 COMMAND = "python3 -m sizing.crossing_table build/signoff/crossings"
+FIGURE = re.compile(r"(?m)^(\w+) = ([-+0-9.eE]+)\s*$")
 
 
 def limit(row):
@@ -32,6 +34,20 @@ def table(rows, corners, values):
         cells = [figure(row, values.get((row["name"], corner))) for corner in corners]
         lines.append(f"| {row['name']} | {row.get('unit', '')} | {limit(row)} | " + " | ".join(cells) + " |")
     return lines
+
+
+def printed(folder, rows, corners, values):
+    """Figures of rows that values.csv leaves out, from the benches' logs of the same run.
+
+    signoff drops a whole row from values.csv when one of its runs stops, so the other corners are read back here."""
+    for row in rows:
+        bench, name = row["figure"].split(".")
+        for corner in corners:
+            log = folder / "spec" / bench / corner / "command.log"
+            if (row["name"], corner) not in values and log.is_file():
+                found = dict(FIGURE.findall(log.read_text()))
+                if name in found:
+                    values[row["name"], corner] = float(found[name])
 
 
 def corner_line(corner):
@@ -59,6 +75,7 @@ def main(argv=None):
     corners = [corner["name"] for corner in configuration["corner"]]
     rows = [row for row in configuration["spec"] if not row.get("stretch")]
     extras = [row for row in configuration["spec"] if row.get("stretch")]
+    printed(args.folder, configuration["spec"], corners, values)
     items = report["checks"]["spec"]["items"]
     unmet = [item for item in items if item["status"] != "pass" and item["name"] in {row["name"] for row in rows}]
 
@@ -71,7 +88,8 @@ def main(argv=None):
         "the logic in the loop, then the 32-code sweep) and the loop bench (both R1 loops and the servos' loops at the "
         "calibrated code). The core is Magic's netlist of the drawn core as extracted, and every other block is on its "
         f"schematic, so signoff labels the figures \"{', '.join(sorted(netlists))}\". Every row holds the limit that it "
-        "has at the four sign-off corners.", "",
+        "has at the four sign-off corners. signoff leaves a row out of spec/values.csv when one of its runs stops, and "
+        "the other crossings' figures of such a row are then read from the benches' logs of the same run.", "",
         "| Crossing | Process | Passives | Supply (V) | Temperature (°C) | Off-core L |",
         "|---|---|---|---|---|---|",
         *map(corner_line, configuration["corner"]), "",
