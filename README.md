@@ -46,7 +46,7 @@ The two servo rows are the project's own, at the specification's 45°. A phase m
 
 Over 20 mismatch samples at tt the code error is 0 to 2 LSB (8 samples at 0, 7 at 1 and 5 at 2), which meets trim_mismatch. The row is met with little margin. Taken as continuous values, the crossing of the replica's gain with k less the least-ripple point has a spread of 1.08 LSB over the same samples, so one sample in about twenty is expected outside 2 LSB, and another set of 20 samples would likely hold one (doc/attempts/trim_mismatch.md). The comparator cell's offset at its own inputs has a sigma of 1.50 mV (limit 2 mV), and the residual of the offset-stored chain, which the model's search uses, 21 µV. The 3 nV/rtHz noise row and the 4 GHz delay row are stretch rows and both are missed at slow. The model row compares the channel model's group delay at 2 GHz with an .ac of the same netlist at the least-ripple code. The calibration logic's testbench and reset test report no failure, and its OpenROAD flow closes with 6.86 ns of setup slack at the slow corner, 0.13 ns of hold slack at the fast corner and no routing violation. The planted faults of this configuration are caught. The open items are listed in signoff/pending.
 
-The crossings of the specification's ranges (doc/crossings.md, `signoff run signoff/crossings.toml` on commit 311b8d5, extracted core) all calibrate within 63 cycles with at most 0.39 dB of ripple and 14.4% of delay deviation. Three of them miss trim_code: slow_bcs by 14 LSB, slow_cold with 0.9 L by 4 LSB and fast_hot by 3 LSB. At fs the replica's servo has a DC loop gain of 0.35, so it does not trim there, and the loop bench stops before it reports the stability rows. The greatest supply power over the corners and crossings is 26.8 mW, at slow_bcs with code 23.
+The crossings of the specification's ranges (doc/crossings.md, `signoff run signoff/crossings.toml` on commit 1126451, extracted core) all calibrate within 63 cycles with at most 0.39 dB of ripple and 14.4% of delay deviation. Three of them miss trim_code: slow_bcs by 14 LSB, slow_cold with 0.9 L by 4 LSB and fast_hot by 3 LSB. At fs the replica's servo has a DC loop gain of 0.35, so it does not trim there, and the loop bench stops before it reports the stability rows. The greatest supply power over the corners and crossings is 26.8 mW, at slow_bcs with code 23.
 
 ## Servos
 

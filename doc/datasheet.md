@@ -73,7 +73,7 @@ The channel is simulated on Magic's netlist of the drawn core as extracted, fing
 | Phase margin of the replica's servo (deg) | ≥ 45 | 71.3 | 80.6 | 85.3 | 63.2 |
 | Reference current after a supply ramp (µA) | ≥ 5 | 12.1 | 12.2 | 7.4 | 11.7 |
 
-The power row is judged at tt only. The greatest supply power over the sign-off corners and the crossings of the specification's ranges is 26.8 mW, at slow_bcs (ss, best-case passives, 1.08 V, 85 °C) with code 23 (power_mw of the channel bench in `signoff run signoff/crossings.toml` on commit 311b8d5, extracted core). An integrator should budget that figure. The delay is within 1% of its final value 2.04 µs after done at the latest, while the cells' servos follow the code's step from 16, so a system should wait that long before it relies on the delay. At slow the code's step moves the delay by less than 1%.
+The power row is judged at tt only. The greatest supply power over the sign-off corners and the crossings of the specification's ranges is 26.8 mW, at slow_bcs (ss, best-case passives, 1.08 V, 85 °C) with code 23 (power_mw of the channel bench in `signoff run signoff/crossings.toml` on commit 1126451, extracted core). An integrator should budget that figure. The delay is within 1% of its final value 2.04 µs after done at the latest, while the cells' servos follow the code's step from 16, so a system should wait that long before it relies on the delay. At slow the code's step moves the delay by less than 1%.
 
 Over 20 fixed-seed mismatch samples at tt, the code error is 0 to 2 LSB, which meets the 2 LSB limit, with little margin (README, Mismatch budget). The comparator cell (preamplifier and StrongARM) has an input offset sigma of 1.50 mV at its own inputs, against a limit of 2 mV, and the offset-stored chain ahead of it leaves a residual of 21 µV sigma. A phase margin of 180° means that the loop gain never reaches unity. The loop bench opens R1 in the cells' schematic, because the drawn core joins R1 to the gate inside it, and opens each servo between its output and the node it drives. The noise figure is taken from .noise at the calibrated code, because ngspice has no periodic noise analysis, so it leaves out any noise that the clock folds in. The compression tone runs on the merged form of the core's netlist, which carries ng as the schematic does.
 
@@ -154,8 +154,8 @@ The followers, cells, servos, replica and DAC form one drawn core of 43,907 µm�
 |---|---|
 | 3 nV/rtHz noise (stretch) | 3.86 nV/rtHz at slow (sign-off run of 5e901d7, extracted core); analysis in doc/attempts/noise_3nv.md |
 | 0.3 to 4 GHz deviation (stretch) | 15.9% at slow against 15% (sign-off run of 5e901d7, extracted core) |
-| trim_code at three crossings | slow_bcs 14, slow_cold with 0.9 L 4 and fast_hot 3 LSB (`signoff run signoff/crossings.toml` on 311b8d5, extracted core, doc/crossings.md) |
-| replica servo at fs | its DC loop gain is 0.35 there, so it does not trim vbr, and the loop bench stops, which leaves the three stability rows without a value at fs (`signoff run signoff/crossings.toml` on 311b8d5, extracted core) |
+| trim_code at three crossings | slow_bcs 14, slow_cold with 0.9 L 4 and fast_hot 3 LSB (`signoff run signoff/crossings.toml` on 1126451, extracted core, doc/crossings.md) |
+| replica servo at fs | its DC loop gain is 0.35 there, so it does not trim vbr, and the loop bench stops, which leaves the three stability rows without a value at fs (`signoff run signoff/crossings.toml` on 1126451, extracted core) |
 | replica hold | the step gain after the real hold differs from an ideal hold by 0.10 to 0.50 LSB, against an aim of 0.1 (loop bench, sign-off run of 5e901d7, extracted core) |
 
 Every crossing calibrates and keeps its ripple below 0.39 dB and its delay deviation below 14.5%. trim_mismatch is met on the sign-off's 20 samples with little margin (README, Mismatch budget). signoff/pending lists the open items, and only a sign-off run that ends in SIGNOFF PASS signs the IP off.
