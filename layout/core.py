@@ -511,17 +511,17 @@ def replica_servo(x, rep):
 # dac mirrors, one stage per bit, in common-centroid rows with a dummy unit at each end.
 # D marks a diode unit, O a fixed output unit and S a switched one
 STAGES = [("nmos", 1.0, 1.0, ("ibias", "a0", "s0"), ["ODODODODOSOODODODODO"]),
-          ("pmos", 2.0, 4.0, ("a0", "a1", "s1"), ["ODODODODODODSODODOD", "DODOSDODODSODODODO"]),
-          ("nmos", 2.0, 4.0, ("a1", "a2", "s2"), ["DODODOSDOSDOD", "ODSODODSODODO"]),
-          ("pmos", 2.0, 4.0, ("a2", "a3", "s3"), ["ODSDOSDODOSODODS", "ODSOSDSDOSDOSDO"]),
-          ("nmos", 6.0, 4.0, ("a3", "vbp", "s4"), ["SDSODSDSOSDSSSDOSOSOSDS", "SOSOSDSOSDSDSDOSDSDSOS"])]
+          ("pmos", 1.0, 2.0, ("a0", "a1", "s1"), ["ODODODODODODSODODOD", "DODOSDODODSODODODO"]),
+          ("nmos", 1.0, 2.0, ("a1", "a2", "s2"), ["DODODOSDOSDOD", "ODSODODSODODO"]),
+          ("pmos", 1.0, 2.0, ("a2", "a3", "s3"), ["ODSDOSDODOSODODS", "ODSOSDSDOSDOSDO"]),
+          ("nmos", 3.0, 2.0, ("a3", "vbp", "s4"), ["SDSODSDSOSDSSDOSOSOSDS", "SOSOSDSOSDSDSDOSDSDSOS"])]
 SPINES = ["vss", "vdd", "ibias", "a0", "s0", "a1", "s1", "a2", "s2", "a3", "s3", "vbp", "s4"]
 # the channel's height places the code and ibias ports
 CHANNEL = 49.5
 TRACKS = ["s4", "s3", "s2", "s1", "s0", "vbp", "ibias", "vss", "vdd", "code0", "code1", "code2", "code3", "code4",
           "n0", "n1", "n2", "n3", "n4", "a0", "a1", "a2", "a3"]
 # steering pair of each bit: kind, finger width, fingers
-SWITCHES = [("nmos", 1.0, 1), ("pmos", 2.0, 1), ("nmos", 2.0, 1), ("pmos", 2.0, 2), ("nmos", 2.0, 23)]
+SWITCHES = [("nmos", 1.0, 1), ("pmos", 2.0, 1), ("nmos", 2.0, 1), ("pmos", 2.0, 2), ("nmos", 2.0, 22)]
 
 
 def unit(kind, w, l, x, y, dummy):
@@ -628,7 +628,8 @@ def dac(x):
         c.vias(3, x0, ty, x1, ty + 0.5)
 
     # switch row: the five inverters, then the steering pairs, pmos in one well
-    row = top + 3.0
+    # keep the row's metal4 buses above the track channel, which short mirror rows no longer fill
+    row = max(top + 3.0, CHANNEL + len(TRACKS) + 1.8)
     cursor = xa
     drops = []
     for bit in range(5):
@@ -708,7 +709,7 @@ def dac(x):
 
     # vbp decoupling over the mirror rows, bottom plate on vbp and top plate on vdd
     side = 30.0
-    cx, cy = span - side - 5.0, VDD_RAILS[0][0] + 2.0
+    cx, cy = east - side - 4.0, VDD_RAILS[0][0] + 2.0
     c.place("cmim", {"w": f"{side}u", "l": f"{side}u"}, cx + 0.6, cy + 0.6)
     c.metal(5, vx, cy + 2.0, cx + 2.0, cy + 4.0)
     tab = (cx + side + 2.0, VDD_RAILS[1][0], cx + side + 5.0, VDD_RAILS[2][1])
