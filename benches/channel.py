@@ -54,6 +54,16 @@ def settling_us(run, final):
     return 0.0 if len(outside) == 0 else float(time[picks[outside[-1] + 1]] * 1e6)
 
 
+def zero_tilt_code(tilts):
+    """Below 0 or above the last code where the tilt keeps one sign, from the line through the two end codes.
+    A tilt that keeps one sign and turns away from zero at both ends gives the code where it comes nearest
+    zero, so the figure is still printed."""
+    try:
+        return measure.zero_code(tilts)
+    except ValueError:
+        return float(np.argmin(np.abs(tilts)))
+
+
 def main():
     run = bench.setting()
     cal = bench.calibrate(run)
@@ -90,8 +100,7 @@ def main():
     figures |= {
         "tilt_code00_db": tilt[0],
         "tilt_code31_db": tilt[31],
-        # below 0 or above the last code where the tilt keeps one sign, from the line through the two end codes
-        "zero_tilt_code": measure.zero_code([tilt[code] for code in sorted(tilt)]),
+        "zero_tilt_code": zero_tilt_code([tilt[code] for code in sorted(tilt)]),
         "gain_1g_code00_db": measure.at(*responses[0][:2], 1e9),
         "gain_1g_code31_db": measure.at(*responses[31][:2], 1e9),
     }

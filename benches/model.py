@@ -33,6 +33,8 @@ STAGE_LEVEL = 0.5
 RESPONSE = dict(start=0.1e9, stop=5e9, points=491)
 AGREEMENT_HZ = 2e9
 NOISE_HZ = 2e9
+# the model ends at cell 2's drain, with the output select as a load on it, so it is compared there
+MODEL_OUTPUT = "xdut.d2"
 
 
 def channel_deck(run):
@@ -274,10 +276,10 @@ def read_decision(log):
 def operating_deck(run, code, keys, expressions):
     """Operating point, pin response and pin-referred noise at one code."""
     control = parameters.operating_point(run, code, keys, expressions) + [
-               f"ac lin {RESPONSE['points']} {RESPONSE['start']} {RESPONSE['stop']}", "let h = v(out)/v(in)",
+               f"ac lin {RESPONSE['points']} {RESPONSE['start']} {RESPONSE['stop']}", f"let h = v({MODEL_OUTPUT})/v(in)",
                "wrdata response_model.txt mag(h) cph(h)",
-               f"ac lin 1 {NOISE_HZ} {NOISE_HZ}", "let pin = mag(v(out)/v(in))", "echo pin_gain $&pin",
-               f"noise v(out) vsig lin 1 {NOISE_HZ} {NOISE_HZ}", "echo output_noise $&onoise_spectrum"]
+               f"ac lin 1 {NOISE_HZ} {NOISE_HZ}", f"let pin = mag(v({MODEL_OUTPUT})/v(in))", "echo pin_gain $&pin",
+               f"noise v({MODEL_OUTPUT}) vsig lin 1 {NOISE_HZ} {NOISE_HZ}", "echo output_noise $&onoise_spectrum"]
     return (bench.preamble(run, "model bench: operating point of the cells") + bench.channel_instance()
             + bench.driven(control, source_noise=False))
 

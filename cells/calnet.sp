@@ -5,7 +5,7 @@
 * the tap and comp lengths allow for it, so r_c1/r_s stays within 0.1% of k at every corner.
 * tc_share is the part of r_c1 in rsil at 27 c, see the tap leg below. a micrometre of 2 um rppd has the
 * resistance of rsil_per_rppd micrometres of 0.5 um rsil at the typical sheet resistances (260 and 7 ohm/sq).
-.param len_s=28.8u len_head=0.271u tc_share=0.11 rsil_per_rppd=9.29
+.param len_s=28.8u len_head=0.271u tc_share=0.05 rsil_per_rppd=9.29
 
 * ladder current
 xladder_src ladder_top vbpf vdd vdd sg13_lv_pmos w=2u l=0.3u ; one unit of the vbpf mirror, 12 uA
@@ -21,9 +21,10 @@ xsw_comp comp stepc ladder_top ladder_top sg13_lv_pmos w=2u l=0.13u
 * 3.8 kohm, 45 mV step at 12 uA, so the replica follower keeps over half its current
 xr_s rstep vbr vss rppd w=2u l={len_s}
 xr_c1 tap tap_tc vss rppd w=2u l={k*(1-tc_share)*(len_s+len_head) - len_head}
-* the replica gain at the least-ripple code rises about 250 ppm/k on the slow corners (0.942 at -40 c, 0.972
-* at 85 c). 11% of the tap leg is rsil, whose 3100 ppm/k against rppd's 170 gives k about 330 ppm/k, because vbr
-* is still settling when the step is compared, more so when hot, and a 6% share put the slow corner 5 lsb low
+* the replica gain at the least-ripple code rises about 160 ppm/k on the slow corners (1.016 at -40 c, 1.036
+* at 85 c), because the followers' bias follows the reference and the least-ripple point moves with the followers'
+* current faster than the replica's gain does. 5% of the tap leg is rsil, whose 3100 ppm/k against rppd's 170
+* gives k about 150 ppm/k
 xr_c1_tc tap_tc vbr vss rsil w=0.5u l={tc_share*k*(len_s+len_head)*rsil_per_rppd}
 xr_c2 comp tap vss rppd w=2u l={(1.5-k)*len_s + (0.5-k)*len_head}
 

@@ -4,8 +4,8 @@
 * of master current, where the cells stay in the all-pass regime at every corner
 .subckt trimdac code4 code3 code2 code1 code0 ibias vbp ivb ivbr vdd vss
 * bits 1 to 3 are mirrors of w=1u l=2u units in common-centroid rows, which keep each ratio within
-* about 2% of its step. larger units left the chain settling for over 100 ns at slow_cold, and the
-* replica still drifting at the strobe put the calibrated code 4 below the least-ripple code there.
+* about 2% of its step. with w=2u l=4u units the chain took over 100 ns to settle to 1% after a
+* code step at slow_cold, against 70 ns of code settling; these take 16 to 42 ns.
 * each stage's drain moves with the next diode, which shrinks every ratio by 5 to 19% in the log, so the
 * ratios are set above the plain 7% powers to land on it
 

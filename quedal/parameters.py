@@ -69,7 +69,8 @@ def circuit(text, top="bench", channel="xdut"):
     devices = netlist.flatten(text, top)
     inside = lambda net: f"{channel}.{net}"
     signal = {"in": "in", "g1": inside("g1"), "src1": "src1", "d1": inside("d1"), "g2": inside("g2"),
-              "src2": "src2", "d2": "out"}
+              "src2": "src2", "d2": inside("d2"), "pin": "out", "coupled": inside("xoutsel.ashort"),
+              "gated": inside("xfol3.fc")}
     for number in range(1, STAGES + 1):
         gate = signal[f"g{number}"]
         found = {device.nets[1] for device in devices
@@ -219,6 +220,16 @@ def channel(circuit, values, temp):
             g_bias += value(device, "gds") + (value(device, "gm") if node(g) == "vbp" else 0.0)
             noise_bias += value(device, "sid")
     c_bias = caps.pop(frozenset(("vbp", None)), 0.0)
+
+    # cell 2's drain reaches the pin through the output select's coupling capacitor and closed switch, and
+    # the third follower's gate through its coupling capacitor and open switch, so it carries each capacitor
+    # in series with everything on the far side
+    for near, far_side, what in (("coupled", {"coupled", "pin"}, "output select"), ("gated", {"gated"}, "third follower")):
+        coupling = caps.pop(frozenset(("d2", near)), 0.0)
+        far = sum(caps.pop(ends) for ends in [ends for ends in caps if ends & far_side])
+        if coupling <= 0 or far <= 0:
+            raise ValueError(f"no {what} found on cell 2's drain")
+        stages[1]["c_d"] += coupling * far / (coupling + far)
 
     # what is left couples signal nodes that the model keeps apart
     folded = 0.0

@@ -371,6 +371,14 @@ def test_echoed_values_in_order_and_missing_ones_fail():
 # lumping a channel's devices
 
 CHANNEL = """
+.subckt outsel d2 out vdd
+xcs d2 ashort cap_cmim w=44.7u l=44.7u
+xms ashort vdd out 0 sg13_lv_nmos w=20u l=0.13u ng=4
+.ends
+.subckt gated inp vdd
+xcc fc inp cap_cmim w=44.7u l=44.7u
+xmsw fc 0 fg 0 sg13_lv_nmos w=40u l=0.13u ng=8
+.ends
 .subckt chan in out src1 src2 vdd
 xrt in 0 0 rppd w=4u l=1.27u
 xcc1 fg1 in cap_cmim w=44.7u l=44.7u
@@ -384,9 +392,11 @@ xcc2 fg2 d1 cap_cmim w=44.7u l=44.7u
 xrb2 vb fg2 0 rhigh w=0.5u l=19u
 xf2 0 fg2 g2 g2 sg13_lv_pmos w=600u l=0.13u
 xs2 g2 vbpf vdd vdd sg13_lv_pmos w=334u l=0.3u
-xm2 out g2 src2 0 sg13_lv_nmos w=200u l=0.13u
-xr2 g2 out 0 rppd w=4u l=1.3u
-xl2 out vbp vdd vdd sg13_lv_pmos w=200u l=0.13u
+xm2 d2 g2 src2 0 sg13_lv_nmos w=200u l=0.13u
+xr2 g2 d2 0 rppd w=4u l=1.3u
+xl2 d2 vbp vdd vdd sg13_lv_pmos w=200u l=0.13u
+xoutsel d2 out vdd outsel
+xfol3 d2 vdd gated
 xdiode vbp vbp vdd vdd sg13_lv_pmos w=2u l=0.13u
 cw1 g1 in 3f
 cw2 d1 g1 5f
@@ -406,7 +416,7 @@ cload out 0 100f
 VOLTS = {"xdut.xm1": (0.1, 0.8), "xdut.xf1": (0.8, 0.0), "xdut.xm2": (0.8, 0.1), "xdut.xf2": (0.0, 0.8),
          "xdut.xm2a": (0.8, 0.1), "xdut.xm2b": (0.1, 0.8),
          "xdut.xs1": (0.8, 1.2), "xdut.xs2": (0.8, 1.2), "xdut.xl1": (0.8, 1.2), "xdut.xl2": (0.8, 1.2),
-         "xdut.xdiode": (0.6, 1.2)}
+         "xdut.xdiode": (0.6, 1.2), "xdut.xoutsel.xms": (0.0, 0.0), "xdut.xfol3.xmsw": (0.0, 0.0)}
 
 
 def lumped(text=CHANNEL):
@@ -419,7 +429,7 @@ def lumped(text=CHANNEL):
         elif item in ("gm", "gds", "gmb", "sid"):
             # a different value for every device, so a wrong pick shows
             values[(path, item)] = {"xm1": 0.045, "xm2": 0.046, "xm2a": 0.02, "xm2b": 0.026, "xf1": 0.031, "xf2": 0.032, "xs1": 0.002, "xs2": 0.0021,
-                                    "xl1": 0.003, "xl2": 0.0031, "xdiode": 0.0005}[name] * {"gm": 1, "gds": 0.1, "gmb": 0.2, "sid": 1e-21}[item]
+                                    "xl1": 0.003, "xl2": 0.0031, "xdiode": 0.0005, "xms": 0.025, "xmsw": 0.0001}[name] * {"gm": 1, "gds": 0.1, "gmb": 0.2, "sid": 1e-21}[item]
         elif item == "r":
             values[(path, item)] = {"xrt": 50.0, "xrb1": 62e3, "xrb2": 62e3, "xr1": 101.0, "xr2": 102.0, "ra": 0.45, "rb": 0.45}[name]
         elif item == "c":
@@ -469,8 +479,8 @@ def test_unjoined_capacitance_is_folded_once():
 
 def test_fingers_of_one_transistor_add():
     # m1 of stage 2 as two fingers of unequal gm, the second written with its ends exchanged
-    fingers = "xm2a out g2 src2 0 sg13_lv_nmos w=100u l=0.13u\nxm2b src2 g2 out 0 sg13_lv_nmos w=100u l=0.13u\n"
-    circuit, values = lumped(CHANNEL.replace("xm2 out g2 src2 0 sg13_lv_nmos w=200u l=0.13u\n", fingers))
+    fingers = "xm2a d2 g2 src2 0 sg13_lv_nmos w=100u l=0.13u\nxm2b src2 g2 d2 0 sg13_lv_nmos w=100u l=0.13u\n"
+    circuit, values = lumped(CHANNEL.replace("xm2 d2 g2 src2 0 sg13_lv_nmos w=200u l=0.13u\n", fingers))
     two = parameters.channel(circuit, values, 27.0)[0].stages[1]
     assert two.gm1 == pytest.approx(0.046)
     assert two.gds1 == pytest.approx(0.0046)
@@ -479,10 +489,20 @@ def test_fingers_of_one_transistor_add():
 
 
 def test_lumping_fails_on_a_missing_device():
-    circuit = parameters.circuit(CHANNEL.replace("xr2 g2 out 0 rppd w=4u l=1.3u\n", ""))
+    circuit = parameters.circuit(CHANNEL.replace("xr2 g2 d2 0 rppd w=4u l=1.3u\n", ""))
     values = lumped()[1]
     with pytest.raises(ValueError):
         parameters.channel(circuit, values, 27.0)
-    circuit = parameters.circuit(CHANNEL.replace("xm2 out g2 src2 0 sg13_lv_nmos w=200u l=0.13u\n", ""))
+    circuit = parameters.circuit(CHANNEL.replace("xm2 d2 g2 src2 0 sg13_lv_nmos w=200u l=0.13u\n", ""))
+    with pytest.raises(ValueError):
+        parameters.channel(circuit, values, 27.0)
+
+
+def test_output_select_loads_the_drain_in_series():
+    circuit, values = lumped()
+    two = parameters.channel(circuit, values, 27.0)[0].stages[1]
+    # 3 pF of coupling against about 0.3 pF on the pin's side
+    assert 0.1e-12 < two.c_d < 0.5e-12
+    circuit = parameters.circuit(CHANNEL.replace("xoutsel d2 out vdd outsel\n", ""))
     with pytest.raises(ValueError):
         parameters.channel(circuit, values, 27.0)
