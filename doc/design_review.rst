@@ -190,7 +190,7 @@ The drawn core, the model, the logic and the records were then reviewed as built
      - Magic's netlist as extracted signs off every extracted row. The calibration transient alone runs on the same netlist with its fingers merged (the operating point is the same), because at tt and slow_cold both forms give the same calibrated code.
      - make forms; channel at every corner (signoff run)
 
-The extracted sign-off was then read as built, and a second review worked the trim's range, the crossings and the order of the remaining work on paper. Their findings are F1 to F5 and G1 to G5. The rows that belong to the trim-range work and the delay select are open and are listed here with what stands today.
+The extracted sign-off was then read as built, and a second review worked the trim's range, the crossings and the order of the remaining work on paper. Their findings are F1 to F5 and G1 to G5. The trim-range work has since answered F1 to F4, G1, G3 and G4 as marked, and G2 and G5 stand as listed.
 
 .. list-table::
    :header-rows: 1
@@ -204,23 +204,23 @@ The extracted sign-off was then read as built, and a second review worked the tr
    * - F1
      - The code moves the gain at 1 GHz by 13 to 18 dB over its range but the in-band tilt by only 1.0 to 1.7 dB, because each cell's all-pass transition lies near 9 GHz, above the band. A tilt that the DC replica cannot see moves the least-ripple code by 2 to 3 codes per 0.1 dB.
      - blocks trim_code at crossings, degrades trim_mismatch
-     - Open, for the trim-range work. The servos leave the transition where it was.
-     - crossings (doc/crossings.md, make crossings on 5e901d7)
+     - Built in part. The DAC steps the current by 6.4 to 7.8% a code (G1), and the whole range moves the tilt by 0.7 to 2.7 dB at every corner and crossing (README, Trim authority and range). The tilt per code at tt rose from about 0.04 to 0.07 dB. The transition was not moved, and the tilt sources that the replica cannot see (R1·Cd at the passives' corner, the followers' speed at fs and sf) still leave slow_bcs and fast_hot outside 2 LSB.
+     - channel prints tilt_code00_db, tilt_code31_db and zero_tilt_code at every corner (signoff run of the quedal and crossings configurations, a8ffab3 and b2eaa0c)
    * - F2
      - The bottom of the range is dead: below about 5 units the cells are nearly off and flat, which the least-ripple search could take for a minimum.
      - degrades trim_code, wastes range
-     - Open. The DAC law (8 + 3·code units) is kept until the trim-range work sizes a new one (G1).
-     - channel prints the ripple at all 32 codes at every corner
+     - Built. Code 0 lies at about 16 µA of master current at tt, and the gain at 1 GHz at code 0 is printed at every corner and crossing. fs alone keeps a nearly flat tilt below about 35 µA.
+     - channel prints gain_1g_code00_db and gain_1g_code31_db (runs of a8ffab3 and b2eaa0c)
    * - F3
      - Crossings that held once now miss trim_code, and they run outside CI, so a change that breaks one shows only in the pending list.
      - degrades the calibration at crossings
-     - Open. The crossings were run again with the servos and their table is in doc/crossings.md. Running them in CI as a configuration of their own comes with the trim-range work.
-     - make crossings (make crossings on 5e901d7)
+     - Built. signoff/crossings.toml holds the crossings as corners with the specification's limits on the extracted core, make signoff runs it in CI after the core and the channel, and the rows it misses stand in signoff/pending under its own keys.
+     - signoff run signoff/crossings.toml (in .ci/run)
    * - F4
      - 11% of the divider's tap leg is rsil, fitted to the replica's temperature slope before the servos, a cause that no device of the replica shares.
      - degrades trim_code at resistor corners and over temperature
-     - Open. The rsil share now follows k (0.955), and the channel's code error is +2 LSB at slow and −1 LSB at slow_cold (signoff run of 5e901d7), so the slope still does not fit both ends. The replica's slope with the servos is to be found by calsweep before the share is kept.
-     - calsweep at slow and slow_cold with the servos (not run yet)
+     - Built. The share is 5%, set on the least-ripple point's measured rise of 160 ppm/K at ss with the servos and the select's loads, whose cause is the followers' bias following the reference (README, Trim authority and range). The passives' corner, which rsil also spreads, is not a cause of the slope, and slow_bcs stays open.
+     - calsweep at slow and slow_cold with the servos (commit 181239a); the followers' current raised by 20% at slow_cold (commit 6b5c6f7)
    * - F5
      - trimdac.sp described a 10 µA reference and 1.25 µA units, and this record said a reading was done by a person.
      - reading
@@ -229,8 +229,8 @@ The extracted sign-off was then read as built, and a second review worked the tr
    * - G1
      - A fixed-fraction DAC law at 8.6% steps spends codes 0 to 12 in the dead band, and one at 5% makes the servos' mismatch about 0.6 LSB of σ.
      - blocks trim_mismatch or the range aims
-     - Open, for the trim-range work. The servo work keeps 8 + 3·code units, and trim_mismatch is to be judged again in the new LSB.
-     - model over 20 samples after the law changes
+     - Built, at 6.4 to 7.8% a code. The law holds the zero-tilt codes of every corner and crossing of the two-cell mode at least two codes inside the range but slow_cold with 0.9 L (1.5 codes from the top), and not the four-cell mode's at slow and slow_cold. trim_mismatch misses by one sample of 20 in the new LSB.
+     - DC sweeps of the DAC's law at seven corners; model bench over 20 samples (run of a8ffab3 and b2eaa0c)
    * - G2
      - The replica's servo had no signal to hold on before the Cs resets open.
      - degrades trim_code and trim_mismatch
@@ -239,13 +239,13 @@ The extracted sign-off was then read as built, and a second review worked the tr
    * - G3
      - The delay select loads cell 2's drain and vbp, so a range and k fitted before it would be fitted again.
      - blocks the four-cell trim_code row
-     - Open, for the delay select. Its devices and the four-cell mode's loads go into the core's schematic before the range and k are fitted.
-     - none yet
+     - Built. The select's devices and the second pair stand on the channel's schematic in every bench (README, Delay select), and the range and k were fitted with them.
+     - channel in both modes at slow and slow_cold (commits c9fbaa8 and 89b1ec3)
    * - G4
      - In the four-cell mode three of four drains carry a follower's input, which adds about 4.5 points of delay deviation.
      - blocks the flatness row in the four-cell mode
-     - Open, for the delay select.
-     - none yet
+     - Budgeted. The four-cell mode's deviation is 10.9 to 14.9% at its least-ripple code, so no τC cut was made. Its tilt does not reach zero inside the range at slow and slow_cold, which the next work's per-mode range must fix.
+     - sizing/fourcell.py at tt, slow, slow_cold and fast (commit 89b1ec3)
    * - G5
      - The second pair of cells adds noise, about 5.8 nV/rtHz at slow in the four-cell mode against the planned 5.
      - blocks the planned four-cell noise row

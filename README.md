@@ -2,7 +2,7 @@
 
 QUEDAL is a wideband true-time-delay IP for the element channels of a phased-array receiver on IHP SG13G2. Two first-order voltage-mode all-pass cells give about 110 ps of group delay that stays flat from 0.3 to 3 GHz. At power-up a calibration loop trims the load current of both cells, so the response stays flat over process, supply (1.08 to 1.32 V) and temperature (−40 to 85 °C), and then releases the mute.
 
-Each cell is a common-source sg13_lv_nmos device with an rppd feedback resistor R1 from drain to gate, a PMOS current-source load, and a lumped 0.47 nH source inductor that stays outside the drawn core. An AC-coupled PMOS source follower drives each gate. A slow DC servo beside each cell holds its drain at its gate through the follower's bias resistor, so R1 carries no DC current and M1 takes its load's current whatever the bias stacks' offsets. A constant-gm reference biases the followers, and a 5-bit current-steering DAC sets the load current. A DC replica of one follower and cell at 1/4 of the current is stepped by 45 mV, and a fast servo of its own trims vbr, the replica follower's gate bias, until the first bit's trial and then holds. Three AC-coupled gain stages with stored offsets (45 dB) and a StrongARM comparator compare the replica's gain against a kit-resistor divider, whose tap leg is 11% rsil so that its ratio k rises with temperature, and a SAR search in SystemVerilog picks the code. The followers, cells, servos, replica and DAC form one drawn core, and the channel is signed off on Magic's netlist of it as extracted, finger by finger.
+Each cell is a common-source sg13_lv_nmos device with an rppd feedback resistor R1 from drain to gate, a PMOS current-source load, and a lumped 0.47 nH source inductor that stays outside the drawn core. An AC-coupled PMOS source follower drives each gate. A slow DC servo beside each cell holds its drain at its gate through the follower's bias resistor, so R1 carries no DC current and M1 takes its load's current whatever the bias stacks' offsets. A constant-gm reference biases the followers, and a 5-bit DAC, a chain of five mirrors that each switch one ratio, sets the load current in steps of about 7% of itself. A DC replica of one follower and cell at 1/4 of the current is stepped by 45 mV, and a fast servo of its own trims vbr, the replica follower's gate bias, until the first bit's trial and then holds. Three AC-coupled gain stages with stored offsets (45 dB) and a StrongARM comparator compare the replica's gain against a kit-resistor divider, whose tap leg is 5% rsil so that its ratio k rises with temperature, and a SAR search in SystemVerilog picks the code. The followers, cells, servos, replica and DAC form one drawn core, and the channel is signed off on Magic's netlist of it as extracted, finger by finger.
 
 ```
              frontend                  core (drawn)                                  100 fF
@@ -21,32 +21,32 @@ The datasheet, doc/datasheet.md, gives the pins, operating conditions, electrica
 
 ## Results
 
-The channel is simulated on Magic's netlist of the drawn core as extracted, with every other block on its schematic. The calibration runs on transistors with the logic in the loop at each corner, out of a supply ramp. Every figure below is from `signoff run signoff/quedal.toml -j 5` on commit 5e901d7 (2026-12-25), and the flow's figures from `make flow` on the same commit. signoff labels these figures "on the schematic", because the blocks outside the core have no layout.
+The channel is simulated on Magic's netlist of the drawn core as extracted, with every other block on its schematic. The calibration runs on transistors with the logic in the loop at each corner, out of a supply ramp. Every figure below is from `signoff run signoff/quedal.toml -j 4` on commit a8ffab3 (2026-12-25), with the delay select's devices on cell 2's drain and the exponential DAC. Figures in bold miss their limit and stand in signoff/pending.toml -j 5` on commit 5e901d7 (2026-12-25), and the flow's figures from `make flow` on the same commit. signoff labels these figures "on the schematic", because the blocks outside the core have no layout.
 
 | Row | Limit | tt | slow | slow_cold | fast |
 |---|---|---|---|---|---|
-| Group delay at 1 GHz (ps) | ≥ 50 | 110.8 | 110.6 | 113.4 | 113.1 |
-| Delay deviation, 0.3 to 3 GHz (%) | ≤ 15 | 9.2 | 13.2 | 10.7 | 3.1 |
-| Delay deviation, 0.3 to 4 GHz (%), stretch | ≤ 15 | 10.5 | 15.9 | 11.6 | 3.1 |
-| Ripple, calibrated code (dB) | ≤ 1.5 | 0.16 | 0.22 | 0.21 | 0.16 |
-| Ripple at the power-up code 16 (dB) | printed | 0.50 | 0.16 | 0.45 | 0.68 |
-| Calibrated / least-ripple code | | 10 / 9 | 18 / 16 | 21 / 22 | 5 / 6 |
-| Code error (LSB) | ≤ 2 | 1 | 2 | 1 | 1 |
+| Group delay at 1 GHz (ps) | ≥ 50 | 114.7 | 119.8 | 124.2 | 114.7 |
+| Delay deviation, 0.3 to 3 GHz (%) | ≤ 15 | 11.9 | 10.8 | 6.1 | 7.2 |
+| Delay deviation, 0.3 to 4 GHz (%), stretch | ≤ 15 | 14.1 | 12.4 | 6.2 | 7.9 |
+| Ripple, calibrated code (dB) | ≤ 1.5 | 0.20 | 0.28 | 0.60 | 0.16 |
+| Ripple at the power-up code 16 (dB) | printed | 0.19 | 0.91 | 1.47 | 0.43 |
+| Calibrated / least-ripple code | | 18 / 17 | 23 / 26 | 23 / 28 | 11 / 12 |
+| Code error (LSB) | ≤ 2 | 1 | **3** | **5** | 1 |
 | Calibration cycles | ≤ 64 | 63 | 63 | 63 | 63 |
-| Input P1dB at 2 GHz (dBm) | ≥ −15 | −8.1 | −8.1 | −10.7 | −8.7 |
-| Input-referred noise at 2 GHz (nV/rtHz) | ≤ 4 (slow only) | | 3.86 | | |
-| Supply power (mW) | ≤ 22 (tt only) | 18.8 | 19.5 | 12.7 | 17.5 |
-| Phase margin of the R1 loops (deg) | ≥ 45 | 179 | 171 | 147 | 180 |
-| Phase margin of the cells' servos (deg) | ≥ 45 | 72.0 | 75.2 | 63.3 | 68.6 |
-| Phase margin of the replica's servo (deg) | ≥ 45 | 71.3 | 80.6 | 85.3 | 63.2 |
+| Input P1dB at 2 GHz (dBm) | ≥ −15 | −8.2 | −8.0 | −10.6 | −8.5 |
+| Input-referred noise at 2 GHz (nV/rtHz) | ≤ 4 (slow only) | | **4.06** | | |
+| Supply power (mW) | ≤ 22 (tt only) | 21.3 | 19.1 | 11.7 | 20.7 |
+| Phase margin of the R1 loops (deg) | ≥ 45 | 154 | 175 | 156 | 179 |
+| Phase margin of the cells' servos (deg) | ≥ 45 | 70.2 | 75.5 | 64.7 | 65.5 |
+| Phase margin of the replica's servo (deg) | ≥ 45 | 76.9 | 79.8 | 84.4 | 72.5 |
 | Reference current after a supply ramp (µA) | ≥ 5 | 12.1 | 12.2 | 7.4 | 11.7 |
-| Model group-delay error at 2 GHz (%) | ≤ 5 | 1.9 | 2.5 | 1.9 | 1.5 |
+| Model group-delay error at 2 GHz (%) | ≤ 5 | 3.1 | 4.1 | 3.3 | 1.8 |
 
 The two servo rows are the project's own, at the specification's 45°. A phase margin of 180° means that the loop gain never reaches unity. The loop bench opens R1 in the cells' schematic, because the drawn core joins R1 to the gate inside, and opens each servo between its output and the node it drives. The power row is judged at tt only, and the other corners are printed.
 
-Over 20 mismatch samples at tt the code error is 0 to 2 LSB (8 samples at 0, 7 at 1 and 5 at 2), which meets trim_mismatch. The row is met with little margin. Taken as continuous values, the crossing of the replica's gain with k less the least-ripple point has a spread of 1.08 LSB over the same samples, so one sample in about twenty is expected outside 2 LSB, and another set of 20 samples would likely hold one (doc/attempts/trim_mismatch.md). The comparator cell's offset at its own inputs has a sigma of 1.50 mV (limit 2 mV), and the residual of the offset-stored chain, which the model's search uses, 21 µV. The 3 nV/rtHz noise row and the 4 GHz delay row are stretch rows and both are missed at slow. The model row compares the channel model's group delay at 2 GHz with an .ac of the same netlist at the least-ripple code. The calibration logic's testbench and reset test report no failure, and its OpenROAD flow closes with 6.86 ns of setup slack at the slow corner, 0.13 ns of hold slack at the fast corner and no routing violation. The planted faults of this configuration are caught. The open items are listed in signoff/pending.
+Over 20 mismatch samples at tt the code error is 0 to 3 LSB (4 samples at 0, 9 at 1, 6 at 2 and 1 at 3), so trim_mismatch misses by one sample in the new LSB of about 7%, against 0 to 2 LSB in the old LSB of 8.1% on commit 5e901d7 (doc/attempts/trim_mismatch.md). trim_code misses at slow and slow_cold, where the calibration transient lands at code 23 while the model bench's DC search gives the least-ripple code (doc/failures.md), and the noise row misses at slow by 0.06 nV/rtHz with it. The comparator cell's offset at its own inputs has a sigma of 1.50 mV (limit 2 mV), and the residual of the offset-stored chain, which the model's search uses, 21 µV. The 3 nV/rtHz noise row and the 4 GHz delay row are stretch rows and both are missed at slow. The model row compares the channel model's group delay at 2 GHz with an .ac of the same netlist at the least-ripple code. The calibration logic's testbench and reset test report no failure, and its OpenROAD flow closes with 6.86 ns of setup slack at the slow corner, 0.13 ns of hold slack at the fast corner and no routing violation. The planted faults of this configuration are caught. The open items are listed in signoff/pending.
 
-The crossings of the specification's ranges (doc/crossings.md, `signoff run signoff/crossings.toml` on commit 1126451, extracted core) all calibrate within 63 cycles with at most 0.39 dB of ripple and 14.4% of delay deviation. Three of them miss trim_code: slow_bcs by 14 LSB, slow_cold with 0.9 L by 4 LSB and fast_hot by 3 LSB. At fs the replica's servo has a DC loop gain of 0.35, so it does not trim there, and the loop bench stops before it reports the stability rows. The greatest supply power over the corners and crossings is 26.8 mW, at slow_bcs with code 23.
+The crossings of the specification's ranges are a sign-off configuration of their own (signoff/crossings.toml, doc/crossings.md). In `signoff run signoff/crossings.toml -j 4` on commit b2eaa0c every crossing calibrates in 63 cycles with at most 0.75 dB of ripple and 13.4% of delay deviation, and every loop row holds, fs included. trim_code misses at fast_hot by 5, slow_bcs by 3 and the two slow_cold crossings by 6 and 4 LSB (doc/attempts/crossing_trim_code.md). The greatest supply power over the corners and crossings is 26.8 mW, at fast_hot with code 20.
 
 ## Servos
 
@@ -62,7 +62,7 @@ Each cell's servo (cells/servo.sp) senses d and g through 20 kΩ rhigh resistors
 | Time from done until the delay at 1 GHz is within 1% of its final value (µs) | printed | 1.82 | 0 | 1.62 | 2.04 | channel bench |
 | Supply power of the three servos (mW) | under 0.5 | 0.12 | 0.12 | 0.07 | 0.13 | operating point, schematic |
 
-The bench figures are from the sign-off run of 5e901d7, on Magic's netlist of the core as extracted with the rest on schematics. At slow the calibrated code moves the delay by less than 1% from the power-up code, so the delay is within 1% from the start. The power is from an operating point of the schematic channel at each corner's calibrated code with the servos on a supply of their own, and the same schematic gave the delay near 0.3 GHz and the noise at 2 GHz within 0.03% of the figures with the servos' outputs forced to their operating levels (tt and slow). The layout adds 0.2 fF on g1 and g2, 4.8 fF on d1 and 0.9 fF on out (Magic's extraction with and without the servos), under the 10 fF aim. The hold-step figure misses its aim at every corner but fast. It is not a charge step of the hold switch, because a wider and a narrower switch both read worse at tt: vbr still moves during the 20 ns from the step to the strobe while the servo holds, and the transient calibration, which sees that movement, lands up to one code above the model's search at tt and slow. It is in signoff/pending.
+The bench figures are from the sign-off run of 5e901d7 (before the DAC and select changes), on Magic's netlist of the core as extracted with the rest on schematics. At slow the calibrated code moves the delay by less than 1% from the power-up code, so the delay is within 1% from the start. The power is from an operating point of the schematic channel at each corner's calibrated code with the servos on a supply of their own, and the same schematic gave the delay near 0.3 GHz and the noise at 2 GHz within 0.03% of the figures with the servos' outputs forced to their operating levels (tt and slow). The layout adds 0.2 fF on g1 and g2, 4.8 fF on d1 and 0.9 fF on out (Magic's extraction with and without the servos), under the 10 fF aim. The hold-step figure misses its aim at every corner but fast. It is not a charge step of the hold switch, because a wider and a narrower switch both read worse at tt: vbr still moves during the 20 ns from the step to the strobe while the servo holds, and the transient calibration, which sees that movement, lands up to one code above the model's search at tt and slow. It is in signoff/pending.
 
 ## Netlist form
 
@@ -89,11 +89,11 @@ Both forms calibrate to the same code at both corners, and every calibration end
 | Offset storage | during the code-settling phase, while zero is high |
 | Reset release to done | 63 cycles |
 | Power-up code | 16 |
-| DAC | 8 + 3·code units of 1.0 µA at tt |
-| Divider ratio k | 0.955 at tt, rising about 330 ppm/K |
+| DAC | exponential, 6.4 to 7.8% a code (9 to 15% at code 16), about 16 to 125 µA of master current at tt |
+| Divider ratio k | 1.018 at 27 °C, rising about 150 ppm/K |
 | Replica servo | tracks through reset and the first bit's code settling, holds from its tick 6 to done |
 
-k is 0.955, fitted with the servos in place from 32-code sweeps and calibration transients of Magic's netlist (commit 45a93b6). The model bench of the sign-off run of 5e901d7 reads the divider's ratio as 0.956 (tt), 0.978 (slow), 0.938 (slow_cold) and 0.932 (fast), and one code near the least-ripple code moves the comparator input by 0.29 mV (slow_cold) to 1.41 mV (fast). The tap leg is still 11% rsil (3100 ppm/K against rppd's 170 ppm/K). With the servos the calibrated code lies 2 codes above the least-ripple code at slow (85 °C) and 1 code below it at slow_cold (−40 °C), so this slope is still steeper than the replica's, and the share is to be fitted again with the trim's range.
+k is 1.018, fitted with the select's loads from the replica's gain at the least-ripple code in 32-code sweeps of Magic's netlist (README, Trim authority and range). The tap leg is 5% rsil (3100 ppm/K against rppd's 170 ppm/K) for the 160 ppm/K that the least-ripple point rises by from −40 to 85 °C at ss. The model bench of the sign-off run of a8ffab3 reads the divider's ratio as 1.021 (tt), 1.032 (slow), 1.011 (slow_cold) and 1.009 (fast), and one code near the least-ripple code moves the comparator input by 0.08 mV (slow, where the replica's gain flattens near the top of the range) to 0.84 mV (fast).
 
 ### Mismatch budget
 
@@ -114,9 +114,59 @@ The noise terms are estimates from kT/C and the first stage's thermal noise, bec
 
 The 20 samples of the sign-off run measure the whole directly. `python3 -m sizing.trim_spread build/signoff/quedal` takes them as continuous values, the crossing of the replica's gain with k and the least-ripple point from a parabola through the three least ripples. The crossing has a spread of 1.07 codes and the least-ripple point one of 0.86 codes, with a correlation of 0.38, so their difference spreads by 1.08 LSB with a mean of −0.07 LSB. The crossing carries the larger part: the replica's gain at code 10 spreads by 0.024 (1.08 LSB), some of it through the DAC and vbp, which the cells share, while the divider ratio spreads by 0.09 LSB and the stored offset by 21 µV. trim_mismatch is met on these 20 samples, and the attempts and this analysis are in doc/attempts/trim_mismatch.md. The model's 200 draws from the samples' spread are in doc/model_records.md: of 200 draws that shift the nominal replica gain curve and the comparator's offset by the samples' spread, 97.0% lie within 2 LSB and the worst is 3 LSB (`python3 -m sizing.model_records --samples-from` on the sign-off run of 5e901d7). The draws keep the nominal least-ripple code, so they leave out the cells' own spread.
 
+## Trim authority and range
+
+Each cell's all-pass transition, 1/(2π·L·gm1), lies near 9 GHz, above the band, so within the band the code moves the low- and high-frequency gain nearly alike, and a tilt that the DC replica cannot see moves the least-ripple code by several codes. The DAC therefore steps the cell current by a fixed fraction rather than a fixed amount. Each of its five bits switches the ratio of one mirror in a chain (12/11, 20/17, 15/11, 20/11 and 32/10 from bit 0 to bit 4), so one code moves the current by 6.4 to 7.8% at every code and corner, and by 9 to 15% at the step from code 15 to 16, where every bit changes (DC sweeps of the DAC's schematic at tt, slow, slow_cold, fast and fast_hot). The ratios are set above the plain powers of 1.07, because each stage's drain follows the next stage's diode and shrinks its ratio by 5 to 19% in the log. The mirrors use w=1u l=2u units (w=3u l=2u in bit 4), which settle to 1% of a code step within 16 to 42 ns at slow_cold, and the input diode and bit 0 keep the 1/1 µm unit because the servos' tails mirror the same diode.
+
+The range is placed by the zero-tilt codes, not by the current. The in-band tilt rises with the code up to about 9 mA a cell and falls again above it, with the replica's gain peaking at the same current (32-code sweeps of Magic's netlist, doc/failures.md), so the top code sits near that current at 85 °C and 1.08 V. The bottom lies where the tilt still moves at every corner but fs, whose tilt stays near zero below about 35 µA of master current. The delay select's devices sit on cell 2's drain in every bench (README, Delay select), and they raise the zero-tilt current by two to four codes at every corner, because the output select's coupling capacitor and switches add to that drain.
+
+| Corner or crossing | Zero-tilt code | Tilt at codes 0 and 31 (dB) | Gain at 1 GHz at codes 0 and 31 (dB) | Calibrated / least-ripple code |
+|---|---|---|---|---|
+| tt | 17.0 | −1.38, +0.68 | −11.0, +2.2 | 18 / 17 |
+| slow | 26.1 | −1.97, +0.00 | −12.3, −0.4 | 23 / 26 |
+| slow_cold | 28.1 | −2.28, +0.27 | −16.6, −0.5 | 23 / 28 |
+| fast | 11.9 | −0.78, +0.91 | −7.8, +4.0 | 11 / 12 |
+| fs | 16.1 | −0.31, +0.86 | −9.3, +2.3 | 18 / 16 |
+| sf | 18.0 | −1.49, +0.44 | −11.1, +2.3 | 17 / 18 |
+| slow_bcs | 20.1 | −0.79, −0.12 | −12.9, −2.6 | 23 / 20 |
+| fast_hot | 15.3 | −0.82, −0.44 | −11.0, +0.1 | 20 / 15 |
+| tt, 0.9 L | 18.5 | −1.58, +0.65 | −11.0, +2.2 | 18 / 18 |
+| tt, 1.1 L | 15.8 | −1.18, +0.67 | −11.0, +2.2 | 18 / 16 |
+| slow_cold, 0.9 L | 29.5 | −2.52, +0.14 | −16.6, −0.5 | 23 / 29 |
+| slow_cold, 1.1 L | 26.9 | −2.04, +0.37 | −16.6, −0.6 | 23 / 27 |
+
+The corners are from `signoff run signoff/quedal.toml -j 4` on commit a8ffab3 and the crossings from `signoff run signoff/crossings.toml -j 4` on commit b2eaa0c (the same design; the later commit adds the select's cells to the crossings' configuration), both on Magic's netlist of the core as extracted. Every zero-tilt code but slow_cold with 0.9 L (1.5 codes from the top) lies at least 2 codes inside the range, and the tilt moves by 0.7 to 2.7 dB over the range, least at slow_bcs and fast_hot, where it rises to about +0.4 dB near code 25 and falls again toward the top. The four-cell mode's zero-tilt codes at slow and slow_cold lie beyond the range (README, Delay select). The greatest supply power over the corners and crossings is 26.8 mW, at fast_hot with code 20.
+
+The divider's ratio k is 1.018 at 27 °C, fitted from the replica's gain at the least-ripple code in 32-code sweeps of Magic's netlist with the select's loads (`python3 -m sizing.calsweep --extracted build/extracted/core.spice`, commit 181239a): 1.007 at tt, 1.036 at slow, 1.016 at slow_cold, 1.002 at fast, 0.980 at fs, 1.041 at sf, 0.922 at slow_bcs, 0.968 at fast_hot, 1.045 at tt with 0.9 L and 1.033 at slow_cold with 0.9 L. With the servos in, the least-ripple point rises by 0.020 from −40 to 85 °C at ss (about 160 ppm/K), so 5% of the tap leg is rsil, which gives about 150 ppm/K. Its cause is the followers' bias, which follows the constant-gm reference (7.4 µA at slow_cold, 12.2 µA at slow): with the followers' current raised by 20% at slow_cold, the least-ripple point moved from code 26 to 29 and the replica's gain there by 0.083, while the replica's gain at code 26 moved by only 0.053 (Magic's netlist with the DAC's schematic, commit 6b5c6f7). The devices' own temperature slopes take back part of that, so the share is set on the measured 160 ppm/K and not on the followers' term alone. The spread that remains is not a temperature term. At slow_bcs and slow the least-ripple point differs by 0.114 of replica gain with only the passives' corner changed, because R1·Cd sets the drain's time constant and the replica sees R1 at DC only, and fs and sf differ by 0.061 with the PMOS followers' speed. No divider follows those, so slow_bcs and fast_hot stay outside 2 LSB (doc/attempts/crossing_trim_code.md).
+
+## Delay select
+
+The four-cell delay select of the next work stands on the channel's schematic already, so that the range and k are fitted with the loads that cell 2's drain will have. cells/channel.sp carries it with a parameter long (0 for two cells, the default in every bench, 1 for four). The drawn core is unchanged apart from its new vbp port.
+
+| Device | Size | Why |
+|---|---|---|
+| FOL3's gate switch (cells/gated_follower.sp) | NMOS 40/0.13 µm, 8 fingers | about 30 Ω at the follower's gate level near ground, 11 ps against its 0.38 pF; open in the two-cell mode, so cell 2's drain sees FOL3's 3 pF coupling capacitor in series with about 30 fF |
+| Output select (cells/outselect.sp) | 3 pF coupling capacitor from each of cell 2's and cell 4's drains, a 60 kΩ rhigh to ground and an NMOS 20/0.13 µm switch to the pin | a pass switch at the drains' 0.5 to 0.6 V measures 2 to 32 kΩ at ss and 1.08 V, so the pin is AC-coupled and sits at ground; 0.5 dB of flat loss against the pin's 0.18 pF |
+| Second pair's bias gates (cells/select.sp) | transmission gates on vbpf and vbp with PMOS pull-ups to vdd | stand in for the next work's power-down; they switch the second pair's followers and loads off in the two-cell mode |
+
+The mode is a strap from the parameter to a kit-transistor inverter, because the pin is not drawn yet. The second pair's servos stay biased in the two-cell mode (about 1 µA each), because with their tails off the operating point did not converge.
+
+In the two-cell mode the output select costs most: it adds about 8 ps of nearly flat delay and 0.46 dB of flat loss, and with the earlier linear DAC it moved the least-ripple code up by 5 to 6 codes at slow and slow_cold, while the open gate switch moved it by under one code (`signoff sim signoff/quedal.toml channel` at slow and slow_cold on commit c9fbaa8 and a variant with the output select replaced by a wire, extracted core).
+
+The four-cell mode was run once with FOL3, cells 3 and 4 and their loads on schematic transistors behind the closed switch (`PYTHONPATH=. python3 sizing/fourcell.py`, forced-code sweeps of all 32 codes on the extracted core, commit 89b1ec3), judged at its least-ripple code because its own k is the next work's:
+
+| Corner | Least-ripple code | Delay at 1 GHz (ps) | Deviation, 0.3 to 3 GHz (%) | Ripple (dB) | Tilt at codes 0 and 31 (dB) | Zero-tilt code |
+|---|---|---|---|---|---|---|
+| tt | 24 | 208.0 | 14.9 | 0.42 | −2.88, +0.05 | 24.5 |
+| slow | 28 | 215.9 | 10.9 | 0.86 | −3.64, −1.08 | none in the range |
+| slow_cold | 31 | 211.8 | 13.4 | 0.59 | −3.96, −0.37 | none in the range |
+| fast | 19 | 206.1 | 14.2 | 0.42 | −2.16, +0.33 | 19.3 |
+
+The deviation stays under 15% at every corner, against the review's estimate of 15.5% at slow, so no cut of τC on the follower-loaded drains was made. Variants of the channel on commit c9fbaa8 budget it: FOL3's input on cell 2's drain adds 2.7 points at slow and 3.4 at slow_cold and moves the least-ripple code up by 8 to 9 codes of the linear DAC, and the select devices take 2.8 and 2.4 points off the deviation but add 0.4 to 0.5 dB of ripple with the droop of the output select. The mode's open problem is its tilt: three of four drains carry a follower's input, so the cells want more current than the two-cell mode and the range ends before the tilt reaches zero at slow and slow_cold. The mode needs its own range (for example a fixed share of bit 4's stage switched in with the mode) as well as its own k, which belong to the next work.
+
 ## Core layout
 
-layout/core.py draws the core as one top cell from the kit's PCells, with FOL1, cell 1, FOL2 and cell 2 in one row, the coupling capacitors above their followers, each cell's servo beside its cell with its sense resistors standing on R1's ends, the replica and its servo beside cell 2, and the DAC's unit sources in a common-centroid array with dummy columns. The servos' pairs and mirrors are one-finger units in an a b b a order, and each servo's 2 pF capacitor lies above its pair. `make layout` writes build/gds/core.gds, and `make layout-png` the picture below. `signoff run signoff/core.toml` checks it with KLayout's DRC and netgen's LVS, extracts its capacitance with Magic, and holds one row on the core alone: the group delay at 1 GHz at code 16 with bench bias must be at least the specification's 50 ps. In `signoff run signoff/core.toml -j 1` on commit 5e901d7 (SIGNOFF PASS) it is 103.4 ps (tt), 109.2 ps (slow) and 100.9 ps (fast) on the extracted core with 0.47 nH inductors, with zero DRC errors, an LVS match and the planted layout fault caught. The core's area is 43,907 µm², against 30,688 µm² before the servos.
+layout/core.py draws the core as one top cell from the kit's PCells, with FOL1, cell 1, FOL2 and cell 2 in one row, the coupling capacitors above their followers, each cell's servo beside its cell with its sense resistors standing on R1's ends, the replica and its servo beside cell 2, and the DAC's five mirrors at the row's east end, each in common-centroid rows of unit devices with a dummy at each end and a tie strip under each row. The servos' pairs and mirrors are one-finger units in an a b b a order, and each servo's 2 pF capacitor lies above its pair. `make layout` writes build/gds/core.gds, and `make layout-png` the picture below. `signoff run signoff/core.toml` checks it with KLayout's DRC and netgen's LVS, extracts its capacitance with Magic, and holds one row on the core alone: the group delay at 1 GHz at code 16 with bench bias must be at least the specification's 50 ps. In `signoff run signoff/core.toml` on commit 212986e (SIGNOFF PASS) it is 107.2 ps (tt), 116.4 ps (slow) and 102.2 ps (fast) on the extracted core with 0.47 nH inductors, with zero DRC errors, an LVS match and the planted layout fault caught. The core's area is 43,234 µm² (43,907 µm² with the linear DAC).
 
 ![core layout](doc/core_layout.png)
 

@@ -137,3 +137,15 @@ The mismatch budget held every group but one at nominal by giving its devices mm
 ## Replica step gain after the hold
 
 The plan's budget allows the replica servo's hold 0.1 LSB at the comparator. The loop bench compares the replica's step gain at the strobe, after a real hold at tick 6, with its gain for an ideal hold, and reads 0.26 LSB at tt, 0.44 at slow, 0.50 at slow_cold and 0.10 at fast (sign-off run of 5e901d7). The loop bench on the schematic at tt gave 0.256 LSB with the 2/1 µm transmission gate, 0.290 with a 3 µm NMOS and 0.266 with both devices halved, so the charge of the switch is not the cause. In the bench's waveform the hold itself moves rstep by 0.11 mV, while after the step rstep still falls by 0.5 mV in the 15 ns before the strobe and d_r follows it late. vbr is still settling after the step when the servo no longer holds it, and the transient calibration, which sees this, lands up to one code above the model's DC search at tt and slow. No fix is in yet, and the figure is in signoff/pending.
+
+## Trim DAC settling too slowly
+
+The first exponential DAC built each mirror of w=2u l=4u units (w=6u l=4u in bit 4), for 1% ratio matching. A DC sweep of its law was right, but a transient of the DAC alone at slow_cold with the loads on vbp took 114 ns to settle to 1% after the step from code 15 to 16, and 58 to 71 ns after others, against the 70 ns of code settling in each bit. Units of w=1u l=2u in bits 1 to 3 and w=3u l=2u in bit 4 settle in 16 to 42 ns (same transient), with each ratio within about 2% of its 6.5 to 7% step. The calibrated code at slow_cold did not move with the faster DAC (next section).
+
+## Range top where the tilt turns back
+
+The first placement of the exponential law spanned about 21 to 175 µA of master current at tt. 32-code sweeps of Magic's netlist with that DAC's schematic in place showed the in-band tilt rising with the code up to about 9 mA a cell and falling again above it, with the replica's gain peaking at the same point, so slow and slow_bcs showed a second ripple minimum near the top of the range (slow: 0.16 dB at codes 16 and 27). The law was moved down by a factor of 0.65 and then up by one code, to about 16 to 125 µA at tt, so that the top code lies near that current at 85 °C and 1.08 V while the slow_cold crossing with 0.9 L keeps its zero-tilt code two codes inside the range.
+
+## Calibrated code below the least-ripple code at the slow corners
+
+With the select's loads on cell 2's drain and the exponential DAC, the channel bench at slow and slow_cold calibrates to code 23 against least-ripple codes of 26 and 28, although the model bench's DC search on the same netlist gives 26 and 28 (`signoff sim signoff/quedal.toml channel` and `model --samples 0`, commit a8ffab3 and its parent). A transient of the calibration with the inner nodes written out (slow_cold, merged netlist) shows what goes wrong at the trial of code 24, where the DC margin is 2.5 mV: the code step from 16 raises vbr by 30 mV, and vbr is still rising by about 0.15 mV/ns when zero falls. While zero is high the tap lags that ramp across its 2 pF sampling capacitor, and it jumps by about 1.5 mV when zero releases the capacitor, while d_r does not, so the tap's step at the strobe reads 26.3 mV against 29.7 mV for the step alone, and the search rejects code 24. That is a reading of one trial, not a proven cause: a smaller vbr decoupling capacitor (1 and 0.5 pF against 2 pF), a faster vbr sink loop (50 and 20 fF of compensation against 150 fF), a DAC four times faster in its mirror units, and the divider at half its resistance with twice the ladder current, each left the code at 23 at slow_cold and slow. At tt and fast the same benches give 18 against 17 and 11 or 12 against 12. The fix is open (signoff/pending, doc/attempts/trim_code.md).

@@ -66,3 +66,7 @@ The spread of the least-ripple gain over the sign-off corners (0.030) is now bel
 ## Where it stands
 
 The row is met on the extracted core at every sign-off corner. `signoff sim signoff/quedal.toml channel --corner X` gave calibrated and least-ripple codes of 8 and 8 (tt), 13 and 13 (slow), 20 and 19 (slow_cold) and 5 and 6 (fast). The margin is thinnest at slow and slow_cold, where one LSB moves the replica gain by only 0.013 to 0.014.
+
+## With the exponential DAC and the select's loads
+
+The delay select's devices on cell 2's drain and the exponential DAC (README, Trim authority and range) raised the zero-tilt currents, and k was fitted again from DC sweeps to 1.018 with 5% rsil. `signoff run signoff/quedal.toml -j 4` on a8ffab3 gave calibrated and least-ripple codes of 18 and 17 (tt), 23 and 26 (slow), 23 and 28 (slow_cold) and 11 and 12 (fast), so the row misses at slow and slow_cold, while the model bench's DC search on the same netlist gives 28 against 28 at slow_cold. Four changes aimed at the calibration transient were run at slow_cold (and three at slow): the DAC's mirror units four times smaller, so that it settles within 16 to 42 ns; vbr's decoupling capacitor at 1 and 0.5 pF; the vbr sink loop's compensation at 50 and 20 fF; the divider at half its resistance with twice the ladder current. Every one left the code at 23 (doc/failures.md). The row is open in signoff/pending.

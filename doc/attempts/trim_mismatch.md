@@ -56,3 +56,7 @@ The kit draws L and W once an instance whatever its fingers, and the vbr stack i
 ## Where it stands with the servos
 
 The row is met on the sign-off's 20 samples, but the spread that they show puts a sample outside 2 LSB in about two sets of 20 in three. Three causes remain. The replica's gain at a given code spreads by about one LSB, more than its devices' own mismatch explains on paper (its R1 of 16 units has 0.17% σ, its load of 25 fingers under 1% of current), which suggests that part of it comes with the servo's hold of vbr at the first bit, whose correction at other codes scales with the stack's current. That was not run on its own. The integer search keeps the code below the crossing while the least-ripple code is the nearest one, which costs half a code on the low side, and the kit's resistor mismatch adds about −0.6 LSB of offset to every drawn sample at tt. The next steps are to split the servos' and the replica's groups in the budget on continuous values, to centre the search half a code up once the divider's temperature slope fits both slow corners, and to give each cell's R1 four units, which halves its 0.68% σ.
+
+## In the 7% LSB of the exponential DAC
+
+With the exponential DAC, the select's loads and k = 1.018, `signoff run signoff/quedal.toml -j 4` on a8ffab3 gave code errors of 0 (4 samples), 1 (9), 2 (6) and 3 LSB (1) over the 20 samples at tt, so one sample misses. One LSB is now about 7% of the current at tt against 8.1% before, which widens the spread in LSB by about 1.15, and the row was met before with one sample in twenty expected outside. No change was made for this row in this work, and it is open in signoff/pending.
