@@ -44,7 +44,7 @@ The channel is simulated on Magic's netlist of the drawn core as extracted, with
 
 The two servo rows are the project's own, at the specification's 45°. A phase margin of 180° means that the loop gain never reaches unity. The loop bench opens R1 in the cells' schematic, because the drawn core joins R1 to the gate inside, and opens each servo between its output and the node it drives. The power row is judged at tt only, and the other corners are printed.
 
-Over 20 mismatch samples at tt the code error is 0 to 3 LSB (4 samples at 0, 9 at 1, 6 at 2 and 1 at 3), so trim_mismatch misses by one sample in the new LSB of about 7%, against 0 to 2 LSB in the old LSB of 8.1% on commit 5e901d7 (doc/attempts/trim_mismatch.md). trim_code misses at slow and slow_cold, where the calibration transient lands at code 23 while the model bench's DC search gives the least-ripple code (doc/failures.md), and the noise row misses at slow by 0.06 nV/rtHz with it. The comparator cell's offset at its own inputs has a sigma of 1.50 mV (limit 2 mV), and the residual of the offset-stored chain, which the model's search uses, 21 µV. The 3 nV/rtHz noise row and the 4 GHz delay row are stretch rows and both are missed at slow. The model row compares the channel model's group delay at 2 GHz with an .ac of the same netlist at the least-ripple code. The calibration logic's testbench and reset test report no failure, and its OpenROAD flow closes with 6.86 ns of setup slack at the slow corner, 0.13 ns of hold slack at the fast corner and no routing violation. The planted faults of this configuration are caught. The open items are listed in signoff/pending.
+Over 20 mismatch samples at tt the code error is 0 to 3 LSB (4 samples at 0, 9 at 1, 6 at 2 and 1 at 3), so trim_mismatch misses by one sample in the new LSB of about 7%, against 0 to 2 LSB in the old LSB of 8.1% on commit 5e901d7 (doc/attempts/trim_mismatch.md). trim_code misses at slow and slow_cold, where the calibration transient lands at code 23 while the model bench's DC search gives the least-ripple code (doc/failures.md), and the noise row misses at slow by 0.06 nV/rtHz with it. The comparator cell's offset at its own inputs has a sigma of 1.50 mV (limit 2 mV), and the residual of the offset-stored chain, which the model's search uses, 21 µV. The 3 nV/rtHz noise row and the 4 GHz delay row are stretch rows and both are missed at slow. The model row compares the channel model's group delay at 2 GHz with an .ac of the same netlist at the least-ripple code. The calibration logic's testbench and reset test report no failure, and its OpenROAD flow closes with 6.86 ns of setup slack at the slow corner, 0.13 ns of hold slack at the fast corner and no routing violation. Two of the three planted faults of this configuration are caught. signoff cannot count the divider fault while trim_code misses without it, so that fault stands in signoff/pending. The open items are listed in signoff/pending.
 
 The crossings of the specification's ranges are a sign-off configuration of their own (signoff/crossings.toml, doc/crossings.md). In `signoff run signoff/crossings.toml -j 4` on commit b2eaa0c every crossing calibrates in 63 cycles with at most 0.75 dB of ripple and 13.4% of delay deviation, and every loop row holds, fs included. trim_code misses at fast_hot by 5, slow_bcs by 3 and the two slow_cold crossings by 6 and 4 LSB (doc/attempts/crossing_trim_code.md). The greatest supply power over the corners and crossings is 26.8 mW, at fast_hot with code 20.
 
@@ -207,7 +207,7 @@ Each fault is a patch in tests/faults that signoff applies to a copy of the proj
 | startup_kick_node | the start-up kick device drawn on nbias instead of pbias | startup |
 | cal_keep_sense | the SAR keeps the trial bit on the wrong sense of dec | logic_bench |
 
-The divider fault moves the model's figures too (the divider ratio, the searched code and the code error), and the channel bench's code error is the item that it is declared to fail.
+The divider fault moves the model's figures too (the divider ratio, the searched code and the code error), and the channel bench's code error is the item that it is declared to fail. While trim_code misses at slow and slow_cold without the fault, signoff does not count it as caught, and it stands in signoff/pending.
 
 ## Layout of the repository
 
