@@ -10,11 +10,6 @@ from quedal import bench, measure
 from sizing import calsweep
 
 EXTRACTED = bench.ROOT / "build/extracted/core.spice"
-LOW_HZ, HIGH_HZ = 0.3e9, 3e9
-
-
-def tilt_db(freq, gain):
-    return measure.at(freq, gain, HIGH_HZ) - measure.at(freq, gain, LOW_HZ)
 
 
 def zero_tilt_code(tilts):
@@ -35,7 +30,7 @@ def sweep(corner, root, long, channel):
     bench.simulate(run, "response", deck, minutes=30)
     responses = {code: bench.read_response(run.folder / f"response_{code:02d}.txt") for code in range(2 ** bench.CODE_BITS)}
     ripple = {code: measure.ripple_db(freq, gain) for code, (freq, gain, _) in responses.items()}
-    tilts = {code: tilt_db(freq, gain) for code, (freq, gain, _) in responses.items()}
+    tilts = {code: measure.tilt_db(freq, gain) for code, (freq, gain, _) in responses.items()}
     best = measure.least_ripple_code(ripple)
     freq, gain, phase = responses[best]
     delay = measure.group_delay(freq, phase)
