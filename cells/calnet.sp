@@ -30,7 +30,13 @@ xr_c2 comp tap vss rppd w=2u l={(1.5-k)*len_s + (0.5-k)*len_head}
 
 * sampling caps
 * 2 pF leaves 63 uV rms of kT/C between the inputs, 0.11 lsb at typical (an estimate)
-xcs_p d_r in_p cap_cmim w=36.6u l=36.6u
+* d_r reaches its capacitor through a copy of the tap leg's resistance. while zero is high, vcm settles for tens
+* of ns after each code step and draws a current through both capacitors; the tap's leg dropped it as a millivolt
+* that d_r, a low-impedance node, did not, and the step that followed read it as gain (3 to 5 LSB at slow_cold).
+* with both sides behind the same resistance the drop is common to both inputs
+xr_bal d_r d_rs vss rppd w=2u l={k*(1-tc_share)*(len_s+len_head) - len_head}
+xr_bal_tc d_rs d_rb vss rsil w=0.5u l={tc_share*k*(len_s+len_head)*rsil_per_rppd}
+xcs_p d_rb in_p cap_cmim w=36.6u l=36.6u
 xcs_n tap in_n cap_cmim w=36.6u l=36.6u
 xpar_p in_p vss cparasitic c=20f ; bottom plate and route to the first stage
 xpar_n in_n vss cparasitic c=20f
@@ -73,9 +79,12 @@ xpar3_p cmp_p vss cparasitic c=10f ; route to the comparator
 xpar3_n cmp_n vss cparasitic c=10f
 
 * resets
-* minimum switches, so the charge they inject is small against every coupling cap
-xrst_p in_p zero vcm vss sg13_lv_nmos w=0.5u l=0.13u
-xrst_n in_n zero vcm vss sg13_lv_nmos w=0.5u l=0.13u
+* the input switches are wide: at 0.5 um, near their threshold at slow_cold, in_p and in_n still settled toward vcm
+* with a 25 ns time constant when zero released, and the current that this drew through the 2 pF capacitors dropped a millivolt
+* across the tap's resistance. the later ones are minimum switches, so the charge they inject is small against
+* every coupling cap
+xrst_p in_p zero vcm vss sg13_lv_nmos w=4u l=0.13u ng=2
+xrst_n in_n zero vcm vss sg13_lv_nmos w=4u l=0.13u ng=2
 xrst2_p b2_p zero vcm vss sg13_lv_nmos w=0.5u l=0.13u
 xrst2_n b2_n zero vcm vss sg13_lv_nmos w=0.5u l=0.13u
 xrst3_p b3_p zero vcm vss sg13_lv_nmos w=0.5u l=0.13u

@@ -47,8 +47,12 @@ xvb_ref_feed vb_ref_top vbpf vdd vdd sg13_lv_pmos w=2u l=0.3u $ one follower uni
 xvb_ref_level vb_ref vb_ref vb_ref_top vb_ref_top sg13_lv_pmos w=3.6u l=0.13u $ follower density at 12 uA
 xvb_ref vb_ref vb_sink_gate vss vss sg13_lv_nmos w=10u l=0.5u ng=5 $ wide, gate stays low at vb 0.03 V
 xvb_sink vb vb_sink_gate vss vss sg13_lv_nmos w=170u l=0.5u ng=85 $ 17 times the reference, as the feed
-xvb_ref_fixed vb_ref nbias vss vss sg13_lv_nmos w=3.5u l=2u ng=5
-xvb_sink_fixed vb nbias vss vss sg13_lv_nmos w=59.5u l=2u ng=85
+* the fixed shares sit in deep triode at vb and vbr near 30 mV, where half their gate couples to the drain.
+* with w=0.7u l=2u units the code steps of vb and vbr kicked nbias by 5 mV through 1.9 pF of gate, and the
+* reference took 200 ns to recover, longer than the trim's 70 ns of settling. short units carry the same
+* current in a sixteenth of the gate
+xvb_ref_fixed vb_ref nbias vss vss sg13_lv_nmos w=0.7u l=0.4u $ one short unit, as the five long ones
+xvb_sink_fixed vb nbias vss vss sg13_lv_nmos w=11.9u l=0.4u ng=17 $ 17 units
 xvb_tail vb_tail pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=4 $ 8 uA: the sink loop must settle within a trim step
 xvb_input_ref vb_mirror vb_ref vb_tail vb_tail sg13_lv_pmos w=4u l=0.13u $ high vth keeps the pair saturated with inputs near 0 V
 xvb_input vb_sink_gate vb vb_tail vb_tail sg13_lv_pmos w=4u l=0.13u
@@ -97,13 +101,16 @@ xvbr_ref_feed vbr_ref_top vbpf vdd vdd sg13_lv_pmos w=2u l=0.3u
 xvbr_ref_level vbr_ref vbr_ref vbr_ref_top vbr_ref_top sg13_lv_pmos w=3.6u l=0.13u
 xvbr_ref vbr_ref vbr_sink_gate vss vss sg13_lv_nmos w=10u l=0.5u ng=5
 xvbr_sink vbr vbr_sink_gate vss vss sg13_lv_nmos w=220u l=0.5u ng=110 $ 22 units: feed, calibration unit, servo's four
-xvbr_ref_fixed vbr_ref nbias vss vss sg13_lv_nmos w=3.5u l=2u ng=5
-xvbr_sink_fixed vbr nbias vss vss sg13_lv_nmos w=77u l=2u ng=110
-xvbr_tail vbr_tail pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=4
-xvbr_input_ref vbr_mirror vbr_ref vbr_tail vbr_tail sg13_lv_pmos w=4u l=0.13u
-xvbr_input vbr_sink_gate vbr vbr_tail vbr_tail sg13_lv_pmos w=4u l=0.13u
-xvbr_load_diode vbr_mirror vbr_mirror vss vss sg13_lv_nmos w=4u l=2u ng=2
-xvbr_load vbr_sink_gate vbr_mirror vss vss sg13_lv_nmos w=4u l=2u ng=2
+xvbr_ref_fixed vbr_ref nbias vss vss sg13_lv_nmos w=0.7u l=0.4u $ short units, see the vb sink
+xvbr_sink_fixed vbr nbias vss vss sg13_lv_nmos w=15.4u l=0.4u ng=22 $ 22 units
+* the amplifier runs at four times the vb sink's current: vbr steps by up to 30 mV with each trial code, and at
+* 8 uA the loop took 61 ns at slow_cold to settle a current step into vbr (10 to 90%), so vbr still moved when zero
+* released the sampling capacitors 70 ns after the code step. at 32 uA it takes 17 ns, with 4% overshoot at fast
+xvbr_tail vbr_tail pbias vdd vdd sg13_lv_pmos w=32u l=1u ng=16 $ 16 units, 32 uA
+xvbr_input_ref vbr_mirror vbr_ref vbr_tail vbr_tail sg13_lv_pmos w=16u l=0.13u ng=4
+xvbr_input vbr_sink_gate vbr vbr_tail vbr_tail sg13_lv_pmos w=16u l=0.13u ng=4
+xvbr_load_diode vbr_mirror vbr_mirror vss vss sg13_lv_nmos w=16u l=2u ng=8
+xvbr_load vbr_sink_gate vbr_mirror vss vss sg13_lv_nmos w=16u l=2u ng=8
 xvbr_comp vbr_sink_gate vss cap_cmim w=10u l=10u
 xvbr_decap vbr vss cap_cmim w=36u l=36u $ 2 pF holds vbr through the step and reset edges
 
