@@ -13,8 +13,8 @@ QUEDAL is a true-time-delay IP for one element channel of a phased-array receive
  reference ── ibias, vbpf ──> trimdac ── vbp ──> loads of cell 1, cell 2, replica
      vb, vbr <── ivb, ivbr (copies of the DAC current, 1/10 of a cell)
      vbr <── replica servo (d_r, g_r; tracks until hold, then holds on its own capacitor)
- calnet: 12 uA ladder ── rstep ──> replica ── d_r ─ Cs ─┐
-         divider tap (k) ──────────────────────── Cs ─┴─ 3 stored gain stages ── comparator ── dec ──> quedal_cal ── code[4:0], hold
+ calnet: 12 uA ladder ── rstep ──> replica ── d_r ─ R_c1 copy ─ Cs ─┐
+         divider tap (k), leg R_c1 ──────────────────────────── Cs ─┴─ 3 stored gain stages ── comparator ── dec ──> quedal_cal ── code[4:0], hold
 ```
 
 Each cell's transfer function, driven from the follower's output resistance Ro, is
@@ -55,31 +55,31 @@ The channel is simulated on Magic's netlist of the drawn core as extracted, fing
 
 | Characteristic | Limit | tt | slow | slow_cold | fast |
 |---|---|---|---|---|---|
-| Group delay at 1 GHz (ps) | ≥ 50 | 114.7 | 119.8 | 124.2 | 114.7 |
-| Group-delay deviation from 1 GHz, 0.3 to 3 GHz (%) | ≤ 15 | 11.9 | 10.8 | 6.1 | 7.2 |
-| Group-delay deviation, 0.3 to 4 GHz (%), stretch | ≤ 15 | 14.1 | 12.4 | 6.2 | 7.9 |
-| Gain ripple, 0.3 to 3 GHz, calibrated code (dB) | ≤ 1.5 | 0.20 | 0.28 | 0.60 | 0.16 |
+| Group delay at 1 GHz (ps) | ≥ 50 | 114.7 | 116.0 | 117.1 | 113.7 |
+| Group-delay deviation from 1 GHz, 0.3 to 3 GHz (%) | ≤ 15 | 11.9 | 14.3 | 13.3 | 8.5 |
+| Group-delay deviation, 0.3 to 4 GHz (%), stretch | ≤ 15 | 14.1 | **17.4** | **15.1** | 9.5 |
+| Gain ripple, 0.3 to 3 GHz, calibrated code (dB) | ≤ 1.5 | 0.20 | 0.20 | 0.20 | 0.14 |
 | Gain ripple at the power-up code 16 (dB) | printed | 0.19 | 0.91 | 1.47 | 0.43 |
-| Gain at 1 GHz, calibrated code (dB) | | −0.7 | −1.3 | −3.2 | −1.9 |
-| Calibrated code | | 18 | 23 | 23 | 11 |
-| Calibrated code against the least-ripple code (LSB) | ≤ 2 | 1 | **3** | **5** | 1 |
+| Gain at 1 GHz, calibrated code (dB) | | −0.7 | −0.5 | −1.4 | −1.4 |
+| Calibrated code | | 18 | 27 | 28 | 12 |
+| Calibrated code against the least-ripple code (LSB) | ≤ 2 | 1 | 1 | 0 | 0 |
 | Clock cycles from reset release to done | ≤ 64 | 63 | 63 | 63 | 63 |
-| Time from done until the delay at 1 GHz is within 1% (µs) | | 0.90 | 2.58 | 2.30 | 1.28 |
-| Input 1-dB compression at 2 GHz (dBm) | ≥ −15 | −8.2 | −8.0 | −10.6 | −8.5 |
-| Input-referred noise at 2 GHz (nV/rtHz) | ≤ 4 (stretch 3) | | **4.06** | | |
-| Supply power, calibrated, clock running (mW) | ≤ 22 at tt | 21.3 | 19.1 | 11.7 | 20.7 |
-| Phase margin of each R1 loop (deg) | ≥ 45 | 154 | 175 | 156 | 179 |
-| Phase margin of each cell's servo (deg) | ≥ 45 | 70.2 | 75.5 | 64.7 | 65.5 |
-| Phase margin of the replica's servo (deg) | ≥ 45 | 76.9 | 79.8 | 84.4 | 72.5 |
+| Time from done until the delay at 1 GHz is within 1% (µs) | | 0.90 | 3.26 | 4.62 | 1.14 |
+| Input 1-dB compression at 2 GHz (dBm) | ≥ −15 | −8.2 † | −8.3 | −10.8 | −8.4 |
+| Input-referred noise at 2 GHz (nV/rtHz) | ≤ 4 (stretch 3) | | 3.73 | | |
+| Supply power, calibrated, clock running (mW) | ≤ 22 at tt | 21.3 | 22.5 | 14.6 | 21.5 |
+| Phase margin of each R1 loop (deg) | ≥ 45 | 154 | 166 | 137 | 167 |
+| Phase margin of each cell's servo (deg) | ≥ 45 | 70.2 | 74.9 | 61.5 | 64.9 |
+| Phase margin of the replica's servo (deg) | ≥ 45 | 82.1 | 87.1 | 86.5 | 79.0 |
 | Reference current after a supply ramp (µA) | ≥ 5 | 12.1 | 12.2 | 7.4 | 11.7 |
 
-The figures are from `signoff run signoff/quedal.toml -j 4` on commit a8ffab3, with the delay select's devices on cell 2's drain in the two-cell mode and the exponential DAC. Figures in bold miss their limit and stand in signoff/pending. The power row is judged at tt only. The greatest supply power over the sign-off corners and the crossings of the specification's ranges is 26.8 mW, at fast_hot (ff, best-case passives, 1.08 V, 85 °C) with code 20 (power_mw of the channel bench in `signoff run signoff/crossings.toml -j 4` on commit b2eaa0c, extracted core). An integrator should budget that figure. The delay is within 1% of its final value 2.04 µs after done at the latest, while the cells' servos follow the code's step from 16, so a system should wait that long before it relies on the delay. At slow the code's step moves the delay by less than 1%.
+The figures are from `signoff sim signoff/quedal.toml BENCH --corner X`, one bench at one corner, on commit 32c0722, with the delay select's devices on cell 2's drain in the two-cell mode and the exponential DAC; those marked † are from `signoff run signoff/quedal.toml -j 4` on commit a8ffab3, the same core before the reference's and the calibration network's settling changes. Figures in bold miss their limit; the 4 GHz row is a stretch row. The power row is judged at tt only. The greatest supply power over the sign-off corners and the crossings of the specification's ranges is 30.3 mW, at slow_bcs (ss, best-case passives, 1.08 V, 85 °C), where the search ends at code 31 (power_mw of `signoff sim signoff/crossings.toml channel --corner slow_bcs` on commit 32c0722, extracted core). An integrator should budget that figure. The delay is within 1% of its final value 4.62 µs after done at the latest (slow_cold), while the cells' servos follow the code's step from 16, so a system should wait that long before it relies on the delay.
 
-Over 20 fixed-seed mismatch samples at tt, the code error is 0 to 3 LSB, with one sample outside the 2 LSB limit (README, Mismatch budget). The comparator cell (preamplifier and StrongARM) has an input offset sigma of 1.50 mV at its own inputs, against a limit of 2 mV, and the offset-stored chain ahead of it leaves a residual of 21 µV sigma. A phase margin of 180° means that the loop gain never reaches unity. The loop bench opens R1 in the cells' schematic, because the drawn core joins R1 to the gate inside it, and opens each servo between its output and the node it drives. The noise figure is taken from .noise at the calibrated code, because ngspice has no periodic noise analysis, so it leaves out any noise that the clock folds in. The compression tone runs on the merged form of the core's netlist, which carries ng as the schematic does.
+Over 20 fixed-seed mismatch samples at tt, the code error is 0 to 3 LSB (`signoff sim signoff/quedal.toml model --corner tt` on 32c0722), with one sample outside the 2 LSB limit (README, Mismatch budget). The comparator cell (preamplifier and StrongARM) has an input offset sigma of 1.50 mV at its own inputs, against a limit of 2 mV, and the offset-stored chain ahead of it leaves a residual of 21 µV sigma (a8ffab3). A phase margin of 180° means that the loop gain never reaches unity. The loop bench opens R1 in the cells' schematic, because the drawn core joins R1 to the gate inside it, and opens each servo between its output and the node it drives. The noise figure is taken from .noise at the calibrated code, because ngspice has no periodic noise analysis, so it leaves out any noise that the clock folds in. The compression tone runs on the merged form of the core's netlist, which carries ng as the schematic does.
 
 ![gain and group delay](response.png)
 
-Gain from the pin to the output and group delay at the calibrated code of each corner. The shaded band is 0.3 to 3 GHz. This and the other two curves are generated by `python3 doc/curves.py build/signoff/quedal doc` from the run folders of the sign-off run of commit 5e901d7.
+Gain from the pin to the output and group delay at the calibrated code of each corner. The shaded band is 0.3 to 3 GHz. This curve and the next are generated by `python3 doc/curves.py RUN doc`, where RUN held the run folders of `signoff sim signoff/quedal.toml channel --corner X` at the four corners on commit 32c0722 (extracted core) and the model bench's folders of the sign-off run of a8ffab3; the model curve further down is from the sign-off run of commit 5e901d7, where the script was run on build/signoff/quedal.
 
 ![ripple against code](ripple.png)
 
@@ -129,16 +129,16 @@ The records that are too long for CI use the model (`make model-records`, doc/mo
 | Power-up code | 16 |
 | DAC | exponential, 6.4 to 7.8% a code (9 to 15% at code 16), about 16 to 125 µA of master current at tt |
 | Replica step | 45 mV, from 12 µA in a 3.8 kΩ rppd ladder |
-| Divider ratio k | 0.955 at tt, about +330 ppm/K (tap leg 11% rsil) |
+| Divider ratio k | 1.018 at 27 °C, about +150 ppm/K (tap leg 5% rsil) |
 | Replica servo | tracks through reset and the first bit's code settling, holds from its tick 6 to done |
 | Offset-stored gain ahead of the comparator | three stages, 45 dB |
 
 The power-up sequence is:
 
 1. vdd rises. The constant-gm reference starts on its own, and the input stays muted while done is low.
-2. rst_n is held low for at least 0.5 µs after vdd is valid, which is twice the slowest bias settling (vbr, 257 ns at slow_cold). The code is 16 while rst_n is low.
+2. rst_n is held low for at least 0.5 µs after vdd is valid, which is twice the slowest bias settling (vbr, 257 ns at slow_cold, measured before the vbr sink's amplifier went to 32 µA on 32c0722, which shortens it). The code is 16 while rst_n is low.
 3. rst_n is released, and after two clock cycles of reset synchronisation the SAR search tries one bit every 12 cycles from the top bit. In each trial zero holds the comparator inputs while the code settles and the offsets are stored, step raises the replica's gate by 45 mV, strobe fires the comparator, and the bit is kept when the replica's gain is still below k. The replica's servo tracks until tick 6 of the first bit, one cycle before zero falls, and then holds vbr's correction to the end of the search. The cells' servos run all the time.
-4. After 63 cycles done rises and the mute is released. The code then holds until the next reset, and the cells' servos settle to the new code within about 2 µs (the table above).
+4. After 63 cycles done rises and the mute is released. The code then holds until the next reset, and the cells' servos settle to the new code within 4.6 µs (slow_cold; the table above).
 
 The calibration logic is checked by a self-checking testbench in Icarus Verilog over every threshold code, a comparator stuck in either sense, a reset in each cycle of a search and a clock that runs on after done, and by a reset test that fails on any unknown output (`make logic-bench`). The testbench also checks the hold output, which rises at tick 6 of the first bit and stays high to done. Both report no failure in the sign-off run of 5e901d7 (logic.failures and logic.reset_unknowns are 0). The logic is placed and routed on sg13g2_stdcell by the stock OpenROAD flow (`make flow`, doc/flow.md): 100 cells (1862 µm²), worst setup slack 6.86 ns at the slow corner and worst hold slack 0.13 ns at the fast corner, with a 5% derate, and no routing violation.
 
@@ -152,11 +152,9 @@ The followers, cells, servos, replica and DAC form one drawn core of 43,234 µm�
 
 | Item | Status |
 |---|---|
-| trim_code at slow and slow_cold | 3 and 5 LSB: the calibration transient lands at code 23 while the DC search gives the least-ripple code (sign-off run of a8ffab3, extracted core; README, Results) |
-| trim_mismatch | one of 20 samples at 3 LSB in the new 7% LSB (sign-off run of a8ffab3) |
-| noise at slow | 4.06 nV/rtHz against 4 (sign-off run of a8ffab3) |
-| 3 nV/rtHz noise (stretch) | 4.06 nV/rtHz at slow; analysis in doc/attempts/noise_3nv.md |
-| trim_code at four crossings | fast_hot 5, slow_bcs 3, slow_cold with 0.9 L 6 and with 1.1 L 4 LSB (`signoff run signoff/crossings.toml -j 4` on b2eaa0c, extracted core, doc/crossings.md) |
-| replica hold | the step gain after the real hold differs from an ideal hold by 0.01 to 0.15 LSB, against an aim of 0.1 (loop bench, sign-off run of a8ffab3, extracted core) |
+| trim_mismatch | one of 20 samples at 3 LSB in the new 7% LSB (model bench at tt on 32c0722) |
+| 3 nV/rtHz noise (stretch) | 3.73 nV/rtHz at slow; analysis in doc/attempts/noise_3nv.md |
+| trim_code at two crossings | slow_bcs 11 LSB (code 31 against 20) and fast_hot 4 LSB (`signoff sim signoff/crossings.toml channel --corner X` on 32c0722, extracted core; doc/attempts/crossing_trim_code.md) |
+| replica hold | the step gain after the real hold differs from an ideal hold by 0.02 to 0.12 LSB, against an aim of 0.1 (loop bench, `signoff sim` on 32c0722 at each corner, extracted core) |
 
-Every crossing calibrates and keeps its ripple below 0.76 dB and its delay deviation below 13.5%. signoff/pending lists the open items, and only a sign-off run that ends in SIGNOFF PASS signs the IP off.
+Every crossing calibrates in 63 cycles and keeps its ripple below 0.31 dB and its delay deviation below 15% (14.9% at slow_cold with 1.1 L), from the channel bench on 32c0722. signoff/pending lists the open items, and only a sign-off run that ends in SIGNOFF PASS signs the IP off.

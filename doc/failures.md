@@ -148,4 +148,11 @@ The first placement of the exponential law spanned about 21 to 175 µA of master
 
 ## Calibrated code below the least-ripple code at the slow corners
 
-With the select's loads on cell 2's drain and the exponential DAC, the channel bench at slow and slow_cold calibrates to code 23 against least-ripple codes of 26 and 28, although the model bench's DC search on the same netlist gives 26 and 28 (`signoff sim signoff/quedal.toml channel` and `model --samples 0`, commit a8ffab3 and its parent). A transient of the calibration with the inner nodes written out (slow_cold, merged netlist) shows what goes wrong at the trial of code 24, where the DC margin is 2.5 mV: the code step from 16 raises vbr by 30 mV, and vbr is still rising by about 0.15 mV/ns when zero falls. While zero is high the tap lags that ramp across its 2 pF sampling capacitor, and it jumps by about 1.5 mV when zero releases the capacitor, while d_r does not, so the tap's step at the strobe reads 26.3 mV against 29.7 mV for the step alone, and the search rejects code 24. That is a reading of one trial, not a proven cause: a smaller vbr decoupling capacitor (1 and 0.5 pF against 2 pF), a faster vbr sink loop (50 and 20 fF of compensation against 150 fF), a DAC four times faster in its mirror units, and the divider at half its resistance with twice the ladder current, each left the code at 23 at slow_cold and slow. At tt and fast the same benches give 18 against 17 and 11 or 12 against 12. The fix is open (signoff/pending, doc/attempts/trim_code.md).
+With the select's loads on cell 2's drain and the exponential DAC, the channel bench at slow and slow_cold calibrated to code 23 against least-ripple codes of 26 and 28, although the model bench's DC search on the same netlist gave 26 and 28 (`signoff sim signoff/quedal.toml channel` and `model --samples 0`, commit a8ffab3 and its parent). Every run failed at the trial of code 24. Four changes did not move it: a smaller vbr decoupling capacitor (1 and 0.5 pF against 2 pF), 50 and 20 fF of compensation on the vbr sink's gate against 150 fF, a DAC four times faster in its mirror units, and the divider at half its resistance with twice the ladder current.
+
+Cause. The comparison reads the replica's drain step against the tap's step from the instant that zero releases the sampling capacitors. The code step from 16 to 24 lifts vbr by 30 mV, and three things were still settling 70 ns later, when zero released (calibration transients of the merged netlist at slow and slow_cold with the inner nodes written out, scratch runs not kept):
+- vbr itself. Its sink loop took 61 ns (10 to 90%) to settle a current step into vbr at slow_cold, because its amplifier ran on 8 µA against 1.1 pF of sink gate. A vbr drift of δ during the 30 ns window moves d_r by −A·δ and the tap by +δ, so it reads as (1 + A)·δ, against 0.3 to 0.5 mV of comparator input per LSB at the slow corners. The compensation capacitor was not what set the loop, which is why the smaller ones did nothing.
+- the reference. The fixed shares of the vb and vbr sinks, 1.9 pF of w=0.7u l=2u units on nbias, sit in deep triode at 30 mV of drain, where half the gate couples to the drain. The code step kicked nbias by 5 mV, and the reference took about 200 ns to recover, dragging vbp, vbpf and d_r with it (a code-step transient with nbias buffered for the fixed shares settled within 90 ns).
+- vcm. The code step moves d_r and the tap by 30 to 40 mV while zero holds the capacitors' far plates on vcm, so about 0.15 pC goes into vcm, which settles for tens of ns through its divider, and in_p and in_n behind their 0.5 µm switches lag it with a 25 ns time constant. The current that this draws through the 2 pF capacitor drops across the tap leg's 3.8 kΩ, but not across d_r, which is a low-impedance node. When zero releases, the current stops, and the tap jumps by 1.3 to 1.8 mV, which the search reads as a replica gain above k.
+
+Fix. The fixed shares are short units (w=0.7u l=0.4u, one for the five long units of each reference pair), which carry the same current in a sixteenth of the gate. The vbr sink's amplifier runs on 32 µA (17 ns for the same step, 4% overshoot at fast). The input switches of the sampling network are 4 µm wide, and d_r reaches its capacitor through a copy of the tap leg's resistance, so that a common-mode current through both capacitors drops alike on both sides. An ideal vcm behind 1 kΩ, a logic that drops the step one cycle before zero rises, and a vcm divider at a quarter of its resistance were tried on the way and left out: the first two showed the cause, the last two did not move the code. The calibration transients then gave codes 18, 27, 28 and 12 at tt, slow, slow_cold and fast against least-ripple codes of 17, 26, 28 and 12, and `signoff sim signoff/quedal.toml channel --corner slow` and `--corner slow_cold` on the same netlist (Magic's netlist of the core as extracted) gave 27 against 26 and 28 against 28.

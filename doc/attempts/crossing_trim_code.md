@@ -1,6 +1,6 @@
 # crossing_trim_code
 
-The row trim_code of signoff/crossings.toml asks, at every crossing, for the calibrated code within 2 LSB of the code of least ripple in an exhaustive sweep, on Magic's netlist of the drawn core as extracted. Its best figures are from `signoff run signoff/crossings.toml -j 4` on commit b2eaa0c: fs 2, sf 1, slow_bcs 3, fast_hot 5, tt with 0.9 L 0, tt with 1.1 L 2, slow_cold with 0.9 L 6 and slow_cold with 1.1 L 4 LSB. It stays in signoff/pending.
+The row trim_code of signoff/crossings.toml asks, at every crossing, for the calibrated code within 2 LSB of the code of least ripple in an exhaustive sweep, on Magic's netlist of the drawn core as extracted. After attempt 4, `signoff sim signoff/crossings.toml channel --corner X` on commit 32c0722 gives fs 2, sf 1, slow_bcs 11, fast_hot 4, tt with 0.9 L 0, tt with 1.1 L 2, slow_cold with 0.9 L 1 and slow_cold with 1.1 L 1 LSB. The whole configuration last ran on commit b2eaa0c (doc/crossings.md): fs 2, sf 1, slow_bcs 3, fast_hot 5, tt with 0.9 L 0, tt with 1.1 L 2, slow_cold with 0.9 L 6 and slow_cold with 1.1 L 4 LSB. The row stays in signoff/pending for slow_bcs and fast_hot.
 
 Before this work (`make crossings` on commit 5e901d7, linear DAC of 8 + 3·code units, k = 0.955, 11% rsil) the row missed at slow_bcs by 14, at slow_cold with 0.9 L by 4 and at fast_hot by 3 LSB.
 
@@ -16,6 +16,10 @@ The delay select's devices went onto cell 2's drain (README, Delay select), the 
 
 The slow-corner gap was taken for the DAC's settling, because its mirrors of w=2u l=4u units took over 100 ns to settle to 1% at slow_cold against 70 ns of code settling. The units were cut to w=1u l=2u (w=3u l=2u in bit 4), which settle in 16 to 42 ns, and the DAC was drawn again (commit 212986e). slow_cold still calibrated to code 23 against 28. A transient of the calibration with the inner nodes written out showed the tap's step short by about 3.5 mV at the trial of code 24, while vbr was still rising from the code step when zero fell (doc/failures.md). A smaller vbr decoupling capacitor, a faster vbr sink loop, four times smaller mirror units and the divider at half its resistance did not move the code, so the cause is not established. The crossings run of b2eaa0c then gave the figures at the top of this record. slow_bcs improved from 14 to 3 LSB because the new range spans its least-ripple code, fast_hot lands 5 codes high (the replica's gain at its least-ripple code is 0.968 against the divider's 1.026 at 85 °C), and the two slow_cold crossings land 4 and 6 codes low, like slow_cold itself.
 
+## Attempt 4: the calibration transient settled
+
+The cause of the slow-corner gap was found and removed (doc/failures.md): vbr's sink loop, the reference kicked through the sinks' fixed shares, and a common-mode current through the sampling capacitors that only the tap's leg turned into a voltage were still settling when zero released. With that fixed on commit 32c0722, k unchanged, the channel bench calibrates within one code of the DC search, and the two slow_cold crossings went from 6 and 4 LSB to 1 and 1, with fs, sf and both tt crossings unchanged. slow_bcs went from 3 to 11 LSB: its calibration now reaches code 31, where the DC search on the replica's gain (0.922 at the least-ripple code against k = 1.018, peaking at 0.985 near the top) always ends, and it uses 30.3 mW there. The 3 LSB of b2eaa0c was the transient's error landing the search at 23, as it did at every ss corner, and not a property of the trim. fast_hot went from 5 to 4 LSB (19 against 15).
+
 ## Analysis
 
-Two causes remain, and neither is in the range. The least-ripple point moves with quantities that the DC replica does not see: with only the passives' corner changed, slow and slow_bcs differ by 0.114 of replica gain, because R1·Cd sets the drain's time constant and the replica sees R1 at DC only, and the PMOS followers' speed separates fs and sf by 0.061. No divider ratio follows those, so fast_hot and slow_bcs need a replica that sees the drain's time constant, or cells whose transition lies nearer the band. Second, the calibration transient at the ss corners lands 3 to 6 codes below the DC search, at code 23 at every ss corner and crossing but slow_bcs. In the one trial read in full the tap's step was short by about 3.5 mV while vbr still settled from a 30 mV move, and the exponential law's larger steps and the higher currents that the select's loads need make that move larger than before, but four changes aimed at it did not move the code. It is open together with the trim_code row at slow and slow_cold.
+Two causes were found, and neither is in the range. The least-ripple point moves with quantities that the DC replica does not see: with only the passives' corner changed, slow and slow_bcs differ by 0.114 of replica gain, because R1·Cd sets the drain's time constant and the replica sees R1 at DC only, and the PMOS followers' speed separates fs and sf by 0.061. No divider ratio follows those, so fast_hot and slow_bcs need a replica that sees the drain's time constant, or cells whose transition lies nearer the band. The second cause that this record named, the calibration transient at the ss corners landing 3 to 6 codes below the DC search, is removed (attempt 4). What remains is the first: the least-ripple point at slow_bcs and fast_hot lies where the DC replica reads 0.922 and 0.968, against 1.002 to 1.045 at every other corner and crossing. A divider that follows R1's sheet resistance would need about 11% of ratio between the worst-case and the best-case passives, and a share of a second resistor type large enough for that would also set the divider's temperature slope, which the 5% rsil share now fits to the slow corners; that trade was not worked out. A replica that sees the drain's time constant would need its step at RF rather than at DC. Neither was built in this work.

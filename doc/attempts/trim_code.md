@@ -1,6 +1,6 @@
 # trim_code
 
-The calibrated code must lie within 2 LSB of the code of least ripple at every corner. The row is met at tt, slow, slow_cold and fast on the extracted core. Figures up to attempt 3 are from the schematic, and the last two sections are from Magic's netlist of the drawn core.
+The calibrated code must lie within 2 LSB of the code of least ripple at every corner. The row is met at tt, slow, slow_cold and fast on the extracted core (last section). Figures up to attempt 3 are from the schematic, and the later sections are from Magic's netlist of the drawn core.
 
 ## Attempt 1: k from the typical corner
 
@@ -63,10 +63,23 @@ The drawn core carries 189 fF of wiring on each gate node against the 100 fF est
 
 The spread of the least-ripple gain over the sign-off corners (0.030) is now below the gain of one LSB at tt and fast, and 2.3 LSB at slow_cold. The SAR search on these gains lands within one code of the least-ripple code at all four sign-off corners for any k from 1.080 to 1.090, and k = 1.085 was chosen from the middle of that range. The fs and sf crossings then land 1 and 2 codes away.
 
-## Where it stands
+## Where it stood before the exponential DAC
 
 The row is met on the extracted core at every sign-off corner. `signoff sim signoff/quedal.toml channel --corner X` gave calibrated and least-ripple codes of 8 and 8 (tt), 13 and 13 (slow), 20 and 19 (slow_cold) and 5 and 6 (fast). The margin is thinnest at slow and slow_cold, where one LSB moves the replica gain by only 0.013 to 0.014.
 
 ## With the exponential DAC and the select's loads
 
-The delay select's devices on cell 2's drain and the exponential DAC (README, Trim authority and range) raised the zero-tilt currents, and k was fitted again from DC sweeps to 1.018 with 5% rsil. `signoff run signoff/quedal.toml -j 4` on a8ffab3 gave calibrated and least-ripple codes of 18 and 17 (tt), 23 and 26 (slow), 23 and 28 (slow_cold) and 11 and 12 (fast), so the row misses at slow and slow_cold, while the model bench's DC search on the same netlist gives 28 against 28 at slow_cold. Four changes aimed at the calibration transient were run at slow_cold (and three at slow): the DAC's mirror units four times smaller, so that it settles within 16 to 42 ns; vbr's decoupling capacitor at 1 and 0.5 pF; the vbr sink loop's compensation at 50 and 20 fF; the divider at half its resistance with twice the ladder current. Every one left the code at 23 (doc/failures.md). The row is open in signoff/pending.
+The delay select's devices on cell 2's drain and the exponential DAC (README, Trim authority and range) raised the zero-tilt currents, and k was fitted again from DC sweeps to 1.018 with 5% rsil. `signoff run signoff/quedal.toml -j 4` on a8ffab3 gave calibrated and least-ripple codes of 18 and 17 (tt), 23 and 26 (slow), 23 and 28 (slow_cold) and 11 and 12 (fast), so the row misses at slow and slow_cold, while the model bench's DC search on the same netlist gives 28 against 28 at slow_cold. Four changes aimed at the calibration transient were run at slow_cold (and three at slow): the DAC's mirror units four times smaller, so that it settles within 16 to 42 ns; vbr's decoupling capacitor at 1 and 0.5 pF; the vbr sink loop's compensation at 50 and 20 fF; the divider at half its resistance with twice the ladder current. Every one left the code at 23 (doc/failures.md), and the row stood in signoff/pending until attempt 4.
+
+## Attempt 4: settling of the calibration transient
+
+A code-step transient of the channel with the servo held, and calibration transients with the inner nodes written out, at slow and slow_cold on the merged netlist, found three things still settling when zero released the sampling capacitors 70 ns after the code step: vbr, behind a sink loop that took 61 ns; the reference, kicked by 5 mV through the gate of the sinks' fixed shares in triode; and vcm, whose drift drew a current through the tap leg's 3.8 kΩ that d_r's side did not see (doc/failures.md gives the waveforms' figures). The vbr sink's amplifier went from 8 to 32 µA, the fixed shares to short units, the sampling network's input switches to 4 µm, and d_r now reaches its sampling capacitor through a copy of the tap leg's resistance. k stays 1.018. `signoff sim signoff/quedal.toml channel --corner X` on Magic's netlist of the core as extracted gave:
+
+| Corner | Calibrated code | Least-ripple code | Code error (LSB) | Delay deviation (%) |
+|---|---|---|---|---|
+| tt | 18 | 17 | 1 | 11.9 |
+| slow | 27 | 26 | 1 | 14.3 |
+| slow_cold | 28 | 28 | 0 | 13.3 |
+| fast | 12 | 12 | 0 | 8.5 |
+
+The row is met at every sign-off corner. The model bench's DC search on the same netlist gave 17, 26, 28 and 11 (sign-off run of a8ffab3), so the transient now lands within one code of it. The delay deviation at slow rises from 10.8% at code 23 to 14.3% at code 27, because the calibrated code now sits where the least ripple is, and the least-ripple code at slow has 13.7% itself: the margin of gd_flat at slow is 0.7 points.

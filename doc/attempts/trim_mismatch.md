@@ -60,3 +60,5 @@ The row is met on the sign-off's 20 samples, but the spread that they show puts 
 ## In the 7% LSB of the exponential DAC
 
 With the exponential DAC, the select's loads and k = 1.018, `signoff run signoff/quedal.toml -j 4` on a8ffab3 gave code errors of 0 (4 samples), 1 (9), 2 (6) and 3 LSB (1) over the 20 samples at tt, so one sample misses. One LSB is now about 7% of the current at tt against 8.1% before, which widens the spread in LSB by about 1.15, and the row was met before with one sample in twenty expected outside. No change was made for this row in this work, and it is open in signoff/pending.
+
+With the settled calibration transient of commit 32c0722, which changed the reference's fixed sink shares, the vbr sink's amplifier and the sampling network but nothing that the model bench's DC search reads beyond the reference's operating point, `signoff sim signoff/quedal.toml model --corner tt` (20 samples) gave code errors of 0 (5 samples), 1 (8), 2 (6) and 3 LSB (1, sample 8, searched 15 against a least-ripple code of 18), so the row still misses by one sample. The searched code spreads from 15 to 19 and the least-ripple code from 16 to 19; the signed error has a mean of −0.05 LSB, so no shift of k would take the −3 of sample 8 inside without pushing the +2 of samples 2, 5, 16 and 17 toward +3. The spread itself is the cause, as in attempts 2, 5 and 6, and the largest measured groups in it are the servos' offsets and the replica with its stack (README, Mismatch budget). No change was made for this row in this work, and it stands in signoff/pending.
