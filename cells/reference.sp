@@ -99,18 +99,21 @@ xvbr_pdiode8 vbr vbr ivbr ivbr sg13_lv_pmos w=5u l=0.13u
 * without the fixed share the calibration unit held vbr near vdd after a slow ramp.
 xvbr_ref_feed vbr_ref_top vbpf vdd vdd sg13_lv_pmos w=2u l=0.3u
 xvbr_ref_level vbr_ref vbr_ref vbr_ref_top vbr_ref_top sg13_lv_pmos w=3.6u l=0.13u
-xvbr_ref vbr_ref vbr_sink_gate vss vss sg13_lv_nmos w=10u l=0.5u ng=5
-xvbr_sink vbr vbr_sink_gate vss vss sg13_lv_nmos w=220u l=0.5u ng=110 $ 22 units: feed, calibration unit, servo's four
+* the sink pair is short: at 30 mV of drain both devices are deep in triode, where the conductance goes with
+* w/l, so l=0.13u carries the l=0.5u current in a sixteenth of the gate. vbr steps by up to 30 mV with each
+* trial code, and with 1.1 pF of sink gate the loop took 61 ns at slow_cold to settle a current step into vbr
+* (10 to 90%), so vbr still moved when zero released the sampling capacitors 70 ns after the code step. it now
+* takes 2.7 ns. a 32 uA amplifier on the long pair took 17 ns, but gave the stepped operating points of the
+* model bench a second state at slow_cold (doc/failures.md)
+xvbr_ref vbr_ref vbr_sink_gate vss vss sg13_lv_nmos w=2.6u l=0.13u ng=5
+xvbr_sink vbr vbr_sink_gate vss vss sg13_lv_nmos w=57.2u l=0.13u ng=110 $ 22 units: feed, calibration unit, servo's four
 xvbr_ref_fixed vbr_ref nbias vss vss sg13_lv_nmos w=0.7u l=0.4u $ short units, see the vb sink
 xvbr_sink_fixed vbr nbias vss vss sg13_lv_nmos w=15.4u l=0.4u ng=22 $ 22 units
-* the amplifier runs at four times the vb sink's current: vbr steps by up to 30 mV with each trial code, and at
-* 8 uA the loop took 61 ns at slow_cold to settle a current step into vbr (10 to 90%), so vbr still moved when zero
-* released the sampling capacitors 70 ns after the code step. at 32 uA it takes 17 ns, with 4% overshoot at fast
-xvbr_tail vbr_tail pbias vdd vdd sg13_lv_pmos w=32u l=1u ng=16 $ 16 units, 32 uA
-xvbr_input_ref vbr_mirror vbr_ref vbr_tail vbr_tail sg13_lv_pmos w=16u l=0.13u ng=4
-xvbr_input vbr_sink_gate vbr vbr_tail vbr_tail sg13_lv_pmos w=16u l=0.13u ng=4
-xvbr_load_diode vbr_mirror vbr_mirror vss vss sg13_lv_nmos w=16u l=2u ng=8
-xvbr_load vbr_sink_gate vbr_mirror vss vss sg13_lv_nmos w=16u l=2u ng=8
+xvbr_tail vbr_tail pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=4
+xvbr_input_ref vbr_mirror vbr_ref vbr_tail vbr_tail sg13_lv_pmos w=4u l=0.13u
+xvbr_input vbr_sink_gate vbr vbr_tail vbr_tail sg13_lv_pmos w=4u l=0.13u
+xvbr_load_diode vbr_mirror vbr_mirror vss vss sg13_lv_nmos w=4u l=2u ng=2
+xvbr_load vbr_sink_gate vbr_mirror vss vss sg13_lv_nmos w=4u l=2u ng=2
 xvbr_comp vbr_sink_gate vss cap_cmim w=10u l=10u
 xvbr_decap vbr vss cap_cmim w=36u l=36u $ 2 pF holds vbr through the step and reset edges
 

@@ -155,4 +155,8 @@ Cause. The comparison reads the replica's drain step against the tap's step from
 - the reference. The fixed shares of the vb and vbr sinks, 1.9 pF of w=0.7u l=2u units on nbias, sit in deep triode at 30 mV of drain, where half the gate couples to the drain. The code step kicked nbias by 5 mV, and the reference took about 200 ns to recover, dragging vbp, vbpf and d_r with it (a code-step transient with nbias buffered for the fixed shares settled within 90 ns).
 - vcm. The code step moves d_r and the tap by 30 to 40 mV while zero holds the capacitors' far plates on vcm, so about 0.15 pC goes into vcm, which settles for tens of ns through its divider, and in_p and in_n behind their 0.5 µm switches lag it with a 25 ns time constant. The current that this draws through the 2 pF capacitor drops across the tap leg's 3.8 kΩ, but not across d_r, which is a low-impedance node. When zero releases, the current stops, and the tap jumps by 1.3 to 1.8 mV, which the search reads as a replica gain above k.
 
-Fix. The fixed shares are short units (w=0.7u l=0.4u, one for the five long units of each reference pair), which carry the same current in a sixteenth of the gate. The vbr sink's amplifier runs on 32 µA (17 ns for the same step, 4% overshoot at fast). The input switches of the sampling network are 4 µm wide, and d_r reaches its capacitor through a copy of the tap leg's resistance, so that a common-mode current through both capacitors drops alike on both sides. An ideal vcm behind 1 kΩ, a logic that drops the step one cycle before zero rises, and a vcm divider at a quarter of its resistance were tried on the way and left out: the first two showed the cause, the last two did not move the code. The calibration transients then gave codes 18, 27, 28 and 12 at tt, slow, slow_cold and fast against least-ripple codes of 17, 26, 28 and 12, and `signoff sim signoff/quedal.toml channel --corner slow` and `--corner slow_cold` on the same netlist (Magic's netlist of the core as extracted) gave 27 against 26 and 28 against 28.
+Fix. The fixed shares are short units (w=0.7u l=0.4u, one for the five long units of each reference pair), which carry the same current in a sixteenth of the gate. The vbr sink pair is short too (l=0.13u at the same w/l, a sixteenth of its gate), so its loop settles a current step into vbr in 2.7 ns at slow_cold on the same 8 µA amplifier. The input switches of the sampling network are 4 µm wide, and d_r reaches its capacitor through a copy of the tap leg's resistance, so that a common-mode current through both capacitors drops alike on both sides. An ideal vcm behind 1 kΩ, a logic that drops the step one cycle before zero rises, and a vcm divider at a quarter of its resistance were tried on the way and left out: the first showed the cause, the other two did not move the code. Calibration transients of the merged netlist then gave codes 18, 25, 28 and 12 at tt, slow, slow_cold and fast against least-ripple codes of 17, 26, 28 and 12.
+
+## Second operating point of the vbr sink, again
+
+The first fix of the calibration transient (commit 32c0722) sped the vbr sink loop with a 32 µA amplifier on the long sink pair, which settled the step in 17 ns, and every single-bench run at the four corners passed. The CI run of e07e427 then stopped in the model bench at slow_cold: one of its stepped operating points found the second state of the section above, with the replica's step reading −944 mV at code 15. That section had already named the 32 µA tail as its cause, and this record was not read before the change. A 16 µA tail found the same state at code 8 (`signoff sim signoff/quedal.toml model --corner slow_cold --samples 0` on a scratch copy). The amplifier is back at 8 µA, and the loop is fast because the sink pair's gate is sixteen times smaller: the same model bench then gave a code error of 1 LSB and no second state.
