@@ -21,32 +21,32 @@ The datasheet, doc/datasheet.md, gives the pins, operating conditions, electrica
 
 ## Results
 
-The channel is simulated on Magic's netlist of the drawn core as extracted, with every other block on its schematic. The calibration runs on transistors with the logic in the loop at each corner, out of a supply ramp. The figures below are from `signoff sim signoff/quedal.toml BENCH --corner X`, one bench at one corner, on commit 32c0722 (2026-12-25), which settled the calibration transient (doc/failures.md). Figures marked † were not run again since `signoff run signoff/quedal.toml -j 4` on commit a8ffab3, which had the same core and cells but the reference's and the calibration network's earlier form. signoff labels these figures "on the schematic", because the blocks outside the core have no layout. Figures in bold miss their limit and stand in signoff/pending.
+The channel is simulated on Magic's netlist of the drawn core as extracted, with every other block on its schematic. The calibration runs on transistors with the logic in the loop at each corner, out of a supply ramp. Unmarked figures below are from `signoff sim signoff/quedal.toml BENCH --corner X`, one bench at one corner, on the netlists of commit af0aee6 (2026-12-25), which settled the calibration transient (doc/failures.md). Figures marked ‡ are from the same runs on commit 32c0722, whose vbr sink loop was the long pair on a 32 µA amplifier, and figures marked † from `signoff run signoff/quedal.toml -j 4` on commit a8ffab3, with the reference's and the calibration network's earlier form; neither was run again on af0aee6. signoff labels these figures "on the schematic", because the blocks outside the core have no layout. Figures in bold miss their limit and stand in signoff/pending.
 
 | Row | Limit | tt | slow | slow_cold | fast |
 |---|---|---|---|---|---|
-| Group delay at 1 GHz (ps) | ≥ 50 | 114.7 | 116.0 | 117.1 | 113.7 |
-| Delay deviation, 0.3 to 3 GHz (%) | ≤ 15 | 11.9 | 14.3 | 13.3 | 8.5 |
-| Delay deviation, 0.3 to 4 GHz (%), stretch | ≤ 15 | 14.1 | **17.4** | **15.1** | 9.5 |
-| Ripple, calibrated code (dB) | ≤ 1.5 | 0.20 | 0.20 | 0.20 | 0.14 |
+| Group delay at 1 GHz (ps) | ≥ 50 | 115.7 | 117.7 | 117.1 | 113.7 |
+| Delay deviation, 0.3 to 3 GHz (%) | ≤ 15 | 10.6 | 12.9 | 13.3 | 8.5 |
+| Delay deviation, 0.3 to 4 GHz (%), stretch | ≤ 15 | 12.4 | **15.3** | **15.1** | 9.5 |
+| Ripple, calibrated code (dB) | ≤ 1.5 | 0.15 | 0.20 | 0.20 | 0.14 |
 | Ripple at the power-up code 16 (dB) | printed | 0.19 | 0.91 | 1.47 | 0.43 |
-| Calibrated / least-ripple code | | 18 / 17 | 27 / 26 | 28 / 28 | 12 / 12 |
-| Code error (LSB) | ≤ 2 | 1 | 1 | 0 | 0 |
+| Calibrated / least-ripple code | | 17 / 17 | 25 / 26 | 28 / 28 | 12 / 12 |
+| Code error (LSB) | ≤ 2 | 0 | 1 | 0 | 0 |
 | Calibration cycles | ≤ 64 | 63 | 63 | 63 | 63 |
-| Input P1dB at 2 GHz (dBm) | ≥ −15 | −8.2 † | −8.3 | −10.8 | −8.4 |
-| Input-referred noise at 2 GHz (nV/rtHz) | ≤ 4 (slow only) | | 3.73 | | |
-| Supply power (mW) | ≤ 22 (tt only) | 21.3 | 22.5 | 14.6 | 21.5 |
-| Phase margin of the R1 loops (deg) | ≥ 45 | 154 | 166 | 137 | 167 |
-| Phase margin of the cells' servos (deg) | ≥ 45 | 70.2 | 74.9 | 61.5 | 64.9 |
-| Phase margin of the replica's servo (deg) | ≥ 45 | 82.1 | 87.1 | 86.5 | 79.0 |
-| Reference current after a supply ramp (µA) | ≥ 5 | 12.1 | 12.2 | 7.4 | 11.7 |
-| Model group-delay error at 2 GHz (%) | ≤ 5 | 3.1 | 4.1 † | 3.3 † | 1.8 † |
+| Input P1dB at 2 GHz (dBm) | ≥ −15 | −8.2 † | −8.3 ‡ | −10.8 ‡ | −8.4 ‡ |
+| Input-referred noise at 2 GHz (nV/rtHz) | ≤ 4 (slow only) | | 3.87 | | |
+| Supply power (mW) | ≤ 22 (tt only) | 20.5 | 20.7 | 14.6 | 21.5 |
+| Phase margin of the R1 loops (deg) | ≥ 45 | 154 ‡ | 166 ‡ | 137 | 167 |
+| Phase margin of the cells' servos (deg) | ≥ 45 | 70.2 ‡ | 74.9 ‡ | 61.5 | 64.9 |
+| Phase margin of the replica's servo (deg) | ≥ 45 | 82.1 ‡ | 87.1 ‡ | 90.3 | 87.7 |
+| Reference current after a supply ramp (µA) | ≥ 5 | 12.1 ‡ | 12.2 ‡ | 7.4 ‡ | 11.7 ‡ |
+| Model group-delay error at 2 GHz (%) | ≤ 5 | 3.1 | 4.1 † | 3.3 | 1.8 † |
 
-The two servo rows are the project's own, at the specification's 45°. A phase margin of 180° means that the loop gain never reaches unity. The loop bench opens R1 in the cells' schematic, because the drawn core joins R1 to the gate inside, and opens each servo between its output and the node it drives. The power row is judged at tt only, and the other corners are printed: at slow the calibrated code is now the least-ripple code 27 rather than 23, which takes 22.5 mW. The delay deviation at slow has 0.7 points of margin, because the least-ripple code there has 13.7% itself.
+The two servo rows are the project's own, at the specification's 45°. A phase margin of 180° means that the loop gain never reaches unity. The loop bench opens R1 in the cells' schematic, because the drawn core joins R1 to the gate inside, and opens each servo between its output and the node it drives. The power row is judged at tt only, and the other corners are printed.
 
-trim_code is met at every sign-off corner: the calibration transient now lands within one code of the model bench's DC search (17, 26, 28 and 11 in the sign-off run of a8ffab3), and the noise row is met at slow with it. Over 20 mismatch samples at tt, `signoff sim signoff/quedal.toml model --corner tt` on 32c0722 gave code errors of 0 to 3 LSB (5 samples at 0, 8 at 1, 6 at 2 and 1 at 3), as the sign-off run of a8ffab3 did, so trim_mismatch misses by one sample in the new LSB of about 7%, against 0 to 2 LSB in the old LSB of 8.1% on commit 5e901d7 (doc/attempts/trim_mismatch.md); the row stands in signoff/pending. The comparator cell's offset at its own inputs has a sigma of 1.50 mV (limit 2 mV, same run), and the residual of the offset-stored chain, which the model's search uses, 21 µV (a8ffab3). The 3 nV/rtHz noise row and the 4 GHz delay row are stretch rows; both are missed at slow, and the 4 GHz row also at slow_cold. The model row compares the channel model's group delay at 2 GHz with an .ac of the same netlist at the least-ripple code. The calibration logic's testbench and reset test report no failure, and its OpenROAD flow closes with 6.86 ns of setup slack at the slow corner, 0.13 ns of hold slack at the fast corner and no routing violation (a8ffab3; the logic has not changed since). The open items are listed in signoff/pending.
+trim_code is met at every sign-off corner: the calibration transient now lands within one code of the model bench's DC search (17 at tt and 27 at slow_cold on af0aee6's netlists, 26 at slow and 11 at fast on a8ffab3), and the noise row is met at slow with it. Over 20 mismatch samples at tt, `signoff sim signoff/quedal.toml model --corner tt` on 32c0722 gave code errors of 0 to 3 LSB (5 samples at 0, 8 at 1, 6 at 2 and 1 at 3), as the sign-off run of a8ffab3 did, so trim_mismatch misses by one sample in the new LSB of about 7%, against 0 to 2 LSB in the old LSB of 8.1% on commit 5e901d7 (doc/attempts/trim_mismatch.md); the row stands in signoff/pending. The comparator cell's offset at its own inputs has a sigma of 1.50 mV (limit 2 mV, same run), and the residual of the offset-stored chain, which the model's search uses, 21 µV (a8ffab3). The 3 nV/rtHz noise row and the 4 GHz delay row are stretch rows; both are missed at slow, and the 4 GHz row also at slow_cold. The model row compares the channel model's group delay at 2 GHz with an .ac of the same netlist at the least-ripple code. The calibration logic's testbench and reset test report no failure, and its OpenROAD flow closes with 6.86 ns of setup slack at the slow corner, 0.13 ns of hold slack at the fast corner and no routing violation (a8ffab3; the logic has not changed since). The open items are listed in signoff/pending.
 
-The crossings of the specification's ranges are a sign-off configuration of their own (signoff/crossings.toml; doc/crossings.md holds the table of its whole run on commit b2eaa0c). `signoff sim signoff/crossings.toml channel --corner X` on commit 32c0722 gave calibrated against least-ripple codes of 18 / 16 (fs), 17 / 18 (sf), 31 / 20 (slow_bcs), 19 / 15 (fast_hot), 18 / 18 and 18 / 16 (tt with 0.9 and 1.1 L) and 28 / 29 and 28 / 27 (slow_cold with 0.9 and 1.1 L), every one in 63 cycles, with at most 0.30 dB of ripple and 14.9% of delay deviation (slow_cold with 1.1 L). trim_code misses at slow_bcs by 11 LSB and at fast_hot by 4 (doc/attempts/crossing_trim_code.md). The loop rows at the crossings were not run again since b2eaa0c. The greatest supply power over the corners and crossings is 30.3 mW, at slow_bcs with code 31.
+The crossings of the specification's ranges are a sign-off configuration of their own (signoff/crossings.toml). doc/crossings.md holds the table of its whole run in the CI run of commit e07e427, which had the 32 µA vbr sink amplifier of 32c0722: every crossing calibrates in 63 cycles with at most 0.30 dB of ripple and 14.9% of delay deviation (slow_cold with 1.1 L), every loop row holds, and calibrated against least-ripple codes are 18 / 16 (fs), 17 / 18 (sf), 31 / 20 (slow_bcs), 19 / 15 (fast_hot), 18 / 18 and 18 / 16 (tt with 0.9 and 1.1 L) and 28 / 29 and 28 / 27 (slow_cold with 0.9 and 1.1 L). trim_code misses at slow_bcs by 11 LSB and at fast_hot by 4 (doc/attempts/crossing_trim_code.md). The crossings were not run on af0aee6 apart from CI. The greatest supply power over the corners and crossings is 30.3 mW, at slow_bcs with code 31.
 
 ## Servos
 
@@ -54,15 +54,15 @@ Each cell's servo (cells/servo.sp) senses d and g through 20 kΩ rhigh resistors
 
 | Figure | Aim | tt | slow | slow_cold | fast | Source |
 |---|---|---|---|---|---|---|
-| Cells' servos, unity crossing (MHz) | below 0.29 | 0.16 | 0.12 | 0.15 | 0.24 | loop bench |
-| Cells' servos, DC loop gain | | 26.3 | 13.7 | 27.0 | 43.5 | loop bench |
-| Replica's servo, unity crossing (MHz) | | 6.9 | 4.5 | 3.6 | 9.8 | loop bench |
-| Replica's servo, DC loop gain | | 16.4 | 11.4 | 14.5 | 21.8 | loop bench |
-| Replica's step gain after the real hold against an ideal hold (LSB) | under 0.1 | 0.07 | **0.12** | **0.12** | 0.02 | loop bench |
-| Time from done until the delay at 1 GHz is within 1% of its final value (µs) | printed | 0.90 | 3.26 | 4.62 | 1.14 | channel bench |
+| Cells' servos, unity crossing (MHz) | below 0.29 | 0.16 ‡ | 0.12 ‡ | 0.15 | 0.24 | loop bench |
+| Cells' servos, DC loop gain | | 26.3 ‡ | 13.7 ‡ | 27.0 | 43.5 | loop bench |
+| Replica's servo, unity crossing (MHz) | | 6.9 ‡ | 4.5 ‡ | 2.4 | 5.6 | loop bench |
+| Replica's servo, DC loop gain | | 16.4 ‡ | 11.4 ‡ | 10.8 | 12.2 | loop bench |
+| Replica's step gain after the real hold against an ideal hold (LSB) | under 0.1 | 0.07 ‡ | **0.12** ‡ | 0.09 | 0.02 | loop bench |
+| Time from done until the delay at 1 GHz is within 1% of its final value (µs) | printed | 0 | 2.90 | 4.62 | 1.14 | channel bench |
 | Supply power of the three servos (mW) | under 0.5 | 0.12 | 0.12 | 0.07 | 0.13 | operating point, schematic |
 
-The bench figures are from `signoff sim signoff/quedal.toml loop --corner X` and `channel --corner X` on commit 32c0722, on Magic's netlist of the core as extracted with the rest on schematics. The delay now settles for up to 4.6 µs after done (slow_cold), because the calibrated code lies further from the power-up code 16 at the slow corners than before (28 against 23), and the cells' servos follow that step. The power is from an operating point of the schematic channel at each corner's calibrated code with the servos on a supply of their own (commit 5e901d7), and the same schematic gave the delay near 0.3 GHz and the noise at 2 GHz within 0.03% of the figures with the servos' outputs forced to their operating levels (tt and slow). The layout adds 0.2 fF on g1 and g2, 4.8 fF on d1 and 0.9 fF on out (Magic's extraction with and without the servos), under the 10 fF aim. The hold-step figure misses its aim at slow and slow_cold by 0.02 LSB. It is not a charge step of the hold switch, because a wider and a narrower switch both read worse at tt: vbr still moves during the 20 ns from the step to the strobe while the servo holds. The faster vbr sink loop of 32c0722 took it from 0.08, 0.14 and 0.15 LSB (tt, slow, slow_cold, sign-off run of a8ffab3) to 0.07, 0.12 and 0.12. It is in signoff/pending.
+The bench figures are from `signoff sim signoff/quedal.toml loop --corner X` and `channel --corner X` on the netlists of commit af0aee6, and those marked ‡ on 32c0722 (the 32 µA vbr sink amplifier), on Magic's netlist of the core as extracted with the rest on schematics. At tt the calibrated code 17 moves the delay by less than 1% from the power-up code, so the delay is within 1% from the start. The delay settles for up to 4.6 µs after done (slow_cold), because the calibrated code now lies further from the power-up code 16 at the slow corners than before (28 against 23), and the cells' servos follow that step. The power is from an operating point of the schematic channel at each corner's calibrated code with the servos on a supply of their own (commit 5e901d7), and the same schematic gave the delay near 0.3 GHz and the noise at 2 GHz within 0.03% of the figures with the servos' outputs forced to their operating levels (tt and slow). The layout adds 0.2 fF on g1 and g2, 4.8 fF on d1 and 0.9 fF on out (Magic's extraction with and without the servos), under the 10 fF aim. The hold-step figure missed its aim at slow on 32c0722 by 0.02 LSB; it is 0.09 LSB at slow_cold on af0aee6, whose short vbr sink settles faster, and tt and slow were not run again. It is not a charge step of the hold switch, because a wider and a narrower switch both read worse at tt: vbr still moves during the 20 ns from the step to the strobe while the servo holds. It is in signoff/pending.
 
 ## Netlist form
 
@@ -122,8 +122,8 @@ The range is placed by the zero-tilt codes, not by the current. The in-band tilt
 
 | Corner or crossing | Zero-tilt code | Tilt at codes 0 and 31 (dB) | Gain at 1 GHz at codes 0 and 31 (dB) | Calibrated / least-ripple code |
 |---|---|---|---|---|
-| tt | 17.0 | −1.38, +0.68 | −11.0, +2.2 | 18 / 17 |
-| slow | 26.1 | −1.97, +0.00 | −12.3, −0.4 | 27 / 26 |
+| tt | 17.0 | −1.38, +0.68 | −11.0, +2.2 | 17 / 17 |
+| slow | 26.1 | −1.97, +0.00 | −12.3, −0.4 | 25 / 26 |
 | slow_cold | 28.1 | −2.28, +0.27 | −16.6, −0.5 | 28 / 28 |
 | fast | 11.9 | −0.78, +0.91 | −7.8, +4.0 | 12 / 12 |
 | fs | 16.1 | −0.31, +0.86 | −9.3, +2.3 | 18 / 16 |
@@ -135,7 +135,7 @@ The range is placed by the zero-tilt codes, not by the current. The in-band tilt
 | slow_cold, 0.9 L | 29.5 | −2.52, +0.14 | −16.6, −0.5 | 28 / 29 |
 | slow_cold, 1.1 L | 26.9 | −2.04, +0.37 | −16.6, −0.6 | 28 / 27 |
 
-The zero-tilt codes, tilts and gains of the corners are from `signoff run signoff/quedal.toml -j 4` on commit a8ffab3 and those of the crossings from `signoff run signoff/crossings.toml -j 4` on commit b2eaa0c (the same design; the later commit adds the select's cells to the crossings' configuration), both on Magic's netlist of the core as extracted. The calibrated and least-ripple codes are from `signoff sim` of the channel bench at each corner and crossing on commit 32c0722, whose changes to the reference and the calibration network leave the forced-code sweeps as they were (the crossings' zero-tilt codes read the same to 0.1 code). Every zero-tilt code but slow_cold with 0.9 L (1.5 codes from the top) lies at least 2 codes inside the range, and the tilt moves by 0.7 to 2.7 dB over the range, least at slow_bcs and fast_hot, where it rises to about +0.4 dB near code 25 and falls again toward the top. The four-cell mode's zero-tilt codes at slow and slow_cold lie beyond the range (README, Delay select). The greatest supply power over the corners and crossings is 30.3 mW, at slow_bcs with code 31 (32c0722).
+The zero-tilt codes, tilts and gains of the corners are from `signoff run signoff/quedal.toml -j 4` on commit a8ffab3 and those of the crossings from `signoff run signoff/crossings.toml -j 4` on commit b2eaa0c (the same design; the later commit adds the select's cells to the crossings' configuration), both on Magic's netlist of the core as extracted. The calibrated and least-ripple codes are from `signoff sim` of the channel bench at each corner on the netlists of af0aee6 and from the CI run of e07e427 at each crossing, whose changes to the reference and the calibration network leave the forced-code sweeps as they were (the crossings' zero-tilt codes read the same to 0.1 code). Every zero-tilt code but slow_cold with 0.9 L (1.5 codes from the top) lies at least 2 codes inside the range, and the tilt moves by 0.7 to 2.7 dB over the range, least at slow_bcs and fast_hot, where it rises to about +0.4 dB near code 25 and falls again toward the top. The four-cell mode's zero-tilt codes at slow and slow_cold lie beyond the range (README, Delay select). The greatest supply power over the corners and crossings is 30.3 mW, at slow_bcs with code 31 (CI run of e07e427).
 
 The divider's ratio k is 1.018 at 27 °C, fitted from the replica's gain at the least-ripple code in 32-code sweeps of Magic's netlist with the select's loads (`python3 -m sizing.calsweep --extracted build/extracted/core.spice`, commit 181239a): 1.007 at tt, 1.036 at slow, 1.016 at slow_cold, 1.002 at fast, 0.980 at fs, 1.041 at sf, 0.922 at slow_bcs, 0.968 at fast_hot, 1.045 at tt with 0.9 L and 1.033 at slow_cold with 0.9 L. With the servos in, the least-ripple point rises by 0.020 from −40 to 85 °C at ss (about 160 ppm/K), so 5% of the tap leg is rsil, which gives about 150 ppm/K. Its cause is the followers' bias, which follows the constant-gm reference (7.4 µA at slow_cold, 12.2 µA at slow): with the followers' current raised by 20% at slow_cold, the least-ripple point moved from code 26 to 29 and the replica's gain there by 0.083, while the replica's gain at code 26 moved by only 0.053 (Magic's netlist with the DAC's schematic, commit 6b5c6f7). The devices' own temperature slopes take back part of that, so the share is set on the measured 160 ppm/K and not on the followers' term alone. The spread that remains is not a temperature term. At slow_bcs and slow the least-ripple point differs by 0.114 of replica gain with only the passives' corner changed, because R1·Cd sets the drain's time constant and the replica sees R1 at DC only, and fs and sf differ by 0.061 with the PMOS followers' speed. No divider follows those, so slow_bcs and fast_hot stay outside 2 LSB (doc/attempts/crossing_trim_code.md).
 
@@ -207,7 +207,7 @@ Each fault is a patch in tests/faults that signoff applies to a copy of the proj
 | startup_kick_node | the start-up kick device drawn on nbias instead of pbias | startup |
 | cal_keep_sense | the SAR keeps the trial bit on the wrong sense of dec | logic_bench |
 
-The divider fault moves the model's figures too (the divider ratio, the searched code and the code error), and the channel bench's code error is the item that it is declared to fail. Since commit 32c0722 trim_code is met at every sign-off corner without the fault (`signoff sim` of the channel bench at each corner), so the fault is judged again in CI; it was not run on its own here.
+The divider fault moves the model's figures too (the divider ratio, the searched code and the code error), and the channel bench's code error is the item that it is declared to fail. Since commit 32c0722 trim_code is met at every sign-off corner without the fault, and the CI run of e07e427 counted all three faults of this configuration as caught.
 
 ## Layout of the repository
 

@@ -55,31 +55,31 @@ The channel is simulated on Magic's netlist of the drawn core as extracted, fing
 
 | Characteristic | Limit | tt | slow | slow_cold | fast |
 |---|---|---|---|---|---|
-| Group delay at 1 GHz (ps) | ≥ 50 | 114.7 | 116.0 | 117.1 | 113.7 |
-| Group-delay deviation from 1 GHz, 0.3 to 3 GHz (%) | ≤ 15 | 11.9 | 14.3 | 13.3 | 8.5 |
-| Group-delay deviation, 0.3 to 4 GHz (%), stretch | ≤ 15 | 14.1 | **17.4** | **15.1** | 9.5 |
-| Gain ripple, 0.3 to 3 GHz, calibrated code (dB) | ≤ 1.5 | 0.20 | 0.20 | 0.20 | 0.14 |
+| Group delay at 1 GHz (ps) | ≥ 50 | 115.7 | 117.7 | 117.1 | 113.7 |
+| Group-delay deviation from 1 GHz, 0.3 to 3 GHz (%) | ≤ 15 | 10.6 | 12.9 | 13.3 | 8.5 |
+| Group-delay deviation, 0.3 to 4 GHz (%), stretch | ≤ 15 | 12.4 | **15.3** | **15.1** | 9.5 |
+| Gain ripple, 0.3 to 3 GHz, calibrated code (dB) | ≤ 1.5 | 0.15 | 0.20 | 0.20 | 0.14 |
 | Gain ripple at the power-up code 16 (dB) | printed | 0.19 | 0.91 | 1.47 | 0.43 |
-| Gain at 1 GHz, calibrated code (dB) | | −0.7 | −0.5 | −1.4 | −1.4 |
-| Calibrated code | | 18 | 27 | 28 | 12 |
-| Calibrated code against the least-ripple code (LSB) | ≤ 2 | 1 | 1 | 0 | 0 |
+| Gain at 1 GHz, calibrated code (dB) | | −1.1 | −0.8 | −1.4 | −1.4 |
+| Calibrated code | | 17 | 25 | 28 | 12 |
+| Calibrated code against the least-ripple code (LSB) | ≤ 2 | 0 | 1 | 0 | 0 |
 | Clock cycles from reset release to done | ≤ 64 | 63 | 63 | 63 | 63 |
-| Time from done until the delay at 1 GHz is within 1% (µs) | | 0.90 | 3.26 | 4.62 | 1.14 |
-| Input 1-dB compression at 2 GHz (dBm) | ≥ −15 | −8.2 † | −8.3 | −10.8 | −8.4 |
-| Input-referred noise at 2 GHz (nV/rtHz) | ≤ 4 (stretch 3) | | 3.73 | | |
-| Supply power, calibrated, clock running (mW) | ≤ 22 at tt | 21.3 | 22.5 | 14.6 | 21.5 |
-| Phase margin of each R1 loop (deg) | ≥ 45 | 154 | 166 | 137 | 167 |
-| Phase margin of each cell's servo (deg) | ≥ 45 | 70.2 | 74.9 | 61.5 | 64.9 |
-| Phase margin of the replica's servo (deg) | ≥ 45 | 82.1 | 87.1 | 86.5 | 79.0 |
-| Reference current after a supply ramp (µA) | ≥ 5 | 12.1 | 12.2 | 7.4 | 11.7 |
+| Time from done until the delay at 1 GHz is within 1% (µs) | | 0 | 2.90 | 4.62 | 1.14 |
+| Input 1-dB compression at 2 GHz (dBm) | ≥ −15 | −8.2 † | −8.3 ‡ | −10.8 ‡ | −8.4 ‡ |
+| Input-referred noise at 2 GHz (nV/rtHz) | ≤ 4 (stretch 3) | | 3.87 | | |
+| Supply power, calibrated, clock running (mW) | ≤ 22 at tt | 20.5 | 20.7 | 14.6 | 21.5 |
+| Phase margin of each R1 loop (deg) | ≥ 45 | 154 ‡ | 166 ‡ | 137 | 167 |
+| Phase margin of each cell's servo (deg) | ≥ 45 | 70.2 ‡ | 74.9 ‡ | 61.5 | 64.9 |
+| Phase margin of the replica's servo (deg) | ≥ 45 | 82.1 ‡ | 87.1 ‡ | 90.3 | 87.7 |
+| Reference current after a supply ramp (µA) | ≥ 5 | 12.1 ‡ | 12.2 ‡ | 7.4 ‡ | 11.7 ‡ |
 
-The figures are from `signoff sim signoff/quedal.toml BENCH --corner X`, one bench at one corner, on commit 32c0722, with the delay select's devices on cell 2's drain in the two-cell mode and the exponential DAC; those marked † are from `signoff run signoff/quedal.toml -j 4` on commit a8ffab3, the same core before the reference's and the calibration network's settling changes. Figures in bold miss their limit; the 4 GHz row is a stretch row. The power row is judged at tt only. The greatest supply power over the sign-off corners and the crossings of the specification's ranges is 30.3 mW, at slow_bcs (ss, best-case passives, 1.08 V, 85 °C), where the search ends at code 31 (power_mw of `signoff sim signoff/crossings.toml channel --corner slow_bcs` on commit 32c0722, extracted core). An integrator should budget that figure. The delay is within 1% of its final value 4.62 µs after done at the latest (slow_cold), while the cells' servos follow the code's step from 16, so a system should wait that long before it relies on the delay.
+Unmarked figures are from `signoff sim signoff/quedal.toml BENCH --corner X`, one bench at one corner, on the netlists of commit af0aee6, with the delay select's devices on cell 2's drain in the two-cell mode and the exponential DAC; those marked ‡ are from the same runs on commit 32c0722 (its vbr sink loop was the long pair on a 32 µA amplifier), and those marked † from `signoff run signoff/quedal.toml -j 4` on commit a8ffab3, before the reference's and the calibration network's settling changes. Figures in bold miss their limit; the 4 GHz row is a stretch row. The power row is judged at tt only. The greatest supply power over the sign-off corners and the crossings of the specification's ranges is 30.3 mW, at slow_bcs (ss, best-case passives, 1.08 V, 85 °C), where the search ends at code 31 (power_mw of the channel bench in the CI run of commit e07e427, extracted core). An integrator should budget that figure. The delay is within 1% of its final value 4.62 µs after done at the latest (slow_cold), while the cells' servos follow the code's step from 16, so a system should wait that long before it relies on the delay.
 
 Over 20 fixed-seed mismatch samples at tt, the code error is 0 to 3 LSB (`signoff sim signoff/quedal.toml model --corner tt` on 32c0722), with one sample outside the 2 LSB limit (README, Mismatch budget). The comparator cell (preamplifier and StrongARM) has an input offset sigma of 1.50 mV at its own inputs, against a limit of 2 mV, and the offset-stored chain ahead of it leaves a residual of 21 µV sigma (a8ffab3). A phase margin of 180° means that the loop gain never reaches unity. The loop bench opens R1 in the cells' schematic, because the drawn core joins R1 to the gate inside it, and opens each servo between its output and the node it drives. The noise figure is taken from .noise at the calibrated code, because ngspice has no periodic noise analysis, so it leaves out any noise that the clock folds in. The compression tone runs on the merged form of the core's netlist, which carries ng as the schematic does.
 
 ![gain and group delay](response.png)
 
-Gain from the pin to the output and group delay at the calibrated code of each corner. The shaded band is 0.3 to 3 GHz. This curve and the next are generated by `python3 doc/curves.py RUN doc`, where RUN held the run folders of `signoff sim signoff/quedal.toml channel --corner X` at the four corners on commit 32c0722 (extracted core) and the model bench's folders of the sign-off run of a8ffab3; the model curve further down is from the sign-off run of commit 5e901d7, where the script was run on build/signoff/quedal.
+Gain from the pin to the output and group delay at the calibrated code of each corner. The shaded band is 0.3 to 3 GHz. This curve and the next are generated by `python3 doc/curves.py RUN doc`, where RUN held the run folders of `signoff sim signoff/quedal.toml channel --corner X` at the four corners on the netlists of commit af0aee6 (extracted core) and the model bench's folders of the sign-off run of a8ffab3; the model curve further down is from the sign-off run of commit 5e901d7, where the script was run on build/signoff/quedal.
 
 ![ripple against code](ripple.png)
 
@@ -136,7 +136,7 @@ The records that are too long for CI use the model (`make model-records`, doc/mo
 The power-up sequence is:
 
 1. vdd rises. The constant-gm reference starts on its own, and the input stays muted while done is low.
-2. rst_n is held low for at least 0.5 µs after vdd is valid, which is twice the slowest bias settling (vbr, 257 ns at slow_cold, measured before the vbr sink's amplifier went to 32 µA on 32c0722, which shortens it). The code is 16 while rst_n is low.
+2. rst_n is held low for at least 0.5 µs after vdd is valid, which is twice the slowest bias settling (vbr, 257 ns at slow_cold, measured before the vbr sink pair was shortened on af0aee6, which speeds its loop). The code is 16 while rst_n is low.
 3. rst_n is released, and after two clock cycles of reset synchronisation the SAR search tries one bit every 12 cycles from the top bit. In each trial zero holds the comparator inputs while the code settles and the offsets are stored, step raises the replica's gate by 45 mV, strobe fires the comparator, and the bit is kept when the replica's gain is still below k. The replica's servo tracks until tick 6 of the first bit, one cycle before zero falls, and then holds vbr's correction to the end of the search. The cells' servos run all the time.
 4. After 63 cycles done rises and the mute is released. The code then holds until the next reset, and the cells' servos settle to the new code within 4.6 µs (slow_cold; the table above).
 
@@ -153,8 +153,8 @@ The followers, cells, servos, replica and DAC form one drawn core of 43,234 µm�
 | Item | Status |
 |---|---|
 | trim_mismatch | one of 20 samples at 3 LSB in the new 7% LSB (model bench at tt on 32c0722) |
-| 3 nV/rtHz noise (stretch) | 3.73 nV/rtHz at slow; analysis in doc/attempts/noise_3nv.md |
-| trim_code at two crossings | slow_bcs 11 LSB (code 31 against 20) and fast_hot 4 LSB (`signoff sim signoff/crossings.toml channel --corner X` on 32c0722, extracted core; doc/attempts/crossing_trim_code.md) |
-| replica hold | the step gain after the real hold differs from an ideal hold by 0.02 to 0.12 LSB, against an aim of 0.1 (loop bench, `signoff sim` on 32c0722 at each corner, extracted core) |
+| 3 nV/rtHz noise (stretch) | 3.87 nV/rtHz at slow (af0aee6); analysis in doc/attempts/noise_3nv.md |
+| trim_code at two crossings | slow_bcs 11 LSB (code 31 against 20) and fast_hot 4 LSB (CI run of e07e427, extracted core; doc/crossings.md, doc/attempts/crossing_trim_code.md) |
+| replica hold | the step gain after the real hold differs from an ideal hold by 0.12 LSB at slow on 32c0722, and by 0.09 at slow_cold and 0.02 at fast on af0aee6, against an aim of 0.1 (loop bench, extracted core) |
 
-Every crossing calibrates in 63 cycles and keeps its ripple below 0.31 dB and its delay deviation below 15% (14.9% at slow_cold with 1.1 L), from the channel bench on 32c0722. signoff/pending lists the open items, and only a sign-off run that ends in SIGNOFF PASS signs the IP off.
+Every crossing calibrates in 63 cycles and keeps its ripple below 0.31 dB and its delay deviation below 15% (14.9% at slow_cold with 1.1 L), in the CI run of e07e427. signoff/pending lists the open items, and only a sign-off run that ends in SIGNOFF PASS signs the IP off.

@@ -1,6 +1,6 @@
 # crossing_trim_code
 
-The row trim_code of signoff/crossings.toml asks, at every crossing, for the calibrated code within 2 LSB of the code of least ripple in an exhaustive sweep, on Magic's netlist of the drawn core as extracted. After attempt 4, `signoff sim signoff/crossings.toml channel --corner X` on commit 32c0722 gives fs 2, sf 1, slow_bcs 11, fast_hot 4, tt with 0.9 L 0, tt with 1.1 L 2, slow_cold with 0.9 L 1 and slow_cold with 1.1 L 1 LSB. The whole configuration last ran on commit b2eaa0c (doc/crossings.md): fs 2, sf 1, slow_bcs 3, fast_hot 5, tt with 0.9 L 0, tt with 1.1 L 2, slow_cold with 0.9 L 6 and slow_cold with 1.1 L 4 LSB. The row stays in signoff/pending for slow_bcs and fast_hot.
+The row trim_code of signoff/crossings.toml asks, at every crossing, for the calibrated code within 2 LSB of the code of least ripple in an exhaustive sweep, on Magic's netlist of the drawn core as extracted. After attempt 4, `signoff sim signoff/crossings.toml channel --corner X` on commit 32c0722 and the CI run of e07e427 give fs 2, sf 1, slow_bcs 11, fast_hot 4, tt with 0.9 L 0, tt with 1.1 L 2, slow_cold with 0.9 L 1 and slow_cold with 1.1 L 1 LSB. The whole configuration last ran on commit b2eaa0c (doc/crossings.md): fs 2, sf 1, slow_bcs 3, fast_hot 5, tt with 0.9 L 0, tt with 1.1 L 2, slow_cold with 0.9 L 6 and slow_cold with 1.1 L 4 LSB. The row stays in signoff/pending for slow_bcs and fast_hot.
 
 Before this work (`make crossings` on commit 5e901d7, linear DAC of 8 + 3·code units, k = 0.955, 11% rsil) the row missed at slow_bcs by 14, at slow_cold with 0.9 L by 4 and at fast_hot by 3 LSB.
 
@@ -18,7 +18,7 @@ The slow-corner gap was taken for the DAC's settling, because its mirrors of w=2
 
 ## Attempt 4: the calibration transient settled
 
-The cause of the slow-corner gap was found and removed (doc/failures.md): vbr's sink loop, the reference kicked through the sinks' fixed shares, and a common-mode current through the sampling capacitors that only the tap's leg turned into a voltage were still settling when zero released. With that fixed on commit 32c0722, k unchanged, the channel bench calibrates within one code of the DC search, and the two slow_cold crossings went from 6 and 4 LSB to 1 and 1, with fs, sf and both tt crossings unchanged. slow_bcs went from 3 to 11 LSB: its calibration now reaches code 31, where the DC search on the replica's gain (0.922 at the least-ripple code against k = 1.018, peaking at 0.985 near the top) always ends, and it uses 30.3 mW there. The 3 LSB of b2eaa0c was the transient's error landing the search at 23, as it did at every ss corner, and not a property of the trim. fast_hot went from 5 to 4 LSB (19 against 15).
+The cause of the slow-corner gap was found and removed (doc/failures.md; commit 32c0722, and af0aee6, which shortened the vbr sink pair in place of 32c0722's 32 µA amplifier): vbr's sink loop, the reference kicked through the sinks' fixed shares, and a common-mode current through the sampling capacitors that only the tap's leg turned into a voltage were still settling when zero released. With that fixed on commit 32c0722, k unchanged, the channel bench calibrates within one code of the DC search, and the two slow_cold crossings went from 6 and 4 LSB to 1 and 1, with fs, sf and both tt crossings unchanged. slow_bcs went from 3 to 11 LSB: its calibration now reaches code 31, where the DC search on the replica's gain (0.922 at the least-ripple code against k = 1.018, peaking at 0.985 near the top) always ends, and it uses 30.3 mW there. The 3 LSB of b2eaa0c was the transient's error landing the search at 23, as it did at every ss corner, and not a property of the trim. fast_hot went from 5 to 4 LSB (19 against 15).
 
 ## Analysis
 

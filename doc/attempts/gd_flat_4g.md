@@ -28,4 +28,4 @@ The servos and k = 0.955 were not aimed at this row, so they are not counted as 
 
 ## With the exponential DAC and the settled calibration
 
-Nothing was changed for this row, so this is not an attempt. With the delay select's loads on cell 2's drain and the exponential DAC, the sign-off run of a8ffab3 gave 14.1% (tt), 12.4% (slow), 6.2% (slow_cold) and 7.9% (fast), with slow and slow_cold calibrated three and five codes below their least-ripple codes. Once the calibration transient settled (commit 32c0722, doc/failures.md), `signoff sim signoff/quedal.toml channel --corner X` gave 14.1% (tt, code 18), 17.4% (slow, code 27), 15.1% (slow_cold, code 28) and 9.5% (fast, code 12): at slow and slow_cold the calibrated code is now the least-ripple code or one above it, where the delay rises more between 3 and 4 GHz. The stretch row stands in signoff/pending.
+Nothing was changed for this row, so this is not an attempt. With the delay select's loads on cell 2's drain and the exponential DAC, the sign-off run of a8ffab3 gave 14.1% (tt), 12.4% (slow), 6.2% (slow_cold) and 7.9% (fast), with slow and slow_cold calibrated three and five codes below their least-ripple codes. Once the calibration transient settled (commits 32c0722 and af0aee6, doc/failures.md), `signoff sim signoff/quedal.toml channel --corner X` on the netlists of af0aee6 gave 12.4% (tt, code 17), 15.3% (slow, code 25), 15.1% (slow_cold, code 28) and 9.5% (fast, code 12): at slow and slow_cold the calibrated code now lies at or next to the least-ripple code, where the delay rises more between 3 and 4 GHz. The stretch row stands in signoff/pending.

@@ -73,13 +73,13 @@ The delay select's devices on cell 2's drain and the exponential DAC (README, Tr
 
 ## Attempt 4: settling of the calibration transient
 
-A code-step transient of the channel with the servo held, and calibration transients with the inner nodes written out, at slow and slow_cold on the merged netlist, found three things still settling when zero released the sampling capacitors 70 ns after the code step: vbr, behind a sink loop that took 61 ns; the reference, kicked by 5 mV through the gate of the sinks' fixed shares in triode; and vcm, whose drift drew a current through the tap leg's 3.8 kΩ that d_r's side did not see (doc/failures.md gives the waveforms' figures). The vbr sink's amplifier went from 8 to 32 µA, the fixed shares to short units, the sampling network's input switches to 4 µm, and d_r now reaches its sampling capacitor through a copy of the tap leg's resistance. k stays 1.018. `signoff sim signoff/quedal.toml channel --corner X` on Magic's netlist of the core as extracted gave:
+A code-step transient of the channel with the servo held, and calibration transients with the inner nodes written out, at slow and slow_cold on the merged netlist, found three things still settling when zero released the sampling capacitors 70 ns after the code step: vbr, behind a sink loop that took 61 ns; the reference, kicked by 5 mV through the gate of the sinks' fixed shares in triode; and vcm, whose drift drew a current through the tap leg's 3.8 kΩ that d_r's side did not see (doc/failures.md gives the waveforms' figures). The fixed shares went to short units, the sampling network's input switches to 4 µm, and d_r now reaches its sampling capacitor through a copy of the tap leg's resistance. The vbr sink loop was first sped up with a 32 µA amplifier (commit 32c0722), which gave 18 / 17, 27 / 26, 28 / 28 and 12 / 12 at the four corners, but made the model bench find a second operating point at slow_cold in CI, so the amplifier went back to 8 µA and the sink pair to l=0.13u instead (commit af0aee6). k stays 1.018. `signoff sim signoff/quedal.toml channel --corner X` on the netlists of af0aee6 (Magic's netlist of the core as extracted) gave:
 
 | Corner | Calibrated code | Least-ripple code | Code error (LSB) | Delay deviation (%) |
 |---|---|---|---|---|
-| tt | 18 | 17 | 1 | 11.9 |
-| slow | 27 | 26 | 1 | 14.3 |
+| tt | 17 | 17 | 0 | 10.6 |
+| slow | 25 | 26 | 1 | 12.9 |
 | slow_cold | 28 | 28 | 0 | 13.3 |
 | fast | 12 | 12 | 0 | 8.5 |
 
-The row is met at every sign-off corner. The model bench's DC search on the same netlist gave 17, 26, 28 and 11 (sign-off run of a8ffab3), so the transient now lands within one code of it. The delay deviation at slow rises from 10.8% at code 23 to 14.3% at code 27, because the calibrated code now sits where the least ripple is, and the least-ripple code at slow has 13.7% itself: the margin of gd_flat at slow is 0.7 points.
+The row is met at every sign-off corner. The model bench's DC search gives 17 at tt and 27 at slow_cold on the same netlists, and 26 at slow and 11 at fast on a8ffab3, so the transient lands within one code of it.
