@@ -46,7 +46,7 @@ The two servo rows are the project's own, at the specification's 45°. A phase m
 
 trim_code is met at every sign-off corner: the calibration transient now lands within one code of the model bench's DC search (17 at tt and 27 at slow_cold on af0aee6's netlists, 26 at slow and 11 at fast on a8ffab3), and the noise row is met at slow with it. Over 20 mismatch samples at tt, `signoff sim signoff/quedal.toml model --corner tt` on 32c0722 gave code errors of 0 to 3 LSB (5 samples at 0, 8 at 1, 6 at 2 and 1 at 3), as the sign-off run of a8ffab3 did, so trim_mismatch misses by one sample in the new LSB of about 7%, against 0 to 2 LSB in the old LSB of 8.1% on commit 5e901d7 (doc/attempts/trim_mismatch.md); the row stands in signoff/pending. The comparator cell's offset at its own inputs has a sigma of 1.50 mV (limit 2 mV, same run), and the residual of the offset-stored chain, which the model's search uses, 21 µV (a8ffab3). The 3 nV/rtHz noise row and the 4 GHz delay row are stretch rows; both are missed at slow, and the 4 GHz row also at slow_cold. The model row compares the channel model's group delay at 2 GHz with an .ac of the same netlist at the least-ripple code. The calibration logic's testbench and reset test report no failure, and its OpenROAD flow closes with 6.86 ns of setup slack at the slow corner, 0.13 ns of hold slack at the fast corner and no routing violation (a8ffab3; the logic has not changed since). The open items are listed in signoff/pending.
 
-The crossings of the specification's ranges are a sign-off configuration of their own (signoff/crossings.toml). doc/crossings.md holds the table of its whole run in the CI run of commit e07e427, which had the 32 µA vbr sink amplifier of 32c0722: every crossing calibrates in 63 cycles with at most 0.30 dB of ripple and 14.9% of delay deviation (slow_cold with 1.1 L), every loop row holds, and calibrated against least-ripple codes are 18 / 16 (fs), 17 / 18 (sf), 31 / 20 (slow_bcs), 19 / 15 (fast_hot), 18 / 18 and 18 / 16 (tt with 0.9 and 1.1 L) and 28 / 29 and 28 / 27 (slow_cold with 0.9 and 1.1 L). trim_code misses at slow_bcs by 11 LSB and at fast_hot by 4 (doc/attempts/crossing_trim_code.md). The crossings were not run on af0aee6 apart from CI. The greatest supply power over the corners and crossings is 30.3 mW, at slow_bcs with code 31.
+The crossings of the specification's ranges are a sign-off configuration of their own (signoff/crossings.toml). doc/crossings.md holds the table of its whole run in the CI run of commit e07e427, which had the 32 µA vbr sink amplifier of 32c0722: every crossing calibrates in 63 cycles with at most 0.30 dB of ripple and 14.9% of delay deviation (slow_cold with 1.1 L), every loop row holds, and calibrated against least-ripple codes are 18 / 16 (fs), 17 / 18 (sf), 31 / 20 (slow_bcs), 19 / 15 (fast_hot), 18 / 18 and 18 / 16 (tt with 0.9 and 1.1 L) and 28 / 29 and 28 / 27 (slow_cold with 0.9 and 1.1 L). trim_code misses at slow_bcs by 11 LSB and at fast_hot by 4 (doc/attempts/crossing_trim_code.md). In the CI run of 87f4fbf, with the short vbr sink pair of af0aee6, the loop bench stopped at fs, because the replica servo's loop gain there is 0.028 at DC, and fs calibrated 3 codes from its least-ripple code; the cause is open (doc/failures.md, signoff/pending). The greatest supply power over the corners and crossings is 30.3 mW, at slow_bcs with code 31.
 
 ## Servos
 

@@ -160,3 +160,7 @@ Fix. The fixed shares are short units (w=0.7u l=0.4u, one for the five long unit
 ## Second operating point of the vbr sink, again
 
 The first fix of the calibration transient (commit 32c0722) sped the vbr sink loop with a 32 µA amplifier on the long sink pair, which settled the step in 17 ns, and every single-bench run at the four corners passed. The CI run of e07e427 then stopped in the model bench at slow_cold: one of its stepped operating points found the second state of the section above, with the replica's step reading −944 mV at code 15. That section had already named the 32 µA tail as its cause, and this record was not read before the change. A 16 µA tail found the same state at code 8 (`signoff sim signoff/quedal.toml model --corner slow_cold --samples 0` on a scratch copy). The amplifier is back at 8 µA, and the loop is fast because the sink pair's gate is sixteen times smaller: the same model bench then gave a code error of 1 LSB and no second state.
+
+## Replica servo without loop gain at fs with the short vbr sink pair
+
+The CI run of 87f4fbf, the first whole run with the short vbr sink pair of af0aee6, stopped the loop bench at the fs crossing: the replica servo's return ratio there is 0.028 at DC, so it never crosses unity, while the cells' servos read 21 in the same run. On e07e427, with the long pair on a 32 µA amplifier, the same loop had 84° of margin at fs. fs also calibrated to code 19 against a least-ripple code of 16 (3 LSB, against 2 on e07e427). The four sign-off corners and the other crossings were not affected in that run (replica servo 82 to 100° where the bench printed it). The cause was not established before this record was written: either the servo's output sits at the end of its range at fs, because the short pair copies the reference current with another offset at fs, or its drive no longer moves vbr. It stands in signoff/pending.
