@@ -163,4 +163,4 @@ The first fix of the calibration transient (commit 32c0722) sped the vbr sink lo
 
 ## Replica servo without loop gain at fs with the short vbr sink pair
 
-The CI run of 87f4fbf, the first whole run with the short vbr sink pair of af0aee6, stopped the loop bench at the fs crossing: the replica servo's return ratio there is 0.028 at DC, so it never crosses unity, while the cells' servos read 21 in the same run. On e07e427, with the long pair on a 32 µA amplifier, the same loop had 84° of margin at fs. fs also calibrated to code 19 against a least-ripple code of 16 (3 LSB, against 2 on e07e427). The four sign-off corners and the other crossings were not affected in that run (replica servo 82 to 100° where the bench printed it). The cause was not established before this record was written: either the servo's output sits at the end of its range at fs, because the short pair copies the reference current with another offset at fs, or its drive no longer moves vbr. It stands in signoff/pending.
+The CI run of 87f4fbf, the first whole run with the short vbr sink pair of af0aee6, stopped the loop bench at the fs crossing: the replica servo's return ratio there is 0.028 at DC, so it never crosses unity, while the cells' servos read 21 in the same run. On e07e427, with the long pair on a 32 µA amplifier, the same loop had 84° of margin at fs. fs also calibrated to code 19 against a least-ripple code of 16 (3 LSB, against 2 on e07e427). The four sign-off corners and the other crossings were not affected in that run (replica servo 82 to 100° where the bench printed it). An operating point of the channel at code 18 with the replica servo tracking (merged netlist, scratch deck, not kept) shows the cause: with the short pair the vbr sink loop no longer holds vbr at vbr_ref. vbr sits at 41 mV against 81 mV at fs and at 96 mV against 137 mV at tt, where the long pair holds them within 2.5 mV (30 against 33 mV at fs, 95.1 against 94.6 mV at tt). The sink then does not copy the reference pair's current, and the replica servo takes up the difference: its held node sits at 0.99 V at fs against 0.67 V with the long pair, at the end of its range, so its loop gain falls to nothing. Why the loop stops regulating with the short pair was not worked out; the sink's gate drives both a path that raises vbr_ref's pull and one that lowers vbr, and the short devices change their balance. The fix is open, and it stands in signoff/pending.
