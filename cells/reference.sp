@@ -99,12 +99,13 @@ xvbr_pdiode8 vbr vbr ivbr ivbr sg13_lv_pmos w=5u l=0.13u
 * without the fixed share the calibration unit held vbr near vdd after a slow ramp.
 xvbr_ref_feed vbr_ref_top vbpf vdd vdd sg13_lv_pmos w=2u l=0.3u
 xvbr_ref_level vbr_ref vbr_ref vbr_ref_top vbr_ref_top sg13_lv_pmos w=3.6u l=0.13u
-* the sink pair is short: at 30 mV of drain both devices are deep in triode, where the conductance goes with
-* w/l, so l=0.13u carries the l=0.5u current in a sixteenth of the gate. vbr steps by up to 30 mV with each
-* trial code, and with 1.1 pF of sink gate the loop took 61 ns at slow_cold to settle a current step into vbr
-* (10 to 90%), so vbr still moved when zero released the sampling capacitors 70 ns after the code step. it now
-* takes 2.7 ns. a 32 uA amplifier on the long pair took 17 ns, but gave the stepped operating points of the
-* model bench a second state at slow_cold (doc/failures.md)
+* the sink pair is short, at the long pair's w/l, for a sixteenth of its gate. vbr steps by up to 30 mV with
+* each trial code, and with 1.1 pF of sink gate the loop took 61 ns at slow_cold to settle a current step into
+* vbr (10 to 90%), so vbr still moved when zero released the sampling capacitors 70 ns after the code step; the
+* short pair takes 2.7 ns. a 32 uA amplifier on the long pair took 17 ns, but gave the stepped operating points
+* of the model bench a second state at slow_cold. known defect, cause not established: with the short pair the
+* loop no longer holds vbr at vbr_ref (41 against 81 mV at fs, 96 against 137 mV at tt), and the replica servo
+* runs out of range at fs (doc/failures.md, signoff/pending)
 xvbr_ref vbr_ref vbr_sink_gate vss vss sg13_lv_nmos w=2.6u l=0.13u ng=5
 xvbr_sink vbr vbr_sink_gate vss vss sg13_lv_nmos w=57.2u l=0.13u ng=110 $ 22 units: feed, calibration unit, servo's four
 xvbr_ref_fixed vbr_ref nbias vss vss sg13_lv_nmos w=0.7u l=0.4u $ short units, see the vb sink
