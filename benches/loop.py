@@ -1,7 +1,8 @@
 """Loop bench: calibration, then each cell's R1 loop by double injection at R1's gate end, and each
 servo's loop by double injection at its output: the cells' servos at the follower's bias end of rb,
-the replica's servo at vbr while it tracks. The replica's servo is also run through its hold and the
-first step on the channel, and its step gain at the strobe is held against the gain with an ideal hold."""
+the replica's servo at vbr while it tracks, and the follower bias amplifier between its output and vbpf, through
+which every path of that loop passes. The replica's servo is also run through its hold and the first step on
+the channel, and its step gain at the strobe is held against the gain with an ideal hold."""
 import re
 import sys
 
@@ -12,7 +13,8 @@ from quedal import bench, measure
 WIRING = ("40f", "600f")
 # name: (series source, node that the loop starts from, node that it returns to)
 R1_LOOPS = {"cell1": ("vinj1", "g1", "fb1"), "cell2": ("vinj2", "g2", "fb2")}
-SERVO_LOOPS = {"servo1": ("vinjs1", "vs1", "vs1s"), "servo2": ("vinjs2", "vs2", "vs2s"), "servor": ("vinjr", "vbr", "vbrs")}
+SERVO_LOOPS = {"servo1": ("vinjs1", "vs1", "vs1s"), "servo2": ("vinjs2", "vs2", "vs2s"), "servor": ("vinjr", "vbr", "vbrs"),
+               "bias": ("vinjf", "vbpf", "vbpf_drive")}
 
 
 def injection(loops, name, sweep, wiring):
@@ -57,7 +59,7 @@ xservo2 out g2 vs2s ibias vdd 0 servo
 xrep rstep d_r g_r vbpf vbp vdd 0 replica
 xservor d_r g_r hold held vbrs ibias vdd 0 replica_servo
 xdac c4 c3 c2 c1 c0 ibias vbp ivb ivbr vdd 0 trimdac
-xref ivb ivbr vb vbr vbpf ibias vdd 0 reference
+xref ivb ivbr vb vbr vbpf ibias vbpf_drive vdd 0 reference
 xcal stepc zero vbr vbpf rstep d_r cmp_p cmp_n vdd 0 calnet
 xwd1 d1 0 cparasitic c=20f
 xwout out 0 cparasitic c=20f
@@ -68,6 +70,7 @@ xw2 src2 0 cparasitic c={wiring}
 cload out 0 100f
 * double injection points
 {sources}
+.nodeset {bench.STACK_NODESET.format(prefix="")}
 .control
 {chr(10).join(control)}
 .endc

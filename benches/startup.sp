@@ -2,7 +2,7 @@ reference start-up from a supply ramp
 .options method=gear reltol=1e-4
 
 vsupply vdd 0 pwl 0 0 1u {vdd}
-xref ivb ivbr vb vbr vbpf ibias vdd 0 reference
+xref ivb ivbr vb vbr vbpf ibias vbpf vdd 0 reference
 
 * trim dac input diode, ammeter in series
 vibias ibias ibias_dac 0

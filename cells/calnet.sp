@@ -1,31 +1,32 @@
 * calibration step ladder, reference divider, sampling network and offset-stored gain
 .subckt calnet stepc zero vbr vbpf rstep d_r cmp_p cmp_n vdd vss k=1.0
 
-* both rppd contact heads together add the resistance of about 0.271 um of body at w = 2u.
-* the tap and comp lengths allow for it, so r_c1/r_s stays within 0.1% of k at every corner.
-* tc_share is the part of r_c1 in rsil at 27 c, see the tap leg below. a micrometre of 2 um rppd has the
-* resistance of rsil_per_rppd micrometres of 0.5 um rsil at the typical sheet resistances (260 and 7 ohm/sq).
-.param len_s=28.8u len_head=0.271u tc_share=0.05 rsil_per_rppd=9.29
+* both rppd contact heads together add the resistance of about 0.271 um of body at w = 2u, which the tap
+* and comp lengths allow for. a micrometre of 2 um rppd has the resistance of rsil_per_rppd micrometres of
+* 0.5 um rsil and rhigh_per_rppd micrometres of 4 um rhigh at the typical sheet resistances (260, 7 and
+* 1360 ohm/sq), and rsil_share and rhigh_share are the parts of r_c1 in each at 27 c
+.param len_s=28.8u len_head=0.271u rsil_share=0.470 rhigh_share=0.401 rsil_per_rppd=9.29 rhigh_per_rppd=0.382
 
 * ladder current
-xladder_src ladder_top vbpf vdd vdd sg13_lv_pmos w=2u l=0.3u ; one unit of the vbpf mirror, 12 uA
+xladder_src ladder_top vbpf vdd vdd sg13_lv_pmos w=2u l=0.3u ; one unit of the vbpf mirror, about 10 uA at tt
 
 * steering switches
 * one well on ladder_top for both switches, so no body effect eats headroom at slow_cold
 xstep_inv stepc_b stepc vdd vss sg13g2_inv_1
-xsw_step rstep stepc_b ladder_top ladder_top sg13_lv_pmos w=2u l=0.13u ; low vsg at 12 uA
+xsw_step rstep stepc_b ladder_top ladder_top sg13_lv_pmos w=2u l=0.13u ; low vsg at 10 uA
 xsw_comp comp stepc ladder_top ladder_top sg13_lv_pmos w=2u l=0.13u
 
 * step and complementary string
-* the 2u width holds the r_c1/r_s mismatch near 0.3% (one sigma), about 0.1 lsb of the trim
-* 3.8 kohm, 45 mV step at 12 uA, so the replica follower keeps over half its current
+* 2 um wide for matching against the tap leg
+* 3.8 kohm, about 40 mV of step at tt, so the replica follower keeps over half its current
 xr_s rstep vbr vss rppd w=2u l={len_s}
-xr_c1 tap tap_tc vss rppd w=2u l={k*(1-tc_share)*(len_s+len_head) - len_head}
-* the replica gain at the least-ripple code rises about 160 ppm/k on the slow corners (1.016 at -40 c, 1.036
-* at 85 c), because the followers' bias follows the reference and the least-ripple point moves with the followers'
-* current faster than the replica's gain does. 5% of the tap leg is rsil, whose 3100 ppm/k against rppd's 170
-* gives k about 150 ppm/k
-xr_c1_tc tap_tc vbr vss rsil w=0.5u l={tc_share*k*(len_s+len_head)*rsil_per_rppd}
+xr_c1 tap tap_sil vss rppd w=2u l={k*(1-rsil_share-rhigh_share)*(len_s+len_head) - len_head}
+* the least-ripple point needs about 7% more replica gain at worst-case passives and 9% less at best-case,
+* because r1 times the drain's capacitance sets its time constant and the replica sees r1 at dc only. rhigh
+* spreads 25% with the sheet corner against rppd's 10%, and rsil 14%. the same point needs about 4% more
+* gain at 85 c than at -40 c, which the two shares' temperature coefficients (+3100 and -2300 ppm/k) set
+xr_c1_sil tap_sil tap_high vss rsil w=0.5u l={rsil_share*k*(len_s+len_head)*rsil_per_rppd}
+xr_c1_high tap_high vbr vss rhigh w=4u l={rhigh_share*k*(len_s+len_head)*rhigh_per_rppd}
 xr_c2 comp tap vss rppd w=2u l={(1.5-k)*len_s + (0.5-k)*len_head}
 
 * sampling caps
@@ -34,8 +35,9 @@ xr_c2 comp tap vss rppd w=2u l={(1.5-k)*len_s + (0.5-k)*len_head}
 * of ns after each code step and draws a current through both capacitors; the tap's leg dropped it as a millivolt
 * that d_r, a low-impedance node, did not, and the step that followed read it as gain (3 to 5 LSB at slow_cold).
 * with both sides behind the same resistance the drop is common to both inputs
-xr_bal d_r d_rs vss rppd w=2u l={k*(1-tc_share)*(len_s+len_head) - len_head}
-xr_bal_tc d_rs d_rb vss rsil w=0.5u l={tc_share*k*(len_s+len_head)*rsil_per_rppd}
+xr_bal d_r d_rs vss rppd w=2u l={k*(1-rsil_share-rhigh_share)*(len_s+len_head) - len_head}
+xr_bal_sil d_rs d_rh vss rsil w=0.5u l={rsil_share*k*(len_s+len_head)*rsil_per_rppd}
+xr_bal_high d_rh d_rb vss rhigh w=4u l={rhigh_share*k*(len_s+len_head)*rhigh_per_rppd}
 xcs_p d_rb in_p cap_cmim w=36.6u l=36.6u
 xcs_n tap in_n cap_cmim w=36.6u l=36.6u
 xpar_p in_p vss cparasitic c=20f ; bottom plate and route to the first stage
@@ -56,7 +58,7 @@ xcm_cmp_cap vcm_cmp vss cap_cmim w=18u l=18u ; 0.5 pF
 * is divided by the whole gain. the stages need matching only to stay linear with their offset.
 
 * first stage
-* a 45 mV common-mode step reaches it with the difference, and turns into an error in proportion
+* a 40 mV common-mode step reaches it with the difference, and turns into an error in proportion
 * to the stage's own imbalance, so it gets large inputs and a long tail
 xa1_tail a1_src vbpf vdd vdd sg13_lv_pmos w=26u l=1u ng=4 ; about four vbpf units, ro 90 kOhm
 xa1_p a1_p in_p a1_src a1_src sg13_lv_pmos w=32u l=0.5u ng=8 ; 16 um2, 0.8 mV sigma
@@ -95,7 +97,7 @@ xrst4_n cmp_n zero vcm_cmp vss sg13_lv_nmos w=0.5u l=0.13u
 
 * one gain stage, inverting from inp to outp
 .subckt calnet_stage inp inn outp outn vbpf vdd vss
-xtail src vbpf vdd vdd sg13_lv_pmos w=8u l=0.3u ng=4 ; four vbpf units, 48 uA
+xtail src vbpf vdd vdd sg13_lv_pmos w=8u l=0.3u ng=4 ; four vbpf units, about 42 uA
 * short and narrow for a small input, since the offset is stored
 xin_p outp inp src src sg13_lv_pmos w=16u l=0.2u ng=4
 xin_n outn inn src src sg13_lv_pmos w=16u l=0.2u ng=4

@@ -1,13 +1,26 @@
 * constant-gm bias reference with vb stacks
-.subckt reference ivb ivbr vb vbr vbpf ibias vdd vss
+* bias_drive, the follower bias amplifier's output, is joined to vbpf one level up, so that the loop bench can
+* open the follower bias loop where every path of it passes
+.subckt reference ivb ivbr vb vbr vbpf ibias bias_drive vdd vss
 
 * beta-multiplier core
 * pmos unit w=2u l=1u and nmos unit w=1u l=2u each carry 2 uA at tt
-xcore_pdiode pbias pbias vdd vdd sg13_lv_pmos w=12u l=1u ng=6 $ 6 units, 12 uA
-xcore_pmirror nbias pbias vdd vdd sg13_lv_pmos w=12u l=1u ng=6 $ 6 units, 1:1
+* the wide device's drain sits a pmos vsg below vdd, and the kit's nmos output conductance hardly falls with
+* length, so without the cascode the current rose 12% from 1.08 to 1.32 V. the cascode holds that drain at
+* the diode's level. 3 um pmos took another 2% off the rise, but the channel's operating point then often
+* failed to converge at slow_cold
+xcore_pdiode pbias pbias vdd vdd sg13_lv_pmos w=12u l=1u ng=6 $ 6 units
+xcore_pmirror nbias pbias vdd vdd sg13_lv_pmos w=12u l=1u ng=6 $ 1:1
 xcore_ndiode nbias nbias vss vss sg13_lv_nmos w=6u l=2u ng=6 $ 6 units, gm tracks 1/r
-xcore_nwide pbias nbias core_source vss sg13_lv_nmos w=24u l=2u ng=24 $ k = 4
-xcore_res core_source vss vss rppd w=1u l=30.2u $ 7.9 kOhm, sets 12.0 uA per vbpf unit at tt
+xcore_cascode pbias core_cas core_a vss sg13_lv_nmos w=24u l=0.5u ng=6
+xcore_nwide core_a nbias core_source vss sg13_lv_nmos w=24u l=2u ng=24 $ k = 4
+xcore_res core_source vss vss rppd w=1u l=26.4u $ 6.9 kOhm, 12.6 uA at tt
+
+* cascode bias
+* a diode at the cascode's density on one at the core diode's puts core_a at nbias
+xcas_feed core_cas pbias vdd vdd sg13_lv_pmos w=2u l=1u $ one unit
+xcas_level core_cas core_cas cas_mid vss sg13_lv_nmos w=4u l=0.5u
+xcas_diode cas_mid cas_mid vss vss sg13_lv_nmos w=1u l=2u
 
 * start-up
 * the kick pulls pbias to vss until nbias rises, so it also starts on a slow supply ramp
@@ -19,17 +32,35 @@ xstart_kick pbias kick vss vss sg13_lv_nmos w=1u l=0.13u $ short channel for hig
 xibias_out ibias pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=4 $ 4 units, 8 uA
 
 * follower bias
-xfollower_diode vbpf vbpf vdd vdd sg13_lv_pmos w=4u l=0.3u ng=2 $ two follower units at 12 uA
+* the followers' current sources have their drains on the cells' gates, which sit at an m1 vgs whatever the
+* supply. a diode here would sit a vsg below vdd instead, and the followers' current rose 17% from 1.08 to
+* 1.32 V, which moved the flat point by 4 to 5 codes against the replica. so the reference unit's drain is
+* held at ivb, an m1-density diode at a tenth of the cell current, within a few mV of the gates
+xfollower_ref fol_ref vbpf vdd vdd sg13_lv_pmos w=4u l=0.3u ng=2 $ two follower units
 xfollower_decap vbpf vdd cap_cmim w=32u l=32u $ 1.5 pF to vdd, beside 1.1 pF of follower gates
 
+* follower bias amplifier
+* nmos inputs at the gate level. the resistor to ivb carries no current once settled. it keeps the loop's
+* second pole, on fol_ref, far above its crossing, and its low value holds the loop's dc gain near 800: at
+* 19 kOhm the channel's operating point at ss, -40 C and 1.32 V did not converge at code 31. 8 uA slews
+* vbpf's 2.6 pF within the reset
+xfreg_tail freg_tail nbias vss vss sg13_lv_nmos w=4u l=2u ng=4 $ 4 units
+xfreg_a freg_mirror fol_ref freg_tail vss sg13_lv_nmos w=8u l=1u ng=4
+xfreg_b bias_drive ivb freg_tail vss sg13_lv_nmos w=8u l=1u ng=4
+xfreg_load_diode freg_mirror freg_mirror vdd vdd sg13_lv_pmos w=8u l=1u ng=4
+xfreg_load bias_drive freg_mirror vdd vdd sg13_lv_pmos w=8u l=1u ng=4
+xfreg_res fol_ref ivb vss rppd w=0.5u l=9u $ 4.7 kOhm
+
 * follower bias feed
-* the nmos output conductance barely falls with length in this kit, so the feed is cascoded to keep 12 uA per unit
-xfeed_copy feed_top pbias vdd vdd sg13_lv_pmos w=12u l=1u ng=6 $ 6 units, 12 uA
+* the nmos output conductance barely falls with length in this kit, so the feed is cascoded
+xfeed_copy feed_top pbias vdd vdd sg13_lv_pmos w=12u l=1u ng=6 $ 6 units
 xfeed_res feed_top feed_gate vss rppd w=0.5u l=36u $ 19 kOhm sets the mirror drains near 0.2 V
 xfeed_cascode_ref feed_gate feed_top feed_ref_drain vss sg13_lv_nmos w=4u l=0.5u ng=2 $ same density as the output cascode
 xfeed_mirror_ref feed_ref_drain feed_gate vss vss sg13_lv_nmos w=6u l=2u ng=6 $ 6 units
-xfeed_cascode vbpf feed_top feed_drain vss sg13_lv_nmos w=8u l=0.5u ng=4 $ saturated down to vbpf 0.47 V (slow)
-xfeed_mirror feed_drain feed_gate vss vss sg13_lv_nmos w=12u l=2u ng=12 $ 12 units, 24 uA
+* 11/6 of the feed, less the amplifier's offset across its 4.7 kOhm, puts the followers' current at slow and
+* slow_cold where the supply-dependent bias had it, which the noise row needs
+xfeed_cascode fol_ref feed_top feed_drain vss sg13_lv_nmos w=8u l=0.5u ng=4
+xfeed_mirror feed_drain feed_gate vss vss sg13_lv_nmos w=11u l=2u ng=11 $ 11 units
 
 * vb stack
 * 1/10 of a cell at its densities and lengths. the feed and the sink reference come from vbpf,
@@ -44,7 +75,7 @@ xvb_pdiode vb vb ivb ivb sg13_lv_pmos w=40u l=0.13u ng=8 $ follower at 1/10
 * the amplifier is cut off. a follower-density diode lifts the reference feed's drain to a follower
 * output, because at the short length a 0.5 V longer vsd gave 7% more current and 6 mV off vb.
 xvb_ref_feed vb_ref_top vbpf vdd vdd sg13_lv_pmos w=2u l=0.3u $ one follower unit
-xvb_ref_level vb_ref vb_ref vb_ref_top vb_ref_top sg13_lv_pmos w=3.6u l=0.13u $ follower density at 12 uA
+xvb_ref_level vb_ref vb_ref vb_ref_top vb_ref_top sg13_lv_pmos w=3.6u l=0.13u $ follower density at one unit
 xvb_ref vb_ref vb_sink_gate vss vss sg13_lv_nmos w=10u l=0.5u ng=5 $ wide, gate stays low at vb 0.03 V
 xvb_sink vb vb_sink_gate vss vss sg13_lv_nmos w=170u l=0.5u ng=85 $ 17 times the reference, as the feed
 * the fixed shares sit in deep triode at vb and vbr near 30 mV, where half their gate couples to the drain.

@@ -21,6 +21,9 @@ SUPPLY_PIN_OHM = 0.5
 # calibration waveforms, in the order read_calibration takes them
 WAVES = "v(clk) v(rst_n) v(done) v(c4) v(c3) v(c2) v(c1) v(c0) v(vdd_src) v(vdd)"
 CODE_BITS = 5
+# starting guess for the vb and vbr stacks, which sit near 0.1 V behind their sink loops. from 0 V the
+# operating point often fell back to a transient at ss, -40 C and 1.32 V; the guess only seeds the iterations
+STACK_NODESET = "v({prefix}vbr)=0.08 v({prefix}vb)=0.08"
 # the replica servo's held node is forced through rheld, which is open unless a step is being held
 OPEN_OHM = 1e12
 KRATIO = None  # the design value is the default in cells/quedal.sp and cells/channel.sp
@@ -212,7 +215,7 @@ def channel_instance(kratio=KRATIO, mute=0, stepped=False, long=0):
               f"xdut in out src1 src2 c4 c3 c2 c1 c0 stepc zero strobe hold mute dec vdd 0 channel{k}",
               "xl1 src1 0 inductor scale={lscale}", "xl2 src2 0 inductor scale={lscale}",
               "xw1 src1 0 cparasitic c=40f", "xw2 src2 0 cparasitic c=40f",
-              "cload out 0 100f"]
+              "cload out 0 100f", f".nodeset {STACK_NODESET.format(prefix='xdut.')}"]
     return "\n".join(lines) + "\n"
 
 

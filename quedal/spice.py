@@ -18,6 +18,14 @@ CORNERS = {
     "sf": dict(mos="sf", res="typ", cap="typ", temp=27, vdd=1.2),
     "slow_bcs": dict(mos="ss", res="bcs", cap="bcs", temp=85, vdd=1.08),
     "fast_hot": dict(mos="ff", res="bcs", cap="bcs", temp=85, vdd=1.08),
+    "tt_1v08_cold": dict(mos="tt", res="typ", cap="typ", temp=-40, vdd=1.08),
+    "tt_1v08_hot": dict(mos="tt", res="typ", cap="typ", temp=85, vdd=1.08),
+    "tt_1v32_cold": dict(mos="tt", res="typ", cap="typ", temp=-40, vdd=1.32),
+    "tt_1v32_hot": dict(mos="tt", res="typ", cap="typ", temp=85, vdd=1.32),
+    "slow_cold_1v32": dict(mos="ss", res="wcs", cap="wcs", temp=-40, vdd=1.32),
+    "slow_1v32": dict(mos="ss", res="wcs", cap="wcs", temp=85, vdd=1.32),
+    "fast_1v08": dict(mos="ff", res="bcs", cap="bcs", temp=-40, vdd=1.08),
+    "fast_hot_1v32": dict(mos="ff", res="bcs", cap="bcs", temp=85, vdd=1.32),
 }
 
 
