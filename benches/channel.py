@@ -1,57 +1,78 @@
 """Channel bench: calibration with the logic in the loop, then the response at the chosen code and at all 32,
-and the settling of the cells' servos after done."""
+the settling of the cells' servos after done, and the mute."""
 import sys
 
 import numpy as np
 
 from quedal import bench, measure
 
-# the servos start settled at the power-up code, and done steps the code to the calibrated one
+# after done the servos start from the state that the calibration left, and settle with the mute released
 SETTLE_US = 30.0
 SETTLE_SAMPLES = 60
 SETTLE_PCT = 1.0
 SERVO_NODES = ("xdut.vs1", "xdut.vs2")
+FOLLOWER_GATES = "v(xdut.fg1) v(xdut.xcore.fg2)"
+MUTE_BAND = (0.3e9, 3e9)
 
 
-def settle_deck(run, start, final):
-    """A transient of the servos' outputs after the code steps from start to final."""
-    instance = bench.channel_instance()
-    for b in range(bench.CODE_BITS):
-        low, high = [run.vdd if (code >> b) & 1 else 0 for code in (start, final)]
-        instance = instance.replace(f"vbit{b} bit{b} 0 dc 0", f"vbit{b} bit{b} 0 pwl(0 {low} 10n {low} 10.1n {high})")
-    waves = " ".join(f"v({node})" for node in SERVO_NODES)
-    control = [f"tran 20n {SETTLE_US}u 0 20n", f"linearize {waves}", "set wr_singlescale", f"wrdata settle.txt {waves}"]
-    return bench.preamble(run, "servo settling after done") + instance + bench.driven(control)
+def settle_deck(run, final, state):
+    """A transient of the followers' gates from the levels at done, with the code at its final value and the
+    logic's other outputs as it holds them after done. The clock is left out, because the logic no longer moves."""
+    start = " ".join(f"v({node})={level:.6g}" for node, level in state.items())
+    control = [*bench.set_code(final, run.vdd), f"tran 20n {SETTLE_US}u 0 20n", f"linearize {FOLLOWER_GATES}",
+               "set wr_singlescale", f"wrdata settle.txt {FOLLOWER_GATES}"]
+    return bench.preamble(run, "servo settling after done") + bench.channel_instance() + f".ic {start}\n" + bench.driven(control)
 
 
 def delay_deck(run, code, levels):
-    """The delay at 1 GHz with the servos' outputs forced to each sampled level."""
+    """The delay at 1 GHz with each follower's gate level forced through its servo's output, where the
+    operating point puts the gate, since its bias resistor carries no dc current."""
     control = bench.set_code(code, run.vdd)
     for number, level in enumerate(levels):
         control += [f"alter vforce{k + 1} dc = {value}" for k, value in enumerate(level)]
         control += ["ac lin 3 0.99e9 1.01e9", "let h = v(out)/v(in)", f"wrdata delay_{number:03d}.txt cph(h)", "destroy all"]
     force = "".join(f"vforce{k + 1} force{k + 1} 0 dc 0\nrforce{k + 1} force{k + 1} {node} 1\n" for k, node in enumerate(SERVO_NODES))
-    return bench.preamble(run, "delay at 1 ghz with the servos forced") + bench.channel_instance() + force + bench.driven(control)
+    return bench.preamble(run, "delay at 1 ghz with the follower gates forced") + bench.channel_instance() + force + bench.driven(control)
 
 
-def settling_us(run, final):
+def settling_us(run, cal):
+    """Time from done until the delay at 1 GHz stays within 1% of its final value, from the state at done."""
+    if not cal.done:
+        raise RuntimeError("calibration never finished, so there is no state at done to settle from")
     merged = bench.merged(run)
-    bench.simulate(merged, "settle", settle_deck(merged, bench.POWER_UP_CODE, final))
+    state = bench.state_at(run.folder / bench.STATE_FILE, bench.servo_state_nodes(merged, "xdut.xchan"), cal.finish)
+    channel_state = {node.replace("xdut.xchan.", "xdut.", 1): level for node, level in state.items()}
+    bench.simulate(merged, "settle", settle_deck(merged, cal.code, channel_state))
     data = np.loadtxt(run.folder / "settle.txt", ndmin=2)
-    if data.shape[1] != 1 + len(SERVO_NODES) or data.shape[0] < SETTLE_SAMPLES:
+    if data.shape[1] != 3 or data.shape[0] < SETTLE_SAMPLES:
         raise RuntimeError(f"settle.txt has shape {data.shape}")
     time, levels = data[:, 0], data[:, 1:]
-    picks = np.unique(np.searchsorted(time, np.geomspace(time[-1] / 1000, time[-1], SETTLE_SAMPLES)).clip(0, len(time) - 1))
-    bench.simulate(run, "delay", delay_deck(run, final, levels[picks]))
+    picks = np.unique(np.searchsorted(time, np.r_[0, np.geomspace(time[-1] / 1000, time[-1], SETTLE_SAMPLES)]).clip(0, len(time) - 1))
+    bench.simulate(run, "delay", delay_deck(run, cal.code, levels[picks]))
     delays = []
     for number in range(len(picks)):
         freq, (phase,) = bench.table(run.folder / f"delay_{number:03d}.txt", 1)
         delays.append(measure.at(freq, measure.group_delay(freq, phase), 1e9))
-    error = np.abs(np.array(delays) / delays[-1] - 1) * 100
-    outside = np.nonzero(error > SETTLE_PCT)[0]
-    if len(outside) and outside[-1] >= len(picks) - 3:
-        raise RuntimeError(f"the delay at 1 GHz is still {error[outside[-1]]:.2f}% off near the end of the {SETTLE_US} us run")
-    return 0.0 if len(outside) == 0 else float(time[picks[outside[-1] + 1]] * 1e6)
+    delays = np.array(delays)
+    if np.any(np.abs(delays[-3:] / delays[-1] - 1) * 100 > SETTLE_PCT):
+        raise RuntimeError(f"the delay at 1 GHz is still moving by over {SETTLE_PCT}% near the end of the {SETTLE_US} us run")
+    return measure.settled_after(time[picks], delays, SETTLE_PCT) * 1e6, float(abs(delays[0] / delays[-1] - 1) * 100)
+
+
+def mute_deck(run, code, mute):
+    """Gain from the source's emf to the output, with the mute at one level."""
+    control = bench.set_code(code, run.vdd)
+    control += [f"ac lin 55 {MUTE_BAND[0]:g} {MUTE_BAND[1]:g}", "let h = v(out)/v(sig)", f"wrdata mute_{mute}.txt mag(h)", "destroy all"]
+    return bench.preamble(run, f"gain from the source, mute at {mute}") + bench.channel_instance(mute=mute) + bench.driven(control)
+
+
+def mute_attenuation_db(run, code):
+    gains = {}
+    for mute in (0, 1):
+        bench.simulate(run, f"mute_{mute}", mute_deck(run, code, mute))
+        freq, (magnitude,) = bench.table(run.folder / f"mute_{mute}.txt", 1)
+        gains[mute] = 20 * np.log10(magnitude)
+    return measure.least_attenuation_db(freq, gains[0], gains[1], *MUTE_BAND)
 
 
 def zero_tilt_code(tilts):
@@ -91,8 +112,9 @@ def main():
         "cal_cycles": cal.cycles,
         "cal_done": cal.done,
         "power_mw": cal.power_mw,
-        "servo_settle_us": settling_us(run, cal.code),
     }
+    figures["settle_after_done_us"], figures["delay_off_at_done_pct"] = settling_us(run, cal)
+    figures["mute_atten_db"] = mute_attenuation_db(run, cal.code)
     figures |= {f"ripple_code_{code:02d}_db": value for code, value in ripple.items()}
 
     # trim range at the end codes

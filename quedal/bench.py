@@ -24,6 +24,9 @@ CODE_BITS = 5
 # starting guess for the vb and vbr stacks, which sit near 0.1 V behind their sink loops. from 0 V the
 # operating point often fell back to a transient at ss, -40 C and 1.32 V; the guess only seeds the iterations
 STACK_NODESET = "v({prefix}vbr)=0.08 v({prefix}vb)=0.08"
+# the slow state of the signal path: each follower's gate on its coupling capacitor, and each cell servo's
+# output and integrator. the calibration writes it, and the settling after done starts from it
+STATE_FILE = "servo_state.txt"
 # the replica servo's held node is forced through rheld, which is open unless a step is being held
 OPEN_OHM = 1e12
 KRATIO = None  # the design value is the default in cells/quedal.sp and cells/channel.sp
@@ -98,10 +101,19 @@ def table(path, columns):
 
 # calibration out of a supply ramp, logic in the loop
 
+def servo_state_nodes(run, channel):
+    """The slow nodes under the channel instance named channel. Magic names a net inside the drawn core
+    by its path, joined with underscores."""
+    inner = "_" if "xservo1_out" in run.netlist.read_text() else "."
+    return [f"{channel}.fg1", f"{channel}.xcore.fg2", f"{channel}.vs1", f"{channel}.vs2",
+            f"{channel}.xcore.xservo1{inner}out", f"{channel}.xcore.xservo2{inner}out"]
+
+
 def calibration_deck(run, kratio=KRATIO):
     release = (RAMP_US + RESET_US) * 1e-6
     stop = release + 66 * CLOCK_NS * 1e-9 + 150e-9
     k = f" kratio={kratio}" if kratio is not None else ""
+    state = " ".join(f"v({node})" for node in servo_state_nodes(run, "xdut.xchan"))
     return preamble(run, "calibration from a supply ramp", supply=False) + f"""
 .param tramp={RAMP_US}u trel={release}
 vdd_ramp vdd_src 0 pwl(0 0 {{tramp}} {{vdd}})
@@ -124,8 +136,9 @@ cload out 0 100f
 set wr_singlescale
 set wr_vecnames
 tran 100p {stop} 0 500p
-linearize {WAVES}
+linearize {WAVES} {state}
 wrdata calibration.txt {WAVES}
+wrdata {STATE_FILE} {state}
 .endc
 .end
 """
@@ -137,6 +150,7 @@ class Calibration:
     done: int
     cycles: int
     power_mw: float
+    finish: float | None = None
 
 
 def read_calibration(path, vdd):
@@ -161,7 +175,17 @@ def read_calibration(path, vdd):
     stays = bool(np.all(done[time >= finish + 1e-9] > half))
     window = (time > finish + 20e-9) & (time <= time[-1])
     power = float(np.mean(current[window] * source[window]) * 1e3)
-    return Calibration(code, int(stays), cycles, power)
+    return Calibration(code, int(stays), cycles, power, finish)
+
+
+def state_at(path, nodes, when):
+    """The slow nodes' levels at time when, from the calibration's state file."""
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[1] != 1 + len(nodes) or data.shape[0] < 100:
+        raise RuntimeError(f"{path}: state waveform has shape {data.shape}")
+    if not data[0, 0] <= when <= data[-1, 0]:
+        raise RuntimeError(f"{path}: {when:.4g} s lies outside the run")
+    return {node: float(np.interp(when, data[:, 0], data[:, 1 + n])) for n, node in enumerate(nodes)}
 
 
 def _first_rise(time, wave, level, after=0.0):

@@ -42,6 +42,24 @@ def ripple_db(freq, gain_db, low=0.3e9, high=3e9):
     return float(gain_db[band].max() - gain_db[band].min())
 
 
+def least_attenuation_db(freq, open_db, muted_db, low=0.3e9, high=3e9):
+    """Smallest drop of the gain from open to muted over the band, in dB. A muted gain above the open one
+    gives a negative figure."""
+    freq, open_db, muted_db = _arrays(freq, open_db, muted_db)
+    band = _in_band(freq, low, high)
+    return float(np.min(open_db[band] - muted_db[band]))
+
+
+def settled_after(time, values, percent):
+    """Time after which every value stays within percent of the last one; 0 where all of them do."""
+    time, values = _arrays(time, values)
+    if values[-1] == 0:
+        raise ValueError("the final value is zero, so no relative error can be taken")
+    error = np.abs(values / values[-1] - 1) * 100
+    outside = np.nonzero(error > percent)[0]
+    return 0.0 if len(outside) == 0 else float(time[outside[-1] + 1])
+
+
 def delay_deviation_pct(freq, delay, low=0.3e9, high=3e9, reference=1e9):
     """Largest deviation of the delay from its value at the reference frequency, in percent."""
     freq, delay = _arrays(freq, delay)

@@ -233,3 +233,47 @@ def test_zero_code_without_a_way_to_zero_fails():
         measure.zero_code([0.5])
     with pytest.raises(ValueError):
         measure.zero_code([0.5, math.nan, 0.2])
+
+
+def test_least_attenuation_takes_weakest_frequency():
+    open_db = np.zeros(len(FREQ))
+    muted_db = -20 + 8 * (FREQ > 2e9)
+    assert measure.least_attenuation_db(FREQ, open_db, muted_db) == pytest.approx(12)
+    # outside the band the muted gain may come close without counting
+    muted_db = np.where(FREQ > 4e9, -1.0, -20.0)
+    assert measure.least_attenuation_db(FREQ, open_db, muted_db) == pytest.approx(20)
+
+
+def test_least_attenuation_sign_follows_order():
+    open_db, muted_db = np.full(len(FREQ), -1.0), np.full(len(FREQ), -11.0)
+    assert measure.least_attenuation_db(FREQ, open_db, muted_db) == pytest.approx(10)
+    assert measure.least_attenuation_db(FREQ, muted_db, open_db) == pytest.approx(-10)
+
+
+def test_least_attenuation_garbled_fails():
+    with pytest.raises(ValueError):
+        measure.least_attenuation_db(FREQ, np.zeros(len(FREQ)), np.zeros(len(FREQ) - 1))
+    with pytest.raises(ValueError):
+        measure.least_attenuation_db(FREQ, np.zeros(len(FREQ)), np.full(len(FREQ), np.nan))
+
+
+def test_settled_after_known_decay():
+    time = np.linspace(0, 10e-6, 1001)
+    values = 100 * (1 + 0.1 * np.exp(-time / 1e-6))
+    # 10% decays to 1% after ln(10) time constants
+    assert measure.settled_after(time, values, 1.0) == pytest.approx(math.log(10) * 1e-6, abs=2e-8)
+    # a smaller band takes longer, and an approach from below gives the same time
+    assert measure.settled_after(time, values, 0.5) > measure.settled_after(time, values, 1.0)
+    below = 100 * (1 - 0.1 * np.exp(-time / 1e-6))
+    assert measure.settled_after(time, below, 1.0) == pytest.approx(math.log(10) * 1e-6, abs=2e-8)
+
+
+def test_settled_after_flat_and_garbled():
+    time = np.linspace(0, 1e-6, 11)
+    assert measure.settled_after(time, np.full(11, 5.0), 1.0) == 0.0
+    with pytest.raises(ValueError):
+        measure.settled_after(time, np.r_[np.full(10, 5.0), 0.0], 1.0)
+    with pytest.raises(ValueError):
+        measure.settled_after(time, np.full(10, 5.0), 1.0)
+    with pytest.raises(ValueError):
+        measure.settled_after(time[::-1], np.full(11, 5.0), 1.0)
