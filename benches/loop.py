@@ -49,7 +49,7 @@ xtiestep stepc vdd 0 sg13g2_tielo
 xtiehold hold vdd 0 sg13g2_tielo
 vsig sig 0 dc 0
 rsig sig in 50
-xfront in fg1 vb mute 0 frontend
+xfront in mute 0 frontend
 xfol1 in fg1 g1 vs1 vbpf vdd 0 follower
 xcell1 g1 fb1 d1 src1 vbp vdd 0 apcell
 xservo1 d1 g1 vs1s ibias vdd 0 servo
