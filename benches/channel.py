@@ -13,6 +13,8 @@ SETTLE_PCT = 1.0
 SERVO_NODES = ("xdut.vs1", "xdut.vs2")
 FOLLOWER_GATES = "v(xdut.fg1) v(xdut.xcore.fg2)"
 MUTE_BAND = (0.3e9, 3e9)
+# the followers' gates at the start of the settling run against the state at done
+START_TOLERANCE_V = 1e-3
 
 
 def settle_deck(run, final, state):
@@ -21,7 +23,8 @@ def settle_deck(run, final, state):
     start = " ".join(f"v({node})={level:.6g}" for node, level in state.items())
     control = [*bench.set_code(final, run.vdd), f"tran 20n {SETTLE_US}u 0 20n", f"linearize {FOLLOWER_GATES}",
                "set wr_singlescale", f"wrdata settle.txt {FOLLOWER_GATES}"]
-    return bench.preamble(run, "servo settling after done") + bench.channel_instance() + f".ic {start}\n" + bench.driven(control)
+    return (bench.preamble(run, "servo settling after done") + bench.channel_instance(nodeset=False) + f".ic {start}\n"
+            + bench.driven(control))
 
 
 def delay_deck(run, code, levels):
@@ -47,6 +50,10 @@ def settling_us(run, cal):
     if data.shape[1] != 3 or data.shape[0] < SETTLE_SAMPLES:
         raise RuntimeError(f"settle.txt has shape {data.shape}")
     time, levels = data[:, 0], data[:, 1:]
+    start = np.array([channel_state["xdut.fg1"], channel_state["xdut.xcore.fg2"]])
+    if np.any(np.abs(levels[0] - start) > START_TOLERANCE_V):
+        raise RuntimeError(f"the settling run starts the followers' gates at {levels[0]} V, not at the state at done "
+                           f"{start} V, so its operating point did not hold the .ic")
     picks = np.unique(np.searchsorted(time, np.r_[0, np.geomspace(time[-1] / 1000, time[-1], SETTLE_SAMPLES)]).clip(0, len(time) - 1))
     bench.simulate(run, "delay", delay_deck(run, cal.code, levels[picks]))
     delays = []

@@ -220,10 +220,11 @@ def calibrate(run, kratio=KRATIO, form="merged"):
 
 # forced-code channel, logic outputs held by kit buffers
 
-def channel_instance(kratio=KRATIO, mute=0, stepped=False, long=0):
+def channel_instance(kratio=KRATIO, mute=0, stepped=False, long=0, nodeset=True):
     """The channel with its code forced through kit buffers and the replica's servo tracking. With stepped,
     vstep drives the replica step and vhold the servo's hold, and vheld can force the held node through rheld.
-    long=1 selects the four-cell delay."""
+    long=1 selects the four-cell delay. Without nodeset the stacks get no starting guess, for a deck whose
+    .ic must hold: where the guess makes the operating point fall back to a transient, that drops the .ic."""
     k = f" kratio={kratio}" if kratio is not None else ""
     k += " long=1" if long else ""
     lines = [f"vbit{b} bit{b} 0 dc 0" for b in range(CODE_BITS)]
@@ -239,7 +240,9 @@ def channel_instance(kratio=KRATIO, mute=0, stepped=False, long=0):
               f"xdut in out src1 src2 c4 c3 c2 c1 c0 stepc zero strobe hold mute dec vdd 0 channel{k}",
               "xl1 src1 0 inductor scale={lscale}", "xl2 src2 0 inductor scale={lscale}",
               "xw1 src1 0 cparasitic c=40f", "xw2 src2 0 cparasitic c=40f",
-              "cload out 0 100f", f".nodeset {STACK_NODESET.format(prefix='xdut.')}"]
+              "cload out 0 100f"]
+    if nodeset:
+        lines.append(f".nodeset {STACK_NODESET.format(prefix='xdut.')}")
     return "\n".join(lines) + "\n"
 
 
