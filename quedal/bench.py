@@ -65,8 +65,9 @@ def inductor_scale():
     return float(os.environ.get("SIGNOFF_LSCALE", "1"))
 
 
-def simulate(run, name, deck, minutes=20):
-    """Run one deck in the bench's folder. Any error voids the figures, so it raises."""
+def simulate(run, name, deck, minutes=60):
+    """Run one deck in the bench's folder. Any error voids the figures, so it raises. minutes only guards
+    against a hung run: ngspice ends a run that fails to converge by its own iteration counts."""
     path = run.folder / f"{name}.sp"
     path.write_text(deck)
     try:
