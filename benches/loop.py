@@ -72,6 +72,7 @@ cload out 0 100f
 {sources}
 .nodeset {bench.STACK_NODESET.format(prefix="")}
 .control
+{bench.OP_FALLBACK}
 {chr(10).join(control)}
 .endc
 .end

@@ -25,6 +25,7 @@ def deck(run, code):
 vsig sig 0 dc 0 sin(0 0.01 {FREQ:g})
 rsig sig in 50
 .control
+{bench.OP_FALLBACK}
 {chr(10).join(control)}
 .endc
 .end

@@ -24,6 +24,10 @@ CODE_BITS = 5
 # starting guess for the vb and vbr stacks, which sit near 0.1 V behind their sink loops. from 0 V the
 # operating point often fell back to a transient at ss, -40 C and 1.32 V; the guess only seeds the iterations
 STACK_NODESET = "v({prefix}vbr)=0.08 v({prefix}vb)=0.08"
+# where gmin and source stepping fail, ngspice finds the operating point by a 10 us transient. at ss, -40 C and
+# 1.32 V that run stopped at code 31 with a timestep too small, and with the supplies ramped over its first 2 us
+# it finished there, with vbpf within 3 uV of the point that the unramped run found at code 29
+OP_FALLBACK = "optran 1 1 1 100n 10u 2u"
 # the slow state of the signal path: each follower's gate on its coupling capacitor, and each cell servo's
 # output and integrator. the calibration writes it, and the settling after done starts from it
 STATE_FILE = "servo_state.txt"
@@ -255,6 +259,7 @@ def driven(control, source_noise=True):
 vsig sig 0 dc 0 ac 2
 rsig sig in 50{noisy}
 .control
+{OP_FALLBACK}
 {chr(10).join(control)}
 .endc
 .end
