@@ -5,7 +5,7 @@
 * and comp lengths allow for. a micrometre of 2 um rppd has the resistance of rsil_per_rppd micrometres of
 * 0.5 um rsil and rhigh_per_rppd micrometres of 4 um rhigh at the typical sheet resistances (260, 7 and
 * 1360 ohm/sq), and rsil_share and rhigh_share are the parts of r_c1 in each at 27 c
-.param len_s=28.8u len_head=0.271u rsil_share=0.470 rhigh_share=0.401 rsil_per_rppd=9.29 rhigh_per_rppd=0.382
+.param len_s=28.8u len_head=0.271u rsil_share=0.503 rhigh_share=0.401 rsil_per_rppd=9.29 rhigh_per_rppd=0.382
 
 * ladder current
 xladder_src ladder_top vbpf vdd vdd sg13_lv_pmos w=2u l=0.3u ; one unit of the vbpf mirror, about 10 uA at tt
@@ -23,8 +23,10 @@ xr_s rstep vbr vss rppd w=2u l={len_s}
 xr_c1 tap tap_sil vss rppd w=2u l={k*(1-rsil_share-rhigh_share)*(len_s+len_head) - len_head}
 * the least-ripple point needs about 7% more replica gain at worst-case passives and 9% less at best-case,
 * because r1 times the drain's capacitance sets its time constant and the replica sees r1 at dc only. rhigh
-* spreads 25% with the sheet corner against rppd's 10%, and rsil 14%. the same point needs about 4% more
-* gain at 85 c than at -40 c, which the two shares' temperature coefficients (+3100 and -2300 ppm/k) set
+* spreads 25% with the sheet corner against rppd's 10%, and rsil 14%. the two shares' temperature coefficients
+* (+3100 and -2300 ppm/k) raise k about 6% from -40 c to 85 c, and kratio is set at 85 c, where the slow
+* corners' delay deviation grows fastest with the code. with a 4% rise the slow_cold crossing with 1.1 l
+* calibrated one code above its least-ripple code, where its deviation passed 15%
 xr_c1_sil tap_sil tap_high vss rsil w=0.5u l={rsil_share*k*(len_s+len_head)*rsil_per_rppd}
 xr_c1_high tap_high vbr vss rhigh w=4u l={rhigh_share*k*(len_s+len_head)*rhigh_per_rppd}
 xr_c2 comp tap vss rppd w=2u l={(1.5-k)*len_s + (0.5-k)*len_head}

@@ -1,6 +1,6 @@
 * analog channel: every block but the calibration logic
 * long selects the delay: 0 for two cells, 1 for four
-.subckt channel in out src1 src2 code4 code3 code2 code1 code0 stepc zero strobe hold mute dec vdd vss kratio=0.9446 long=0
+.subckt channel in out src1 src2 code4 code3 code2 code1 code0 stepc zero strobe hold mute dec vdd vss kratio=0.9386 long=0
 xfront in mute vss frontend
 xcore in fg1 d2 src1 src2 g1 g2 d1 vs1 vs2 rstep d_r hold held vbr code4 code3 code2 code1 code0 vbpf ibias ivb ivbr vbp vdd vss core
 xref ivb ivbr vb vbr vbpf ibias vbpf vdd vss reference
