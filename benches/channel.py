@@ -1,5 +1,6 @@
 """Channel bench: calibration with the logic in the loop, then the response at the chosen code and at all 32,
 the settling of the cells' servos after done, and the mute."""
+import re
 import sys
 
 import numpy as np
@@ -17,14 +18,33 @@ MUTE_BAND = (0.3e9, 3e9)
 START_TOLERANCE_V = 1e-3
 
 
-def settle_deck(run, final, state):
+def guess_deck(run, final):
+    """The operating point at the final code, whose every node level starts the settling run's iterations."""
+    control = [*bench.set_code(final, run.vdd), "op", "print all"]
+    return bench.preamble(run, "operating point at the final code") + bench.channel_instance(nodeset=False) + bench.driven(control)
+
+
+def settle_deck(run, final, state, guess):
     """A transient of the followers' gates from the levels at done, with the code at its final value and the
-    logic's other outputs as it holds them after done. The clock is left out, because the logic no longer moves."""
+    logic's other outputs as it holds them after done. The clock is left out, because the logic no longer moves.
+    The slow nodes are held at their levels at done by .ic for the operating point, and every other node is
+    seeded from guess, the settled operating point, without which that point fell back to a transient at
+    slow_cold, which drops the .ic."""
     start = " ".join(f"v({node})={level:.6g}" for node, level in state.items())
+    seeds = [f"v({node})={level}" for node, level in guess.items() if node not in state]
+    nodeset = "".join(".nodeset " + " ".join(seeds[i:i + 20]) + "\n" for i in range(0, len(seeds), 20))
     control = [*bench.set_code(final, run.vdd), f"tran 20n {SETTLE_US}u 0 20n", f"linearize {FOLLOWER_GATES}",
                "set wr_singlescale", f"wrdata settle.txt {FOLLOWER_GATES}"]
     return (bench.preamble(run, "servo settling after done") + bench.channel_instance(nodeset=False) + f".ic {start}\n"
-            + bench.driven(control))
+            + nodeset + bench.driven(control))
+
+
+def node_levels(log):
+    """Node levels of an operating point's print all, without branch currents and device-internal nodes."""
+    levels = {name: value for name, value in re.findall(r"(?m)^([A-Za-z][\w.]*) = (\S+)$", log) if "#" not in name}
+    if len(levels) < 100:
+        raise RuntimeError(f"the operating point at the final code printed {len(levels)} node levels")
+    return levels
 
 
 def delay_deck(run, code, levels):
@@ -45,7 +65,8 @@ def settling_us(run, cal):
     merged = bench.merged(run)
     state = bench.state_at(run.folder / bench.STATE_FILE, bench.servo_state_nodes(merged, "xdut.xchan"), cal.finish)
     channel_state = {node.replace("xdut.xchan.", "xdut.", 1): level for node, level in state.items()}
-    bench.simulate(merged, "settle", settle_deck(merged, cal.code, channel_state))
+    guess = node_levels(bench.simulate(merged, "settle_guess", guess_deck(merged, cal.code)))
+    bench.simulate(merged, "settle", settle_deck(merged, cal.code, channel_state, guess))
     data = np.loadtxt(run.folder / "settle.txt", ndmin=2)
     if data.shape[1] != 3 or data.shape[0] < SETTLE_SAMPLES:
         raise RuntimeError(f"settle.txt has shape {data.shape}")
