@@ -25,8 +25,9 @@ CODE_BITS = 5
 # operating point often fell back to a transient at ss, -40 C and 1.32 V; the guess only seeds the iterations
 STACK_NODESET = "v({prefix}vbr)=0.08 v({prefix}vb)=0.08"
 # where gmin and source stepping fail, ngspice finds the operating point by a 10 us transient. at ss, -40 C and
-# 1.32 V that run stopped at code 31 with a timestep too small, and with the supplies ramped over its first 2 us
-# it finished there, with vbpf within 3 uV of the point that the unramped run found at code 29
+# 1.32 V that run stopped at code 31 with a timestep too small. with the supplies ramped over its first 2 us it
+# finished at all 32 codes (11 of them by the transient), and codes 0 to 21 read within 0.03 dB and 2 mrad of
+# the unramped run
 OP_FALLBACK = "optran 1 1 1 100n 10u 2u"
 # the slow state of the signal path: each follower's gate on its coupling capacitor, and each cell servo's
 # output and integrator. the calibration writes it, and the settling after done starts from it
