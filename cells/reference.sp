@@ -40,10 +40,10 @@ xfollower_ref fol_ref vbpf vdd vdd sg13_lv_pmos w=4u l=0.3u ng=2 $ two follower 
 xfollower_decap vbpf vdd cap_cmim w=32u l=32u $ 1.5 pF to vdd, beside 1.1 pF of follower gates
 
 * follower bias amplifier
-* nmos inputs at the gate level. the resistor to ivb carries no current once settled. it keeps the loop's
-* second pole, on fol_ref, far above its crossing, and its low value holds the loop's dc gain near 800: at
-* 19 kOhm the channel's operating point at ss, -40 C and 1.32 V did not converge at code 31. 8 uA slews
-* vbpf's 2.6 pF within the reset
+* nmos inputs at the gate level. the resistor to ivb carries only the offset's current once settled, and the
+* loop's gain is the amplifier's times the reference unit's gm times this resistor, about 20 at tt. at 19 kOhm
+* the channel's operating point at ss, -40 C and 1.32 V did not converge at code 31. 8 uA slews vbpf's
+* 2.6 pF within the reset
 xfreg_tail freg_tail nbias vss vss sg13_lv_nmos w=4u l=2u ng=4 $ 4 units
 xfreg_a freg_mirror fol_ref freg_tail vss sg13_lv_nmos w=8u l=1u ng=4
 xfreg_b bias_drive ivb freg_tail vss sg13_lv_nmos w=8u l=1u ng=4
