@@ -190,7 +190,7 @@ The drawn core, the model, the logic and the records were then reviewed as built
      - Magic's netlist as extracted signs off every extracted row. The calibration transient alone runs on the same netlist with its fingers merged (the operating point is the same), because at tt and slow_cold both forms give the same calibrated code.
      - make forms; channel at every corner (signoff run)
 
-The extracted sign-off was then read as built, and a second review worked the trim's range, the crossings and the order of the remaining work on paper. Their findings are F1 to F5 and G1 to G5. The trim-range work has since answered F1 to F4, G1, G3 and G4 as marked, and G2 and G5 stand as listed.
+The extracted sign-off was then read as built, and a second review worked the trim's range, the crossings and the order of the remaining work on paper. Their findings are F1 to F5 and G1 to G5. The trim-range work has since answered F1 to F4, G1, G3 and G4 as marked, and G2 and G5 stand as listed. H1 and H2 came from fault reports on the crossings of supply and process and on the power-up mute.
 
 .. list-table::
    :header-rows: 1
@@ -252,3 +252,13 @@ The extracted sign-off was then read as built, and a second review worked the tr
      - Open, for the delay select.
      - none yet
 
+   * - H1
+     - Supply raised the followers' current 17%; calibration missed by 4 to 5 codes where supply and process pair reversed.
+     - blocks trim_code
+     - Follower unit's drain held at gate level; divider leg part rhigh.
+     - channel at every crossing
+   * - H2
+     - The mute held FOL1's gate at vb, no AC ground: 1 dB of mute.
+     - blocks the mute
+     - A 240 µm shunt at the pin; servos run while muted.
+     - channel's mute row

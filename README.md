@@ -1,19 +1,20 @@
 # QUEDAL
 
-QUEDAL is a wideband true-time-delay IP for the element channels of a phased-array receiver on IHP SG13G2. Two first-order voltage-mode all-pass cells give about 110 ps of group delay that stays flat from 0.3 to 3 GHz. At power-up a calibration loop trims the load current of both cells, so the response stays flat over process, supply (1.08 to 1.32 V) and temperature (−40 to 85 °C), and then releases the mute.
+QUEDAL is a wideband true-time-delay IP for the element channels of a phased-array receiver on IHP SG13G2. Two first-order voltage-mode all-pass cells give about 110 ps of group delay that stays flat from 0.3 to 3 GHz. At power-up, with the input muted, a calibration loop trims the load current of both cells for a flat response at any process, supply (1.08 to 1.32 V) and temperature (−40 to 85 °C), and then releases the mute. The trim holds the response flat at the supply and temperature present when calibration runs.
 
-Each cell is a common-source sg13_lv_nmos device with an rppd feedback resistor R1 from drain to gate, a PMOS current-source load, and a lumped 0.47 nH source inductor that stays outside the drawn core. An AC-coupled PMOS source follower drives each gate. A slow DC servo beside each cell holds its drain at its gate through the follower's bias resistor, so R1 carries no DC current and M1 takes its load's current whatever the bias stacks' offsets. A constant-gm reference biases the followers, and a 5-bit DAC, a chain of five mirrors that each switch one ratio, sets the load current in steps of about 7% of itself. A DC replica of one follower and cell at 1/4 of the current is stepped by 45 mV, and a fast servo of its own trims vbr, the replica follower's gate bias, until the first bit's trial and then holds. Three AC-coupled gain stages with stored offsets (45 dB) and a StrongARM comparator compare the replica's gain against a kit-resistor divider, whose tap leg is 5% rsil so that its ratio k rises with temperature, and a SAR search in SystemVerilog picks the code. The followers, cells, servos, replica and DAC form one drawn core, and the channel is signed off on Magic's netlist of it as extracted, finger by finger.
+Each cell is a common-source sg13_lv_nmos device with an rppd feedback resistor R1 from drain to gate, a PMOS current-source load, and a lumped 0.47 nH source inductor that stays outside the drawn core. An AC-coupled PMOS source follower drives each gate. A slow DC servo beside each cell holds its drain at its gate through the follower's bias resistor, so R1 carries no DC current and M1 takes its load's current whatever the bias stacks' offsets. A constant-gm reference with a cascoded core sets the currents, and an amplifier sets the followers' gate bias vbpf so that a reference follower unit has its drain at the cells' gate level, where the followers' current sources have theirs, which holds the followers' current within about 5% from 1.08 to 1.32 V. A 5-bit DAC, a chain of five mirrors that each switch one ratio, sets the load current in steps of about 7% of itself. A DC replica of one follower and cell at 1/4 of the current is stepped by about 40 mV, and a fast servo of its own trims vbr, the replica follower's gate bias, until the first bit's trial and then holds. Three AC-coupled gain stages with stored offsets (45 dB) and a StrongARM comparator compare the replica's gain against a kit-resistor divider, whose tap leg is part rsil and part rhigh, so that its ratio k follows the passives' corner and the temperature as the least-ripple point does, and a SAR search in SystemVerilog picks the code. While done is low, a 240/0.13 µm NMOS shunts the in pin to vss, which lowers the gain from the source by 18 dB or more over the band, and the servos keep running. The followers, cells, servos, replica and DAC form one drawn core, and the channel is signed off on Magic's netlist of it as extracted, finger by finger.
 
 ```
              frontend                  core (drawn)                                  100 fF
- in ──┬──[mute]──┬─ Cc ─ FOL1 ─┬─ R1 ─┬─ d1 ─ Cc ─ FOL2 ─┬─ R1 ─┬── out ───||──
-      R_term     vb    │  Rb    g1      M1           │  Rb  g2      M2
-      │                vs1 <── servo 1 (d1, g1)       vs2 <── servo 2 (out, g2)
-     vss                        load(vbp)                  load(vbp)      src1, src2 ── L1, L2 (off core)
+ in ──┬─────────┬─ Cc ─ FOL1 ─┬─ R1 ─┬─ d1 ─ Cc ─ FOL2 ─┬─ R1 ─┬── out ───||──
+      R_term  [mute]    │  Rb    g1      M1           │  Rb  g2      M2
+      │         │       vs1 <── servo 1 (d1, g1)       vs2 <── servo 2 (out, g2)
+     vss       vss              load(vbp)                  load(vbp)      src1, src2 ── L1, L2 (off core)
  reference ── ibias, vbpf ──> trimdac ── vbp ──> loads of cell 1, cell 2, replica
+     vbpf <── bias amplifier (a follower unit's drain held at ivb, the cells' gate level)
      vb, vbr <── ivb, ivbr (copies of the DAC current, 1/10 of a cell)
      vbr <── replica servo (d_r, g_r; tracks until hold, then holds on its own capacitor)
- calnet: 12 uA ladder ── rstep ──> replica ── d_r ─ R_c1 copy ─ Cs ─┐
+ calnet: 10 uA ladder ── rstep ──> replica ── d_r ─ R_c1 copy ─ Cs ─┐
          divider tap (k), leg R_c1 ──────────────────────────── Cs ─┴─ 3 stored gain stages ── comparator ── dec ──> quedal_cal ── code[4:0], hold
 ```
 
@@ -21,48 +22,53 @@ The datasheet, doc/datasheet.md, gives the pins, operating conditions, electrica
 
 ## Results
 
-The channel is simulated on Magic's netlist of the drawn core as extracted, with every other block on its schematic. The calibration runs on transistors with the logic in the loop at each corner, out of a supply ramp. Unmarked figures below are from `signoff sim signoff/quedal.toml BENCH --corner X`, one bench at one corner, on the netlists of commit af0aee6 (2026-12-25), which settled the calibration transient (doc/failures.md). Figures marked ‡ are from the same runs on commit 32c0722, whose vbr sink loop was the long pair on a 32 µA amplifier, and figures marked † from `signoff run signoff/quedal.toml -j 4` on commit a8ffab3, with the reference's and the calibration network's earlier form; neither was run again on af0aee6. signoff labels these figures "on the schematic", because the blocks outside the core have no layout. Figures in bold miss their limit and stand in signoff/pending.
+The channel is simulated on Magic's netlist of the drawn core as extracted, with every other block on its schematic. The calibration runs on transistors with the logic in the loop at each corner, out of a supply ramp. Gain, ripple, delay and the least-ripple code are taken from the in pin to out, and noise is referred to the in pin with the source resistor noiseless; the mute's attenuation is taken from the 50 Ω source's emf to out, because the mute shunts the pin itself. Every figure below is from the CI run of commit a7d3bb1 (`.ci/run` on a clean clone, which runs `signoff run` of each configuration). signoff labels these figures "on the schematic", because the blocks outside the core have no layout. Figures in bold miss their limit and stand in signoff/pending.
 
 | Row | Limit | tt | slow | slow_cold | fast |
 |---|---|---|---|---|---|
-| Group delay at 1 GHz (ps) | ≥ 50 | 115.7 | 117.7 | 117.1 | 113.7 |
-| Delay deviation, 0.3 to 3 GHz (%) | ≤ 15 | 10.6 | 12.9 | 13.3 | 8.5 |
-| Delay deviation, 0.3 to 4 GHz (%), stretch | ≤ 15 | 12.4 | **15.3** | **15.1** | 9.5 |
-| Ripple, calibrated code (dB) | ≤ 1.5 | 0.15 | 0.20 | 0.20 | 0.14 |
-| Ripple at the power-up code 16 (dB) | printed | 0.19 | 0.91 | 1.47 | 0.43 |
-| Calibrated / least-ripple code | | 17 / 17 | 25 / 26 | 28 / 28 | 12 / 12 |
-| Code error (LSB) | ≤ 2 | 0 | 1 | 0 | 0 |
+| Group delay at 1 GHz (ps) | ≥ 50 | 117.0 | 117.4 | 118.2 | 117.2 |
+| Delay deviation, 0.3 to 3 GHz (%) | ≤ 15 | 8.8 | 13.1 | 12.1 | 4.6 |
+| Delay deviation, 0.3 to 4 GHz (%), stretch | ≤ 15 | 10.0 | **15.7** | 13.6 | 4.7 |
+| Ripple, calibrated code (dB) | ≤ 1.5 | 0.19 | 0.19 | 0.25 | 0.17 |
+| Ripple at the power-up code 16 (dB) | printed | 0.21 | 0.76 | 1.32 | 0.69 |
+| Calibrated / least-ripple code | | 15 / 15 | 24 / 25 | 26 / 27 | 7 / 8 |
+| Code error (LSB) | ≤ 2 | 0 | 1 | 1 | 1 |
 | Calibration cycles | ≤ 64 | 63 | 63 | 63 | 63 |
-| Input P1dB at 2 GHz (dBm) | ≥ −15 | −8.2 † | −8.3 ‡ | −10.8 ‡ | −8.4 ‡ |
-| Input-referred noise at 2 GHz (nV/rtHz) | ≤ 4 (slow only) | | 3.87 | | |
-| Supply power (mW) | ≤ 22 (tt only) | 20.5 | 20.7 | 14.6 | 21.5 |
-| Phase margin of the R1 loops (deg) | ≥ 45 | 154 ‡ | 166 ‡ | 137 | 167 |
-| Phase margin of the cells' servos (deg) | ≥ 45 | 70.2 ‡ | 74.9 ‡ | 61.5 | 64.9 |
-| Phase margin of the replica's servo (deg) | ≥ 45 | 82.1 ‡ | 87.1 ‡ | 90.3 | 87.7 |
-| Reference current after a supply ramp (µA) | ≥ 5 | 12.1 ‡ | 12.2 ‡ | 7.4 ‡ | 11.7 ‡ |
-| Model group-delay error at 2 GHz (%) | ≤ 5 | 3.1 | 4.1 † | 3.3 | 1.8 † |
+| Mute's attenuation, least over 0.3 to 3 GHz (dB) | ≥ 10 | 20.3 | 18.1 | 19.5 | 21.7 |
+| Input P1dB at 2 GHz (dBm) | ≥ −15 | −8.2 | −8.2 | −10.8 | −8.7 |
+| Input-referred noise at 2 GHz (nV/rtHz) | ≤ 4 (slow only) |  | 3.81 |  |  |
+| Supply power (mW) | ≤ 22 (tt only) | 18.4 | 20.7 | 14.0 | 16.8 |
+| Phase margin of the R1 loops (deg) | ≥ 45 | 163 | 165 | 139 | 179 |
+| Phase margin of the cells' servos (deg) | ≥ 45 | 71.5 | 73.2 | 60.6 | 68.6 |
+| Phase margin of the replica's servo (deg) | ≥ 45 | 93.3 | 91.7 | 90.5 | 91.4 |
+| Phase margin of the follower bias loop (deg) | ≥ 45 | 91.4 | 93.1 | 91.9 | 90.4 |
+| Reference current after a supply ramp (µA) | ≥ 5 | 12.9 | 13.8 | 8.3 | 11.7 |
+| Model group-delay error at 2 GHz (%) | ≤ 5 | 2.5 | 4.1 | 3.3 | 2.0 |
 
-The two servo rows are the project's own, at the specification's 45°. A phase margin of 180° means that the loop gain never reaches unity. The loop bench opens R1 in the cells' schematic, because the drawn core joins R1 to the gate inside, and opens each servo between its output and the node it drives. The power row is judged at tt only, and the other corners are printed.
+The mute row and the rows of the servos and the follower bias loop are the project's own; the loop rows are at the specification's 45°. A phase margin of 180° means that the loop gain never reaches unity. The loop bench opens R1 in the cells' schematic, because the drawn core joins R1 to the gate inside, opens each servo between its output and the node it drives, and opens the follower bias loop between its amplifier's output and vbpf. The power row is judged at tt only, and the other corners are printed.
 
-trim_code is met at every sign-off corner: the calibration transient now lands within one code of the model bench's DC search (17 at tt and 27 at slow_cold on af0aee6's netlists, 26 at slow and 11 at fast on a8ffab3), and the noise row is met at slow with it. Over 20 mismatch samples at tt, `signoff sim signoff/quedal.toml model --corner tt` on 32c0722 gave code errors of 0 to 3 LSB (5 samples at 0, 8 at 1, 6 at 2 and 1 at 3), as the sign-off run of a8ffab3 did, so trim_mismatch misses by one sample in the new LSB of about 7%, against 0 to 2 LSB in the old LSB of 8.1% on commit 5e901d7 (doc/attempts/trim_mismatch.md); the row stands in signoff/pending. The comparator cell's offset at its own inputs has a sigma of 1.50 mV (limit 2 mV, same run), and the residual of the offset-stored chain, which the model's search uses, 21 µV (a8ffab3). The 3 nV/rtHz noise row and the 4 GHz delay row are stretch rows; both are missed at slow, and the 4 GHz row also at slow_cold. The model row compares the channel model's group delay at 2 GHz with an .ac of the same netlist at the least-ripple code. The calibration logic's testbench and reset test report no failure, and its OpenROAD flow closes with 6.86 ns of setup slack at the slow corner, 0.13 ns of hold slack at the fast corner and no routing violation (a8ffab3; the logic has not changed since). The open items are listed in signoff/pending.
+trim_code is met at every sign-off corner, within one code (15 against 15 at tt, 24 against 25 at slow, 26 against 27 at slow_cold and 7 against 8 at fast), and the noise row is met at slow with 3.81 nV/rtHz. The model bench's DC search of the same run lands on 15 at tt, 23 at slow, 25 at slow_cold and 7 at fast; the calibration transient lands one code above it at slow and slow_cold. Over 20 mismatch samples at tt in the same run, the code error is 0 at 5 samples, 1 at 9, 2 at 4, 3 at one (sample 10) and 14 at one (sample 5), so trim_mismatch misses and stands in signoff/pending. In sample 5 the model bench's stepped operating points at codes 1, 3, 15 and 18 found a state with rstep and the tap near 1 V instead of 0.1 V, and its search ended at code 1 (doc/failures.md); the other 19 samples spread as before (doc/attempts/trim_mismatch.md). The comparator cell's offset at its own inputs has a sigma of 1.50 mV over the samples (limit 2 mV). The 3 nV/rtHz noise row and the 4 GHz delay row are stretch rows; the first is missed at slow, the second at slow (15.7%). The model row compares the channel model's group delay at 2 GHz with an .ac of the same netlist at the least-ripple code. The calibration logic's testbench and reset test report no failure, and its OpenROAD flow closes with 6.86 ns of setup slack at the slow corner, 0.13 ns of hold slack at the fast corner and no routing violation. The open items are listed in signoff/pending.
 
-The crossings of the specification's ranges are a sign-off configuration of their own (signoff/crossings.toml). doc/crossings.md holds the table of its whole run in the CI run of commit e07e427, which had the 32 µA vbr sink amplifier of 32c0722: every crossing calibrates in 63 cycles with at most 0.30 dB of ripple and 14.9% of delay deviation (slow_cold with 1.1 L), every loop row holds, and calibrated against least-ripple codes are 18 / 16 (fs), 17 / 18 (sf), 31 / 20 (slow_bcs), 19 / 15 (fast_hot), 18 / 18 and 18 / 16 (tt with 0.9 and 1.1 L) and 28 / 29 and 28 / 27 (slow_cold with 0.9 and 1.1 L). trim_code misses at slow_bcs by 11 LSB and at fast_hot by 4 (doc/attempts/crossing_trim_code.md). In the CI run of 87f4fbf, with the short vbr sink pair of af0aee6, the loop bench stopped at fs, because the replica servo's loop gain there is 0.028 at DC, and fs calibrated 3 codes from its least-ripple code; the cause is open (doc/failures.md, signoff/pending). The greatest supply power over the corners and crossings is 30.3 mW, at slow_bcs with code 31.
+The crossings of the specification's ranges are a sign-off configuration of their own (signoff/crossings.toml): fs, sf, ss with best-case and ff with best-case passives at 1.08 V and 85 °C, tt and slow_cold with 0.9 and 1.1 times the inductors, and the crossings of 1.08 and 1.32 V with −40 and 85 °C at tt, ss and ff. The CI run of a7d3bb1 ran it whole; doc/crossings.md, which `make crossings-table` writes from a finished run, still holds the table of the CI run of e07e427, before this work, because that run had not finished when this was written. In the CI run every crossing calibrates in 63 cycles, with at most 0.31 dB of ripple and 13.8% of delay deviation (slow_cold with 1.1 L); calibrated against least-ripple codes are 16 / 15 (fs), 15 / 16 (sf), 17 / 19 (slow_bcs), 12 / 13 (fast_hot), 15 / 16 (tt with 0.9 L), 15 / 14 (tt with 1.1 L), 26 / 28 (slow_cold with 0.9 L), 26 / 26 (slow_cold with 1.1 L), 21 / 21 (tt at 1.08 V and −40 °C), 18 / 18 (tt at 1.08 V and 85 °C), 14 / 15 (tt at 1.32 V and −40 °C), 12 / 13 (tt at 1.32 V and 85 °C), 17 / 19 (ss at 1.32 V and −40 °C), 16 / 17 (ss at 1.32 V and 85 °C), 14 / 15 (ff at 1.08 V and −40 °C), 6 / 8 (ff at 1.32 V and 85 °C). trim_code is met at every crossing, at 2 LSB at slow_bcs, slow_cold with 0.9 L, ss at 1.32 V and −40 °C, ff at 1.32 V and 85 °C. The figures of ss at 1.32 V and −40 °C are from `signoff sim signoff/crossings.toml channel --corner slow_cold_1v32` on commit 64f9176, whose netlists are those of a7d3bb1, because the CI run had not finished that crossing when this was written. The loop bench stops at fs in the same run, because the replica servo's loop gain there is about 0.05 at DC and never crosses unity, so no loop figure at fs is printed; it came with the short vbr sink pair of af0aee6 and is open (doc/failures.md, signoff/pending). The greatest supply power over the corners and crossings is 24.4 mW, at tt at 1.32 V and 85 °C with code 12.
 
 ## Servos
 
-Each cell's servo (cells/servo.sp) senses d and g through 20 kΩ rhigh resistors, compares them in a long-channel pair on a sixteenth of an ibias unit, and drives the follower's bias resistor R_b through a degenerated PMOS into a resistor to ground. The pole of R_b and Cc near 0.86 MHz sits inside its loop, so the loop crosses unity near 0.15 MHz. The replica's servo (cells/replica_servo.sp) compares d_r and g_r and drives a current into vbr, whose stack stays as feedforward, so it only trims the stack's offset. It tracks through reset and the first bit's code-settling phase and holds on a 2 pF capacitor behind a transmission gate from the logic's hold output, which rises at tick 6 of the first bit and stays high to the end of the search. The stack's offset is a voltage, and a current into vbr trims it by a voltage, so one correction serves every code.
+Each cell's servo (cells/servo.sp) senses d and g through 20 kΩ rhigh resistors, compares them in a long-channel pair on a sixteenth of an ibias unit, and drives the follower's bias resistor R_b through a degenerated PMOS into a resistor to ground. The pole of R_b and Cc near 0.86 MHz sits inside its loop, so the loop crosses unity near 0.15 MHz. The replica's servo (cells/replica_servo.sp) compares d_r and g_r and drives a current into vbr, whose stack stays as feedforward, so it only trims the stack's offset. It tracks through reset and the first bit's code-settling phase and holds on a 2 pF capacitor behind a transmission gate from the logic's hold output, which rises at tick 6 of the first bit and stays high to the end of the search. The stack's offset is a voltage, and a current into vbr trims it by a voltage, so one correction serves every code. The follower bias amplifier in the reference (cells/reference.sp) is a loop of its own: it sets vbpf, the followers' gate bias, so that a reference follower unit, fed 11/6 of the core's current, has its drain at ivb, the cells' gate level, through 4.7 kΩ.
 
 | Figure | Aim | tt | slow | slow_cold | fast | Source |
 |---|---|---|---|---|---|---|
-| Cells' servos, unity crossing (MHz) | below 0.29 | 0.16 ‡ | 0.12 ‡ | 0.15 | 0.24 | loop bench |
-| Cells' servos, DC loop gain | | 26.3 ‡ | 13.7 ‡ | 27.0 | 43.5 | loop bench |
-| Replica's servo, unity crossing (MHz) | | 6.9 ‡ | 4.5 ‡ | 2.4 | 5.6 | loop bench |
-| Replica's servo, DC loop gain | | 16.4 ‡ | 11.4 ‡ | 10.8 | 12.2 | loop bench |
-| Replica's step gain after the real hold against an ideal hold (LSB) | under 0.1 | 0.07 ‡ | **0.12** ‡ | 0.09 | 0.02 | loop bench |
-| Time from done until the delay at 1 GHz is within 1% of its final value (µs) | printed | 0 | 2.90 | 4.62 | 1.14 | channel bench |
+| Cells' servos, unity crossing (MHz) | below 0.29 | 0.15 | 0.12 | 0.16 | 0.21 | loop bench |
+| Cells' servos, DC loop gain | | 25.0 | 16.9 | 26.6 | 39.1 | loop bench |
+| Replica's servo, unity crossing (MHz) | | 3.1 | 3.2 | 2.4 | 3.9 | loop bench |
+| Replica's servo, DC loop gain | | 7.4 | 8.4 | 10.5 | 8.8 | loop bench |
+| Replica's step gain after the real hold against an ideal hold (LSB) | under 0.1 | 0.062 | 0.090 | **0.105** | 0.022 | loop bench |
+| Follower bias loop, unity crossing (MHz) | | 3.1 | 2.7 | 2.4 | 3.7 | loop bench |
+| Follower bias loop, DC loop gain | | 19.9 | 13.0 | 18.4 | 28.7 | loop bench |
+| Delay at 1 GHz off its final value at done (%) | printed | 7.7 | 4.7 | 2.8 | 10.9 | channel bench |
+| Time from done until the delay at 1 GHz stays within 1% of its final value (µs) | printed | 5.84 | 7.38 | 9.32 | 4.62 | channel bench |
 | Supply power of the three servos (mW) | under 0.5 | 0.12 | 0.12 | 0.07 | 0.13 | operating point, schematic |
 
-The bench figures are from `signoff sim signoff/quedal.toml loop --corner X` and `channel --corner X` on the netlists of commit af0aee6, and those marked ‡ on 32c0722 (the 32 µA vbr sink amplifier), on Magic's netlist of the core as extracted with the rest on schematics. At tt the calibrated code 17 moves the delay by less than 1% from the power-up code, so the delay is within 1% from the start. The delay settles for up to 4.6 µs after done (slow_cold), because the calibrated code now lies further from the power-up code 16 at the slow corners than before (28 against 23), and the cells' servos follow that step. The power is from an operating point of the schematic channel at each corner's calibrated code with the servos on a supply of their own (commit 5e901d7), and the same schematic gave the delay near 0.3 GHz and the noise at 2 GHz within 0.03% of the figures with the servos' outputs forced to their operating levels (tt and slow). The layout adds 0.2 fF on g1 and g2, 4.8 fF on d1 and 0.9 fF on out (Magic's extraction with and without the servos), under the 10 fF aim. The hold-step figure missed its aim at slow on 32c0722 by 0.02 LSB; it is 0.09 LSB at slow_cold on af0aee6, whose short vbr sink settles faster, and tt and slow were not run again. It is not a charge step of the hold switch, because a wider and a narrower switch both read worse at tt: vbr still moves during the 20 ns from the step to the strobe while the servo holds. It is in signoff/pending.
+The bench figures are from the CI run of commit a7d3bb1, on Magic's netlist of the core as extracted with the rest on schematics. The settling after done follows the logic's real sequence: the calibration deck, out of the supply ramp with the logic in the loop, writes the followers' gates and the cells' servos at done, and a transient continues from that state with the final code and the mute released. The cells' servos run through the whole search, so the code's swings during the search leave them off their final state at done, and they take 9.3 µs at the latest (slow_cold) to bring the delay within 1% of its final value; a system should wait that long after done before it relies on the delay. The power of the servos is from an operating point of the schematic channel at each corner's calibrated code with the servos on a supply of their own (commit 5e901d7), and the same schematic gave the delay near 0.3 GHz and the noise at 2 GHz within 0.03% of the figures with the servos' outputs forced to their operating levels (tt and slow). The layout adds 0.2 fF on g1 and g2, 4.8 fF on d1 and 0.9 fF on out (Magic's extraction with and without the servos), under the 10 fF aim. The hold-step figure misses its aim at slow_cold by 0.005 LSB and stands in signoff/pending. It is not a charge step of the hold switch, because a wider and a narrower switch both read worse at tt: vbr still moves during the 20 ns from the step to the strobe while the servo holds.
 
 ## Netlist form
 
@@ -89,11 +95,11 @@ Both forms calibrate to the same code at both corners, and every calibration end
 | Offset storage | during the code-settling phase, while zero is high |
 | Reset release to done | 63 cycles |
 | Power-up code | 16 |
-| DAC | exponential, 6.4 to 7.8% a code (9 to 15% at code 16), about 16 to 125 µA of master current at tt |
-| Divider ratio k | 1.018 at 27 °C, rising about 150 ppm/K |
+| DAC | exponential, 6.4 to 7.8% a code (9 to 15% at code 16), about 17 to 130 µA of master current at tt (16 to 125 µA in DC sweeps of the DAC's schematic with the earlier reference, whose core current was 5% lower) |
+| Divider ratio k | 0.948 at tt, about 6% higher at 85 °C than at −40 °C, 7% higher with worst-case and 9% lower with best-case passives |
 | Replica servo | tracks through reset and the first bit's code settling, holds from its tick 6 to done |
 
-k is 1.018, fitted with the select's loads from the replica's gain at the least-ripple code in 32-code sweeps of Magic's netlist (README, Trim authority and range). The tap leg is 5% rsil (3100 ppm/K against rppd's 170 ppm/K) for the 160 ppm/K that the least-ripple point rises by from −40 to 85 °C at ss. The model bench of the sign-off run of a8ffab3 reads the divider's ratio as 1.021 (tt), 1.032 (slow), 1.011 (slow_cold) and 1.009 (fast), and one code near the least-ripple code moves the comparator input by 0.08 mV (slow, where the replica's gain flattens near the top of the range) to 0.84 mV (fast).
+kratio, the divider's design value, is 0.9386, and the tap leg is 50.3% rsil and 40.1% rhigh besides rppd (README, Trim authority and range). The model bench of the same CI run reads the divider's ratio as 0.948 (tt), 1.035 (slow), 0.999 (slow_cold) and 0.836 (fast), and one code near the least-ripple code moves the comparator input by 0.54 mV (slow, where the replica's gain flattens near the top of the range) to 1.33 mV (tt).
 
 ### Mismatch budget
 
@@ -120,24 +126,32 @@ Each cell's all-pass transition, 1/(2π·L·gm1), lies near 9 GHz, above the ban
 
 The range is placed by the zero-tilt codes, not by the current. The in-band tilt rises with the code up to about 9 mA a cell and falls again above it, with the replica's gain peaking at the same current (32-code sweeps of Magic's netlist, doc/failures.md), so the top code sits near that current at 85 °C and 1.08 V. The bottom lies where the tilt still moves at every corner but fs, whose tilt stays near zero below about 35 µA of master current. The delay select's devices sit on cell 2's drain in every bench (README, Delay select), and they raise the zero-tilt current by two to four codes at every corner, because the output select's coupling capacitor and switches add to that drain.
 
-| Corner or crossing | Zero-tilt code | Tilt at codes 0 and 31 (dB) | Gain at 1 GHz at codes 0 and 31 (dB) | Calibrated / least-ripple code |
-|---|---|---|---|---|
-| tt | 17.0 | −1.38, +0.68 | −11.0, +2.2 | 17 / 17 |
-| slow | 26.1 | −1.97, +0.00 | −12.3, −0.4 | 25 / 26 |
-| slow_cold | 28.1 | −2.28, +0.27 | −16.6, −0.5 | 28 / 28 |
-| fast | 11.9 | −0.78, +0.91 | −7.8, +4.0 | 12 / 12 |
-| fs | 16.1 | −0.31, +0.86 | −9.3, +2.3 | 18 / 16 |
-| sf | 18.0 | −1.49, +0.44 | −11.1, +2.3 | 17 / 18 |
-| slow_bcs | 20.1 | −0.79, −0.12 | −12.9, −2.6 | 31 / 20 |
-| fast_hot | 15.3 | −0.82, −0.44 | −11.0, +0.1 | 19 / 15 |
-| tt, 0.9 L | 18.5 | −1.58, +0.65 | −11.0, +2.2 | 18 / 18 |
-| tt, 1.1 L | 15.8 | −1.18, +0.67 | −11.0, +2.2 | 18 / 16 |
-| slow_cold, 0.9 L | 29.5 | −2.52, +0.14 | −16.6, −0.5 | 28 / 29 |
-| slow_cold, 1.1 L | 26.9 | −2.04, +0.37 | −16.6, −0.6 | 28 / 27 |
+| Corner or crossing | Zero-tilt code | Tilt at codes 0 and 31 (dB) | Gain at 1 GHz at codes 0 and 31 (dB) | Calibrated / least-ripple code | Delay deviation (%) |
+|---|---|---|---|---|---|
+| tt | 15.5 | −1.34, +0.77 | −11.2, +1.9 | 15 / 15 | 8.8 |
+| slow | 24.8 | −1.95, −0.12 | −11.8, −0.5 | 24 / 25 | 13.1 |
+| slow_cold | 27.0 | −2.28, +0.33 | −16.1, −0.2 | 26 / 27 | 12.1 |
+| fast | 8.5 | −0.61, +1.25 | −8.6, +3.1 | 7 / 8 | 4.6 |
+| fs | 15.1 | −0.32, +0.98 | −9.7, +1.9 | 16 / 15 | 12.1 |
+| sf | 15.9 | −1.40, +0.47 | −10.9, +2.0 | 15 / 16 | 8.5 |
+| slow_bcs | 19.1 | −0.80, −0.35 | −11.9, −3.0 | 17 / 19 | 7.4 |
+| fast_hot | 13.7 | −0.77, −0.70 | −10.6, −0.3 | 12 / 13 | 5.9 |
+| tt, 0.9 L | 16.4 | −1.54, +0.75 | −11.2, +1.9 | 15 / 16 | 7.3 |
+| tt, 1.1 L | 14.6 | −1.14, +0.76 | −11.2, +1.8 | 15 / 14 | 10.3 |
+| slow_cold, 0.9 L | 28.4 | −2.51, +0.22 | −16.1, −0.1 | 26 / 28 | 10.4 |
+| slow_cold, 1.1 L | 25.8 | −2.04, +0.43 | −16.1, −0.2 | 26 / 26 | 13.8 |
+| tt, 1.08 V, −40 °C | 20.9 | −1.49, +0.68 | −17.0, +0.0 | 21 / 21 | 10.4 |
+| tt, 1.08 V, 85 °C | 18.2 | −1.37, −0.27 | −11.9, −0.4 | 18 / 18 | 10.4 |
+| tt, 1.32 V, −40 °C | 14.6 | −1.31, +1.26 | −10.2, +3.0 | 14 / 15 | 9.2 |
+| tt, 1.32 V, 85 °C | 13.4 | −1.09, +0.53 | −7.9, +2.8 | 12 / 13 | 8.6 |
+| ss, wcs, 1.32 V, −40 °C | 19.0 | −2.06, +0.46 | −10.9, +4.0 | 17 / 19 | 10.5 |
+| ss, wcs, 1.32 V, 85 °C | 17.1 | −1.69, +0.57 | −8.2, +2.8 | 16 / 17 | 11.9 |
+| ff, bcs, 1.08 V, −40 °C | 15.0 | −0.87, +0.79 | −14.4, +0.5 | 14 / 15 | 5.5 |
+| ff, bcs, 1.32 V, 85 °C | 8.4 | −0.52, +0.24 | −6.7, +2.9 | 6 / 8 | 5.6 |
 
-The zero-tilt codes, tilts and gains of the corners are from `signoff run signoff/quedal.toml -j 4` on commit a8ffab3 and those of the crossings from `signoff run signoff/crossings.toml -j 4` on commit b2eaa0c (the same design; the later commit adds the select's cells to the crossings' configuration), both on Magic's netlist of the core as extracted. The calibrated and least-ripple codes are from `signoff sim` of the channel bench at each corner on the netlists of af0aee6 and from the CI run of e07e427 at each crossing, whose changes to the reference and the calibration network leave the forced-code sweeps as they were (the crossings' zero-tilt codes read the same to 0.1 code). Every zero-tilt code but slow_cold with 0.9 L (1.5 codes from the top) lies at least 2 codes inside the range, and the tilt moves by 0.7 to 2.7 dB over the range, least at slow_bcs and fast_hot, where it rises to about +0.4 dB near code 25 and falls again toward the top. The four-cell mode's zero-tilt codes at slow and slow_cold lie beyond the range (README, Delay select). The greatest supply power over the corners and crossings is 30.3 mW, at slow_bcs with code 31 (CI run of e07e427).
+The zero-tilt codes, tilts, gains and codes are from the channel bench in the CI run of commit a7d3bb1, on Magic's netlist of the core as extracted. Every zero-tilt code lies at least 2.6 codes inside the range (the nearest is slow_cold with 0.9 L, at 28.4), and the tilt moves by 0.1 (fast_hot) to 2.7 dB (slow_cold with 0.9 L) over the range. The four-cell mode's zero-tilt codes at slow and slow_cold lie beyond the range (README, Delay select).
 
-The divider's ratio k is 1.018 at 27 °C, fitted from the replica's gain at the least-ripple code in 32-code sweeps of Magic's netlist with the select's loads (`python3 -m sizing.calsweep --extracted build/extracted/core.spice`, commit 181239a): 1.007 at tt, 1.036 at slow, 1.016 at slow_cold, 1.002 at fast, 0.980 at fs, 1.041 at sf, 0.922 at slow_bcs, 0.968 at fast_hot, 1.045 at tt with 0.9 L and 1.033 at slow_cold with 0.9 L. With the servos in, the least-ripple point rises by 0.020 from −40 to 85 °C at ss (about 160 ppm/K), so 5% of the tap leg is rsil, which gives about 150 ppm/K. Its cause is the followers' bias, which follows the constant-gm reference (7.4 µA at slow_cold, 12.2 µA at slow): with the followers' current raised by 20% at slow_cold, the least-ripple point moved from code 26 to 29 and the replica's gain there by 0.083, while the replica's gain at code 26 moved by only 0.053 (Magic's netlist with the DAC's schematic, commit 6b5c6f7). The devices' own temperature slopes take back part of that, so the share is set on the measured 160 ppm/K and not on the followers' term alone. The spread that remains is not a temperature term. At slow_bcs and slow the least-ripple point differs by 0.114 of replica gain with only the passives' corner changed, because R1·Cd sets the drain's time constant and the replica sees R1 at DC only, and fs and sf differ by 0.061 with the PMOS followers' speed. No divider follows those, so slow_bcs and fast_hot stay outside 2 LSB (doc/attempts/crossing_trim_code.md).
+The divider follows the three things that move the replica's gain at the least-ripple point apart from the point itself. The followers' current no longer moves with the supply (README, Servos): when it rose 17% from 1.08 to 1.32 V, the least-ripple point moved faster than the replica's gain, and the crossings that pair slow transistors with 1.32 V and fast ones with 1.08 V calibrated 4 to 5 codes off (doc/failures.md). The passives' corner moves R1·Cd, which sets the drain's time constant, while the replica sees R1 at DC only: the least-ripple point needs about 7% more replica gain at worst-case passives and 9% less at best-case. rhigh spreads about 25% with its corner against rppd's 10% and rsil's 14%, so 40.1% of the tap leg is rhigh. rsil (+3100 ppm/K) and rhigh (−2300 ppm/K) together set k's rise of about 6% from −40 to 85 °C, and kratio is set at 85 °C, where the slow corners' delay deviation grows fastest with the code: with a 4% rise, the slow_cold crossing with 1.1 L calibrated one code above its least-ripple code, where its deviation was 15.16%. The shares were fitted on 32-code sweeps of Magic's netlist and the channel bench's calibration at each corner and crossing (doc/attempts/crossing_trim_code.md). What no resistor follows stays: the PMOS followers' speed separates fs and sf, and the inductor's spread of ±10% moves the least-ripple point by about one code either way at every process, so the calibrated code sits between the two.
 
 ## Delay select
 
@@ -203,11 +217,11 @@ Each fault is a patch in tests/faults that signoff applies to a copy of the proj
 | Fault | Slip | Caught by |
 |---|---|---|
 | r1_gate_end_open | R1's gate-end via stack left out of the core's layout | LVS of signoff/core.toml |
-| divider_leg_width | the divider's tap leg drawn at half width, which nearly doubles k, so the search runs to code 31 at every corner | trim_code |
+| divider_leg_width | the rhigh part of the divider's tap leg drawn at half width, which raises k by about 40%, so the search runs far above the least-ripple code | trim_code |
 | startup_kick_node | the start-up kick device drawn on nbias instead of pbias | startup |
 | cal_keep_sense | the SAR keeps the trial bit on the wrong sense of dec | logic_bench |
 
-The divider fault moves the model's figures too (the divider ratio, the searched code and the code error), and the channel bench's code error is the item that it is declared to fail. Since commit 32c0722 trim_code is met at every sign-off corner without the fault, and the CI run of e07e427 counted all three faults of this configuration as caught.
+The divider fault moves the model's figures too (the divider ratio, the searched code and the code error), and the channel bench's code error is the item that it is declared to fail. In the CI run of a7d3bb1 all three faults of this configuration were caught.
 
 ## Layout of the repository
 

@@ -164,3 +164,27 @@ The first fix of the calibration transient (commit 32c0722) sped the vbr sink lo
 ## Replica servo without loop gain at fs with the short vbr sink pair
 
 The CI run of 87f4fbf, the first whole run with the short vbr sink pair of af0aee6, stopped the loop bench at the fs crossing: the replica servo's return ratio there is 0.028 at DC, so it never crosses unity, while the cells' servos read 21 in the same run. On e07e427, with the long pair on a 32 µA amplifier, the same loop had 84° of margin at fs. fs also calibrated to code 19 against a least-ripple code of 16 (3 LSB, against 2 on e07e427). The four sign-off corners and the other crossings were not affected in that run (replica servo 82 to 100° where the bench printed it). An operating point of the channel at code 18 with the replica servo tracking (merged netlist, scratch deck, not kept) shows the cause: with the short pair the vbr sink loop no longer holds vbr at vbr_ref. vbr sits at 41 mV against 81 mV at fs and at 96 mV against 137 mV at tt, where the long pair holds them within 2.5 mV (30 against 33 mV at fs, 95.1 against 94.6 mV at tt). The sink then does not copy the reference pair's current, and the replica servo takes up the difference: its held node sits at 0.99 V at fs against 0.67 V with the long pair, at the end of its range, so its loop gain falls to nothing. Why the loop stops regulating with the short pair was not worked out; the sink's gate drives both a path that raises vbr_ref's pull and one that lowers vbr, and the short devices change their balance. The fix is open, and it stands in signoff/pending.
+
+## Followers' current rose with the supply
+
+The crossings of 1.08 and 1.32 V that signoff/crossings.toml lacked calibrated 4 to 5 codes from the least-ripple code: 16 against 21 at ss, worst-case passives, 1.32 V and −40 °C, 15 against 19 at the same corner at 85 °C, and 21 against 16 at ff, best-case passives, 1.08 V and −40 °C (`signoff sim signoff/crossings.toml channel` on commit 2ceac3b, extracted core). The replica's step gain at the least-ripple code rose by about 0.1 from 1.08 to 1.32 V at every process, and the sign-off corners hid it, because they pair slow transistors with 1.08 V and fast ones with 1.32 V. Cause: the followers' current rose 17% over that range. The beta multiplier's wide NMOS had its drain a PMOS vsg below vdd, and the kit's NMOS output conductance hardly falls with length (+12%), and the vbpf diode sat a vsg below vdd while the followers' current sources have their drains at the cells' gate level (+4%). With the followers' current held at its 1.2 V value, the supply term of the replica's gain at the least-ripple code fell from 0.105 to 0.013 (a DC model of the search on Magic's netlist at tt and −40 °C, scratch decks not kept). Fix: an NMOS cascode on the wide device, and an amplifier that holds the reference follower unit's drain at ivb, the vb stack's top, which sits at the cells' gate level. The followers' current now rises about 5% from 1.08 to 1.32 V. With the supply term gone, the passives' term showed (the least-ripple point needs about 7% more replica gain at worst-case passives and 9% less at best-case), so the divider's tap leg is now 47% rsil and 40% rhigh besides rppd, and k is 0.9446 (doc/attempts/crossing_trim_code.md).
+
+## Operating point lost at ss, −40 °C and 1.32 V
+
+With the follower bias amplifier, the channel's operating point at ss, worst-case passives, −40 °C and 1.32 V failed at code 31 with a 19 kΩ resistor between the reference unit's drain and ivb, and with a 3 µm PMOS in the beta multiplier it failed at slow_cold as well. The PMOS stayed at 1 µm and the resistor went to 4.7 kΩ. The operating points at the top codes of that crossing (29 to 31, and some below) still fail gmin and source stepping and fall back to ngspice's transient operating point, a 10 µs run that settles every loop of the channel, so their figures stand, but the 32-code deck of the channel bench there takes about twice as long. Scratch decks of codes 29 to 31 at that corner (op only, not kept) name the two parts that cause it: with the core's cascode taken out and the amplifier's second input moved from ivb to ivbr, so that the 4.7 kΩ no longer feeds that input, every point converged by gmin stepping; with either change alone, or with a resistor-fed cascode bias, a seeded nodeset, a larger iteration count or more stepping, they did not. Neither change is in, because each undoes half of the supply fix (the entry above); the benches' time-outs were raised to hang guards instead. The channel and loop decks seed the vb and vbr stacks near their levels with a nodeset (quedal.bench.STACK_NODESET), which only starts the iterations.
+
+## Bias loop opened where part of it stayed closed
+
+The loop bench first opened the follower bias loop at the amplifier's sense input and read a return ratio of −183 at DC at fast, with a phase margin of 82° from a formula that takes the feedback as negative at DC. The amplifier's second input, ivb, also follows the reference unit's drain through the 4.7 kΩ resistor, so a second loop of gain about 1.1 stayed closed inside the break and turned the reading's sign. The amplifier's output is now a port, bias_drive, which the channel joins to vbpf, and the bench opens the loop there, where every path passes: a DC loop gain of 19.9 and 91° at tt.
+
+## Settling after done started from the wrong state
+
+The channel bench takes the settling after done from a transient that starts with the followers' gates and the cells' servos at their levels at done, held by .ic. At slow_cold the stacks' nodeset made that run's operating point fail and fall back to ngspice's transient operating point, which does not hold an .ic, so the run started settled and read 0.04 µs. The settling run now has no nodeset, and the bench fails unless the run starts the followers' gates within 1 mV of their levels at done.
+
+## Mute held the follower's gate at vb
+
+The power-up mute closed a 40 µm switch from FOL1's gate to vb. vb is no AC ground, only the vb stack's diode and its wire, so it followed the gate at most of the pin's voltage, and the mute lowered the gain from the source to out by only 1.05 dB at its weakest frequency of 0.3 to 3 GHz at tt (the channel bench's mute row, `signoff sim signoff/quedal.toml channel --corner tt` on commit b7e7586, extracted core). The switch also held servo 1's gate end away from its servo for the whole search, so the servos were far from settled when the mute let go at done. Fix: the mute is a 240/0.13 µm NMOS from the in pin to vss, about 3.6 Ω at ss, 1.08 V and 85 °C against the pin's 25 Ω, and FOL1's gate stays on its servo while muted. The same bench now reads 20.3 dB at tt, 18.1 dB at slow, 19.5 dB at slow_cold and 21.7 dB at fast (CI run of a7d3bb1). Off, the switch puts about 0.15 pF on the pin, which the gain taken from the pin does not see.
+
+## A second state in one mismatch sample's stepped operating points
+
+In `signoff sim signoff/quedal.toml model --corner tt` on commit ed9fe47, sample 5's stepped operating points at codes 1, 3, 15 and 18 put rstep at 0.79 to 1.07 V and the tap near 0.75 to 1.04 V with the step on, where every other code and sample had them near 0.1 V; its search then ended at code 1, 14 LSB from its least-ripple code. The CI run of 87f4fbf, before the follower bias amplifier and the divider's new shares, showed no such state in its 20 samples. Which change brought it was not worked out, and no channel-bench calibration transient has shown it; it stands with trim_mismatch in signoff/pending.
