@@ -65,12 +65,16 @@ rules: layout
 channel: extract
 	signoff sim signoff/quedal.toml channel --corner $(CORNER)
 
-# every configuration runs, and any one's failure fails the target
+# every configuration runs, and any one's failure fails the target. the crossings run beside quedal with
+# four job slots of their own, which take up the cores that quedal's last benches and its faults leave idle;
+# their report is printed when both have ended
 signoff: extract
 	status=0; \
 	signoff run signoff/core.toml || status=1; \
+	signoff run signoff/crossings.toml -j 4 > build/crossings.log 2>&1 & crossings=$$!; \
 	signoff run signoff/quedal.toml || status=1; \
-	signoff run signoff/crossings.toml || status=1; \
+	wait $$crossings || status=1; \
+	cat build/crossings.log; \
 	exit $$status
 
 ci: all test rules signoff

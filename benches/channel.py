@@ -76,7 +76,10 @@ def settling_us(run, cal):
         raise RuntimeError(f"the settling run starts the followers' gates at {levels[0]} V, not at the state at done "
                            f"{start} V, so its operating point did not hold the .ic")
     picks = np.unique(np.searchsorted(time, np.r_[0, np.geomspace(time[-1] / 1000, time[-1], SETTLE_SAMPLES)]).clip(0, len(time) - 1))
-    bench.simulate(run, "delay", delay_deck(run, cal.code, levels[picks]))
+    # on the merged form, as the settling run: its delay at 1 GHz reads about 12% below the extracted form's
+    # (the overlap terms), but its approach to its own final value is the same, and its operating points are
+    # six times faster
+    bench.simulate(merged, "delay", delay_deck(merged, cal.code, levels[picks]))
     delays = []
     for number in range(len(picks)):
         freq, (phase,) = bench.table(run.folder / f"delay_{number:03d}.txt", 1)

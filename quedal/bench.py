@@ -1,7 +1,11 @@
 """Decks of the command benches: calibration transient, forced-code sweeps, and their runs under signoff."""
+import fcntl
+import hashlib
 import os
 import re
+import shutil
 import subprocess
+from contextlib import contextmanager
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -45,13 +49,17 @@ class Setting:
     folder: Path
     header: Path
     netlist: Path
+    # where the benches of one run keep the decks that they share; None shares nothing
+    store: Path | None = None
 
 
 def setting():
-    """The corner and files that signoff hands a command bench. Missing ones stop the bench."""
+    """The corner and files that signoff hands a command bench. Missing ones stop the bench. The shared store
+    lies in the run's own folder (RUN/spec/BENCH/CORNER), which signoff empties at every run."""
     try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
         return Setting(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]),
-                       Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]))
+                       folder, Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), folder.parents[2] / "shared")
     except KeyError as missing:
         raise SystemExit(f"not run by signoff: {missing} is not set")
 
@@ -217,11 +225,52 @@ def merged(run):
 
 
 def calibrate(run, kratio=KRATIO, form="merged"):
-    """Calibration out of a supply ramp, on the merged core unless form is "extracted"."""
+    """Calibration out of a supply ramp, on the merged core unless form is "extracted". The benches of one
+    signoff run share it at each corner: the first to reach the deck runs it, and the others wait for it and
+    take its files."""
     compile_logic(run.folder)
     target = merged(run) if form == "merged" else run
-    simulate(target, "calibration", calibration_deck(target, kratio))
+    deck = calibration_deck(target, kratio)
+    inputs = [run.header, target.netlist, ROOT / "rtl/quedal_cal.sv", STDCELLS, *(ROOT / "cells" / f"{level}.sp" for level in LEVELS)]
+    with shared(run, "calibration", deck, inputs, ["calibration.sp", "calibration.log", "calibration.txt", STATE_FILE]) as fresh:
+        if fresh:
+            simulate(target, "calibration", deck)
     return read_calibration(run.folder / "calibration.txt", run.vdd)
+
+
+def deck_key(run, deck, inputs):
+    """A digest of the deck with its folder left out, and of every file that it reads but for comment lines,
+    which name the bench."""
+    digest = hashlib.sha256(deck.replace(str(run.folder), ".").encode())
+    for path in inputs:
+        text = Path(path).read_text()
+        digest.update(b"\0" + "\n".join(line for line in text.splitlines() if not line.startswith("*")).encode())
+    return digest.hexdigest()[:16]
+
+
+@contextmanager
+def shared(run, name, deck, inputs, files):
+    """Yields True where this bench must run the deck, and then keeps its files for the other benches of the
+    run; yields False where another bench has run the same deck on the same inputs, and its files are copied
+    into this folder, with NAME.shared naming the folder that ran it. A bench whose run fails keeps nothing,
+    and the next one runs the deck itself."""
+    if run.store is None:
+        yield True
+        return
+    store = run.store / f"{run.corner}-{name}-{deck_key(run, deck, inputs)}"
+    store.mkdir(parents=True, exist_ok=True)
+    with open(store / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if (store / "complete").exists():
+            for file in files:
+                shutil.copy(store / file, run.folder / file)
+            (run.folder / f"{name}.shared").write_text(f"{name} was run in {(store / 'complete').read_text()}\n")
+            yield False
+            return
+        yield True
+        for file in files:
+            shutil.copy(run.folder / file, store / file)
+        (store / "complete").write_text(str(run.folder))
 
 
 # forced-code channel, logic outputs held by kit buffers

@@ -206,7 +206,7 @@ Run the tests (build and draw, pytest, the layout rules, then the whole sign-off
 
     make ci
 
-The crossings of the specification's ranges are a configuration of their own (signoff/crossings.toml), which `make signoff` runs with the other two. `make crossings` runs it alone, and `make crossings-table` writes doc/crossings.md from its last run.
+The crossings of the specification's ranges are a configuration of their own (signoff/crossings.toml), which `make signoff` runs beside signoff/quedal.toml with four job slots of its own, and prints when both have ended. `make crossings` runs it alone, and `make crossings-table` writes doc/crossings.md from its last run. Within one sign-off run the channel, noise, P1dB and loop benches share one calibration transient at each corner: the first bench to reach it runs it, the others wait for it and copy its files, and a file calibration.shared in a bench's folder names the folder that ran it. The deck and every file that it reads must match for a bench to take another's run.
 
 Runs too long for CI are make targets whose results are recorded in doc/ or here: `make calsweep` (32-code sweeps of Magic's netlist that set k), `make forms` (the channel on both netlist forms, above) and `make model-records` (the model's ripple and delay at every code of each corner and crossing, and the trim error of 200 mismatch draws, doc/model_records.md). `python3 doc/curves.py build/signoff/quedal doc` draws the datasheet's curves from the folders of a sign-off run.
 

@@ -188,3 +188,5 @@ The power-up mute closed a 40 µm switch from FOL1's gate to vb. vb is no AC gro
 ## A second state in one mismatch sample's stepped operating points
 
 In `signoff sim signoff/quedal.toml model --corner tt` on commit ed9fe47, sample 5's stepped operating points at codes 1, 3, 15 and 18 put rstep at 0.79 to 1.07 V and the tap near 0.75 to 1.04 V with the step on, where every other code and sample had them near 0.1 V; its search then ended at code 1, 14 LSB from its least-ripple code. The CI run of 87f4fbf, before the follower bias amplifier and the divider's new shares, showed no such state in its 20 samples. Which change brought it was not worked out, and no channel-bench calibration transient has shown it; it stands with trim_mismatch in signoff/pending.
+
+A faster model bench that took the step-off and step-on levels from one two-point dc sweep of the step, whose second point starts from the first, read the same levels as the two operating points at tt to six digits, but moved the state: in `signoff sim signoff/quedal.toml model --corner tt --samples 20` on a scratch copy of 8590ac2, sample 5 read 1 LSB and sample 18 read 16 LSB, with rstep at 0.79 to 0.99 V at step on from code 20 up and at step off at code 7. A sweep in 50 mV steps found the same: the buffer's output jumps from 0.01 to 1.2 V between 0.60 and 0.65 V of its input, no continuation follows it, and ngspice's whole operating-point search from scratch lands in the second state. So the state is reached by the solver's path and not only by the sample, and a DC bench cannot tell which state the circuit enters from the held one. The sweep is left out, and the bench keeps its two operating points.
