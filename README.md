@@ -22,7 +22,7 @@ The datasheet, doc/datasheet.md, gives the pins, operating conditions, electrica
 
 ## Results
 
-The channel is simulated on Magic's netlist of the drawn core as extracted, with every other block on its schematic. The calibration runs on transistors with the logic in the loop at each corner, out of a supply ramp. Gain, ripple, delay and the least-ripple code are taken from the in pin to out, and noise is referred to the in pin with the source resistor noiseless; the mute's attenuation is taken from the 50 Ω source's emf to out, because the mute shunts the pin itself. Every figure below is from the CI run of commit a7d3bb1 (`.ci/run` on a clean clone, which runs `signoff run` of each configuration). signoff labels these figures "on the schematic", because the blocks outside the core have no layout. Figures in bold miss their limit and stand in signoff/pending.
+The channel is simulated on Magic's netlist of the drawn core as extracted, with every other block on its schematic. The calibration runs on transistors with the logic in the loop at each corner, out of a supply ramp. Gain, ripple, delay and the least-ripple code are taken from the in pin to out, and noise is referred to the in pin with the source resistor noiseless; the mute's attenuation is taken from the 50 Ω source's emf to out, because the mute shunts the pin itself. Every figure below is from the CI run of commit 58a06ac (`.ci/run` on a clean clone, which runs `signoff run` of each configuration). signoff labels these figures "on the schematic", because the blocks outside the core have no layout. Figures in bold miss their limit and stand in signoff/pending.
 
 | Row | Limit | tt | slow | slow_cold | fast |
 |---|---|---|---|---|---|
@@ -49,7 +49,7 @@ The mute row and the rows of the servos and the follower bias loop are the proje
 
 trim_code is met at every sign-off corner, within one code (15 against 15 at tt, 24 against 25 at slow, 26 against 27 at slow_cold and 7 against 8 at fast), and the noise row is met at slow with 3.81 nV/rtHz. The model bench's DC search of the same run lands on 15 at tt, 23 at slow, 25 at slow_cold and 7 at fast; the calibration transient lands one code above it at slow and slow_cold. Over 20 mismatch samples at tt in the same run, the code error is 0 at 5 samples, 1 at 9, 2 at 4, 3 at one (sample 10) and 14 at one (sample 5), so trim_mismatch misses and stands in signoff/pending. In sample 5 the model bench's stepped operating points at codes 1, 3, 15 and 18 found a state with rstep and the tap near 1 V instead of 0.1 V, and its search ended at code 1 (doc/failures.md); the other 19 samples spread as before (doc/attempts/trim_mismatch.md). The comparator cell's offset at its own inputs has a sigma of 1.50 mV over the samples (limit 2 mV). The 3 nV/rtHz noise row and the 4 GHz delay row are stretch rows; the first is missed at slow, the second at slow (15.7%). The model row compares the channel model's group delay at 2 GHz with an .ac of the same netlist at the least-ripple code. The calibration logic's testbench and reset test report no failure, and its OpenROAD flow closes with 6.86 ns of setup slack at the slow corner, 0.13 ns of hold slack at the fast corner and no routing violation. The open items are listed in signoff/pending.
 
-The crossings of the specification's ranges are a sign-off configuration of their own (signoff/crossings.toml): fs, sf, ss with best-case and ff with best-case passives at 1.08 V and 85 °C, tt and slow_cold with 0.9 and 1.1 times the inductors, and the crossings of 1.08 and 1.32 V with −40 and 85 °C at tt, ss and ff. The CI run of a7d3bb1 ran it whole; doc/crossings.md, which `make crossings-table` writes from a finished run, still holds the table of the CI run of e07e427, before this work, because that run had not finished when this was written. In the CI run every crossing calibrates in 63 cycles, with at most 0.31 dB of ripple and 13.8% of delay deviation (slow_cold with 1.1 L); calibrated against least-ripple codes are 16 / 15 (fs), 15 / 16 (sf), 17 / 19 (slow_bcs), 12 / 13 (fast_hot), 15 / 16 (tt with 0.9 L), 15 / 14 (tt with 1.1 L), 26 / 28 (slow_cold with 0.9 L), 26 / 26 (slow_cold with 1.1 L), 21 / 21 (tt at 1.08 V and −40 °C), 18 / 18 (tt at 1.08 V and 85 °C), 14 / 15 (tt at 1.32 V and −40 °C), 12 / 13 (tt at 1.32 V and 85 °C), 17 / 19 (ss at 1.32 V and −40 °C), 16 / 17 (ss at 1.32 V and 85 °C), 14 / 15 (ff at 1.08 V and −40 °C), 6 / 8 (ff at 1.32 V and 85 °C). trim_code is met at every crossing, at 2 LSB at slow_bcs, slow_cold with 0.9 L, ss at 1.32 V and −40 °C, ff at 1.32 V and 85 °C. The figures of ss at 1.32 V and −40 °C are from `signoff sim signoff/crossings.toml channel --corner slow_cold_1v32` on commit 64f9176, whose netlists are those of a7d3bb1, because the CI run had not finished that crossing when this was written. The loop bench stops at fs in the same run, because the replica servo's loop gain there is about 0.05 at DC and never crosses unity, so no loop figure at fs is printed; it came with the short vbr sink pair of af0aee6 and is open (doc/failures.md, signoff/pending). The greatest supply power over the corners and crossings is 24.4 mW, at tt at 1.32 V and 85 °C with code 12.
+The crossings of the specification's ranges are a sign-off configuration of their own (signoff/crossings.toml): fs, sf, ss with best-case and ff with best-case passives at 1.08 V and 85 °C, tt and slow_cold with 0.9 and 1.1 times the inductors, and the crossings of 1.08 and 1.32 V with −40 and 85 °C at tt, ss and ff. The CI run of 58a06ac ran it whole, and doc/crossings.md is its table, written by `make crossings-table`. In the CI run every crossing calibrates in 63 cycles, with at most 0.31 dB of ripple and 13.8% of delay deviation (slow_cold with 1.1 L); calibrated against least-ripple codes are 16 / 15 (fs), 15 / 16 (sf), 17 / 19 (slow_bcs), 12 / 13 (fast_hot), 15 / 16 (tt with 0.9 L), 15 / 14 (tt with 1.1 L), 26 / 28 (slow_cold with 0.9 L), 26 / 26 (slow_cold with 1.1 L), 21 / 21 (tt at 1.08 V and −40 °C), 18 / 18 (tt at 1.08 V and 85 °C), 14 / 15 (tt at 1.32 V and −40 °C), 12 / 13 (tt at 1.32 V and 85 °C), 17 / 19 (ss at 1.32 V and −40 °C), 16 / 17 (ss at 1.32 V and 85 °C), 14 / 15 (ff at 1.08 V and −40 °C), 6 / 8 (ff at 1.32 V and 85 °C). trim_code is met at every crossing, at 2 LSB at slow_bcs, slow_cold with 0.9 L, ss at 1.32 V and −40 °C, ff at 1.32 V and 85 °C. The loop bench stops at fs in the same run, because the replica servo's loop gain there is about 0.05 at DC and never crosses unity, so no loop figure at fs is printed; it came with the short vbr sink pair of af0aee6 and is open (doc/failures.md, signoff/pending). The greatest supply power over the corners and crossings is 24.4 mW, at tt at 1.32 V and 85 °C with code 12.
 
 ## Servos
 
@@ -64,11 +64,11 @@ Each cell's servo (cells/servo.sp) senses d and g through 20 kΩ rhigh resistors
 | Replica's step gain after the real hold against an ideal hold (LSB) | under 0.1 | 0.062 | 0.090 | **0.105** | 0.022 | loop bench |
 | Follower bias loop, unity crossing (MHz) | | 3.1 | 2.7 | 2.4 | 3.7 | loop bench |
 | Follower bias loop, DC loop gain | | 19.9 | 13.0 | 18.4 | 28.7 | loop bench |
-| Delay at 1 GHz off its final value at done (%) | printed | 7.7 | 4.7 | 2.8 | 10.9 | channel bench |
+| Delay at 1 GHz off its final value at done (%) | printed | 7.8 | 5.1 | 2.7 | 11.0 | channel bench |
 | Time from done until the delay at 1 GHz stays within 1% of its final value (µs) | printed | 5.84 | 7.38 | 9.32 | 4.62 | channel bench |
 | Supply power of the three servos (mW) | under 0.5 | 0.12 | 0.12 | 0.07 | 0.13 | operating point, schematic |
 
-The bench figures are from the CI run of commit a7d3bb1, on Magic's netlist of the core as extracted with the rest on schematics. The settling after done follows the logic's real sequence: the calibration deck, out of the supply ramp with the logic in the loop, writes the followers' gates and the cells' servos at done, and a transient continues from that state with the final code and the mute released. The cells' servos run through the whole search, so the code's swings during the search leave them off their final state at done, and they take 9.3 µs at the latest (slow_cold) to bring the delay within 1% of its final value; a system should wait that long after done before it relies on the delay. The power of the servos is from an operating point of the schematic channel at each corner's calibrated code with the servos on a supply of their own (commit 5e901d7), and the same schematic gave the delay near 0.3 GHz and the noise at 2 GHz within 0.03% of the figures with the servos' outputs forced to their operating levels (tt and slow). The layout adds 0.2 fF on g1 and g2, 4.8 fF on d1 and 0.9 fF on out (Magic's extraction with and without the servos), under the 10 fF aim. The hold-step figure misses its aim at slow_cold by 0.005 LSB and stands in signoff/pending. It is not a charge step of the hold switch, because a wider and a narrower switch both read worse at tt: vbr still moves during the 20 ns from the step to the strobe while the servo holds.
+The bench figures are from the CI run of commit 58a06ac, on Magic's netlist of the core as extracted with the rest on schematics. The settling after done follows the logic's real sequence: the calibration deck, out of the supply ramp with the logic in the loop, writes the followers' gates and the cells' servos at done, and a transient continues from that state with the final code and the mute released. The transient and the delay at 1 GHz along it are taken on the core's merged form, whose delay reads about 12% below the extracted form's but approaches its final value alike, and the times are against that form's final delay. The cells' servos run through the whole search, so the code's swings during the search leave them off their final state at done, and they take 9.3 µs at the latest (slow_cold) to bring the delay within 1% of its final value; a system should wait that long after done before it relies on the delay. The power of the servos is from an operating point of the schematic channel at each corner's calibrated code with the servos on a supply of their own (commit 5e901d7), and the same schematic gave the delay near 0.3 GHz and the noise at 2 GHz within 0.03% of the figures with the servos' outputs forced to their operating levels (tt and slow). The layout adds 0.2 fF on g1 and g2, 4.8 fF on d1 and 0.9 fF on out (Magic's extraction with and without the servos), under the 10 fF aim. The hold-step figure misses its aim at slow_cold by 0.005 LSB and stands in signoff/pending. It is not a charge step of the hold switch, because a wider and a narrower switch both read worse at tt: vbr still moves during the 20 ns from the step to the strobe while the servo holds.
 
 ## Netlist form
 
@@ -149,7 +149,7 @@ The range is placed by the zero-tilt codes, not by the current. The in-band tilt
 | ff, bcs, 1.08 V, −40 °C | 15.0 | −0.87, +0.79 | −14.4, +0.5 | 14 / 15 | 5.5 |
 | ff, bcs, 1.32 V, 85 °C | 8.4 | −0.52, +0.24 | −6.7, +2.9 | 6 / 8 | 5.6 |
 
-The zero-tilt codes, tilts, gains and codes are from the channel bench in the CI run of commit a7d3bb1, on Magic's netlist of the core as extracted. Every zero-tilt code lies at least 2.6 codes inside the range (the nearest is slow_cold with 0.9 L, at 28.4), and the tilt moves by 0.1 (fast_hot) to 2.7 dB (slow_cold with 0.9 L) over the range. The four-cell mode's zero-tilt codes at slow and slow_cold lie beyond the range (README, Delay select).
+The zero-tilt codes, tilts, gains and codes are from the channel bench in the CI run of commit 58a06ac, on Magic's netlist of the core as extracted. Every zero-tilt code lies at least 2.6 codes inside the range (the nearest is slow_cold with 0.9 L, at 28.4), and the tilt moves by 0.1 (fast_hot) to 2.7 dB (slow_cold with 0.9 L) over the range. The four-cell mode's zero-tilt codes at slow and slow_cold lie beyond the range (README, Delay select).
 
 The divider follows the three things that move the replica's gain at the least-ripple point apart from the point itself. The followers' current no longer moves with the supply (README, Servos): when it rose 17% from 1.08 to 1.32 V, the least-ripple point moved faster than the replica's gain, and the crossings that pair slow transistors with 1.32 V and fast ones with 1.08 V calibrated 4 to 5 codes off (doc/failures.md). The passives' corner moves R1·Cd, which sets the drain's time constant, while the replica sees R1 at DC only: the least-ripple point needs about 7% more replica gain at worst-case passives and 9% less at best-case. rhigh spreads about 25% with its corner against rppd's 10% and rsil's 14%, so 40.1% of the tap leg is rhigh. rsil (+3100 ppm/K) and rhigh (−2300 ppm/K) together set k's rise of about 6% from −40 to 85 °C, and kratio is set at 85 °C, where the slow corners' delay deviation grows fastest with the code: with a 4% rise, the slow_cold crossing with 1.1 L calibrated one code above its least-ripple code, where its deviation was 15.16%. The shares were fitted on 32-code sweeps of Magic's netlist and the channel bench's calibration at each corner and crossing (doc/attempts/crossing_trim_code.md). What no resistor follows stays: the PMOS followers' speed separates fs and sf, and the inductor's spread of ±10% moves the least-ripple point by about one code either way at every process, so the calibrated code sits between the two.
 
@@ -206,7 +206,7 @@ Run the tests (build and draw, pytest, the layout rules, then the whole sign-off
 
     make ci
 
-The crossings of the specification's ranges are a configuration of their own (signoff/crossings.toml), which `make signoff` runs beside signoff/quedal.toml with four job slots of its own, and prints when both have ended. `make crossings` runs it alone, and `make crossings-table` writes doc/crossings.md from its last run. Within one sign-off run the channel, noise, P1dB and loop benches share one calibration transient at each corner: the first bench to reach it runs it, the others wait for it and copy its files, and a file calibration.shared in a bench's folder names the folder that ran it. The deck and every file that it reads must match for a bench to take another's run.
+The CI run of 58a06ac took 4541 s on this machine's 8 cores (its 'ci wall time'), against the specification's aim of 30 minutes: most of it is the model bench's 20 mismatch samples and the divider fault's channel benches, each an operating point per code on the netlist as extracted, finger by finger. The crossings of the specification's ranges are a configuration of their own (signoff/crossings.toml), which `make signoff` runs beside signoff/quedal.toml with four job slots of its own, and prints when both have ended. `make crossings` runs it alone, and `make crossings-table` writes doc/crossings.md from its last run. Within one sign-off run the channel, noise, P1dB and loop benches share one calibration transient at each corner: the first bench to reach it runs it, the others wait for it and copy its files, and a file calibration.shared in a bench's folder names the folder that ran it. The deck and every file that it reads must match for a bench to take another's run.
 
 Runs too long for CI are make targets whose results are recorded in doc/ or here: `make calsweep` (32-code sweeps of Magic's netlist that set k), `make forms` (the channel on both netlist forms, above) and `make model-records` (the model's ripple and delay at every code of each corner and crossing, and the trim error of 200 mismatch draws, doc/model_records.md). `python3 doc/curves.py build/signoff/quedal doc` draws the datasheet's curves from the folders of a sign-off run.
 
@@ -221,7 +221,7 @@ Each fault is a patch in tests/faults that signoff applies to a copy of the proj
 | startup_kick_node | the start-up kick device drawn on nbias instead of pbias | startup |
 | cal_keep_sense | the SAR keeps the trial bit on the wrong sense of dec | logic_bench |
 
-The divider fault moves the model's figures too (the divider ratio, the searched code and the code error), and the channel bench's code error is the item that it is declared to fail. In the CI run of a7d3bb1 all three faults of this configuration were caught.
+The divider fault moves the model's figures too (the divider ratio, the searched code and the code error), and the channel bench's code error is the item that it is declared to fail. In the CI run of 58a06ac all three faults of this configuration were caught.
 
 ## Layout of the repository
 

@@ -52,7 +52,7 @@ The sign-off corners are tt (typical, 1.2 V, 27 °C), slow (ss, 1.08 V, 85 °C, 
 
 ## Electrical characteristics
 
-The channel is simulated on Magic's netlist of the drawn core as extracted, finger by finger, with every other block on its schematic with estimated wire loads, and the calibration runs on transistors with the logic in the loop out of a supply ramp. The calibration transient alone runs on the same netlist with the core's fingers merged into ng devices, which has the same operating point (README, Netlist form). Gain, ripple, delay and the least-ripple code are taken from the in pin to out, and noise is referred to the in pin with the source resistor noiseless. The mute's attenuation alone is taken from the 50 Ω source's emf to out, because the mute shunts the pin itself. Every figure in this table is from the CI run of commit a7d3bb1 (`.ci/run` on a clean clone). signoff labels these figures "on the schematic", because the blocks outside the core have no layout.
+The channel is simulated on Magic's netlist of the drawn core as extracted, finger by finger, with every other block on its schematic with estimated wire loads, and the calibration runs on transistors with the logic in the loop out of a supply ramp. The calibration transient alone runs on the same netlist with the core's fingers merged into ng devices, which has the same operating point (README, Netlist form). Gain, ripple, delay and the least-ripple code are taken from the in pin to out, and noise is referred to the in pin with the source resistor noiseless. The mute's attenuation alone is taken from the 50 Ω source's emf to out, because the mute shunts the pin itself. Every figure in this table is from the CI run of commit 58a06ac (`.ci/run` on a clean clone). signoff labels these figures "on the schematic", because the blocks outside the core have no layout.
 
 | Characteristic | Limit | tt | slow | slow_cold | fast |
 |---|---|---|---|---|---|
@@ -76,13 +76,13 @@ The channel is simulated on Magic's netlist of the drawn core as extracted, fing
 | Phase margin of the follower bias loop (deg) | ≥ 45 | 91.4 | 93.1 | 91.9 | 90.4 |
 | Reference current after a supply ramp (µA) | ≥ 5 | 12.9 | 13.8 | 8.3 | 11.7 |
 
-Figures in bold miss their limit; the 4 GHz row is a stretch row. The power row is judged at tt only. The greatest supply power over the sign-off corners and the crossings of the specification's ranges is 24.4 mW, at tt at 1.32 V and 85 °C, where the search ends at code 12 (power_mw of the channel bench in the CI run of commit a7d3bb1, extracted core). An integrator should budget that figure. The mute is a 240/0.13 µm NMOS that shunts the in pin to vss while done is low; the followers' gates stay on their servos meanwhile. The settling time is taken on the logic's real sequence: from the state that the calibration leaves at done, with the final code and the mute released. The cells' servos run through the search, and the code's swings leave them off their final state at done, so the delay at 1 GHz is within 1% of its final value 9.3 µs after done at the latest (slow_cold); a system should wait that long after done before it relies on the delay.
+Figures in bold miss their limit; the 4 GHz row is a stretch row. The power row is judged at tt only. The greatest supply power over the sign-off corners and the crossings of the specification's ranges is 24.4 mW, at tt at 1.32 V and 85 °C, where the search ends at code 12 (power_mw of the channel bench in the CI run of commit 58a06ac, extracted core). An integrator should budget that figure. The mute is a 240/0.13 µm NMOS that shunts the in pin to vss while done is low; the followers' gates stay on their servos meanwhile. The settling time is taken on the logic's real sequence: from the state that the calibration leaves at done, with the final code and the mute released, on the core's merged form and against that form's final delay. The cells' servos run through the search, and the code's swings leave them off their final state at done, so the delay at 1 GHz is within 1% of its final value 9.3 µs after done at the latest (slow_cold); a system should wait that long after done before it relies on the delay.
 
 Over 20 fixed-seed mismatch samples at tt in the same run, the model bench's code error is 0 to 2 LSB at 18 samples, 3 LSB at one and 14 LSB at one, whose stepped operating points found a second state at four codes (README, Results; doc/failures.md); trim_mismatch is open. The comparator cell (preamplifier and StrongARM) has an input offset sigma of 1.50 mV at its own inputs, against a limit of 2 mV. A phase margin of 180° means that the loop gain never reaches unity. The loop bench opens R1 in the cells' schematic, because the drawn core joins R1 to the gate inside it, opens each servo between its output and the node it drives, and opens the follower bias loop between its amplifier's output and vbpf. The noise figure is taken from .noise at the calibrated code, because ngspice has no periodic noise analysis, so it leaves out any noise that the clock folds in. The compression tone runs on the merged form of the core's netlist, which carries ng as the schematic does.
 
 ![gain and group delay](response.png)
 
-Gain from the pin to the output and group delay at the calibrated code of each corner. The shaded band is 0.3 to 3 GHz. This curve, the next and the model curve further down are generated by `python3 doc/curves.py build/signoff/quedal doc` on the folders of the CI run of commit a7d3bb1 (extracted core).
+Gain from the pin to the output and group delay at the calibrated code of each corner. The shaded band is 0.3 to 3 GHz. This curve, the next and the model curve further down are generated by `python3 doc/curves.py build/signoff/quedal doc` on the folders of the CI run of commit 58a06ac (extracted core).
 
 ![ripple against code](ripple.png)
 
@@ -111,13 +111,13 @@ quedal/model.py holds the cells' closed form above and a nodal model of the whol
 | Follower output resistance Ro (Ω) | operating point | 37.1 | 38.8 | 42.5 | 35.1 |
 | Cell 1 drain capacitance to ground (fF) | operating point and extraction | 190 | 207 | 199 | 176 |
 
-Every figure of this table is from the model bench in the CI run of commit a7d3bb1, on Magic's netlist as extracted, where each transistor's conductances and noise are summed over its fingers. Its netlist figures come from an .ac at the least-ripple code of the bench's own 55-point sweep, so they can differ slightly from the channel bench's figures at the calibrated code above. The bare closed form, with only gm1, R1, Ro, the drain capacitance and L, gives about half the delay, because M1's gate-source capacitance and the gate node's capacitance carry most of it. The model's noise reads 3 to 5% below .noise on this netlist. The noise at slow in this table (3.62 nV/rtHz) is at the least-ripple code 25, and the noise row's 3.81 nV/rtHz at the calibrated code 24.
+Every figure of this table is from the model bench in the CI run of commit 58a06ac, on Magic's netlist as extracted, where each transistor's conductances and noise are summed over its fingers. Its netlist figures come from an .ac at the least-ripple code of the bench's own 55-point sweep, so they can differ slightly from the channel bench's figures at the calibrated code above. The bare closed form, with only gm1, R1, Ro, the drain capacitance and L, gives about half the delay, because M1's gate-source capacitance and the gate node's capacitance carry most of it. The model's noise reads 3 to 5% below .noise on this netlist. The noise at slow in this table (3.62 nV/rtHz) is at the least-ripple code 25, and the noise row's 3.81 nV/rtHz at the calibrated code 24.
 
 ![model against netlist](model_agreement.png)
 
 Group delay of the netlist (solid) and of the model (dashed) at the least-ripple code. The model holds within about 5% up to 3 GHz and reads up to about 9 ps high above it (slow, read off this plot). Adding the transistors' non-reciprocal capacitances to the model did not close this gap (a scratch computation at tt, not kept).
 
-At 2 GHz the model shares the input-referred noise power at tt as follows (model bench, CI run of a7d3bb1): the two loads 31%, the two R1 resistors 21%, the two M1 devices 21%, the two followers 18%, the followers' current sources 6%, the termination 1.5%, the loads' gate line and the inductors' loss 1.1% together, and the followers' bias resistors, which the servos drive, under 0.01%.
+At 2 GHz the model shares the input-referred noise power at tt as follows (model bench, CI run of 58a06ac): the two loads 31%, the two R1 resistors 21%, the two M1 devices 21%, the two followers 18%, the followers' current sources 6%, the termination 1.5%, the loads' gate line and the inductors' loss 1.1% together, and the followers' bias resistors, which the servos drive, under 0.01%.
 
 The records that are too long for CI use the model (`make model-records`, doc/model_records.md): ripple and delay at all 32 codes at each corner and crossing, and the trim error of 200 draws from the mismatch spread of the model bench. In the records made on commit 5e901d7 from the samples of its sign-off run, the model's least-ripple code lies one code below the netlist's at every sign-off corner and at six of the crossings, two below at slow_cold with 0.9 L and seven below at fs, where the netlist's ripple is nearly flat over the low codes. Of the 200 draws, 97.0% lie within 2 LSB and the worst is 3 LSB. The draws keep the nominal least-ripple code, so they leave out the cells' own spread, which the 20 simulated samples carry.
 
@@ -155,14 +155,14 @@ The followers, cells, servos, replica and DAC form one drawn core of 43,234 µm�
 
 | Item | Status |
 |---|---|
-| quedal:spec:trim_mismatch | two of 20 samples outside 2 LSB (5 at 0, 9 at 1, 4 at 2, one at 3 and one at 14), in the CI run of a7d3bb1: in sample 5 the model bench's stepped operating points at codes 1, 3, 15 and 18 found a second state with rstep and the tap near 1 V instead of 0.1 V, which the channel bench's calibration transients have not shown, and its search ended at code 1 (doc/failures.md); the old LSB met the row on 5e901d7 with a spread of 1.08 LSB (doc/attempts/trim_mismatch.md) |
-| stretch-noise_3nv | 3.81 nV/rtHz at slow against 3 (extracted core, CI run of a7d3bb1); the loads, R1, M1 and the followers share the noise about equally, so 3 nV/rtHz needs about 1.6 times the conductance of every stage and so 1.6 times the power, beyond the 22 mW row |
-| stretch-gd_flat_4g | 15.7% at slow against 15, 13.6% at slow_cold, 10.0% at tt and 4.7% at fast (extracted core, CI run of a7d3bb1); the delay rises most between 3 and 4 GHz at the slow corners' high codes (doc/attempts/gd_flat_4g.md) |
+| quedal:spec:trim_mismatch | two of 20 samples outside 2 LSB (5 at 0, 9 at 1, 4 at 2, one at 3 and one at 14), in the CI run of 58a06ac: in sample 5 the model bench's stepped operating points at codes 1, 3, 15 and 18 found a second state with rstep and the tap near 1 V instead of 0.1 V, which the channel bench's calibration transients have not shown, and its search ended at code 1 (doc/failures.md); the old LSB met the row on 5e901d7 with a spread of 1.08 LSB (doc/attempts/trim_mismatch.md) |
+| stretch-noise_3nv | 3.81 nV/rtHz at slow against 3 (extracted core, CI run of 58a06ac); the loads, R1, M1 and the followers share the noise about equally, so 3 nV/rtHz needs about 1.6 times the conductance of every stage and so 1.6 times the power, beyond the 22 mW row |
+| stretch-gd_flat_4g | 15.7% at slow against 15, 13.6% at slow_cold, 10.0% at tt and 4.7% at fast (extracted core, CI run of 58a06ac); the delay rises most between 3 and 4 GHz at the slow corners' high codes (doc/attempts/gd_flat_4g.md) |
 | crossings:spec:stability | the loop bench stops at fs, because the replica servo's loop gain there is 0.05 at DC and never crosses unity, so no loop figure at fs is printed (signoff sim signoff/crossings.toml loop --corner fs on commit 561b978; the cells' servos read 20 and the follower bias loop 19 at DC in the same run). It came with the short vbr sink pair of af0aee6: on e07e427, with the long pair, the replica servo at fs had 84 deg. An operating point shows why: with the short pair the vbr sink loop no longer holds vbr at vbr_ref (41 against 81 mV at fs, 96 against 137 mV at tt, on 87f4fbf), and the replica servo's held node sits at the end of its range at fs; no fix is in (doc/failures.md) |
 | crossings:spec:stability_servo | the same stop of the loop bench at fs |
 | crossings:spec:stability_replica_servo | the same stop of the loop bench at fs |
 | crossings:spec:stability_bias | the same stop of the loop bench at fs |
-| budget-replica_hold_step | the replica's step gain at the strobe after the real hold differs from the gain with an ideal hold by 0.062 LSB at tt, 0.090 at slow, 0.105 at slow_cold and 0.022 at fast (loop bench, CI run of a7d3bb1), against 0.1; vbr still moves while the step settles with the servo held, and neither a wider nor a narrower hold switch helped (doc/failures.md) |
+| budget-replica_hold_step | the replica's step gain at the strobe after the real hold differs from the gain with an ideal hold by 0.062 LSB at tt, 0.090 at slow, 0.105 at slow_cold and 0.022 at fast (loop bench, CI run of 58a06ac), against 0.1; vbr still moves while the step settles with the servo held, and neither a wider nor a narrower hold switch helped (doc/failures.md) |
 | budget-servo_offset | the servos' group gives 0.52 LSB of trim sigma at tt and 0.59 at slow_cold against 0.1 (mismatch budget, 5 seeds a group, commit 1ee157d); the figure bounds the share from above, because the least-ripple code of a sample jumps across a flat minimum, and the servos' share alone was not separated |
 | budget-servo_wiring_delay | the layout adds 0.1 to 4.8 fF on g1, g2, d1 and out (under the 10 fF aim); its effect on the delay at 0.3 GHz was not measured on its own. The servos' loops move the delay near 0.3 GHz and the noise at 2 GHz by under 0.03% (schematic, servo outputs free against forced, tt and slow) |
 

@@ -1,6 +1,6 @@
 # crossing_trim_code
 
-The row trim_code of signoff/crossings.toml asks, at every crossing, for the calibrated code within 2 LSB of the code of least ripple in an exhaustive sweep, on Magic's netlist of the drawn core as extracted. Since the supply work of attempts 5 to 8 the configuration also holds the crossings of 1.08 and 1.32 V with −40 and 85 °C at tt, ss and ff. In the CI run of a7d3bb1 the row is met at every crossing (code errors: fs 1, sf 1, slow_bcs 2, fast_hot 1, tt with 0.9 L 1, tt with 1.1 L 1, slow_cold with 0.9 L 2, slow_cold with 1.1 L 0, tt at 1.08 V and −40 °C 0, tt at 1.08 V and 85 °C 0, tt at 1.32 V and −40 °C 1, tt at 1.32 V and 85 °C 1, ss at 1.32 V and −40 °C 2, ss at 1.32 V and 85 °C 1, ff at 1.08 V and −40 °C 1, ff at 1.32 V and 85 °C 2 LSB; ss at 1.32 V and −40 °C from a single run on 64f9176, as the README says).
+The row trim_code of signoff/crossings.toml asks, at every crossing, for the calibrated code within 2 LSB of the code of least ripple in an exhaustive sweep, on Magic's netlist of the drawn core as extracted. Since the supply work of attempts 5 to 8 the configuration also holds the crossings of 1.08 and 1.32 V with −40 and 85 °C at tt, ss and ff. In the CI run of 58a06ac the row is met at every crossing (code errors: fs 1, sf 1, slow_bcs 2, fast_hot 1, tt with 0.9 L 1, tt with 1.1 L 1, slow_cold with 0.9 L 2, slow_cold with 1.1 L 0, tt at 1.08 V and −40 °C 0, tt at 1.08 V and 85 °C 0, tt at 1.32 V and −40 °C 1, tt at 1.32 V and 85 °C 1, ss at 1.32 V and −40 °C 2, ss at 1.32 V and 85 °C 1, ff at 1.08 V and −40 °C 1, ff at 1.32 V and 85 °C 2 LSB).
 
 Before this work (`make crossings` on commit 5e901d7, linear DAC of 8 + 3·code units, k = 0.955, 11% rsil) the row missed at slow_bcs by 14, at slow_cold with 0.9 L by 4 and at fast_hot by 3 LSB.
 
