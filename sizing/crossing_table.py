@@ -86,8 +86,8 @@ def main(argv=None):
         "The crossings of the specification's ranges form a sign-off configuration of their own (signoff/crossings.toml), "
         "which `make signoff` runs after the core, beside the channel. Each crossing runs the channel bench (calibration "
         "with the logic in the loop, then the 32-code sweep) and the loop bench (both R1 loops and the servos' loops at "
-        "the calibrated code), which share one calibration. The core is Magic's netlist of the drawn core as extracted, and every other block is on its "
-        f"schematic, so signoff labels the figures \"{', '.join(sorted(netlists))}\". Every row holds the limit that it "
+        "the calibrated code), which share one calibration. The core is Magic's netlist of the drawn core as extracted, "
+        f"and every other block is on its schematic, so signoff labels the figures \"{', '.join(sorted(netlists))}\". Every row holds the limit that it "
         "has at the four sign-off corners. signoff leaves a row out of spec/values.csv when one of its runs stops, and "
         "the other crossings' figures of such a row are then read from the benches' logs of the same run.", "",
         "| Crossing | Process | Passives | Supply (V) | Temperature (°C) | Off-core L |",

@@ -1,5 +1,7 @@
 """The benches of one signoff run share a deck's files at a corner: the second bench takes them, a changed
 input runs the deck again, and a failed run leaves nothing for the next bench."""
+from dataclasses import replace
+
 import pytest
 
 from quedal import bench
@@ -55,8 +57,7 @@ def test_failed_run_leaves_nothing(tmp_path):
 
 
 def test_no_store_always_runs(tmp_path):
-    run = setting(tmp_path, "channel")
-    run = bench.Setting(run.corner, run.vdd, run.temp, run.folder, run.header, run.netlist)
+    run = replace(setting(tmp_path, "channel"), store=None)
     ran = []
     run_deck(run, "tran 1n 1u\n", "a", ran)
     run_deck(run, "tran 1n 1u\n", "b", ran)
